@@ -1,0 +1,1 @@
+"""Esmaj radiation-hardened cells for IHP SG13G2"""

@@ -1,0 +1,404 @@
+"""Cell layout with lclayout on the kit's template"""
+
+import argparse
+import json
+import math
+import os
+import platform
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+from lccommon.net_util import load_transistor_netlist
+
+from esmaj.tech import template as cell_template
+from esmaj.tech.rules import LayerTable, RuleTable
+
+ROOT = Path(__file__).resolve().parent.parent
+TECH_FILE = Path(__file__).resolve().parent / "tech" / "sg13g2_lclayout.py"
+
+# lclayout reads a device whose model name does not begin with n as a p device
+MODEL_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+PLACEMENT_VERSION = 1
+PLACE_CANDIDATES = 20
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def schematic_path(cell, cells_dir=None):
+    return Path(cells_dir or ROOT / "cells") / cell / (cell + ".cdl")
+
+
+def placement_path(cell, cells_dir=None):
+    return Path(cells_dir or ROOT / "cells") / cell / "placement.json"
+
+
+def lclayout_netlist(text):
+    """Rename the kit's models to lclayout's names and change nothing else"""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if fields and fields[0][0] in "Mm":
+            # Find the model after the four terminals
+            if len(fields) < 6:
+                raise LayoutError("line %d is not a MOS device: %s" % (number, line))
+            model = fields[5]
+            if model not in MODEL_NAMES:
+                raise LayoutError("line %d uses model %s, which has no lclayout name" % (number, model))
+            line = re.sub(r"(?<=\s)%s(?=\s|$)" % re.escape(model), MODEL_NAMES[model], line, count=1)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def read_transistors(netlist_path, cell):
+    # Read the devices as lclayout reads them
+    transistors, _ = load_transistor_netlist(str(netlist_path), cell)
+    return {"M" + t.name: t for t in transistors}
+
+
+def check_widths(transistors, rules, template):
+    # Refuse a device wider than its row's band
+    offset = transistor_band_offset(rules, template)
+    nmos_top = template.psd_body[0] - rules.nm("pSD_j")
+    pmos_bottom = template.nwell[0] + rules.nm("NW_c")
+    for name, t in transistors.items():
+        width = int(round(t.channel_width * 1000))
+        if t.channel_type.name == "NMOS" and offset + width > nmos_top:
+            raise LayoutError("%s is %d nm wide, more than the nmos row holds (%d nm)"
+                              % (name, width, nmos_top - offset))
+        if t.channel_type.name == "PMOS" and template.height - offset - width < pmos_bottom:
+            raise LayoutError("%s is %d nm wide, more than the pmos row holds (%d nm)"
+                              % (name, width, template.height - offset - pmos_bottom))
+
+
+def transistor_band_offset(rules, template):
+    # Same derivation as the technology module's transistor_offset_y
+    vss_side = max(
+        template.psd_tie[1] + rules.nm("pSD_j"),
+        template.psd_tie[1] + rules.nm("pSD_d"),
+        template.vss_tie[1] + rules.nm("Gat_d") + rules.nm("Gat_c"),
+        template.vss_tie[1] + rules.nm("Act_b"),
+    )
+    vdd_side = template.height - min(
+        template.psd_body[1] - rules.nm("pSD_i"),
+        template.vdd_tie[0] - rules.nm("Gat_d") - rules.nm("Gat_c"),
+        template.vdd_tie[0] - rules.nm("Act_b"),
+    )
+    return max(vss_side, vdd_side)
+
+
+def read_placement(path, cell):
+    """Committed positions: column, row and whether source and drain are swapped"""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise LayoutError("placement %s cannot be read: %s" % (path, error)) from error
+    if data.get("cell") != cell or data.get("version") != PLACEMENT_VERSION:
+        raise LayoutError("placement %s is not a version %d placement of %s" % (path, PLACEMENT_VERSION, cell))
+    positions = data.get("transistors")
+    if not isinstance(positions, dict) or not positions:
+        raise LayoutError("placement %s has no transistors" % path)
+    for name, position in positions.items():
+        if (not isinstance(position, dict) or set(position) != {"column", "row", "flip"}
+                or not isinstance(position["column"], int) or position["row"] not in (0, 1)
+                or not isinstance(position["flip"], bool)):
+            raise LayoutError("placement %s has a garbled entry for %s" % (path, name))
+    return positions
+
+
+def working_placement(positions, transistors, cell):
+    """lclayout's placement file with the current schematic's nets"""
+    missing = sorted(set(transistors) - set(positions))
+    extra = sorted(set(positions) - set(transistors))
+    if missing or extra:
+        raise LayoutError("placement and schematic differ in devices (missing %s, extra %s); "
+                          "place the cell again with make place CELL=%s" % (missing, extra, cell))
+    locations, nets = {}, {}
+    for name, position in sorted(positions.items()):
+        t = transistors[name]
+        source, drain = (t.drain_net, t.source_net) if position["flip"] else (t.source_net, t.drain_net)
+        locations[name[1:]] = [position["column"], position["row"]]
+        nets[name[1:]] = [source, t.gate_net, drain]
+    return {
+        "placement_file_version": "0.0",
+        "description": "working copy written by esmaj.layout",
+        "cell_name": cell,
+        "transistor_locations": locations,
+        "transistor_nets": nets,
+    }
+
+
+def positions_from_lclayout(data, transistors):
+    """Keep only positions and orientation of an lclayout placement"""
+    positions = {}
+    for short, (column, row) in data["transistor_locations"].items():
+        name = "M" + short
+        source, gate, drain = data["transistor_nets"][short]
+        t = transistors[name]
+        if gate != t.gate_net or {source, drain} != {t.source_net, t.drain_net}:
+            raise LayoutError("lclayout placed %s with nets that are not the schematic's" % name)
+        positions[name] = {"column": column, "row": row, "flip": source != t.source_net}
+    return positions
+
+
+def run_lclayout(cell, netlist, work, placement_file, candidates=1):
+    # Run lclayout; an exception or an error line fails the build
+    log = work / "lclayout.log"
+    if log.exists():
+        log.unlink()
+    command = [
+        "setarch", platform.machine(), "--addr-no-randomize",
+        str(Path(sys.executable).parent / "lclayout"),
+        "--cell", cell,
+        "--netlist", str(netlist),
+        "--tech", str(TECH_FILE),
+        "--output-dir", str(work),
+        "--placement-file", str(placement_file),
+        "--place-max-candidates", str(candidates),
+        "--log", str(log),
+    ]
+    # Fix the hash seed and turn off address randomisation
+    # lclayout's router orders sets of nodes that hold None, whose hash in
+    # Python 3.11 is its address, so without both the routes change from run to run.
+    environment = dict(os.environ, PYTHONHASHSEED="0")
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True, env=environment)
+    text = log.read_text() if log.exists() else ""
+    errors = [line for line in text.splitlines() if " ERROR: " in line]
+    if result.returncode != 0 or errors:
+        tail = "\n".join((errors or text.splitlines()[-5:]) + result.stderr.splitlines()[-5:])
+        raise LayoutError("lclayout failed on %s (exit %d):\n%s" % (cell, result.returncode, tail))
+    gds = work / (cell + ".gds")
+    if not gds.is_file():
+        raise LayoutError("lclayout wrote no layout for %s" % cell)
+    return gds
+
+
+def prepare(cell, build, cells_dir=None):
+    # Derive lclayout's netlist in the cell's working folder
+    work = (Path(build) / "layout" / cell).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    source = schematic_path(cell, cells_dir)
+    if not source.is_file():
+        raise LayoutError("schematic %s is missing" % source)
+    netlist = work / (cell + ".sp")
+    netlist.write_text(lclayout_netlist(source.read_text()))
+    transistors = read_transistors(netlist, cell)
+    if not transistors:
+        raise LayoutError("schematic %s has no devices for %s" % (source, cell))
+    return work, netlist, transistors
+
+
+def place(cell, build="build", cells_dir=None):
+    """Place once with lclayout and commit positions only"""
+    rules, template = RuleTable(), cell_template.measure()
+    work, netlist, transistors = prepare(cell, build, cells_dir)
+    check_widths(transistors, rules, template)
+    stored = work / "lclayout_placement.json"
+    if stored.exists():
+        stored.unlink()
+    started = time.monotonic()
+    gds = run_lclayout(cell, netlist, work, stored, candidates=PLACE_CANDIDATES)
+    positions = positions_from_lclayout(json.loads(stored.read_text()), transistors)
+    data = {"cell": cell, "version": PLACEMENT_VERSION, "transistors": positions}
+    path = placement_path(cell, cells_dir)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    print("placed %s in %.1f s, positions in %s" % (cell, time.monotonic() - started, path))
+    return gds
+
+
+def route(cell, build="build", cells_dir=None):
+    """Route the committed positions with the current schematic's nets"""
+    rules, layers, template = RuleTable(), LayerTable(), cell_template.measure()
+    work, netlist, transistors = prepare(cell, build, cells_dir)
+    check_widths(transistors, rules, template)
+    positions = read_placement(placement_path(cell, cells_dir), cell)
+    working = work / "placement.json"
+    working.write_text(json.dumps(working_placement(positions, transistors, cell)))
+    started = time.monotonic()
+    raw = run_lclayout(cell, netlist, work, working)
+    routed = time.monotonic() - started
+
+    # Finish the cell on the template
+    out = Path(build) / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    final = out / (cell + ".gds")
+    finish(raw, final, cell, rules, layers, template)
+    print("routed %s in %.1f s, layout in %s" % (cell, routed, final))
+    return final
+
+
+def _grid(value, step=5):
+    return int(math.ceil(value / step)) * step
+
+
+def grow_small_metal(metal, minimum_area, spacing, keep_out):
+    """Lengthen each Metal1 shape below the least area, along y first and then along x"""
+    grown = db.Region()
+    for polygon in metal.each():
+        if polygon.area() >= minimum_area:
+            grown.insert(polygon)
+            continue
+        box = polygon.bbox()
+        others = (metal - db.Region(polygon)) + keep_out
+        tall = _grid(max(0, minimum_area / box.width() - box.height()))
+        wide = _grid(max(0, minimum_area / box.height() - box.width()))
+        candidates = []
+        # Try centred, then one way, then the other, upwards and downwards first
+        for low in (_grid(tall / 2), 0, tall):
+            candidates.append(db.Box(box.left, box.bottom - low, box.right, box.top + tall - low))
+        for low in (_grid(wide / 2), 0, wide):
+            candidates.append(db.Box(box.left - low, box.bottom, box.right + wide - low, box.top))
+        placed = None
+        for extension in candidates:
+            candidate = (db.Region(polygon) + db.Region(extension)).merged()
+            if (candidate.area() >= minimum_area and (others & candidate).is_empty()
+                    and candidate.separation_check(others, spacing).is_empty()):
+                placed = candidate
+                break
+        if placed is None:
+            raise LayoutError("Metal1 shape at %s cannot be grown to %.3f um2 without a spacing violation"
+                              % (box, minimum_area / 1e6))
+        grown += placed
+    grown.merge()
+    return grown
+
+
+def finish(raw_gds, final_gds, cell, rules, layers, template):
+    """Widen to whole sites and draw the rails, wells, implant and ties"""
+    layout = db.Layout()
+    layout.read(str(raw_gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise LayoutError("%s holds no cell %s" % (raw_gds, cell))
+
+    def region(name, purpose="drawing"):
+        index = layout.find_layer(*layers(name, purpose))
+        return db.Region(top.shapes(index)) if index is not None else db.Region()
+
+    # Measure lclayout's outline and centre it in whole sites
+    outline = region("prBoundary", "boundary").bbox()
+    if outline.empty() or outline.left != 0 or outline.bottom != 0 or outline.height() != template.height:
+        raise LayoutError("lclayout outline of %s is %s, not a row cell" % (cell, outline))
+    width = int(math.ceil(outline.width() / template.site_width)) * template.site_width
+    shift = db.Trans((width - outline.width()) // 2 // 5 * 5, 0)
+
+    # Keep the pin labels and drop lclayout's net names on other layers
+    labels = []
+    text_index = layout.find_layer(*layers("Metal1", "text"))
+    for shape in top.shapes(text_index).each():
+        if shape.is_text():
+            labels.append(shape.text.transformed(shift))
+
+    out = db.Layout()
+    out.dbu = layout.dbu
+    result = out.create_cell(cell)
+
+    def put(name, purpose, shapes):
+        result.shapes(out.layer(*layers(name, purpose))).insert(shapes)
+
+    # Move the devices and wiring
+    activ = region("Activ").transformed(shift).merged()
+    poly = region("GatPoly").transformed(shift).merged()
+    cont = region("Cont").transformed(shift).merged()
+
+    # Cut back a diffusion step that comes too close to the next gate
+    # lclayout draws each device's diffusion to the middle of the shared contact,
+    # so where a wider device meets a narrower one its extra width ends beside the
+    # narrower device's gate, closer than GatPoly may come to Activ.
+    reach = db.Region()
+    for piece in (poly - activ).decompose_convex().each():
+        reach.insert(piece.bbox().enlarged(rules.nm("Gat_d"), 0))
+    step = activ & reach
+    if not step.is_empty():
+        activ -= step
+        activ.merge()
+        enclosure = rules.nm("Cnt_c")
+        loose = cont.interacting(activ) - activ.sized(-enclosure)
+        if not loose.is_empty():
+            raise LayoutError("cutting the diffusion step of %s left a contact at %s without its enclosure"
+                              % (cell, loose.bbox()))
+    for name, shapes in (("Activ", activ), ("GatPoly", poly), ("Cont", cont)):
+        put(name, "drawing", shapes)
+    metal = region("Metal1").transformed(shift)
+
+    # Draw the rails and the tie strips under them
+    rails = db.Region()
+    for low, high in (template.vss_rail, template.vdd_rail):
+        rails.insert(db.Box(0, low, width, high))
+    ties = db.Region()
+    for low, high in (template.vss_tie, template.vdd_tie):
+        ties.insert(db.Box(0, low, width, high))
+    contacts = db.Region()
+    half = rules.nm("Cnt_a") // 2
+    for low, high in (template.vss_tie, template.vdd_tie):
+        middle = (low + high) // 2
+        if high - low < 2 * half + 2 * rules.nm("Cnt_c"):
+            raise LayoutError("tie strip of %d nm cannot enclose a contact" % (high - low))
+        for site in range(width // template.site_width):
+            centre = site * template.site_width + template.site_width // 2
+            contacts.insert(db.Box(centre - half, middle - half, centre + half, middle + half))
+    put("Activ", "drawing", ties)
+    put("Cont", "drawing", contacts)
+
+    # Meet the least Metal1 area, then merge with the rails
+    metal = grow_small_metal(metal.merged(), rules.um("M1_d") * 1e6, rules.nm("M1_b"), rails)
+    metal += rails
+    metal.merge()
+    put("Metal1", "drawing", metal)
+
+    # Draw NWell and pSD as the kit's cells do
+    overhang = template.nwell_overhang
+    put("NWell", "drawing", db.Region(db.Box(-overhang, template.nwell[0], width + overhang, template.nwell[1])))
+    overhang = template.psd_overhang
+    psd = db.Region()
+    for low, high in (template.psd_tie, template.psd_body):
+        psd.insert(db.Box(-overhang, low, width + overhang, high))
+    put("pSD", "drawing", psd)
+
+    # Draw pins and labels: the rails for the supplies, the whole wire for a signal
+    pins = db.Region()
+    for label in labels:
+        if label.string in ("VDD", "VSS"):
+            continue
+        point = db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
+        wire = metal.interacting(point)
+        if wire.is_empty():
+            raise LayoutError("label %s of %s is not on Metal1" % (label.string, cell))
+        pins += wire
+        result.shapes(out.layer(*layers("Metal1", "text"))).insert(label)
+    pins += rails
+    put("Metal1", "pin", pins.merged())
+    text_layer = out.layer(*layers("Metal1", "text"))
+    result.shapes(text_layer).insert(db.Text("VSS", db.Trans(width // 2, 0)))
+    result.shapes(text_layer).insert(db.Text("VDD", db.Trans(width // 2, template.height)))
+
+    put("prBoundary", "boundary", db.Region(db.Box(0, 0, width, template.height)))
+    out.write(str(final_gds))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lay out Esmaj cells with lclayout")
+    parser.add_argument("action", choices=("place", "route"))
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    status = 0
+    for cell in args.cells:
+        try:
+            if args.action == "place":
+                place(cell, args.build)
+            route(cell, args.build)
+        except LayoutError as error:
+            print("error: %s" % error, file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

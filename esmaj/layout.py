@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 from lccommon.net_util import load_transistor_netlist
 
+from esmaj.tech import sg13g2_lclayout as technology
 from esmaj.tech import template as cell_template
 from esmaj.tech.rules import LayerTable, RuleTable
 
@@ -25,6 +26,8 @@ MODEL_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 PLACEMENT_VERSION = 1
 PLACE_CANDIDATES = 20
+PLACE_ROUTE_ITERATIONS = 100
+ROUTE_ITERATIONS = 1000
 
 
 class LayoutError(RuntimeError):
@@ -64,11 +67,11 @@ def read_transistors(netlist_path, cell):
 
 def check_widths(transistors, rules, template):
     # Refuse a device wider than its row's band
-    offset = transistor_band_offset(rules, template)
+    offset = technology.build(rules, LayerTable(), template)["transistor_offset_y"]
     nmos_top = template.psd_body[0] - rules.nm("pSD_j")
     pmos_bottom = template.nwell[0] + rules.nm("NW_c")
     for name, t in transistors.items():
-        width = int(round(t.channel_width * 1000))
+        width = int(round(t.channel_width * 1e9))
         if t.channel_type.name == "NMOS" and offset + width > nmos_top:
             raise LayoutError("%s is %d nm wide, more than the nmos row holds (%d nm)"
                               % (name, width, nmos_top - offset))
@@ -77,37 +80,23 @@ def check_widths(transistors, rules, template):
                               % (name, width, template.height - offset - pmos_bottom))
 
 
-def transistor_band_offset(rules, template):
-    # Same derivation as the technology module's transistor_offset_y
-    vss_side = max(
-        template.psd_tie[1] + rules.nm("pSD_j"),
-        template.psd_tie[1] + rules.nm("pSD_d"),
-        template.vss_tie[1] + rules.nm("Gat_d") + rules.nm("Gat_c"),
-        template.vss_tie[1] + rules.nm("Act_b"),
-    )
-    vdd_side = template.height - min(
-        template.psd_body[1] - rules.nm("pSD_i"),
-        template.vdd_tie[0] - rules.nm("Gat_d") - rules.nm("Gat_c"),
-        template.vdd_tie[0] - rules.nm("Act_b"),
-    )
-    return max(vss_side, vdd_side)
-
-
 def read_placement(path, cell):
-    """Committed positions: column, row and whether source and drain are swapped"""
+    """Committed positions: column, row, the net on the left and whether source and drain are swapped"""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise LayoutError("placement %s cannot be read: %s" % (path, error)) from error
-    if data.get("cell") != cell or data.get("version") != PLACEMENT_VERSION:
+    if not isinstance(data, dict) or data.get("cell") != cell or data.get("version") != PLACEMENT_VERSION:
         raise LayoutError("placement %s is not a version %d placement of %s" % (path, PLACEMENT_VERSION, cell))
     positions = data.get("transistors")
     if not isinstance(positions, dict) or not positions:
         raise LayoutError("placement %s has no transistors" % path)
     for name, position in positions.items():
-        if (not isinstance(position, dict) or set(position) != {"column", "row", "flip"}
-                or not isinstance(position["column"], int) or position["row"] not in (0, 1)
-                or not isinstance(position["flip"], bool)):
+        if (not isinstance(position, dict) or set(position) != {"column", "row", "flip", "left"}
+                or not isinstance(position["left"], str)
+                or any(isinstance(position[key], bool) for key in ("column", "row"))
+                or not isinstance(position["column"], int) or position["column"] < 0
+                or position["row"] not in (0, 1) or not isinstance(position["flip"], bool)):
             raise LayoutError("placement %s has a garbled entry for %s" % (path, name))
     return positions
 
@@ -122,7 +111,17 @@ def working_placement(positions, transistors, cell):
     locations, nets = {}, {}
     for name, position in sorted(positions.items()):
         t = transistors[name]
-        source, drain = (t.drain_net, t.source_net) if position["flip"] else (t.source_net, t.drain_net)
+
+        # Keep the committed left net on the left, else follow the flip flag
+        # The net decides when a schematic writes source and drain the other way
+        # round; the flag decides when a changed schematic renamed that net.
+        left = position["left"]
+        if t.source_net != t.drain_net and left in (t.source_net, t.drain_net):
+            source, drain = (left, t.drain_net if left == t.source_net else t.source_net)
+        elif position["flip"]:
+            source, drain = t.drain_net, t.source_net
+        else:
+            source, drain = t.source_net, t.drain_net
         locations[name[1:]] = [position["column"], position["row"]]
         nets[name[1:]] = [source, t.gate_net, drain]
     return {
@@ -143,11 +142,11 @@ def positions_from_lclayout(data, transistors):
         t = transistors[name]
         if gate != t.gate_net or {source, drain} != {t.source_net, t.drain_net}:
             raise LayoutError("lclayout placed %s with nets that are not the schematic's" % name)
-        positions[name] = {"column": column, "row": row, "flip": source != t.source_net}
+        positions[name] = {"column": column, "row": row, "flip": source != t.source_net, "left": source}
     return positions
 
 
-def run_lclayout(cell, netlist, work, placement_file, candidates=1):
+def run_lclayout(cell, netlist, work, placement_file, candidates=1, iterations=ROUTE_ITERATIONS):
     # Run lclayout; an exception or an error line fails the build
     log = work / "lclayout.log"
     if log.exists():
@@ -161,6 +160,7 @@ def run_lclayout(cell, netlist, work, placement_file, candidates=1):
         "--output-dir", str(work),
         "--placement-file", str(placement_file),
         "--place-max-candidates", str(candidates),
+        "--route-max-iter", str(iterations),
         "--log", str(log),
     ]
     # Fix the hash seed and turn off address randomisation
@@ -203,7 +203,7 @@ def place(cell, build="build", cells_dir=None):
     if stored.exists():
         stored.unlink()
     started = time.monotonic()
-    gds = run_lclayout(cell, netlist, work, stored, candidates=PLACE_CANDIDATES)
+    gds = run_lclayout(cell, netlist, work, stored, candidates=PLACE_CANDIDATES, iterations=PLACE_ROUTE_ITERATIONS)
     positions = positions_from_lclayout(json.loads(stored.read_text()), transistors)
     data = {"cell": cell, "version": PLACEMENT_VERSION, "transistors": positions}
     path = placement_path(cell, cells_dir)
@@ -238,14 +238,13 @@ def _grid(value, step=5):
 
 
 def grow_small_metal(metal, minimum_area, spacing, keep_out):
-    """Lengthen each Metal1 shape below the least area, along y first and then along x"""
-    grown = db.Region()
+    """Lengthen each metal shape below the least area, along y first and then along x"""
+    current = metal.dup()
     for polygon in metal.each():
         if polygon.area() >= minimum_area:
-            grown.insert(polygon)
             continue
         box = polygon.bbox()
-        others = (metal - db.Region(polygon)) + keep_out
+        others = (current - db.Region(polygon)) + keep_out
         tall = _grid(max(0, minimum_area / box.width() - box.height()))
         wide = _grid(max(0, minimum_area / box.height() - box.width()))
         candidates = []
@@ -262,11 +261,12 @@ def grow_small_metal(metal, minimum_area, spacing, keep_out):
                 placed = candidate
                 break
         if placed is None:
-            raise LayoutError("Metal1 shape at %s cannot be grown to %.3f um2 without a spacing violation"
+            raise LayoutError("metal shape at %s cannot be grown to %.3f um2 without a spacing violation"
                               % (box, minimum_area / 1e6))
-        grown += placed
-    grown.merge()
-    return grown
+        # Judge the next shapes against this one as grown
+        current = (current - db.Region(polygon)) + placed
+    current.merge()
+    return current
 
 
 def finish(raw_gds, final_gds, cell, rules, layers, template):
@@ -351,6 +351,13 @@ def finish(raw_gds, final_gds, cell, rules, layers, template):
     metal += rails
     metal.merge()
     put("Metal1", "drawing", metal)
+
+    # Carry over the Metal2 jumpers, also at their least area
+    metal2 = region("Metal2").transformed(shift).merged()
+    if not metal2.is_empty():
+        metal2 = grow_small_metal(metal2, rules.um("Mn_d") * 1e6, rules.nm("Mn_b"), db.Region())
+        put("Metal2", "drawing", metal2)
+        put("Via1", "drawing", region("Via1").transformed(shift).merged())
 
     # Draw NWell and pSD as the kit's cells do
     overhang = template.nwell_overhang

@@ -5,6 +5,8 @@ from lclayout.layout.layers import (
     l_metal2, l_nplus, l_nwell, l_pdiff_contact, l_pdiffusion, l_poly, l_poly_contact, l_pplus, l_pwell,
     l_via1, via_layers,
 )
+import math
+
 from lclayout.writer.gds_writer import GdsWriter
 
 from esmaj.tech.rules import LayerTable, RuleTable
@@ -33,16 +35,21 @@ def build(rules=None, layers=None, template=None):
         l_metal1: layers("Metal1"),
         l_metal1_label: layers("Metal1", "text"),
         l_metal1_pin: layers("Metal1", "pin"),
+        l_via1: layers("Via1"),
+        l_metal2: layers("Metal2"),
         l_abutment_box: layers("prBoundary", "boundary"),
     }
     output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]
 
-    # Route on GatPoly and Metal1 only, as the kit's cells do
+    # Route on GatPoly and Metal1, with Metal2 as a costly last resort
+    # The C-element's internal nets cross, and with GatPoly and Metal1 alone its
+    # routing did not settle in 400 iterations.
     routing_layers = {
         l_ndiffusion: "",
         l_pdiffusion: "",
         l_poly: "hv",
         l_metal1: "hv",
+        l_metal2: "hv",
     }
     pin_layer = l_metal1
     power_layer = [l_metal1]
@@ -92,6 +99,7 @@ def build(rules=None, layers=None, template=None):
     minimum_pin_width = rules.nm("M1_a")
 
     wire_width = {
+        l_metal2: rules.nm("Mn_a"),
         l_poly: rules.nm("Gat_a"),
         l_metal1: rules.nm("M1_a"),
     }
@@ -105,6 +113,7 @@ def build(rules=None, layers=None, template=None):
     }
 
     minimum_width = {
+        l_metal2: rules.nm("Mn_a"),
         l_poly: rules.nm("Gat_a"),
         l_metal1: rules.nm("M1_a"),
     }
@@ -112,12 +121,21 @@ def build(rules=None, layers=None, template=None):
     # Enclose every contact on Metal1 by the endcap value on all sides
     contact_metal1 = max(rules.nm("M1_c"), rules.nm("M1_c1"))
 
+    # Size the Metal1 pad of a Via1 to the least Metal1 area
+    # A lone Via1 pad with the plain enclosure is below M1.d, and lclayout packs
+    # it too tightly to be grown afterwards.
+    least_side = int(math.ceil(math.sqrt(rules.um("M1_d")) * 1000 / 10)) * 10
+    via1_metal1 = max(rules.nm("V1_c1"), (least_side - rules.nm("V1_a") + 1) // 2)
+    via1_pad = rules.nm("V1_a") + 2 * via1_metal1
+
     # Leave no room for lclayout's own well taps
     # The template's tie strips under the rails tie the wells, so an enclosure as
     # large as the row leaves lclayout no place for a tap.
     no_tap = unit_cell_height
 
     minimum_enclosure = {
+        (l_metal1, l_via1): via1_metal1,
+        (l_metal2, l_via1): rules.nm("V1_c1"),
         (l_ndiffusion, l_ndiff_contact): rules.nm("Cnt_c"),
         (l_pdiffusion, l_pdiff_contact): rules.nm("Cnt_c"),
         (l_poly, l_poly_contact): rules.nm("Cnt_d"),
@@ -138,7 +156,14 @@ def build(rules=None, layers=None, template=None):
     # esmaj_atmr_1, and the whole enclosure left a 0.04 um notch between two pads.
     contact_space = rules.nm("Cnt_b")
     poly_space = rules.nm("Gat_b") + rules.nm("Cnt_d") // 2
+
+    # Widen the Metal1 space by the largest pad's reach beyond a wire
+    # lclayout judges a pad against other metal as if it were a wire, and a
+    # contact pad came 0.135 um from a Via1 pad on esmaj_atmr_1.
+    metal1_space = rules.nm("M1_b") + (via1_pad - rules.nm("M1_a")) // 2
     min_spacing = {
+        (l_metal2, l_metal2): rules.nm("Mn_b"),
+        (l_via1, l_via1): rules.nm("V1_b"),
         (l_ndiffusion, l_ndiffusion): rules.nm("Act_b"),
         (l_pdiffusion, l_pdiffusion): rules.nm("Act_b"),
         (l_ndiffusion, l_pdiffusion): rules.nm("NW_c") + rules.nm("NW_d"),
@@ -155,7 +180,7 @@ def build(rules=None, layers=None, template=None):
         (l_ndiff_contact, l_poly_contact): contact_space,
         (l_pdiff_contact, l_poly_contact): contact_space,
         (l_ndiff_contact, l_pdiff_contact): contact_space,
-        (l_metal1, l_metal1): rules.nm("M1_b"),
+        (l_metal1, l_metal1): metal1_space,
         (l_nwell, l_nwell): rules.nm("NW_b"),
         (l_nwell, l_pwell): 0,
         (l_pwell, l_pwell): rules.nm("NW_b"),
@@ -166,6 +191,7 @@ def build(rules=None, layers=None, template=None):
         l_pdiffusion: rules.nm("Act_b"),
         l_poly: rules.nm("Gat_b"),
         l_metal1: rules.nm("M1_b"),
+        l_metal2: rules.nm("Mn_b"),
         l_nwell: rules.nm("NW_b"),
     }
 
@@ -176,15 +202,15 @@ def build(rules=None, layers=None, template=None):
 
     # Routing costs
     orientation_change_penalty = 100
-    weights_horizontal = {l_poly: 3, l_metal1: 1}
-    weights_vertical = {l_poly: 3, l_metal1: 1}
+    weights_horizontal = {l_poly: 3, l_metal1: 1, l_metal2: 4}
+    weights_vertical = {l_poly: 3, l_metal1: 1, l_metal2: 4}
     via_weights = {
         (l_metal1, l_ndiffusion): 500,
         (l_metal1, l_pdiffusion): 500,
         (l_metal1, l_poly): 500,
         (l_metal1, l_nplus): 500,
         (l_metal1, l_pplus): 500,
-        (l_metal1, l_metal2): 500,
+        (l_metal1, l_metal2): 5000,
     }
     multi_via = {
         (l_metal1, l_poly): 1,

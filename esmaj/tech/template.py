@@ -145,7 +145,8 @@ def measure_cell(gds_path, cell_name, lef_path=None, layers=None):
     vdd_rail = _rail(metal1, width, height)
     rail_width = vss_rail[1] - vss_rail[0]
     if vdd_rail[1] - vdd_rail[0] != rail_width:
-        raise TemplateError("%s rails differ in width" % cell_name)
+        raise TemplateError("%s rails differ in width: VSS %d nm, VDD %d nm"
+                            % (cell_name, rail_width, vdd_rail[1] - vdd_rail[0]))
 
     # Measure the wells, implant and ties at the sides
     nwell_region = _region(layout, cell, layers("NWell"))

@@ -1,0 +1,60 @@
+# Esmaj flow
+
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+CELLS := esmaj_atmr_1 esmaj_cel2_1
+JOBS ?= $(shell nproc)
+
+LAYOUT_SOURCES := esmaj/layout.py esmaj/tech/rules.py esmaj/tech/template.py esmaj/tech/sg13g2_lclayout.py
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all venv layout lef verilog place sizing test signoff check clean
+
+all: lef verilog
+
+# Python environment with the pinned lclayout and klayout
+$(VENV)/installed: pyproject.toml constraints.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir --constraint constraints.txt -e '.[test]'
+	touch $@
+
+venv: $(VENV)/installed
+
+# Route each cell from its committed positions
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/placement.json $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PY) -m esmaj.layout route $* --build $(BUILD)
+
+layout: $(GDS)
+
+# Place a cell once; commit only cells/NAME/placement.json
+place: venv
+	@test -n "$(CELL)" || { echo "usage: make place CELL=NAME"; exit 2; }
+	$(PY) -m esmaj.layout place $(CELL) --build $(BUILD)
+
+$(BUILD)/lef/esmaj.lef: $(GDS) esmaj/views/lef.py
+	@mkdir -p $(dir $@)
+	$(PY) -m esmaj.views.lef --gds-dir $(BUILD)/gds --out $@ $(CELLS)
+
+lef: $(BUILD)/lef/esmaj.lef
+
+verilog: venv
+	$(PY) -m esmaj.views.verilog --out verilog $(CELLS)
+
+# Schematic sizing sweep over 45 conditions
+sizing: venv
+	$(PY) -m esmaj.sizing --cell esmaj_atmr_1
+	$(PY) -m esmaj.sizing --cell esmaj_cel2_1
+
+test: venv
+	$(PY) -m pytest
+
+signoff: all
+	signoff run signoff/esmaj.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

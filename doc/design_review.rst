@@ -1,0 +1,78 @@
+Design review
+=============
+
+This is the project's table of review findings on the architecture. Each row gives the failing case that was shown, its severity, the fix that the design took, and the test or run that covers it. A row marked *not yet* names the part of the library that will carry its cover and is listed in signoff/pending until then.
+
+Findings on the architecture
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - lclayout 0.0.18 crashed on every cell with klayout 0.30.12, in its notch filling (``region += shape``), after routing had finished. The same run with klayout 0.29.12 wrote the layout.
+     - blocker
+     - The environment pins klayout 0.29.12 and lclayout 0.0.18 (pyproject.toml and constraints.txt). An lclayout exception, a non-zero exit or an ERROR line in its log fails the build.
+     - tests/test_layout.py lays out esmaj_atmr_1 from source in the pinned environment; ``make`` in .ci/run rebuilds every cell.
+     - covered
+   * - R2
+     - A committed lclayout placement file records each transistor's nets, and lclayout refuses a netlist that differs ("Gate net mismatch in transistor N1"), so every planted fault would crash its build.
+     - major
+     - cells/NAME/placement.json holds column, row and a source-drain flip per device. esmaj.layout writes the current schematic's nets into a working copy before each run.
+     - tests/test_layout.py rebuilds a copy of esmaj_atmr_1 with two nets swapped from the committed positions. The case on esmaj_atmrl_1 and signoff's faults check come with that cell.
+     - covered for esmaj_atmr_1; not yet for esmaj_atmrl_1
+   * - R3
+     - The injection formula as first written, I0 (exp(-t/0.1 ps) - exp(-t/3 ps)), is negative for every t > 0, so every strike would push its node towards the level it holds and every node would read as tolerant.
+     - major
+     - I(t) = I0 (exp(-t/tau_f) - exp(-t/tau_r)) with tau_r = 0.1 ps and tau_f = 3.0 ps, Q = I0 (tau_f - tau_r). Each run checks the injected charge within 1%, and each search must flip a known soft node below its ceiling.
+     - pytest cases for the charge integral, the direction in both stored states and a broken deck, with the hardening study
+     - not yet
+   * - R4
+     - With an end-of-run upset rule, a 30 fC strike on QB of an ATMR voter took X to 0.17 V for 39 ps and X ended correct, so every node of a stateless voter scored infinity.
+     - major
+     - A voter is upset by any crossing of VDD/2 at its output during the run. A latch or flop is upset by error retention.
+     - the hold benches (locked rows hold_*) and a pytest case where a strike on QB of esmaj_atmr_1 counts as an upset, with the hardening study
+     - not yet
+   * - R5
+     - The open-input fault of esmaj_aqmr_1 cannot be caught by a double-node bench, because a stateless voter ends correct in both the clean and the faulty cell. The logic check gave X = 1.04 V where 0 was expected.
+     - major
+     - The fault entry fails logic on esmaj_aqmr_1's item.
+     - signoff's faults check, with esmaj_aqmr_1
+     - not yet
+   * - R6
+     - A 20 fC strike on a shared GATEB of a TMR latch opened all three transmission gates and the latch kept the wrong value at tt and ss.
+     - major
+     - Each latch has its own GATEB inverter. The node list holds every node with a drain in the cell, and strike times are swept across the clock edges. The flop's master-output window is listed as a miss.
+     - the hardening study's node list and time sweep, and the rows hold_atmrl_1 and hold_tmrdff_1
+     - not yet
+   * - R7
+     - At fs, 1.08 V and 25 C, QB of esmaj_aqmrst_1 sat at 0.664 V against an upper switching point of 0.688 V, and no input pmos width from 0.70 to 0.80 um cleared all 45 conditions. tt and ss cannot show this.
+     - major
+     - A sizing sweep over five process corners, 1.08 to 1.32 V and -40 to 125 C chooses the sizes, and a margin bench holds them on the extracted netlist against the locked 50 mV.
+     - the schematic sweep of doc/sizing.md (``make sizing``) for esmaj_atmr_1 and esmaj_cel2_1; benches/margin.py on the locked rows margin_* comes with characterisation
+     - covered on the schematic; not yet on the extracted netlist
+   * - R8
+     - Characterisation as first planned takes about 106 minutes on 2 cores, against a 60-minute CI.
+     - blocker
+     - Windows sized to each grid point, a 10 ps maximum step, the slowest side state found at the grid's corners, bisection bracketed from the neighbouring point, all cores used. .ci/run prints the time of each step.
+     - the step times printed by .ci/run; the characteriser's times come with characterisation
+     - not yet
+   * - R9
+     - signoff gives each fault one core, and a fault that fails ``logic`` with no item re-simulates logic for every cell at both corners.
+     - major
+     - Each fault entry names its cell's item and remakes only that cell.
+     - signoff's faults check and its time in the CI log, with the first faults
+     - not yet
+   * - R10
+     - Comparing esmaj_atmrl_1 (about 12.96 um) with one sg13g2_dlhq_1 (8.16 um) prints a 59% loss beside the paper's 32.2% saving, which the paper measured against TMR designs.
+     - minor
+     - TMR baselines of three kit latches or flops with the NAND voter; the paper's figures are printed only beside those.
+     - doc/comparison.md, with the comparison study
+     - not yet

@@ -1,0 +1,511 @@
+"""Schematic sizing sweep"""
+
+import argparse
+import itertools
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from esmaj import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+VOLTAGES = (1.08, 1.20, 1.32)
+TEMPERATURES = (-40, 25, 125)
+DC_STEP = 0.01
+RAMP_STEPS = 8
+CHUNK = 12
+WIDTH_BANDS = {"nmos": (0.30, 0.74), "pmos": (0.30, 1.12)}
+ROLES = ("input_nmos", "input_pmos", "output_nmos", "output_pmos")
+
+
+@dataclass(frozen=True)
+class Condition:
+    process: str
+    vdd: float
+    temp: int
+
+    @property
+    def label(self) -> str:
+        return f"{self.process} {self.vdd:.2f} V {self.temp} C"
+
+
+CONDITIONS = tuple(
+    Condition(process, vdd, temp)
+    for process in spice.PROCESSES
+    for vdd in VOLTAGES
+    for temp in TEMPERATURES
+)
+
+
+@dataclass(frozen=True)
+class State:
+    name: str
+    levels: dict[str, int]
+    side: str
+    start: int | None = None
+
+    def nets(self) -> dict[str, str]:
+        # Ramp the inputs that leave the start level, so that a held state is reached by continuation
+        nets = {}
+        for pin, level in self.levels.items():
+            if self.start is None or level == self.start:
+                nets[pin] = "vdd" if level else "vss"
+            else:
+                nets[pin] = "up" if level else "down"
+        return nets
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    inputs: tuple[str, ...]
+    output: str
+
+    @property
+    def states(self) -> tuple[State, ...]:
+        if self.kind == "voter":
+            return self._voter_states()
+        return self._celement_states()
+
+    def _voter_states(self) -> tuple[State, ...]:
+        # One wrong input against the others, each way
+        states = []
+        for wrong in self.inputs:
+            low = {pin: int(pin != wrong) for pin in self.inputs}
+            high = {pin: int(pin == wrong) for pin in self.inputs}
+            states.append(State(f"low_{wrong.lower()}", low, "low"))
+            states.append(State(f"high_{wrong.lower()}", high, "high"))
+        return tuple(states)
+
+    def _celement_states(self) -> tuple[State, ...]:
+        # Every input state, and both stored states where the inputs differ
+        states = []
+        for values in itertools.product((0, 1), repeat=len(self.inputs)):
+            levels = dict(zip(self.inputs, values))
+            tag = "".join(f"{pin.lower()}{value}" for pin, value in levels.items())
+            if all(values):
+                states.append(State(f"low_{tag}", levels, "low"))
+            elif not any(values):
+                states.append(State(f"high_{tag}", levels, "high"))
+            else:
+                states.append(State(f"low_{tag}_hold", levels, "low", start=1))
+                states.append(State(f"high_{tag}_hold", levels, "high", start=0))
+        return tuple(states)
+
+
+CELLS = {
+    "esmaj_atmr_1": Cell("esmaj_atmr_1", "voter", ("A", "B", "C"), "X"),
+    "esmaj_cel2_1": Cell("esmaj_cel2_1", "celement", ("A", "B"), "Q"),
+}
+
+
+@dataclass(frozen=True)
+class Levels:
+    low: float
+    low_state: str
+    high: float
+    high_state: str
+    switch: float
+
+    @property
+    def margin(self) -> float:
+        return min(self.switch - self.low, self.high - self.switch)
+
+
+def least_margin(rows):
+    # Pick the row with the least margin, the first one on a tie
+    worst = None
+    for key, margin in rows:
+        if worst is None or margin < worst[1]:
+            worst = (key, margin)
+    if worst is None:
+        raise ValueError("no margins to compare")
+    return worst
+
+
+def combine(cell: Cell, qb: dict[str, float], switch: float) -> Levels:
+    # Take the worst level on each side
+    lows = [(qb[state.name], state.name) for state in cell.states if state.side == "low"]
+    highs = [(qb[state.name], state.name) for state in cell.states if state.side == "high"]
+    low, low_state = max(lows)
+    high, high_state = min(highs)
+    return Levels(low, low_state, high, high_state, switch)
+
+
+def role(device: spice.Device, node: str) -> str:
+    stage = "output" if device.gate.lower() == node else "input"
+    kind = "nmos" if "nmos" in device.model else "pmos"
+    return f"{stage}_{kind}"
+
+
+def resize(subcircuit: spice.Subcircuit, name: str, node: str, widths: dict[str, float]) -> spice.Subcircuit:
+    # Rewrite the widths of the devices whose role is given
+    lines = []
+    for line in subcircuit.lines:
+        if spice.is_mos_line(line):
+            width = widths.get(role(spice.parse_device(line), node))
+            if width is not None:
+                line = set_width(line, width)
+        lines.append(line)
+    return spice.Subcircuit(name, subcircuit.ports, tuple(lines))
+
+
+def set_width(line: str, width: float) -> str:
+    new, count = re.subn(r"(?i)\bw=\S+", f"w={width:.2f}u", line, count=1)
+    if count != 1:
+        raise ValueError(f"no width on {line!r}")
+    return new
+
+
+def instance(cell: Cell, subcircuit: spice.Subcircuit, name: str, inputs: dict[str, str], output: str) -> str:
+    # Connect the ports by name
+    nets = []
+    for port in subcircuit.ports:
+        key = port.upper()
+        if key in inputs:
+            nets.append(inputs[key])
+        elif key == cell.output:
+            nets.append(output)
+        elif key in ("VDD", "VSS"):
+            nets.append(key.lower())
+        else:
+            raise spice.SimulationError(f"port {port} of {subcircuit.name} is not known for {cell.name}")
+    return f"{name} {' '.join(nets)} {subcircuit.name}"
+
+
+def deck(cell: Cell, conditions: list[Condition], definitions: str, node: str,
+         contention: dict[str, spice.Subcircuit], switching: dict[str, spice.Subcircuit]):
+    # Write the netlist part for one process corner
+    process = conditions[0].process
+    if any(condition.process != process for condition in conditions):
+        raise ValueError("one deck holds one process corner")
+    lines = [
+        f"{cell.name} sizing at {process}, " + ", ".join(c.label for c in conditions),
+        spice.model_lines(process).rstrip(),
+        definitions.rstrip(),
+        f"vdd vdd 0 {conditions[0].vdd}",
+        "vss vss 0 0",
+        "vramp up 0 0",
+        "edown down 0 vdd up 1",
+    ]
+    for tag, subcircuit in contention.items():
+        for state in cell.states:
+            lines.append(instance(cell, subcircuit, f"x{state.name}_{tag}", state.nets(), f"out_{state.name}_{tag}"))
+    for tag, subcircuit in switching.items():
+        low = {pin: "vss" for pin in cell.inputs}
+        lines.append(instance(cell, subcircuit, f"xswitch_{tag}", low, f"sw_{tag}"))
+        lines.append(f"vtie_{tag} up xswitch_{tag}.{node} 0")
+
+    # Keep only the measured vectors, because a large plot makes every let slow
+    saved = ["v(up)"] + [f"v(x{state.name}_{tag}.{node})" for tag in contention for state in cell.states]
+    saved += [f"v(sw_{tag})" for tag in switching]
+    lines += [".control", "save " + " ".join(saved)]
+
+    # Ramp once per condition, then read QB at the ramp's end and the switching points
+    names = []
+    steps = RAMP_STEPS if any(state.start is not None for state in cell.states) else 1
+    for k, condition in enumerate(conditions):
+        step = DC_STEP if switching else condition.vdd / steps
+        lines += [
+            f"alter vdd dc={condition.vdd}",
+            f"option temp={condition.temp}",
+            f"dc vramp 0 {condition.vdd} {step:.6g}",
+            "let last = length(v(up)) - 1",
+            f"let ramp_{k} = v(up)[last]",
+            f"print ramp_{k}",
+        ]
+        names.append(f"ramp_{k}")
+        for tag in contention:
+            for state in cell.states:
+                figure = f"qb_{state.name}_{tag}_{k}"
+                lines += [f"let {figure} = v(x{state.name}_{tag}.{node})[last]", f"print {figure}"]
+                names.append(figure)
+        for tag in switching:
+            figure = f"vsw_{tag}_{k}"
+            lines.append(f"meas dc {figure} when v(sw_{tag})={condition.vdd / 2:.6g} fall=1")
+            names.append(figure)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def simulate(cell: Cell, conditions: list[Condition], definitions: str, node: str,
+             contention: dict[str, spice.Subcircuit], switching: dict[str, spice.Subcircuit],
+             folder: Path) -> dict[Condition, dict[str, float]]:
+    # Run one deck and sort its figures by condition
+    body, names = deck(cell, conditions, definitions, node, contention, switching)
+    figures = spice.run(body, folder, names)
+    results = {}
+    for k, condition in enumerate(conditions):
+        if abs(figures[f"ramp_{k}"] - condition.vdd) > 1e-6:
+            raise spice.SimulationError(f"the ramp ended at {figures[f'ramp_{k}']} V, not {condition.vdd} V, in {folder}")
+        suffix = f"_{k}"
+        results[condition] = {
+            name[: -len(suffix)]: figures[name] for name in names if name.endswith(suffix)
+        }
+    return results
+
+
+def definitions(path: Path) -> str:
+    # Take the whole netlist in ngspice form, without an .end card
+    text = spice.to_ngspice(Path(path).read_text())
+    return "\n".join(line for line in text.splitlines() if line.strip().lower() != ".end")
+
+
+def parallel(jobs: int, function, items):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        yield from pool.map(function, items)
+
+
+def checked_subcircuit(cell: Cell, netlist: Path, node: str) -> spice.Subcircuit:
+    subcircuit = spice.read_subcircuit(netlist, cell.name)
+    if node not in subcircuit.nodes:
+        raise spice.SimulationError(f"node {node} is not in {cell.name} of {netlist}")
+    return subcircuit
+
+
+def evaluate(cell: Cell, netlist: Path, node: str, conditions: list[Condition], folder: Path) -> list[Levels]:
+    # Run conditions of one process corner on the netlist's own cell
+    subcircuit = checked_subcircuit(cell, netlist, node)
+    stage = {"0": subcircuit}
+    results = simulate(cell, conditions, definitions(netlist), node, stage, stage, folder)
+    levels = []
+    for condition in conditions:
+        figures = results[condition]
+        qb = {state.name: figures[f"qb_{state.name}_0"] for state in cell.states}
+        levels.append(combine(cell, qb, figures["vsw_0"]))
+    return levels
+
+
+def sweep(cell: Cell, netlist: Path, node: str, work: Path, jobs: int):
+    # Run one deck per process corner and supply, with its three temperatures
+    checked_subcircuit(cell, netlist, node)
+    groups = [[c for c in CONDITIONS if (c.process, c.vdd) == key]
+              for key in dict.fromkeys((c.process, c.vdd) for c in CONDITIONS)]
+
+    def run_group(group):
+        return evaluate(cell, netlist, node, group, work / f"{group[0].process}_{group[0].vdd:.2f}V")
+
+    for group, levels in zip(groups, parallel(jobs, run_group, groups)):
+        yield from zip(group, levels)
+
+
+def report_sweep(cell: Cell, netlist: Path, node: str, work: Path, jobs: int):
+    start = time.monotonic()
+    print(f"{cell.name} from {netlist}, node {node}, {len(CONDITIONS)} conditions on {jobs} jobs", flush=True)
+    print(f"{'process':8} {'vdd_v':>6} {'temp_c':>6} {'qb_low_mv':>10} {'state':>14} "
+          f"{'qb_high_mv':>10} {'state':>14} {'switch_mv':>10} {'margin_mv':>10}", flush=True)
+
+    # Print each condition as it completes
+    margins = []
+    for condition, levels in sweep(cell, netlist, node, work, jobs):
+        print(f"{condition.process:8} {condition.vdd:6.2f} {condition.temp:6d} "
+              f"{levels.low * 1e3:10.1f} {levels.low_state:>14} {levels.high * 1e3:10.1f} "
+              f"{levels.high_state:>14} {levels.switch * 1e3:10.1f} {levels.margin * 1e3:10.1f}", flush=True)
+        margins.append((condition, levels.margin))
+
+    # Print the least margin
+    condition, margin = least_margin(margins)
+    print(f"least margin {margin * 1e3:.1f} mV at {condition.label}")
+    figure = "contention_mv" if cell.kind == "voter" else "margin_mv"
+    print(f"{figure} = {margin * 1e3:.1f}")
+    print(f"wall time {time.monotonic() - start:.1f} s")
+
+
+def widths_of(subcircuit: spice.Subcircuit, node: str) -> dict[str, float]:
+    # Read the one width of each role
+    found: dict[str, set[float]] = {}
+    for device in subcircuit.devices:
+        found.setdefault(role(device, node), set()).add(parse_width(device.parameters["w"]))
+    widths = {}
+    for key, values in found.items():
+        if len(values) != 1:
+            raise ValueError(f"{subcircuit.name} has several {key} widths, so give a grid for them")
+        widths[key] = values.pop()
+    return widths
+
+
+def parse_width(text: str) -> float:
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)(u|n)?", text.lower())
+    if not match:
+        raise ValueError(f"cannot read width {text!r}")
+    value = float(match.group(1))
+    if match.group(2) == "n":
+        return value / 1000
+    if match.group(2) == "u":
+        return value
+    return value * 1e6
+
+
+def grid(text: str) -> list[float]:
+    # Read "0.30,0.42" or "0.30:1.12:0.02"
+    if ":" in text:
+        first, last, step = (float(part) for part in text.split(":"))
+        count = int(round((last - first) / step))
+        return [round(first + i * step, 2) for i in range(count + 1)]
+    return [round(float(part), 2) for part in text.split(",")]
+
+
+def check_band(key: str, width: float):
+    low, high = WIDTH_BANDS[key.split("_")[1]]
+    if not low - 1e-9 <= width <= high + 1e-9:
+        raise ValueError(f"{key} width {width:.2f} um is outside {low:.2f} to {high:.2f} um")
+
+
+def chunks(items: dict, size: int) -> list[dict]:
+    keys = list(items)
+    return [{key: items[key] for key in keys[i:i + size]} for i in range(0, len(keys), size)]
+
+
+def explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int, grids: dict[str, list[float]]):
+    # Build one variant per input stage and per output stage
+    base = checked_subcircuit(cell, netlist, node)
+    for key, values in grids.items():
+        for width in values:
+            check_band(key, width)
+    inputs = list(itertools.product(grids["input_nmos"], grids["input_pmos"]))
+    outputs = list(itertools.product(grids["output_nmos"], grids["output_pmos"]))
+    contention = {
+        str(k): resize(base, f"{cell.name}_in{k}", node, {"input_nmos": n, "input_pmos": p})
+        for k, (n, p) in enumerate(inputs)
+    }
+    switching = {
+        str(k): resize(base, f"{cell.name}_out{k}", node, {"output_nmos": n, "output_pmos": p})
+        for k, (n, p) in enumerate(outputs)
+    }
+
+    # Split the contention copies into small decks, one process corner each,
+    # because the kit's device subcircuits take most of the run time to expand
+    tasks = []
+    for process in spice.PROCESSES:
+        for k, part in enumerate(chunks(contention, CHUNK)):
+            tasks.append((process, f"contention_{k}", part, {}))
+        tasks.append((process, "switching", {}, switching))
+
+    def run_task(task):
+        process, name, stage_in, stage_out = task
+        conditions = [c for c in CONDITIONS if c.process == process]
+        text = spice.to_ngspice("".join(v.text() for v in [*stage_in.values(), *stage_out.values()]))
+        return simulate(cell, conditions, text, node, stage_in, stage_out, work / process / name)
+
+    figures: dict[Condition, dict[str, float]] = {}
+    for done, results in enumerate(parallel(jobs, run_task, tasks), start=1):
+        print(f"  deck {done} of {len(tasks)} done", flush=True)
+        for condition, values in results.items():
+            figures.setdefault(condition, {}).update(values)
+
+    # Combine every input stage with every output stage
+    candidates = []
+    for (i, (in_n, in_p)), (j, (out_n, out_p)) in itertools.product(enumerate(inputs), enumerate(outputs)):
+        rows = []
+        for condition in CONDITIONS:
+            qb = {state.name: figures[condition][f"qb_{state.name}_{i}"] for state in cell.states}
+            rows.append((condition, combine(cell, qb, figures[condition][f"vsw_{j}"]).margin))
+        condition, margin = least_margin(rows)
+        widths = {"input_nmos": in_n, "input_pmos": in_p, "output_nmos": out_n, "output_pmos": out_p}
+        candidates.append((widths, margin, condition))
+    return candidates
+
+
+def pick(candidates, target: float):
+    # Take the least input width that meets the target, then the largest margin
+    passing = [c for c in candidates if c[1] >= target]
+    if not passing:
+        return None
+    return min(passing, key=lambda c: (
+        round(c[0]["input_nmos"] + c[0]["input_pmos"], 2),
+        -c[1],
+        round(c[0]["output_nmos"] + c[0]["output_pmos"], 2),
+    ))
+
+
+def write_widths(netlist: Path, cell: Cell, node: str, widths: dict[str, float]):
+    # Rewrite only the w= values inside the cell
+    lines = netlist.read_text().splitlines(keepends=True)
+    inside = False
+    for index, line in enumerate(lines):
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.name.lower():
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and spice.is_mos_line(line):
+            lines[index] = set_width(line, widths[role(spice.parse_device(line), node)])
+    netlist.write_text("".join(lines))
+
+
+def report_explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int,
+                   grids: dict[str, list[float]], target: float, write: bool):
+    start = time.monotonic()
+    count = 1
+    for values in grids.values():
+        count *= len(values)
+    print(f"{cell.name} from {netlist}: {count} candidates over {len(CONDITIONS)} conditions on {jobs} jobs", flush=True)
+    candidates = explore(cell, netlist, node, work, jobs, grids)
+
+    # Print every candidate, the smallest first
+    print(f"{'input_nmos':>10} {'input_pmos':>10} {'output_nmos':>11} {'output_pmos':>11} {'margin_mv':>10}  condition")
+    for widths, margin, condition in sorted(candidates, key=lambda c: tuple(c[0][key] for key in ROLES)):
+        print(f"{widths['input_nmos']:10.2f} {widths['input_pmos']:10.2f} {widths['output_nmos']:11.2f} "
+              f"{widths['output_pmos']:11.2f} {margin * 1e3:10.1f}  {condition.label}")
+
+    # Print the best and the pick
+    best = max(candidates, key=lambda c: c[1])
+    print("best " + " ".join(f"{key}={best[0][key]:.2f}" for key in ROLES)
+          + f" margin {best[1] * 1e3:.1f} mV at {best[2].label}")
+    chosen = pick(candidates, target)
+    if chosen is None:
+        print(f"no candidate reaches {target * 1e3:.0f} mV")
+    else:
+        print("pick " + " ".join(f"{key}={chosen[0][key]:.2f}" for key in ROLES)
+              + f" margin {chosen[1] * 1e3:.1f} mV at {chosen[2].label}")
+        if write:
+            write_widths(netlist, cell, node, chosen[0])
+            print(f"wrote the pick into {netlist}")
+    print(f"wall time {time.monotonic() - start:.1f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m esmaj.sizing", description="Contention margin sweep over 45 conditions")
+    parser.add_argument("--cell", default="esmaj_atmr_1", choices=sorted(CELLS))
+    parser.add_argument("--netlist", type=Path, help="CDL or SPICE netlist that holds the cell (default: its schematic)")
+    parser.add_argument("--node", default="qb", help="inner node that the input stage drives (default: qb)")
+    parser.add_argument("--work", type=Path, help="run folder (default: build/sizing/CELL)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--explore", action="store_true", help="sweep candidate widths instead of the netlist's own")
+    for key in ROLES:
+        parser.add_argument("--" + key.replace("_", "-"), help="widths in um, as 0.30,0.42 or 0.30:1.12:0.02")
+    parser.add_argument("--target", type=float, default=140.0, help="margin in mV that a pick must reach (default: 140)")
+    parser.add_argument("--write", action="store_true", help="write the pick's widths into the netlist")
+    arguments = parser.parse_args(argv)
+
+    cell = CELLS[arguments.cell]
+    netlist = arguments.netlist or ROOT / "cells" / cell.name / f"{cell.name}.cdl"
+    node = arguments.node.lower()
+    mode = "explore" if arguments.explore else "sweep"
+    work = arguments.work or ROOT / "build" / "sizing" / cell.name / mode
+
+    try:
+        if not arguments.explore:
+            report_sweep(cell, netlist, node, work, arguments.jobs)
+            return 0
+
+        # Default each missing grid to the netlist's own width
+        grids = {key: grid(getattr(arguments, key)) for key in ROLES if getattr(arguments, key)}
+        if len(grids) < len(ROLES):
+            own = widths_of(spice.read_subcircuit(netlist, cell.name), node)
+            grids = {key: grids.get(key, [own[key]]) for key in ROLES}
+        report_explore(cell, netlist, node, work, arguments.jobs, grids, arguments.target / 1e3, arguments.write)
+        return 0
+    except (spice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,303 @@
+"""Verilog model writer"""
+
+import argparse
+import itertools
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from esmaj.views.readers import ViewError
+from esmaj.views.schematic import SUPPLIES, read_ports
+
+
+@dataclass(frozen=True)
+class CellFunction:
+    output: str
+    function: str
+    description: str
+
+
+# Functions in Liberty syntax (! & | and parentheses). A function that names its
+# own output is a next-state function, and the cell holds that state.
+FUNCTIONS = {
+    "esmaj_atmr_1": CellFunction("X", "(A&B) | (A&C) | (B&C)", "Majority of three inputs (ATMR voter)"),
+    "esmaj_cel2_1": CellFunction("Q", "(A&B) | (Q&(A|B))", "Two-input C-element, holds Q while A and B differ"),
+}
+START_VALUE = 0
+
+
+@dataclass(frozen=True)
+class Arc:
+    input: str
+    output: str
+    rise: float = 0.0
+    fall: float = 0.0
+
+
+def parse(function):
+    """Parse a Liberty function into nested tuples: ("var", name), ("not", x), ("and", [...]), ("or", [...])."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|\S", function)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal position
+        token = peek()
+        if token is None or (expected is not None and token != expected):
+            raise ViewError(f"function '{function}': expected {expected or 'more'} at token {position + 1}")
+        position += 1
+        return token
+
+    def expression(operator, lower):
+        terms = [lower()]
+        while peek() == operator:
+            take(operator)
+            terms.append(lower())
+        return terms[0] if len(terms) == 1 else ("and" if operator == "&" else "or", terms)
+
+    def disjunction():
+        return expression("|", conjunction)
+
+    def conjunction():
+        return expression("&", negation)
+
+    def negation():
+        if peek() == "!":
+            take("!")
+            return ("not", negation())
+        if peek() == "(":
+            take("(")
+            inner = disjunction()
+            take(")")
+            return inner
+        token = take()
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            raise ViewError(f"function '{function}': unexpected '{token}'")
+        return ("var", token)
+
+    tree = disjunction()
+    if peek() is not None:
+        raise ViewError(f"function '{function}': unexpected '{peek()}'")
+    return tree
+
+
+def variables(tree):
+    if tree[0] == "var":
+        return {tree[1]}
+    if tree[0] == "not":
+        return variables(tree[1])
+    return set().union(*(variables(term) for term in tree[1]))
+
+
+def evaluate(tree, values):
+    """Evaluate a parsed function for values {name: 0 or 1}."""
+    kind = tree[0]
+    if kind == "var":
+        return values[tree[1]]
+    if kind == "not":
+        return 1 - evaluate(tree[1], values)
+    results = [evaluate(term, values) for term in tree[1]]
+    return int(all(results)) if kind == "and" else int(any(results))
+
+
+def cell_function(cell):
+    if cell not in FUNCTIONS:
+        raise ViewError(f"{cell}: no function in esmaj.views.verilog.FUNCTIONS")
+    return FUNCTIONS[cell]
+
+
+def next_state(cell, values):
+    """Return the output of a cell for input values, with the stored output under its own name."""
+    return evaluate(parse(cell_function(cell).function), values)
+
+
+def model_ports(cell, cdl_path):
+    """Return the output, the inputs in schematic order and the module port order, checked against the function."""
+    function = cell_function(cell)
+    ports = [(port, direction) for port, direction in read_ports(cdl_path, cell) if port not in SUPPLIES]
+    outputs = [port for port, direction in ports if direction == "O"]
+    inputs = [port for port, direction in ports if direction == "I"]
+    other = [port for port, direction in ports if direction not in "IO"]
+
+    # Check the function against the schematic
+    used = variables(parse(function.function)) - {function.output}
+    if other:
+        raise ViewError(f"{cell}: the model has no bidirectional signal ports ({', '.join(other)})")
+    if outputs != [function.output]:
+        raise ViewError(f"{cell}: the function drives {function.output}, the schematic's outputs are {', '.join(outputs)}")
+    if used != set(inputs):
+        raise ViewError(f"{cell}: the function reads {', '.join(sorted(used))}, the schematic's inputs are {', '.join(inputs)}")
+    return function.output, inputs, [port for port, _ in ports]
+
+
+def gate_lines(tree, output):
+    """Return wire names and primitive gate lines that drive output with the function."""
+    wires = []
+    lines = []
+
+    def drive(node, target):
+        kind = node[0]
+        if kind == "var":
+            lines.append(f"buf ({target}, {node[1]});")
+            return
+        terms = [node[1]] if kind == "not" else node[1]
+        names = []
+        for term in terms:
+            if term[0] == "var":
+                names.append(term[1])
+            else:
+                wire = f"int_fwire_{len(wires)}"
+                wires.append(wire)
+                names.append(wire)
+                drive(term, wire)
+        lines.append(f"{kind} ({target}, {', '.join(names)});")
+
+    drive(tree, output)
+    return wires, lines
+
+
+def udp_lines(name, tree, output, inputs):
+    """Return a sequential UDP that holds output and follows the next-state function from START_VALUE."""
+    lines = [
+        f"primitive {name} ({output}, {', '.join(inputs)});",
+        f"\toutput {output};",
+        f"\treg {output};",
+        f"\tinput {', '.join(inputs)};",
+        "",
+        f"\tinitial {output} = 1'b{START_VALUE};",
+        "",
+        "\ttable",
+        f"\t//\t{' '.join(inputs)} : {output} : {output}+",
+    ]
+
+    # Enumerate inputs over 0, 1 and x, and keep rows whose every 0/1 completion agrees
+    for vector in itertools.product("01x", repeat=len(inputs)):
+        outcomes = {}
+        for state in (0, 1):
+            results = set()
+            choices = [(0, 1) if value == "x" else (int(value),) for value in vector]
+            for completion in itertools.product(*choices):
+                results.add(evaluate(tree, dict(zip(inputs, completion), **{output: state})))
+            outcomes[state] = results.pop() if len(results) == 1 else None
+        row = "\t\t" + " ".join(vector)
+        if outcomes[0] == 0 and outcomes[1] == 1:
+            lines.append(f"{row} : ? : -;")
+        elif outcomes[0] is not None and outcomes[0] == outcomes[1]:
+            lines.append(f"{row} : ? : {outcomes[0]};")
+        else:
+            for state in (0, 1):
+                if outcomes[state] is not None:
+                    value = "-" if outcomes[state] == state else outcomes[state]
+                    lines.append(f"{row} : {state} : {value};")
+    lines += ["\tendtable", "endprimitive"]
+    return lines
+
+
+def delay_text(value):
+    text = f"{value:.4f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def specify_lines(arcs):
+    """Return a specify block with one rise and fall delay pair (ns) for each arc."""
+    lines = ["\tspecify"]
+    for arc in arcs:
+        delays = f"({delay_text(arc.rise)},{delay_text(arc.fall)})"
+        for edge in ("posedge", "negedge"):
+            lines.append(f"\t\t({edge} {arc.input} => ({arc.output} : {arc.input})) = {delays};")
+    lines.append("\tendspecify")
+    return lines
+
+
+def format_model(cell, cdl_path, command, arcs=None):
+    output, inputs, port_order = model_ports(cell, cdl_path)
+    function = cell_function(cell)
+    tree = parse(function.function)
+    stateful = output in variables(tree)
+    if arcs is None:
+        arcs = [Arc(port, output) for port in inputs]
+
+    # Write the header in the kit's form
+    lines = [
+        f"// Written by {command}",
+        "// Do not edit, rebuild it with the same command.",
+        "",
+        "`timescale 1ns/10ps",
+    ]
+
+    # Write the state table ahead of the cell
+    primitive = f"{cell}_state"
+    if stateful:
+        lines += [""] + udp_lines(primitive, tree, output, inputs) + [""]
+
+    # Write the module and its function
+    lines += [
+        "`celldefine",
+        "//*****************************************************************",
+        "//   technology       : SG13G2",
+        f"//   module name      : {cell}",
+        f"//   cell_description : {function.description}",
+        f"//   function         : {output}{'+' if stateful else ''} = {function.function}",
+        "//*****************************************************************",
+        "",
+        f"module {cell} ({', '.join(port_order)});",
+        "",
+        f"\toutput {output};",
+        f"\tinput {', '.join(inputs)};",
+        "",
+        "\t// Function",
+        "",
+    ]
+    if stateful:
+        lines.append(f"\t{primitive} ({output}, {', '.join(inputs)});")
+    else:
+        wires, gates = gate_lines(tree, output)
+        if wires:
+            lines.append(f"\twire {', '.join(wires)};")
+        lines += [f"\t{gate}" for gate in gates]
+
+    # Write the timing
+    lines += ["", "\t// Timing"] + specify_lines(arcs)
+    lines += ["", "endmodule", "`endcelldefine"]
+    return "\n".join(lines) + "\n"
+
+
+def command_line(cells_dir, out, cell):
+    return f"python -m esmaj.views.verilog --cells-dir {cells_dir} --out {out} {cell}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m esmaj.views.verilog", description="Write a Verilog model for each cell.")
+    parser.add_argument("--cells-dir", default="cells", help="folder of NAME/NAME.cdl schematics (default cells)")
+    parser.add_argument("--out", required=True, help="folder to write NAME.v into")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    arguments = parser.parse_args(argv)
+
+    # Build every model before writing any
+    models = {}
+    errors = []
+    for cell in sorted(set(arguments.cells)):
+        command = command_line(arguments.cells_dir, arguments.out, cell)
+        try:
+            models[cell] = format_model(cell, Path(arguments.cells_dir) / cell / f"{cell}.cdl", command)
+        except ViewError as error:
+            errors.append(str(error))
+    if errors:
+        for error in errors:
+            print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Write the models
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell, text in models.items():
+        (out / f"{cell}.v").write_text(text)
+        print(f"wrote {out / f'{cell}.v'}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+// Written by python -m esmaj.views.verilog --cells-dir cells --out verilog esmaj_cel2_1
+// Do not edit, rebuild it with the same command.
+
+`timescale 1ns/10ps
+
+primitive esmaj_cel2_1_state (Q, A, B);
+	output Q;
+	reg Q;
+	input A, B;
+
+	initial Q = 1'b0;
+
+	table
+	//	A B : Q : Q+
+		0 0 : ? : 0;
+		0 1 : ? : -;
+		0 x : 0 : -;
+		1 0 : ? : -;
+		1 1 : ? : 1;
+		1 x : 1 : -;
+		x 0 : 0 : -;
+		x 1 : 1 : -;
+	endtable
+endprimitive
+
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : esmaj_cel2_1
+//   cell_description : Two-input C-element, holds Q while A and B differ
+//   function         : Q+ = (A&B) | (Q&(A|B))
+//*****************************************************************
+
+module esmaj_cel2_1 (Q, A, B);
+
+	output Q;
+	input A, B;
+
+	// Function
+
+	esmaj_cel2_1_state (Q, A, B);
+
+	// Timing
+	specify
+		(posedge A => (Q : A)) = (0.0,0.0);
+		(negedge A => (Q : A)) = (0.0,0.0);
+		(posedge B => (Q : B)) = (0.0,0.0);
+		(negedge B => (Q : B)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine

@@ -1,7 +1,9 @@
 # Esmaj flow
 
 PYTHON ?= python3.11
+LAYOUT_PYTHON ?= python3.12
 VENV := .venv
+LAYOUT_VENV := .venv-layout
 PY := $(VENV)/bin/python
 BUILD := build
 CELLS := esmaj_atmr_1 esmaj_cel2_1
@@ -14,17 +16,23 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
 all: lef verilog
 
-# Python environment with the pinned lclayout and klayout
+# Python environment of the project, with the pinned lclayout and klayout
 $(VENV)/installed: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --no-cache-dir --constraint constraints.txt -e '.[test]'
 	touch $@
 
-venv: $(VENV)/installed
+# lclayout's own environment on Python 3.12, where its routes are repeatable
+$(LAYOUT_VENV)/installed: constraints.txt
+	$(LAYOUT_PYTHON) -m venv $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/python -m pip install --quiet --no-cache-dir --constraint constraints.txt lclayout klayout
+	touch $@
+
+venv: $(VENV)/installed $(LAYOUT_VENV)/installed
 
 # Route each cell from its committed positions
 .SECONDEXPANSION:
-$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/placement.json $(LAYOUT_SOURCES) $(VENV)/installed
+$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/placement.json $(LAYOUT_SOURCES) $(VENV)/installed $(LAYOUT_VENV)/installed
 	$(PY) -m esmaj.layout route $* --build $(BUILD)
 
 layout: $(GDS)

@@ -76,3 +76,67 @@ Findings on the architecture
      - TMR baselines of three kit latches or flops with the NAND voter; the paper's figures are printed only beside those.
      - doc/comparison.md, with the comparison study
      - not yet
+
+Findings on the layout flow
+---------------------------
+
+The layout flow departs from the architecture in a few places: the committed placement holds the net placed on each device's left and a source-drain flip beside its position, the cell is finished on the template after lclayout, small metal is grown after routing, a diffusion step is cut back, the GatPoly and Metal1 spaces given to lclayout are widened, Metal2 is allowed at a high cost, and lclayout runs on Python 3.12. That plan was given to a reviewer who had no part in it, together with the locked limits and the architecture. Each finding below was shown by a run on copies of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - lclayout's routes depended on the interpreter. The same committed placement of esmaj_atmr_1 routed in 14 iterations on the project's Python 3.11.7 and did not route in 1000 iterations (22 min 48 s) on another build of Python 3.11. With address randomisation on, three runs on 3.11.7 gave three layouts, which would break the LEF held equal to its rebuild.
+     - blocker
+     - lclayout runs in its own environment on Python 3.12 (.venv-layout), where the hash of None is a constant, with a fixed string hash seed. esmaj.layout refuses an lclayout on an older Python. Routing the two cells again into another folder gave the same geometry on every layer.
+     - tests/test_layout.py (two source-drain rewrites must give the clean layout, and an lclayout on Python 3.11 is refused); signoff's rebuilt check on lef/esmaj.lef
+     - covered
+   * - L2
+     - Running lclayout under ``setarch --addr-no-randomize``, the first fix of L1, fails every cell where the personality call is refused or setarch is missing, once with an uncaught traceback.
+     - major
+     - setarch is no longer used (L1).
+     - L1's cover
+     - covered
+   * - L3
+     - Three of six routes of the same placement, on other interpreters, failed the kit's DRC: two GatPoly pads of QB 0.04 um apart (Gat.b) and two 0.26 um Metal1 pads 0.15 um apart (M1.b). lclayout judges a pad as if it were a wire.
+     - major
+     - The GatPoly space given to lclayout is Gat.b + Cnt.d / 2, and the Metal1 space M1.b plus the largest pad's reach beyond a wire. The routes are now repeatable (L1), and every cell is judged by signoff's drc on each build.
+     - signoff's drc and abutment checks in .ci/run
+     - covered for the two cells
+   * - L4
+     - With only a flip flag, writing a device's source and drain the other way round (``MN4 VSS QB X VSS``) flipped it in the layout, and the route failed after 1000 iterations. Renaming a net on shared diffusion (``MN1 X A VSS``) failed lclayout's LVS, and swapping gates on one row only did not route. A fault build that fails is no catch.
+     - major
+     - The committed placement keeps the net placed on each device's left, which decides over the flip flag. The faults that change source or drain nets come with esmaj_atmrst_1 and esmaj_atmrl_1, whose fault builds must route from the committed positions or carry a placement of their own.
+     - tests/test_layout.py (MP1 and MN4 written the other way round give the clean layout; inputs A and B swapped rebuild); signoff's faults check with the first faults
+     - covered for rewrites; not yet for the faults
+   * - L5
+     - A route that cannot settle ran the full 1000 iterations, 20 to 23 minutes for the 8-device voter, a third of the CI budget on one fault.
+     - major
+     - A build routes with at most 200 iterations. The committed cells settle in 2 and 24 iterations.
+     - the step times printed by .ci/run
+     - covered
+   * - L6
+     - Centring lclayout's content in whole sites can leave Metal1 5 nm from a side for 15 and 31 placement columns, so a flipped neighbour would be 10 nm away.
+     - major
+     - The cell is widened by one more site while any Activ, GatPoly, Metal1 or Metal2 shape comes closer to a side than half its space rule.
+     - signoff's abutment check on every cell; no committed cell needed the extra site
+     - covered
+   * - L7
+     - A 0.26 um pad at x = 0.17 um, boxed above and below, grew left to 0.08 um from the side.
+     - minor
+     - Metal growth keeps half the space rule to both sides.
+     - signoff's abutment check
+     - covered
+   * - L8
+     - lclayout's process imported esmaj from the editable install, not from the tree that called it, so a copy of the project (a fault build) mixed two trees.
+     - minor
+     - lclayout runs with the calling tree first on PYTHONPATH, and lclayout's environment has no esmaj installed.
+     - signoff's faults check, which builds in copies, with the first faults
+     - not yet

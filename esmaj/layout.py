@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import os
-import platform
 import re
 import subprocess
 import sys
@@ -27,7 +26,14 @@ MODEL_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PLACEMENT_VERSION = 1
 PLACE_CANDIDATES = 20
 PLACE_ROUTE_ITERATIONS = 100
-ROUTE_ITERATIONS = 1000
+ROUTE_ITERATIONS = 200
+
+# lclayout runs in its own environment on Python 3.12 or later
+# Its router orders sets of nodes that hold None. Before Python 3.12 the hash of
+# None is its address, so the routes changed from run to run and between builds
+# of the interpreter.
+LCLAYOUT = Path(os.environ.get("ESMAJ_LCLAYOUT", ROOT / ".venv-layout" / "bin" / "lclayout"))
+LCLAYOUT_PYTHON = (3, 12)
 
 
 class LayoutError(RuntimeError):
@@ -146,14 +152,29 @@ def positions_from_lclayout(data, transistors):
     return positions
 
 
+def lclayout_python():
+    # Insist that lclayout's interpreter hashes None to a constant
+    python = LCLAYOUT.parent / "python"
+    if not LCLAYOUT.is_file() or not python.is_file():
+        raise LayoutError("lclayout is not installed at %s; run make venv" % LCLAYOUT)
+    result = subprocess.run([str(python), "-c", "import sys; print(*sys.version_info[:2])"],
+                            capture_output=True, text=True)
+    version = tuple(int(part) for part in result.stdout.split()) if result.returncode == 0 else ()
+    if len(version) != 2 or version < LCLAYOUT_PYTHON:
+        raise LayoutError("lclayout at %s runs on Python %s; its routes are repeatable only on %d.%d or later"
+                          % (LCLAYOUT, ".".join(map(str, version)) or "unknown", *LCLAYOUT_PYTHON))
+
+
 def run_lclayout(cell, netlist, work, placement_file, candidates=1, iterations=ROUTE_ITERATIONS):
     # Run lclayout; an exception or an error line fails the build
+    lclayout_python()
     log = work / "lclayout.log"
-    if log.exists():
-        log.unlink()
+    gds = work / (cell + ".gds")
+    for stale in (log, gds):
+        if stale.exists():
+            stale.unlink()
     command = [
-        "setarch", platform.machine(), "--addr-no-randomize",
-        str(Path(sys.executable).parent / "lclayout"),
+        str(LCLAYOUT),
         "--cell", cell,
         "--netlist", str(netlist),
         "--tech", str(TECH_FILE),
@@ -163,17 +184,14 @@ def run_lclayout(cell, netlist, work, placement_file, candidates=1, iterations=R
         "--route-max-iter", str(iterations),
         "--log", str(log),
     ]
-    # Fix the hash seed and turn off address randomisation
-    # lclayout's router orders sets of nodes that hold None, whose hash in
-    # Python 3.11 is its address, so without both the routes change from run to run.
-    environment = dict(os.environ, PYTHONHASHSEED="0")
+    # Fix the string hash seed and import this tree's esmaj in the technology module
+    environment = dict(os.environ, PYTHONHASHSEED="0", PYTHONPATH=str(ROOT))
     result = subprocess.run(command, cwd=work, capture_output=True, text=True, env=environment)
     text = log.read_text() if log.exists() else ""
     errors = [line for line in text.splitlines() if " ERROR: " in line]
     if result.returncode != 0 or errors:
         tail = "\n".join((errors or text.splitlines()[-5:]) + result.stderr.splitlines()[-5:])
         raise LayoutError("lclayout failed on %s (exit %d):\n%s" % (cell, result.returncode, tail))
-    gds = work / (cell + ".gds")
     if not gds.is_file():
         raise LayoutError("lclayout wrote no layout for %s" % cell)
     return gds
@@ -269,6 +287,16 @@ def grow_small_metal(metal, minimum_area, spacing, keep_out):
     return current
 
 
+def outside(width, height, space):
+    """Stand-ins for the neighbours' metal, half a space beyond each side"""
+    half = _grid(space / 2)
+    reach = height + 2 * space
+    sides = db.Region()
+    sides.insert(db.Box(-half - reach, -reach, -half, height + reach))
+    sides.insert(db.Box(width + half, -reach, width + half + reach, height + reach))
+    return sides
+
+
 def finish(raw_gds, final_gds, cell, rules, layers, template):
     """Widen to whole sites and draw the rails, wells, implant and ties"""
     layout = db.Layout()
@@ -286,7 +314,22 @@ def finish(raw_gds, final_gds, cell, rules, layers, template):
     if outline.empty() or outline.left != 0 or outline.bottom != 0 or outline.height() != template.height:
         raise LayoutError("lclayout outline of %s is %s, not a row cell" % (cell, outline))
     width = int(math.ceil(outline.width() / template.site_width)) * template.site_width
-    shift = db.Trans((width - outline.width()) // 2 // 5 * 5, 0)
+
+    # Keep half of each space rule between the wiring and the cell's sides
+    # lclayout's outline is narrower than whole sites, so centring can leave too
+    # little at the sides; a site is added until every layer clears them.
+    halves = {"Activ": "Act_b", "GatPoly": "Gat_b", "Metal1": "M1_b", "Metal2": "Mn_b"}
+    while True:
+        shift = db.Trans((width - outline.width()) // 2 // 5 * 5, 0)
+        crowded = []
+        for name, rule in halves.items():
+            shapes = region(name).transformed(shift)
+            half = _grid(rules.nm(rule) / 2)
+            if not shapes.is_empty() and (shapes.bbox().left < half or width - shapes.bbox().right < half):
+                crowded.append(name)
+        if not crowded:
+            break
+        width += template.site_width
 
     # Keep the pin labels and drop lclayout's net names on other layers
     labels = []
@@ -347,7 +390,8 @@ def finish(raw_gds, final_gds, cell, rules, layers, template):
     put("Cont", "drawing", contacts)
 
     # Meet the least Metal1 area, then merge with the rails
-    metal = grow_small_metal(metal.merged(), rules.um("M1_d") * 1e6, rules.nm("M1_b"), rails)
+    metal = grow_small_metal(metal.merged(), rules.um("M1_d") * 1e6, rules.nm("M1_b"),
+                             rails + outside(width, template.height, rules.nm("M1_b")))
     metal += rails
     metal.merge()
     put("Metal1", "drawing", metal)
@@ -355,7 +399,8 @@ def finish(raw_gds, final_gds, cell, rules, layers, template):
     # Carry over the Metal2 jumpers, also at their least area
     metal2 = region("Metal2").transformed(shift).merged()
     if not metal2.is_empty():
-        metal2 = grow_small_metal(metal2, rules.um("Mn_d") * 1e6, rules.nm("Mn_b"), db.Region())
+        metal2 = grow_small_metal(metal2, rules.um("Mn_d") * 1e6, rules.nm("Mn_b"),
+                                  outside(width, template.height, rules.nm("Mn_b")))
         put("Metal2", "drawing", metal2)
         put("Via1", "drawing", region("Via1").transformed(shift).merged())
 

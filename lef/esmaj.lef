@@ -144,7 +144,7 @@ MACRO esmaj_cel2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.515 1.035 0.775 1.385 ;
+        RECT 1.025 1.035 1.285 1.385 ;
     END
   END A
   PIN B
@@ -185,23 +185,23 @@ MACRO esmaj_cel2_1
     LAYER Metal1 ;
       RECT 0.24 0.48 0.54 0.78 ;
       RECT 0.24 3 0.54 3.3 ;
-      RECT 1.515 1.74 1.815 2.04 ;
+      RECT 1.515 1.57 1.815 1.87 ;
       RECT 1.585 0.55 2.05 0.76 ;
-      RECT 1.585 0.76 1.745 1.74 ;
-      RECT 1.585 2.04 1.745 3.02 ;
+      RECT 1.585 0.76 1.745 1.57 ;
+      RECT 1.585 1.87 1.745 3.02 ;
       RECT 1.585 3.02 2.05 3.23 ;
       RECT 1.79 0.5 2.05 0.55 ;
       RECT 1.79 3.23 2.05 3.28 ;
       RECT 2.28 0.48 2.58 0.78 ;
       RECT 2.28 3 2.58 3.3 ;
-      RECT 3.045 1.74 3.345 2.04 ;
+      RECT 3.045 1.57 3.345 1.87 ;
     LAYER Via1 ;
       RECT 0.295 0.535 0.485 0.725 ;
       RECT 0.295 3.055 0.485 3.245 ;
-      RECT 1.57 1.795 1.76 1.985 ;
+      RECT 1.57 1.625 1.76 1.815 ;
       RECT 2.335 0.535 2.525 0.725 ;
       RECT 2.335 3.055 2.525 3.245 ;
-      RECT 3.1 1.795 3.29 1.985 ;
+      RECT 3.1 1.625 3.29 1.815 ;
     LAYER Metal2 ;
       RECT 0.245 0.485 0.535 0.53 ;
       RECT 0.245 0.53 2.575 0.73 ;
@@ -209,15 +209,15 @@ MACRO esmaj_cel2_1
       RECT 0.245 3.005 0.535 3.05 ;
       RECT 0.245 3.05 2.575 3.25 ;
       RECT 0.245 3.25 0.535 3.295 ;
-      RECT 1.52 1.745 1.81 1.79 ;
-      RECT 1.52 1.79 3.34 1.99 ;
-      RECT 1.52 1.99 1.81 2.035 ;
+      RECT 1.52 1.575 1.81 1.62 ;
+      RECT 1.52 1.62 3.34 1.82 ;
+      RECT 1.52 1.82 1.81 1.865 ;
       RECT 2.285 0.485 2.575 0.53 ;
       RECT 2.285 0.73 2.575 0.775 ;
       RECT 2.285 3.005 2.575 3.05 ;
       RECT 2.285 3.25 2.575 3.295 ;
-      RECT 3.05 1.745 3.34 1.79 ;
-      RECT 3.05 1.99 3.34 2.035 ;
+      RECT 3.05 1.575 3.34 1.62 ;
+      RECT 3.05 1.82 3.34 1.865 ;
   END
 END esmaj_cel2_1
 

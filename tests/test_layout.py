@@ -79,14 +79,33 @@ def test_swapped_nets_rebuild(clean, tmp_path):
     assert after["A"] == before["B"] and after["B"] == before["A"]
 
 
-def test_source_and_drain_written_the_other_way(clean, tmp_path):
-    print("a device whose source and drain are written the other way round gives the same layout")
+@pytest.mark.parametrize("line, rewritten", [
+    ("MP1 QB A VDD VDD", "MP1 VDD A QB VDD"),
+    ("MN4 X QB VSS VSS", "MN4 VSS QB X VSS"),
+])
+def test_source_and_drain_written_the_other_way(clean, tmp_path, line, rewritten):
+    print("%s written as %s gives the same layout" % (line, rewritten))
 
     def reverse(text):
-        return re.sub(r"^MP1 QB A VDD VDD", "MP1 VDD A QB VDD", text, flags=re.M)
+        assert re.search("^" + line, text, flags=re.M), "the schematic has no line " + line
+        return re.sub("^" + line, rewritten, text, flags=re.M)
 
     reversed_ = layout.route(CELL, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, reverse))
     assert not differs(geometry(clean), geometry(reversed_))
+
+
+def test_refuses_lclayout_before_python_312(monkeypatch, tmp_path):
+    print("lclayout on the project's Python 3.11 is refused, because its routes change from run to run")
+    monkeypatch.setattr(layout, "LCLAYOUT", ROOT / ".venv" / "bin" / "lclayout")
+    with pytest.raises(layout.LayoutError, match="repeatable only on 3.12"):
+        layout.lclayout_python()
+
+
+def test_missing_lclayout_fails(monkeypatch, tmp_path):
+    print("a missing lclayout environment fails with a clear message")
+    monkeypatch.setattr(layout, "LCLAYOUT", tmp_path / "none" / "lclayout")
+    with pytest.raises(layout.LayoutError, match="run make venv"):
+        layout.lclayout_python()
 
 
 def test_added_device_needs_placement(tmp_path):

@@ -1,12 +1,12 @@
 """lclayout technology for IHP SG13G2"""
 
-from lclayout.layout.layers import (
-    l_abutment_box, l_metal1, l_metal1_label, l_metal1_pin, l_ndiff_contact, l_ndiffusion,
-    l_metal2, l_nplus, l_nwell, l_pdiff_contact, l_pdiffusion, l_poly, l_poly_contact, l_pplus, l_pwell,
-    l_via1, via_layers,
-)
 import math
 
+from lclayout.layout.layers import (
+    l_abutment_box, l_metal1, l_metal1_label, l_metal1_pin, l_metal2, l_ndiff_contact, l_ndiffusion,
+    l_nplus, l_nwell, l_pdiff_contact, l_pdiffusion, l_poly, l_poly_contact, l_pplus, l_pwell,
+    l_via1, via_layers,
+)
 from lclayout.writer.gds_writer import GdsWriter
 
 from esmaj.tech.rules import LayerTable, RuleTable
@@ -99,9 +99,9 @@ def build(rules=None, layers=None, template=None):
     minimum_pin_width = rules.nm("M1_a")
 
     wire_width = {
-        l_metal2: rules.nm("Mn_a"),
         l_poly: rules.nm("Gat_a"),
         l_metal1: rules.nm("M1_a"),
+        l_metal2: rules.nm("Mn_a"),
     }
     wire_width_horizontal = dict(wire_width)
 
@@ -113,9 +113,9 @@ def build(rules=None, layers=None, template=None):
     }
 
     minimum_width = {
-        l_metal2: rules.nm("Mn_a"),
         l_poly: rules.nm("Gat_a"),
         l_metal1: rules.nm("M1_a"),
+        l_metal2: rules.nm("Mn_a"),
     }
 
     # Enclose every contact on Metal1 by the endcap value on all sides
@@ -197,7 +197,7 @@ def build(rules=None, layers=None, template=None):
 
     # Leave minimum areas to esmaj.layout
     # lclayout's own area fixer found no solution on these cells, so the layout
-    # step grows small Metal1 shapes after routing instead.
+    # step grows small Metal1 and Metal2 shapes after routing instead.
     min_area = {}
 
     # Routing costs

@@ -15,7 +15,7 @@ The other cells of the plan are listed in signoff/pending until they are built.
 
 ## Usage
 
-You need a machine with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2 0.3.0), Python 3.11, ngspice, Magic, Netgen, KLayout, Icarus Verilog and the sign-off command `signoff` on the PATH. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2 0.3.0), Python 3.11 and 3.12, ngspice, Magic, Netgen, KLayout, Icarus Verilog and the sign-off command `signoff` on the PATH. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine, build the library with
 
@@ -25,7 +25,7 @@ and run the tests and the sign-off with
 
     make check
 
-`make` creates the Python environment in .venv with the pinned lclayout 0.0.18 and klayout 0.29.12 (constraints.txt), routes every cell from its committed positions into build/gds, and writes the LEF into build/lef and the Verilog models into verilog/.
+`make` creates the project's Python 3.11 environment in .venv and lclayout's Python 3.12 environment in .venv-layout, both with the pinned lclayout 0.0.18 and klayout 0.29.12 (constraints.txt). It then routes every cell from its committed positions into build/gds, and writes the LEF into build/lef and the Verilog models into verilog/. lclayout needs Python 3.12 or later to give the same routes on every run (doc/layout.md).
 
 ## Flow steps
 

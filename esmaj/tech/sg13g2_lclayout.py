@@ -43,7 +43,7 @@ def build(rules=None, layers=None, template=None):
 
     # Route on GatPoly and Metal1, with Metal2 as a costly last resort
     # The C-element's internal nets cross, and with GatPoly and Metal1 alone its
-    # routing did not settle in 400 iterations.
+    # routing had not settled within 100 iterations.
     routing_layers = {
         l_ndiffusion: "",
         l_pdiffusion: "",

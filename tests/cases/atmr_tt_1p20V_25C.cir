@@ -1,4 +1,4 @@
-ATMR voter by hand at tt, 1.20 V, 25 C
+ATMR voter contention and switching point, plain deck at tt, 1.20 V, 25 C
 * Widths as in cells/esmaj_atmr_1/esmaj_atmr_1.cdl: input n 0.30 um, input p 0.42 um,
 * output n 0.74 um, output p 1.12 um.
 .lib cornerMOSlv.lib mos_tt

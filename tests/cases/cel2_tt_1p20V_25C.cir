@@ -1,4 +1,4 @@
-C-element by hand at tt, 1.20 V, 25 C
+C-element levels and switching point, plain deck at tt, 1.20 V, 25 C
 * Widths as in cells/esmaj_cel2_1/esmaj_cel2_1.cdl: every stack device 0.30 um,
 * output n 0.74 um, output p 1.12 um.
 .lib cornerMOSlv.lib mos_tt

@@ -28,7 +28,7 @@ The values that are not rules are routing settings, each chosen by a run that fa
 - With vertical tracks on the gate lines alone, a gate contact had no room beside the source and drain wires and the voter did not route.
 - lclayout keeps a contact clear of fixed GatPoly by the contact's own size rather than by its pad, so the GatPoly space is widened by half the pad's enclosure. The plain space left a pad 0.13 um from a gate of esmaj_atmr_1, and the whole enclosure left a 0.04 um notch between two pads.
 - lclayout judges a pad against other Metal1 as if it were a wire. A contact pad came 0.135 um from a Via1 pad on esmaj_atmr_1, so the Metal1 space is widened by the largest pad's reach beyond a wire.
-- On GatPoly and Metal1 alone the C-element's routing had not settled after 400 iterations on lclayout's placement, nor after 200 on a placement chosen by hand. With Metal2 allowed at a high cost it settled in 2 iterations.
+- On GatPoly and Metal1 alone the C-element's routing had not settled within 100 iterations on lclayout's placement (a second run was stopped unsettled at 245), nor within 200 on a second placement with the output inverter first and each stack's devices side by side. With Metal2 allowed at a high cost it settled in 2 iterations.
 
 ## Template
 

@@ -32,7 +32,7 @@ ROUTE_ITERATIONS = 200
 # Its router orders sets of nodes that hold None. Before Python 3.12 the hash of
 # None is its address, so the routes changed from run to run and between builds
 # of the interpreter.
-LCLAYOUT = Path(os.environ.get("ESMAJ_LCLAYOUT", ROOT / ".venv-layout" / "bin" / "lclayout"))
+LCLAYOUT = ROOT / ".venv-layout" / "bin" / "lclayout"
 LCLAYOUT_PYTHON = (3, 12)
 
 

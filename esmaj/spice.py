@@ -7,6 +7,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from esmaj import kit
+
 KIT = "ihp-sg13g2"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -69,13 +71,10 @@ class Subcircuit:
 
 
 def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    kit = Path(root) / KIT
-    if not kit.is_dir():
-        raise SimulationError(f"{kit} does not exist")
-    return kit
+    try:
+        return kit.kit_root(KIT)
+    except kit.KitError as error:
+        raise SimulationError(str(error)) from None
 
 
 def spiceinit() -> str:

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from esmaj import kit
+from esmaj.tech import template as cell_template
 from esmaj.views import readers
 from esmaj.views.readers import ViewError
 from esmaj.views.schematic import DIRECTIONS, SUPPLIES, read_ports
@@ -56,9 +57,12 @@ def load_template():
     tech_lef = readers.kit_file(kit.TECH_LEF)
     database_units = readers.read_database_units(tech_lef)
 
-    # Read the site
-    # The kit's tech LEF defines no SITE, so the cell LEF is searched after it.
-    site_width, site_height = readers.read_site([tech_lef, readers.kit_file(kit.STDCELL_LEF)], SITE)
+    # Read the site from the kit's cell LEF, as the template does
+    try:
+        site_nm = cell_template.read_site(readers.kit_file(kit.STDCELL_LEF), SITE)
+    except cell_template.TemplateError as error:
+        raise readers.ViewError(str(error)) from None
+    site_width, site_height = (Decimal(value) / 1000 for value in site_nm)
 
     # Read the GDS layers from the kit's layer map
     entries = readers.read_layer_map(readers.kit_file(readers.LAYER_MAP))

@@ -1,6 +1,5 @@
 """Kit file readers for the views"""
 
-from decimal import Decimal
 from pathlib import Path
 
 from esmaj import kit
@@ -38,24 +37,6 @@ def read_database_units(path):
                 if inner.startswith("END"):
                     break
     raise ViewError(f"{path} has no UNITS DATABASE MICRONS statement")
-
-
-def read_site(paths, name):
-    """Return (width, height) in um of a SITE defined in one of the LEF files."""
-
-    # Take the first file that defines the site
-    for path in paths:
-        inside = False
-        for line in lef_lines(path):
-            words = line.split()
-            if not inside and words == ["SITE", name]:
-                inside = True
-            elif inside and words[0] == "SIZE":
-                return Decimal(words[1]), Decimal(words[3])
-            elif inside and words[0] == "END":
-                raise ViewError(f"SITE {name} in {path} has no SIZE")
-    searched = ", ".join(str(path) for path in paths)
-    raise ViewError(f"SITE {name} is not defined in {searched}")
 
 
 def read_layer_map(path):

@@ -7,12 +7,14 @@ LAYOUT_VENV := .venv-layout
 PY := $(VENV)/bin/python
 BUILD := build
 CELLS := esmaj_atmr_1 esmaj_cel2_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nand3_1
+EXTRACTED_KIT := $(KIT_CELLS:%=--kit-netlist $(BUILD)/extracted/%.spice)
 JOBS ?= $(shell nproc)
 
 LAYOUT_SOURCES := esmaj/layout.py esmaj/generator.py esmaj/tech/rules.py esmaj/tech/template.py esmaj/tech/sg13g2_lclayout.py
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all venv layout lef verilog place pin-access sizing test signoff check clean
+.PHONY: all venv layout lef verilog place pin-access sizing delay test signoff check clean
 
 all: lef verilog
 
@@ -55,12 +57,23 @@ pin-access: $(BUILD)/lef/esmaj.lef
 verilog: venv
 	$(PY) -m esmaj.views.verilog --out verilog $(CELLS)
 
-# Schematic sizing sweep over 45 conditions
+# Schematic sizing sweep over 45 conditions, and the schematics' delays
 sizing: venv
 	$(PY) -m esmaj.sizing --cell esmaj_atmr_1
 	$(PY) -m esmaj.sizing --cell esmaj_cel2_1
+	$(PY) -m esmaj.sizing --cell esmaj_atmr_1 --delay
+	$(PY) -m esmaj.sizing --cell esmaj_cel2_1 --delay
+	$(PY) -m esmaj.sizing --delay --baseline
 
-test: venv
+# Delays of the extracted cells beside the extracted NAND TMR voter's
+delay: $(GDS)
+	signoff extract signoff/esmaj.toml $(CELLS) $(KIT_CELLS)
+	for cell in $(CELLS); do \
+		$(PY) -m esmaj.sizing --cell $$cell --delay --netlist $(BUILD)/extracted/$$cell.spice $(EXTRACTED_KIT) || exit 1; \
+	done
+	$(PY) -m esmaj.sizing --delay --baseline $(EXTRACTED_KIT)
+
+test: all
 	$(PY) -m pytest
 
 signoff: all

@@ -249,9 +249,9 @@ Both central cells had inner Metal2 that blocked pins and tracks in a routed blo
    * - M10
      - The drawn C-element is slower and heavier at its inputs than the lclayout layout with Metal2 was, on extracted netlists with a 5 fF load: A's capacitance 1.91 to 2.92 fF at tt, B to Q 130.6 to 145.8 ps rising and 217.2 to 235.4 ps falling at tt, and 211.7 to 238.3 ps and 347.4 to 380.6 ps at ss 1.08 V 125 C. The voter's A rose from 1.36 to 1.65 fF and its delay moved by less than 2%. The long tracks couple A to B by 0.56 fF.
      - minor
-     - No locked row bounds these figures. They are the starting point of the speed sizing of the central cells, and esmaj_setflt_1's delay element must be sized against the extracted C-element.
-     - the characterisation's arcs and the filter bench, with those issues
-     - not yet
+     - No locked row bounds these figures. They are the starting point of the speed sizing of the central cells, and esmaj_setflt_1's delay element must be sized against the extracted C-element. The speed sizing re-sized both cells on the drawn layouts (doc/sizing.md), and the extracted C-element's worst delay with four sg13g2_inv_1 loads fell from 257.5 to 180.6 ps at tt.
+     - tests/test_delay.py for the sizing; the characterisation's arcs and the filter bench, with those issues
+     - covered for the sizing; not yet for the arcs and the filter
    * - M11
      - In lclayout the GatPoly pads of two contacts keep Gat.b only because of the routing grid: the contact keep-out is 0.43 um where the pads need 0.48 um, and the next grid step, 0.51 um, saves it.
      - minor

@@ -7,10 +7,10 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from esmaj import spice
+from esmaj import delay, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 VOLTAGES = (1.08, 1.20, 1.32)
@@ -20,6 +20,7 @@ RAMP_STEPS = 8
 CHUNK = 12
 WIDTH_BANDS = {"nmos": (0.30, 0.74), "pmos": (0.30, 1.12)}
 ROLES = ("input_nmos", "input_pmos", "output_nmos", "output_pmos")
+DELAY_CHUNK = 8
 
 
 @dataclass(frozen=True)
@@ -39,6 +40,7 @@ CONDITIONS = tuple(
     for vdd in VOLTAGES
     for temp in TEMPERATURES
 )
+DELAY_CORNERS = (Condition("tt", 1.20, 25), Condition("ss", 1.08, 125))
 
 
 @dataclass(frozen=True)
@@ -115,6 +117,27 @@ class Levels:
     @property
     def margin(self) -> float:
         return min(self.switch - self.low, self.high - self.switch)
+
+
+@dataclass
+class Candidate:
+    widths: dict[str, float]
+    margin: float
+    condition: Condition
+    delays: dict[str, delay.Delays] = field(default_factory=dict)
+
+    @property
+    def input_width(self) -> float:
+        return round(self.widths["input_nmos"] + self.widths["input_pmos"], 2)
+
+    def worst(self, process: str) -> float:
+        if process not in self.delays:
+            raise ValueError(f"candidate {self.label} has no delay at {process}")
+        return self.delays[process].worst
+
+    @property
+    def label(self) -> str:
+        return " ".join(f"{key}={self.widths[key]:.2f}" for key in ROLES)
 
 
 def least_margin(rows):
@@ -407,20 +430,40 @@ def explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int, grids: 
             rows.append((condition, combine(cell, qb, figures[condition][f"vsw_{j}"]).margin))
         condition, margin = least_margin(rows)
         widths = {"input_nmos": in_n, "input_pmos": in_p, "output_nmos": out_n, "output_pmos": out_p}
-        candidates.append((widths, margin, condition))
+        candidates.append(Candidate(widths, margin, condition))
     return candidates
 
 
-def pick(candidates, target: float):
-    # Take the least input width that meets the target, then the largest margin
-    passing = [c for c in candidates if c[1] >= target]
+def drawable(widths: dict[str, float]) -> bool:
+    # The generators draw each input device no wider than one finger of the
+    # two-finger output inverter, because both stand on one diffusion strip
+    return all(widths[f"input_{row}"] <= widths[f"output_{row}"] / 2 + 1e-9 for row in ("nmos", "pmos"))
+
+
+def measure_delays(cell: Cell, netlist: Path, node: str, candidates: list[Candidate], work: Path, jobs: int,
+                   kit_cells: list[Path]):
+    """Worst delay, input capacitance and fault current of each candidate at both delay corners"""
+    base = checked_subcircuit(cell, netlist, node)
+    copies = {str(k): resize(base, f"{cell.name}_d{k}", node, c.widths) for k, c in enumerate(candidates)}
+    tasks = [(corner, k, part) for corner in DELAY_CORNERS for k, part in enumerate(chunks(copies, DELAY_CHUNK))]
+
+    def run_task(task):
+        corner, k, part = task
+        return corner, delay.measure(cell, corner, part, kit_cells, work / "delay" / corner.process / f"deck_{k}")
+
+    for done, (corner, results) in enumerate(parallel(jobs, run_task, tasks), start=1):
+        print(f"  delay deck {done} of {len(tasks)} done", flush=True)
+        for tag, figures in results.items():
+            candidates[int(tag)].delays[corner.process] = figures
+
+
+def pick(candidates: list[Candidate], target: float):
+    # Take the least worst delay at ss among those that meet the target,
+    # then the least input width, then the largest margin
+    passing = [c for c in candidates if c.margin >= target]
     if not passing:
         return None
-    return min(passing, key=lambda c: (
-        round(c[0]["input_nmos"] + c[0]["input_pmos"], 2),
-        -c[1],
-        round(c[0]["output_nmos"] + c[0]["output_pmos"], 2),
-    ))
+    return min(passing, key=lambda c: (c.worst("ss"), c.input_width, -c.margin))
 
 
 def write_widths(netlist: Path, cell: Cell, node: str, widths: dict[str, float]):
@@ -440,7 +483,7 @@ def write_widths(netlist: Path, cell: Cell, node: str, widths: dict[str, float])
 
 
 def report_explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int,
-                   grids: dict[str, list[float]], target: float, write: bool):
+                   grids: dict[str, list[float]], target: float, write: bool, kit_cells: list[Path]):
     start = time.monotonic()
     count = 1
     for values in grids.values():
@@ -448,36 +491,83 @@ def report_explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int,
     print(f"{cell.name} from {netlist}: {count} candidates over {len(CONDITIONS)} conditions on {jobs} jobs", flush=True)
     candidates = explore(cell, netlist, node, work, jobs, grids)
 
-    # Print every candidate, the smallest first
-    print(f"{'input_nmos':>10} {'input_pmos':>10} {'output_nmos':>11} {'output_pmos':>11} {'margin_mv':>10}  condition")
-    for widths, margin, condition in sorted(candidates, key=lambda c: tuple(c[0][key] for key in ROLES)):
-        print(f"{widths['input_nmos']:10.2f} {widths['input_pmos']:10.2f} {widths['output_nmos']:11.2f} "
-              f"{widths['output_pmos']:11.2f} {margin * 1e3:10.1f}  {condition.label}")
+    # Keep the candidates that the generators draw
+    drawn = [c for c in candidates if drawable(c.widths)]
+    print(f"{len(candidates) - len(drawn)} candidates left out, with an input device wider than an output finger,"
+          " which the generators do not draw", flush=True)
+    if not drawn:
+        raise ValueError("no candidate of the grids can be drawn")
 
-    # Print the best and the pick
-    best = max(candidates, key=lambda c: c[1])
-    print("best " + " ".join(f"{key}={best[0][key]:.2f}" for key in ROLES)
-          + f" margin {best[1] * 1e3:.1f} mV at {best[2].label}")
-    chosen = pick(candidates, target)
+    # Measure the delays of those that reach the target
+    passing = [c for c in drawn if c.margin >= target]
+    print(f"{len(passing)} candidates reach {target * 1e3:.0f} mV; measuring their delays at "
+          + " and ".join(corner.label for corner in DELAY_CORNERS), flush=True)
+    measure_delays(cell, netlist, node, passing, work, jobs, kit_cells)
+
+    # Print every candidate, the smallest first
+    print(f"{'input_nmos':>10} {'input_pmos':>10} {'output_nmos':>11} {'output_pmos':>11} {'margin_mv':>10} "
+          f"{'tt_ps':>7} {'ss_ps':>7} {'cin_ff':>7} {'fault_ua':>8}  condition")
+    for candidate in sorted(drawn, key=lambda c: tuple(c.widths[key] for key in ROLES)):
+        widths = candidate.widths
+        line = (f"{widths['input_nmos']:10.2f} {widths['input_pmos']:10.2f} {widths['output_nmos']:11.2f} "
+                f"{widths['output_pmos']:11.2f} {candidate.margin * 1e3:10.1f} ")
+        if candidate.delays:
+            typical, slow = candidate.delays["tt"], candidate.delays["ss"]
+            line += (f"{typical.worst * 1e12:7.1f} {slow.worst * 1e12:7.1f} {typical.capacitance * 1e15:7.2f} "
+                     f"{typical.fault_current * 1e6:8.1f}")
+        else:
+            line += f"{'-':>7} {'-':>7} {'-':>7} {'-':>8}"
+        print(f"{line}  {candidate.condition.label}")
+
+    # Print the best margin and the pick
+    best = max(drawn, key=lambda c: c.margin)
+    print(f"best margin {best.label} {best.margin * 1e3:.1f} mV at {best.condition.label}")
+    chosen = pick(passing, target)
     if chosen is None:
         print(f"no candidate reaches {target * 1e3:.0f} mV")
     else:
-        print("pick " + " ".join(f"{key}={chosen[0][key]:.2f}" for key in ROLES)
-              + f" margin {chosen[1] * 1e3:.1f} mV at {chosen[2].label}")
+        print(f"pick {chosen.label} margin {chosen.margin * 1e3:.1f} mV at {chosen.condition.label}, worst delay "
+              f"{chosen.worst('tt') * 1e12:.1f} ps at tt and {chosen.worst('ss') * 1e12:.1f} ps at ss")
         if write:
-            write_widths(netlist, cell, node, chosen[0])
+            write_widths(netlist, cell, node, chosen.widths)
             print(f"wrote the pick into {netlist}")
     print(f"wall time {time.monotonic() - start:.1f} s")
 
 
+def report_delay(cell: Cell, subcircuit: spice.Subcircuit, support: str, kit_cells: list[Path], work: Path, jobs: int):
+    start = time.monotonic()
+    print(f"{cell.name}: delays with {delay.LOAD_COUNT} {delay.LOAD_CELL} loads and {delay.SLEW * 1e12:.0f} ps"
+          f" input ramps (10 to 90%) on {jobs} jobs", flush=True)
+
+    def run_corner(corner):
+        return delay.measure(cell, corner, {"0": subcircuit}, kit_cells, work / corner.process, support)["0"]
+
+    # Print every arc, then the worst and the other figures
+    for corner, figures in zip(DELAY_CORNERS, parallel(jobs, run_corner, DELAY_CORNERS)):
+        print(f"{corner.label}")
+        for label, value in figures.arcs:
+            print(f"  {label:14} {value * 1e12:7.1f} ps")
+        print(f"  worst {figures.worst_arc}, input capacitance {figures.capacitance * 1e15:.2f} fF, "
+              f"static current under a fault {figures.fault_current * 1e6:.2f} uA")
+        print(f"worst_delay_{corner.process}_ps = {figures.worst * 1e12:.1f}")
+    print(f"wall time {time.monotonic() - start:.1f} s")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m esmaj.sizing", description="Contention margin sweep over 45 conditions")
+    parser = argparse.ArgumentParser(prog="python -m esmaj.sizing",
+                                     description="Contention margin sweep over 45 conditions, and delays at tt and ss")
     parser.add_argument("--cell", default="esmaj_atmr_1", choices=sorted(CELLS))
     parser.add_argument("--netlist", type=Path, help="CDL or SPICE netlist that holds the cell (default: its schematic)")
     parser.add_argument("--node", default="qb", help="inner node that the input stage drives (default: qb)")
     parser.add_argument("--work", type=Path, help="run folder (default: build/sizing/CELL)")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--explore", action="store_true", help="sweep candidate widths instead of the netlist's own")
+    parser.add_argument("--delay", action="store_true", help="measure the netlist's own delays instead of its margin")
+    parser.add_argument("--baseline", action="store_true",
+                        help="with --delay, measure the TMR voter of three sg13g2_nand2_1 and one sg13g2_nand3_1")
+    parser.add_argument("--kit-netlist", type=Path, action="append", dest="kit_netlists",
+                        help="netlist that holds kit cells for the loads and the baseline, first match first"
+                             " (default: the kit's CDL)")
     for key in ROLES:
         parser.add_argument("--" + key.replace("_", "-"), help="widths in um, as 0.30,0.42 or 0.30:1.12:0.02")
     parser.add_argument("--target", type=float, default=140.0, help="margin in mV that a pick must reach (default: 140)")
@@ -487,10 +577,22 @@ def main(argv=None):
     cell = CELLS[arguments.cell]
     netlist = arguments.netlist or ROOT / "cells" / cell.name / f"{cell.name}.cdl"
     node = arguments.node.lower()
-    mode = "explore" if arguments.explore else "sweep"
-    work = arguments.work or ROOT / "build" / "sizing" / cell.name / mode
+    mode = "explore" if arguments.explore else "delay" if arguments.delay else "sweep"
+    name = delay.BASELINE if arguments.baseline else cell.name
+    work = arguments.work or ROOT / "build" / "sizing" / name / mode
 
     try:
+        kit_cells = arguments.kit_netlists or [delay.kit_netlist()]
+        if arguments.baseline:
+            if not arguments.delay:
+                raise ValueError("--baseline needs --delay")
+            subcircuit, support = delay.baseline(kit_cells)
+            report_delay(Cell(delay.BASELINE, "voter", ("A", "B", "C"), "X"), subcircuit, support, kit_cells, work,
+                         arguments.jobs)
+            return 0
+        if arguments.delay:
+            report_delay(cell, checked_subcircuit(cell, netlist, node), "", kit_cells, work, arguments.jobs)
+            return 0
         if not arguments.explore:
             report_sweep(cell, netlist, node, work, arguments.jobs)
             return 0
@@ -500,7 +602,8 @@ def main(argv=None):
         if len(grids) < len(ROLES):
             own = widths_of(spice.read_subcircuit(netlist, cell.name), node)
             grids = {key: grids.get(key, [own[key]]) for key in ROLES}
-        report_explore(cell, netlist, node, work, arguments.jobs, grids, arguments.target / 1e3, arguments.write)
+        report_explore(cell, netlist, node, work, arguments.jobs, grids, arguments.target / 1e3, arguments.write,
+                       kit_cells)
         return 0
     except (spice.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -18,16 +18,16 @@ MACRO esmaj_atmr_1
     ANTENNADIFFAREA 0.3534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.375 0.5 2.535 1.33 ;
+        RECT 2.375 0.51 2.535 1.33 ;
         RECT 2.375 1.33 2.61 2.26 ;
-        RECT 2.375 2.26 2.535 3.22 ;
+        RECT 2.375 2.26 2.535 3.15 ;
     END
   END X
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1144 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.52 1.33 0.78 2.26 ;
@@ -37,7 +37,7 @@ MACRO esmaj_atmr_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1144 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.03 1.33 1.29 2.26 ;
@@ -47,7 +47,7 @@ MACRO esmaj_atmr_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1144 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.54 1.33 1.8 2.26 ;
@@ -60,9 +60,9 @@ MACRO esmaj_atmr_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 3.36 4 ;
-        RECT 0.825 2.96 0.985 3.56 ;
-        RECT 1.865 2.96 2.025 3.56 ;
-        RECT 2.885 2.96 3.045 3.56 ;
+        RECT 0.825 2.89 0.985 3.56 ;
+        RECT 1.865 2.89 2.025 3.56 ;
+        RECT 2.885 2.89 3.045 3.56 ;
     END
   END VDD
   PIN VSS
@@ -72,19 +72,19 @@ MACRO esmaj_atmr_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.825 0.22 0.985 0.76 ;
-        RECT 1.865 0.22 2.025 0.76 ;
-        RECT 2.885 0.22 3.045 0.76 ;
+        RECT 0.825 0.22 0.985 0.77 ;
+        RECT 1.865 0.22 2.025 0.77 ;
+        RECT 2.885 0.22 3.045 0.77 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.315 0.5 0.475 0.99 ;
+      RECT 0.315 0.51 0.475 0.99 ;
       RECT 0.315 0.99 2.195 1.15 ;
       RECT 0.315 2.44 2.195 2.6 ;
-      RECT 0.315 2.6 0.475 3.22 ;
-      RECT 1.335 0.5 1.495 0.99 ;
-      RECT 1.335 2.6 1.495 3.22 ;
+      RECT 0.315 2.6 0.475 3.15 ;
+      RECT 1.335 0.51 1.495 0.99 ;
+      RECT 1.335 2.6 1.495 3.15 ;
       RECT 1.985 1.15 2.145 2.44 ;
   END
 END esmaj_atmr_1
@@ -103,16 +103,16 @@ MACRO esmaj_cel2_1
     PORT
       LAYER Metal1 ;
         RECT 1.51 1.33 3.6 1.49 ;
-        RECT 3.365 0.5 3.525 1.33 ;
+        RECT 3.365 0.52 3.525 1.33 ;
         RECT 3.365 1.49 3.6 2.17 ;
-        RECT 3.365 2.17 3.525 3.28 ;
+        RECT 3.365 2.17 3.525 3.15 ;
     END
   END Q
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.156 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1 1.67 2.79 1.83 ;
@@ -123,7 +123,7 @@ MACRO esmaj_cel2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.156 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.285 1.67 0.82 2.01 ;
@@ -137,9 +137,9 @@ MACRO esmaj_cel2_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.32 4 ;
-        RECT 0.795 3.02 0.955 3.56 ;
-        RECT 2.855 3.02 3.015 3.56 ;
-        RECT 3.875 3.02 4.035 3.56 ;
+        RECT 0.795 2.89 0.955 3.56 ;
+        RECT 2.855 2.89 3.015 3.56 ;
+        RECT 3.875 2.89 4.035 3.56 ;
     END
   END VDD
   PIN VSS
@@ -149,23 +149,23 @@ MACRO esmaj_cel2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.32 0.22 ;
-        RECT 0.795 0.22 0.955 0.76 ;
-        RECT 2.855 0.22 3.015 0.76 ;
-        RECT 3.875 0.22 4.035 0.76 ;
+        RECT 0.795 0.22 0.955 0.78 ;
+        RECT 2.855 0.22 3.015 0.78 ;
+        RECT 3.875 0.22 4.035 0.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.285 0.5 0.445 0.99 ;
+      RECT 0.285 0.52 0.445 0.99 ;
       RECT 0.285 0.99 1.465 1.15 ;
       RECT 0.285 2.35 1.465 2.51 ;
-      RECT 0.285 2.51 0.445 3.28 ;
-      RECT 1.305 0.5 1.465 0.99 ;
-      RECT 1.305 2.51 1.465 3.28 ;
-      RECT 1.815 0.5 1.975 0.99 ;
+      RECT 0.285 2.51 0.445 3.15 ;
+      RECT 1.305 0.52 1.465 0.99 ;
+      RECT 1.305 2.51 1.465 3.15 ;
+      RECT 1.815 0.52 1.975 0.99 ;
       RECT 1.815 0.99 3.185 1.15 ;
       RECT 1.815 2.35 3.185 2.51 ;
-      RECT 1.815 2.51 1.975 3.28 ;
+      RECT 1.815 2.51 1.975 3.15 ;
   END
 END esmaj_cel2_1
 

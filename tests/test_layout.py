@@ -22,11 +22,16 @@ METAL2, VIA1 = "10/0", "19/0"
 def copy_cell(tmp_path, cell, edit=None, positions=None):
     # Copy a cell's sources, with an optional edit of the schematic and other positions
     cells = tmp_path / "cells"
-    source = CASES / cell if (CASES / cell / (cell + ".cdl")).is_file() else ROOT / "cells" / cell
+    source = ROOT / "cells" / cell if (ROOT / "cells" / cell).is_dir() else CASES / cell
     shutil.copytree(source, cells / cell)
     if positions is not None:
         shutil.copy(positions, cells / cell / "placement.json")
         (cells / cell / "layout.py").unlink(missing_ok=True)
+
+        # Route the schematic that the positions were placed for
+        placed = Path(positions).parent / (cell + ".cdl")
+        if placed.is_file():
+            shutil.copy(placed, cells / cell / (cell + ".cdl"))
     if edit is not None:
         schematic = cells / cell / (cell + ".cdl")
         schematic.write_text(edit(schematic.read_text()))
@@ -118,12 +123,12 @@ def test_failing_generator_fails_the_build(tmp_path):
 def test_generator_refuses_unequal_inputs(tmp_path):
     print("a generator draws equal input devices and refuses a schematic whose input widths differ")
 
-    def widen(text):
-        assert re.search("^MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.30u", text, flags=re.M)
-        return re.sub("^(MN3 QB C VSS VSS sg13_lv_nmos m=1) w=0.30u", r"\1 w=0.42u", text, flags=re.M)
+    def narrow(text):
+        assert re.search("^MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.32u", text, flags=re.M)
+        return re.sub("^(MN3 QB C VSS VSS sg13_lv_nmos m=1) w=0.32u", r"\1 w=0.30u", text, flags=re.M)
 
     with pytest.raises(layout.LayoutError, match="nmos input devices differ in width"):
-        layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, VOTER, widen))
+        layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, VOTER, narrow))
 
 
 @pytest.mark.parametrize("device, width, message", [

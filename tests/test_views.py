@@ -383,12 +383,12 @@ def test_antenna_of_built_cells(tmp_path):
     assert result.returncode == 0, result.stderr
     macros = lef.read_lef(out)
 
-    # Work out A of the voter from the device sizes: MP1 0.42 um and MN1 0.30 um, both 0.13 um long
+    # Work out A of the voter from the device sizes: MP1 0.56 um and MN1 0.32 um, both 0.13 um long
     schematic = (ROOT / "cells" / "esmaj_atmr_1" / "esmaj_atmr_1.cdl").read_text()
-    assert "MP1 QB A VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u" in schematic
-    assert "MN1 QB A VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u" in schematic
-    assert macros["esmaj_atmr_1"]["pins"]["A"]["antennagatearea"] == {"Metal1": Decimal("0.0936")}
-    print("esmaj_atmr_1 A: 0.0936 um2 as (0.42 + 0.30) x 0.13", flush=True)
+    assert "MP1 QB A VDD VDD sg13_lv_pmos m=1 w=0.56u l=0.13u" in schematic
+    assert "MN1 QB A VSS VSS sg13_lv_nmos m=1 w=0.32u l=0.13u" in schematic
+    assert macros["esmaj_atmr_1"]["pins"]["A"]["antennagatearea"] == {"Metal1": Decimal("0.1144")}
+    print("esmaj_atmr_1 A: 0.1144 um2 as (0.56 + 0.32) x 0.13", flush=True)
 
     # Work out each output's drain from the drawn sizes: each inverter is two fingers, 0.56 and 0.37 um
     # wide, whose shared drain runs 0.38 um between the gates (0.51 um pitch less one 0.13 um gate)

@@ -1,0 +1,200 @@
+"""Delay bench and delay pick tests"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from esmaj import delay, sizing, spice
+
+CASES = Path(__file__).parent / "cases"
+TYPICAL = sizing.DELAY_CORNERS[0]
+VOTER = sizing.CELLS["esmaj_atmr_1"]
+
+
+def schematic(cell: str) -> Path:
+    return sizing.ROOT / "cells" / cell / f"{cell}.cdl"
+
+
+def candidate(delay_ss: float, margin: float, input_nmos: float = 0.30, input_pmos: float = 0.56):
+    widths = {"input_nmos": input_nmos, "input_pmos": input_pmos, "output_nmos": 0.74, "output_pmos": 1.12}
+    figures = {process: delay.Delays(value, "a_b0c1 fall", 1.5e-15, 1e-4)
+               for process, value in (("tt", delay_ss * 0.7), ("ss", delay_ss))}
+    return sizing.Candidate(widths, margin, sizing.Condition("fs", 1.08, 25), figures)
+
+
+def test_voter_and_celement_arcs():
+    print("listing the arcs of both cells")
+    voter = [arc.name for arc in delay.arcs(VOTER)]
+    assert voter == ["a_b0c1", "a_b1c0", "b_a0c1", "b_a1c0", "c_a0b1", "c_a1b0"]
+    celement = delay.arcs(sizing.CELLS["esmaj_cel2_1"])
+    assert [(arc.pin, arc.rise_side, arc.fall_side) for arc in celement] == [
+        ("A", (("B", 1),), (("B", 0),)), ("B", (("A", 1),), (("A", 0),))]
+
+
+def test_pick_least_delay_in_both_orders():
+    fast, slow = candidate(170e-12, 0.30, input_pmos=0.52), candidate(181e-12, 0.31, input_pmos=0.56)
+    for order in ([fast, slow], [slow, fast]):
+        print(f"picking from delays {[c.worst('ss') for c in order]}")
+        assert sizing.pick(order, 0.140) is fast
+
+
+def test_pick_refuses_a_candidate_just_under_the_margin_floor():
+    under = candidate(150e-12, 0.1399)
+    over = candidate(190e-12, 0.1401)
+    for order in ([under, over], [over, under]):
+        print("picking with a faster candidate 0.1 mV under the floor")
+        assert sizing.pick(order, 0.140) is over
+    assert sizing.pick([under], 0.140) is None
+
+
+def test_pick_breaks_a_tie_on_input_width():
+    narrow, wide = candidate(170e-12, 0.20, input_pmos=0.50), candidate(170e-12, 0.30, input_pmos=0.56)
+    for order in ([narrow, wide], [wide, narrow]):
+        print("picking between equal delays")
+        assert sizing.pick(order, 0.140) is narrow
+
+
+def test_pick_without_a_delay_fails():
+    bare = sizing.Candidate(candidate(170e-12, 0.3).widths, 0.3, sizing.Condition("tt", 1.2, 25))
+    print("picking a candidate whose delay was never measured, which must fail")
+    with pytest.raises(ValueError):
+        sizing.pick([bare], 0.140)
+
+
+def test_greatest_delay_in_both_orders():
+    rows = [(165.5e-12, "a_b0c1 fall"), (167.5e-12, "c_a0b1 fall")]
+    for order in (rows, rows[::-1]):
+        print(f"worst of {order}")
+        assert delay.greatest(order) == (167.5e-12, "c_a0b1 fall")
+    with pytest.raises(ValueError):
+        delay.greatest([])
+
+
+def test_drawable_just_past_the_finger():
+    widths = {"input_nmos": 0.37, "input_pmos": 0.56, "output_nmos": 0.74, "output_pmos": 1.12}
+    print("checking inputs as wide as the output fingers and 10 nm wider")
+    assert sizing.drawable(widths)
+    assert not sizing.drawable(dict(widths, input_nmos=0.38))
+    assert not sizing.drawable(dict(widths, input_pmos=0.57))
+
+
+def figures_of(cell, overrides):
+    # Figures of one settled copy of each arc, with some replaced
+    values = {}
+    for k, _ in enumerate(delay.arcs(cell)):
+        copy = f"0_{k}"
+        values.update({f"drise_{copy}": 80e-12, f"dfall_{copy}": 160e-12, f"vstart_{copy}": 0.0,
+                       f"vlow_{copy}": 0.0, f"vhigh_{copy}": 1.2, f"vend_{copy}": 0.0,
+                       f"ilow_{copy}": -1e-4, f"ihigh_{copy}": -1.1e-4, f"q_{copy}": -1.6e-15})
+    values.update(overrides)
+    return values
+
+
+def test_judge_takes_the_worst_of_every_arc():
+    print("judging figures with one slow arc")
+    result = delay.judge(VOTER, TYPICAL, figures_of(VOTER, {"drise_0_4": 170e-12}), "0")
+    assert (result.worst, result.worst_arc) == (170e-12, "c_a0b1 rise")
+    assert result.capacitance == pytest.approx(1.6e-15 / 1.2)
+    assert result.fault_current == pytest.approx(1.1e-4)
+
+
+@pytest.mark.parametrize("overrides", [
+    {"vhigh_0_2": 0.9},
+    {"vstart_0_0": 0.2},
+    {"dfall_0_1": -1e-12},
+    {"q_0_3": 1e-16},
+])
+def test_judge_refuses_an_unsettled_or_impossible_copy(overrides):
+    print(f"judging figures with {overrides}, which must fail")
+    with pytest.raises(spice.SimulationError):
+        delay.judge(VOTER, TYPICAL, figures_of(VOTER, overrides), "0")
+
+
+def test_judge_refuses_a_missing_figure():
+    figures = figures_of(VOTER, {})
+    del figures["dfall_0_5"]
+    print("judging figures with one delay missing, which must fail")
+    with pytest.raises(KeyError):
+        delay.judge(VOTER, TYPICAL, figures, "0")
+
+
+def test_stuck_output_fails_the_sweep(tmp_path):
+    netlist = CASES / "delay" / "stuck_voter.cdl"
+    print(f"measuring the delays of {netlist.name}, whose output never rises, which must fail")
+    stuck = sizing.Candidate({"input_nmos": 0.30, "input_pmos": 0.56, "output_nmos": 0.74, "output_pmos": 1.12},
+                             0.3, TYPICAL)
+    with pytest.raises(spice.SimulationError) as error:
+        sizing.measure_delays(VOTER, netlist, "qb", [stuck], tmp_path, 1, [delay.kit_netlist()])
+    print(f"  raised: {error.value}")
+
+
+def test_missing_kit_cell_fails(tmp_path):
+    print("measuring with a kit netlist that has no sg13g2_inv_1, which must fail")
+    with pytest.raises(spice.SimulationError):
+        delay.measure(VOTER, TYPICAL, {"0": spice.read_subcircuit(schematic(VOTER.name), VOTER.name)},
+                      [CASES / "kit_ports" / "sg13g2_nand2_1" / "sg13g2_nand2_1.cdl"], tmp_path)
+
+
+def test_baseline_with_wrong_ports_fails():
+    print("building the NAND voter from a netlist whose sg13g2_nand2_1 has other ports, which must fail")
+    with pytest.raises(spice.SimulationError):
+        delay.baseline([CASES / "delay" / "swapped_nand2.cdl", delay.kit_netlist()])
+
+
+def hand_widths(deck: Path) -> dict[str, float]:
+    found = dict(re.findall(r"^\.param (\w+)=([0-9.]+)u", deck.read_text(), re.MULTILINE))
+    return {key: float(value) for key, value in found.items()}
+
+
+def test_delay_against_hand_deck(tmp_path):
+    deck = CASES / "delay" / "atmr_fall_tt_1p20V_25C.cir"
+
+    # Check that the hand deck still has the schematic's widths
+    print(f"checking the widths of {deck.name} against the schematic")
+    own = sizing.widths_of(spice.read_subcircuit(schematic(VOTER.name), VOTER.name), "qb")
+    assert hand_widths(deck) == {f"w_{key}": value for key, value in own.items()}, f"update {deck.name}"
+
+    # Run both and compare the worst delay within 2 ps
+    print(f"running {deck.name}")
+    hand = spice.run(deck.read_text(), tmp_path / "hand", ["tpd_fall"])["tpd_fall"]
+    print("running the delay bench on the schematic")
+    bench = delay.measure(VOTER, TYPICAL, {"0": spice.read_subcircuit(schematic(VOTER.name), VOTER.name)},
+                          [delay.kit_netlist()], tmp_path / "bench")["0"]
+    swept = dict(bench.arcs)["a_b0c1 fall"]
+    print(f"  X falling after A: hand deck {hand * 1e12:.1f} ps, bench {swept * 1e12:.1f} ps")
+    assert swept == pytest.approx(hand, abs=2e-12)
+
+    # Compare the fault current with the saturation current of the losing device
+    print(f"running {deck.name}'s companion operating point of one input device")
+    losing = spice.run((CASES / "delay" / "atmr_losing_tt_1p20V_25C.cir").read_text(), tmp_path / "op",
+                       ["id_pmos", "id_nmos"])
+    saturation = max(abs(losing["id_pmos"]), abs(losing["id_nmos"]))
+    print(f"  fault current {bench.fault_current * 1e6:.1f} uA, saturation current {saturation * 1e6:.1f} uA")
+    assert bench.fault_current == pytest.approx(saturation, rel=0.10)
+
+
+def test_extracted_voter_is_faster_than_the_nand_voter(tmp_path):
+    # Extract the built voter and the kit cells with signoff
+    names = [VOTER.name, delay.LOAD_CELL, *delay.BASELINE_PORTS]
+    gds = sizing.ROOT / "build" / "gds" / f"{VOTER.name}.gds"
+    assert gds.is_file(), f"{gds} is missing, run make layout"
+    print(f"signoff extract signoff/esmaj.toml {' '.join(names)}", flush=True)
+    result = subprocess.run(["signoff", "extract", "signoff/esmaj.toml", *names], cwd=sizing.ROOT,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    extracted = sizing.ROOT / "build" / "extracted"
+    kit_cells = [extracted / f"{name}.spice" for name in names[1:]]
+
+    # Compare the worst delays at tt on the same bench
+    print("measuring esmaj_atmr_1 and the NAND TMR voter, both extracted, at tt")
+    voter = delay.measure(VOTER, TYPICAL, {"0": spice.read_subcircuit(extracted / f"{VOTER.name}.spice", VOTER.name)},
+                          kit_cells, tmp_path / "voter")["0"]
+    body, support = delay.baseline(kit_cells)
+    nand = sizing.Cell(delay.BASELINE, "voter", ("A", "B", "C"), "X")
+    baseline = delay.measure(nand, TYPICAL, {"0": body}, kit_cells, tmp_path / "baseline", support)["0"]
+    print(f"  esmaj_atmr_1 {voter.worst * 1e12:.1f} ps ({voter.worst_arc}), "
+          f"NAND TMR voter {baseline.worst * 1e12:.1f} ps ({baseline.worst_arc})")
+    assert voter.worst < baseline.worst

@@ -36,7 +36,8 @@ and run the tests and the sign-off with
 | `make lef` | writes build/lef/esmaj.lef from the layouts, with antenna areas measured from them |
 | `make pin-access` | places every cell between kit cells in OpenROAD and requires two access points on every signal pin |
 | `make verilog` | writes the functional models verilog/NAME.v |
-| `make sizing` | runs the schematic sizing sweep over 45 process, voltage and temperature conditions |
+| `make sizing` | runs the schematic sizing sweep over 45 process, voltage and temperature conditions, and the schematics' delays |
+| `make delay` | extracts the cells and the kit cells with `signoff extract` and measures their delays beside the NAND TMR voter's |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/esmaj.toml` on what was just built |
 

@@ -80,7 +80,7 @@ The pmos rows are the same with P2, P1 and VDD. A generator takes every spacing 
 
 ## Pin access
 
-`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above every signal pin of both cells has three or more in all 112 placements (`make pin-access`, 90 s on this machine). The LEF before this change failed it, with no access point on A and B of esmaj_atmr_1 and on B of esmaj_cel2_1.
+`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above, at the sizes of doc/sizing.md, every signal pin of both cells has three or more in all 112 placements (`make pin-access`, 108 s on four cores of this machine). The LEF before this change failed it, with no access point on A and B of esmaj_atmr_1 and on B of esmaj_cel2_1.
 
 ## Antenna data
 

@@ -152,9 +152,10 @@ def test_delay_against_hand_deck(tmp_path):
     deck = CASES / "delay" / "atmr_fall_tt_1p20V_25C.cir"
 
     # Check that the hand deck still has the schematic's widths
-    print(f"checking the widths of {deck.name} against the schematic")
     own = sizing.widths_of(spice.read_subcircuit(schematic(VOTER.name), VOTER.name), "qb")
-    assert hand_widths(deck) == {f"w_{key}": value for key, value in own.items()}, f"update {deck.name}"
+    for name in ("atmr_fall_tt_1p20V_25C.cir", "atmr_charge_tt_1p20V_25C.cir", "atmr_losing_tt_1p20V_25C.cir"):
+        print(f"checking the widths of {name} against the schematic")
+        assert hand_widths(CASES / "delay" / name) == {f"w_{key}": value for key, value in own.items()}, f"update {name}"
 
     # Run both and compare the worst delay within 2 ps
     print(f"running {deck.name}")
@@ -165,6 +166,12 @@ def test_delay_against_hand_deck(tmp_path):
     swept = dict(bench.arcs)["a_b0c1 fall"]
     print(f"  X falling after A: hand deck {hand * 1e12:.1f} ps, bench {swept * 1e12:.1f} ps")
     assert swept == pytest.approx(hand, abs=2e-12)
+
+    # Compare the input capacitance with a second deck's charge on A
+    print("running atmr_charge_tt_1p20V_25C.cir")
+    second = spice.run((CASES / "delay" / "atmr_charge_tt_1p20V_25C.cir").read_text(), tmp_path / "charge", ["cin"])
+    print(f"  input capacitance: second deck {second['cin'] * 1e15:.3f} fF, bench {bench.capacitance * 1e15:.3f} fF")
+    assert bench.capacitance == pytest.approx(second["cin"], rel=0.03)
 
     # Compare the fault current with the saturation current of the losing device
     print(f"running {deck.name}'s companion operating point of one input device")

@@ -135,6 +135,7 @@ def test_generator_refuses_unequal_inputs(tmp_path):
     ("MN4", "0.50u", "nmos inverter fingers .250 nm. are narrower than the inputs"),
     ("MN4", "0.745u", "off the 5 nm grid"),
     ("MP1 MP2 MP3", "0.74u", "pmos inverter fingers .560 nm. are narrower than the inputs"),
+    ("MN1 MN2 MN3", "0.38u", "nmos inverter fingers .370 nm. are narrower than the inputs"),
     ("MN4=1.48u MP4", "2.24u", "no room for an input contact"),
 ])
 def test_generator_refuses_widths_it_cannot_draw(device, width, message, tmp_path):

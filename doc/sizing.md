@@ -120,4 +120,4 @@ With two cores (`taskset -c 0,1` and `--jobs 2`) the margin sweep took about 10 
 
 tests/test_sizing.py checks the least-margin pick, the failure paths of esmaj.spice, and the agreement within 3 mV between the sweep at tt, 1.20 V and 25 C and the plain decks tests/cases/atmr_tt_1p20V_25C.cir and tests/cases/cel2_tt_1p20V_25C.cir. The test also holds the schematics' widths against those decks, so a change of size must update them.
 
-tests/test_delay.py checks the delay pick with unequal delays in both orders, a candidate 0.1 mV under the margin target that must not be picked however fast it is, and a voter whose output never rises, which must fail the sweep. It compares the bench's delay of X falling after A on the schematic with the plain deck tests/cases/delay/atmr_fall_tt_1p20V_25C.cir within 2 ps, and the static current with the saturation current of one input device at |Vgs| = |Vds| = VDD (tests/cases/delay/atmr_losing_tt_1p20V_25C.cir) within 10%. It also extracts the built voter and the kit cells with `signoff extract` and requires the voter's worst delay at tt to be below the NAND TMR voter's.
+tests/test_delay.py checks the delay pick with unequal delays in both orders, a candidate 0.1 mV under the margin target that must not be picked however fast it is, and a voter whose output never rises, which must fail the sweep. It compares the bench's delay of X falling after A on the schematic with the plain deck tests/cases/delay/atmr_fall_tt_1p20V_25C.cir within 2 ps (118.2 ps in both), the input capacitance with the charge on A in tests/cases/delay/atmr_charge_tt_1p20V_25C.cir within 3% (1.565 and 1.564 fF), and the static current with the saturation current of one input device at |Vgs| = |Vds| = VDD (tests/cases/delay/atmr_losing_tt_1p20V_25C.cir) within 10% (118.2 uA against 124.0 uA for the 0.32 um nmos, which loses while QB is held high and has less than VDD across it). It also extracts the built voter and the kit cells with `signoff extract` and requires the voter's worst delay at tt to be below the NAND TMR voter's.

@@ -4,7 +4,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from esmaj import kit, spice
+from esmaj import spice
 
 LOAD_CELL = "sg13g2_inv_1"
 LOAD_COUNT = 4
@@ -68,11 +68,7 @@ def arcs(cell) -> tuple[Arc, ...]:
 
 
 def kit_netlist() -> Path:
-    try:
-        root = kit.kit_root(spice.KIT)
-    except kit.KitError as error:
-        raise spice.SimulationError(str(error)) from None
-    return root / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+    return spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
 
 
 def connect(subcircuit: spice.Subcircuit, name: str, nets: dict[str, str]) -> str:
@@ -80,7 +76,7 @@ def connect(subcircuit: spice.Subcircuit, name: str, nets: dict[str, str]) -> st
     order = []
     for port in subcircuit.ports:
         if port.upper() not in nets:
-            raise spice.SimulationError(f"port {port} of {subcircuit.name} is not known to the delay bench")
+            raise spice.SimulationError(f"port {port} of {subcircuit.name} has no net in the bench")
         order.append(nets[port.upper()])
     return f"{name} {' '.join(order)} {subcircuit.name}"
 
@@ -212,19 +208,20 @@ def kit_subcircuit(netlists: list[Path], name: str) -> spice.Subcircuit:
     raise spice.SimulationError(f"no netlist of {' '.join(map(str, netlists))} holds {name}")
 
 
-def kit_definitions(netlists: list[Path], names) -> str:
-    return spice.to_ngspice("".join(kit_subcircuit(netlists, name).text() for name in names))
+def kit_definitions(subcircuits) -> str:
+    return spice.to_ngspice("".join(subcircuit.text() for subcircuit in subcircuits))
 
 
 def baseline(netlists: list[Path]) -> tuple[spice.Subcircuit, str]:
     """The NAND TMR voter and the definitions of its kit cells"""
-    for name, ports in BASELINE_PORTS.items():
-        found = tuple(port.upper() for port in kit_subcircuit(netlists, name).ports)
+    cells = [kit_subcircuit(netlists, name) for name in BASELINE_PORTS]
+    for subcircuit, ports in zip(cells, BASELINE_PORTS.values()):
+        found = tuple(port.upper() for port in subcircuit.ports)
         if found != ports:
-            raise spice.SimulationError(f"{name} has ports {' '.join(found)}, not {' '.join(ports)}")
+            raise spice.SimulationError(f"{subcircuit.name} has ports {' '.join(found)}, not {' '.join(ports)}")
     body = spice.Subcircuit(BASELINE, ("X", "A", "B", "C", "VDD", "VSS"),
                             tuple(BASELINE_NETLIST.splitlines()[1:-1]))
-    return body, kit_definitions(netlists, BASELINE_PORTS)
+    return body, kit_definitions(cells)
 
 
 def measure(cell, condition, candidates: dict[str, spice.Subcircuit], kit_cells: list[Path],
@@ -235,7 +232,7 @@ def measure(cell, condition, candidates: dict[str, spice.Subcircuit], kit_cells:
     """
     load = kit_subcircuit(kit_cells, LOAD_CELL)
     text = spice.to_ngspice("".join(c.text() for c in candidates.values())) + support
-    text = text.rstrip() + "\n" + kit_definitions(kit_cells, [LOAD_CELL])
+    text = text.rstrip() + "\n" + kit_definitions([load])
     body, names = deck(cell, condition, text, candidates, load)
     figures = spice.run(body, folder, names)
     return {tag: judge(cell, condition, figures, tag) for tag in candidates}

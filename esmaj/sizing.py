@@ -186,19 +186,8 @@ def set_width(line: str, width: float) -> str:
 
 
 def instance(cell: Cell, subcircuit: spice.Subcircuit, name: str, inputs: dict[str, str], output: str) -> str:
-    # Connect the ports by name
-    nets = []
-    for port in subcircuit.ports:
-        key = port.upper()
-        if key in inputs:
-            nets.append(inputs[key])
-        elif key == cell.output:
-            nets.append(output)
-        elif key in ("VDD", "VSS"):
-            nets.append(key.lower())
-        else:
-            raise spice.SimulationError(f"port {port} of {subcircuit.name} is not known for {cell.name}")
-    return f"{name} {' '.join(nets)} {subcircuit.name}"
+    nets = {**inputs, cell.output: output, "VDD": "vdd", "VSS": "vss"}
+    return delay.connect(subcircuit, name, nets)
 
 
 def deck(cell: Cell, conditions: list[Condition], definitions: str, node: str,

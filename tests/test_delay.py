@@ -205,3 +205,10 @@ def test_extracted_voter_is_faster_than_the_nand_voter(tmp_path):
     print(f"  esmaj_atmr_1 {voter.worst * 1e12:.1f} ps ({voter.worst_arc}), "
           f"NAND TMR voter {baseline.worst * 1e12:.1f} ps ({baseline.worst_arc})")
     assert voter.worst < baseline.worst
+
+
+def test_port_without_a_net_fails():
+    print("connecting a cell whose port has no net in the bench, which must fail")
+    subcircuit = spice.Subcircuit("odd_cell", ("X", "A", "EN", "VDD", "VSS"), ())
+    with pytest.raises(spice.SimulationError, match="port EN of odd_cell has no net"):
+        delay.connect(subcircuit, "xodd", {"X": "out", "A": "in", "VDD": "vdd", "VSS": "vss"})

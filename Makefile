@@ -13,10 +13,14 @@ JOBS ?= $(shell nproc)
 
 LAYOUT_SOURCES := esmaj/layout.py esmaj/generator.py esmaj/tech/rules.py esmaj/tech/template.py esmaj/tech/sg13g2_lclayout.py
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS := $(CORNERS:%=$(BUILD)/lib/esmaj_%.lib)
+VERILOG_LIB := lib/esmaj_typ_1p20V_25C.lib
 
-.PHONY: all venv layout lef verilog place pin-access sizing delay test signoff check clean
+.PHONY: all venv layout lef extract lib verilog place pin-access sizing delay test signoff check clean
 
-all: lef verilog
+all: lef lib verilog
 
 # Python environment of the project, with the pinned lclayout and klayout
 $(VENV)/installed: pyproject.toml constraints.txt
@@ -54,8 +58,24 @@ lef: $(BUILD)/lef/esmaj.lef
 pin-access: $(BUILD)/lef/esmaj.lef
 	$(PY) -m esmaj.pin_access --lef $< --work $(BUILD)/pin_access
 
+# The netlists that signoff simulates, which the characteriser must use too
+# (one run for all cells, since each signoff run empties its own folder first)
+$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	signoff extract signoff/esmaj.toml $(CELLS)
+
+extract: $(EXTRACTED)
+
+# Liberty at both corners from ngspice runs on the extracted netlists, in one pool of nproc runs;
+# commit lib/ as rebuilt
+$(LIBS) &: $(EXTRACTED) $(BUILD)/lef/esmaj.lef esmaj/char.py esmaj/spice.py esmaj/views/liberty.py
+	$(PY) -m esmaj.char $(CORNERS:%=--corner %) --netlists $(BUILD)/extracted --lef $(BUILD)/lef/esmaj.lef \
+		--out-dir $(BUILD)/lib $(CELLS)
+
+lib: $(LIBS)
+
+# Verilog models whose specify delays come from the committed typical Liberty file
 verilog: venv
-	$(PY) -m esmaj.views.verilog --out verilog $(CELLS)
+	$(PY) -m esmaj.views.verilog --liberty $(VERILOG_LIB) --out verilog $(CELLS)
 
 # Schematic sizing sweep over 45 conditions, and the schematics' delays
 sizing: venv

@@ -56,14 +56,14 @@ Findings on the architecture
      - At fs, 1.08 V and 25 C, QB of esmaj_aqmrst_1 sat at 0.664 V against an upper switching point of 0.688 V, and no input pmos width from 0.70 to 0.80 um cleared all 45 conditions. tt and ss cannot show this.
      - major
      - A sizing sweep over five process corners, 1.08 to 1.32 V and -40 to 125 C chooses the sizes, and a margin bench holds them on the extracted netlist against the locked 50 mV.
-     - the schematic sweep of doc/sizing.md (``make sizing``) for esmaj_atmr_1 and esmaj_cel2_1; benches/margin.py on the locked rows margin_* comes with characterisation
-     - covered on the schematic; not yet on the extracted netlist
+     - the schematic sweep of doc/sizing.md (``make sizing``) for esmaj_atmr_1 and esmaj_cel2_1; benches/margin.py on the extracted netlist for the locked row margin_atmr_1 (286.4 mV in ``signoff run``), and tests/test_char.py, where a copy of the extracted voter with one input nmos removed gives -139.7 mV; the other margin_* rows come with their cells
+     - covered for esmaj_atmr_1; not yet for the cells not drawn
    * - R8
      - Characterisation as first planned takes about 106 minutes on 2 cores, against a 60-minute CI.
      - blocker
      - Windows sized to each grid point, a 10 ps maximum step, the slowest side state found at the grid's corners, bisection bracketed from the neighbouring point, all cores used. .ci/run prints the time of each step.
-     - the step times printed by .ci/run; the characteriser's times come with characterisation
-     - not yet
+     - the step times printed by .ci/run; esmaj.char runs one process per arc and corner, finds the slowest side state at the grid's corners, sizes each window from those runs with a 10 ps maximum step, and characterised both cells at both corners in 81.5 s on 2 cores (doc/characterisation.md); the bisection comes with the latches
+     - covered for the voter and the C-element; not yet for setup and hold
    * - R9
      - signoff gives each fault one core, and a fault that fails ``logic`` with no item re-simulates logic for every cell at both corners.
      - major

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_PORTS = ROOT / "tests" / "cases" / "kit_ports"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 BUILT_GDS = ROOT / "build" / "gds"
+TYPICAL_LIB = "lib/esmaj_typ_1p20V_25C.lib"
 
 # Functions as the plan states them, apart from the table under test
 PLAN_FUNCTIONS = {
@@ -538,7 +539,7 @@ def simulate(cell, model, folder):
 @pytest.fixture(scope="module")
 def models(tmp_path_factory):
     folder = tmp_path_factory.mktemp("verilog")
-    result = run("esmaj.views.verilog", "--out", folder, *verilog.FUNCTIONS)
+    result = run("esmaj.views.verilog", "--liberty", TYPICAL_LIB, "--out", folder, *verilog.FUNCTIONS)
     assert result.returncode == 0
     return folder
 
@@ -556,7 +557,8 @@ def test_function_table_matches_plan(cell):
 @pytest.mark.parametrize("cell", sorted(verilog.FUNCTIONS))
 def test_model_follows_table(models, tmp_path, cell):
     model = models / f"{cell}.v"
-    assert model.read_text().startswith(f"// Written by python -m esmaj.views.verilog --cells-dir cells --out {models} {cell}\n")
+    assert model.read_text().startswith(
+        f"// Written by python -m esmaj.views.verilog --cells-dir cells --liberty {TYPICAL_LIB} --out {models} {cell}\n")
     assert simulate(cell, model, tmp_path) == []
 
 
@@ -583,13 +585,13 @@ def test_verilog_refuses_mismatched_schematic(tmp_path):
     schematic = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
     (tmp_path / cell).mkdir()
     (tmp_path / cell / f"{cell}.cdl").write_text(schematic.replace(" C VDD VSS", " D VDD VSS").replace("C:I", "D:I"))
-    result = run("esmaj.views.verilog", "--cells-dir", tmp_path, "--out", tmp_path / "out", cell)
+    result = run("esmaj.views.verilog", "--cells-dir", tmp_path, "--liberty", TYPICAL_LIB, "--out", tmp_path / "out", cell)
     assert result.returncode != 0
     assert "esmaj_atmr_1: the function reads A, B, C, the schematic's inputs are A, B, D" in result.stderr
 
 
 def test_verilog_refuses_unknown_cell(tmp_path):
-    result = run("esmaj.views.verilog", "--out", tmp_path, "esmaj_nothing_1")
+    result = run("esmaj.views.verilog", "--liberty", TYPICAL_LIB, "--out", tmp_path, "esmaj_nothing_1")
     assert result.returncode != 0
     assert "esmaj_nothing_1: no function in esmaj.views.verilog.FUNCTIONS" in result.stderr
 
@@ -605,7 +607,8 @@ def test_committed_models_are_current():
     print(f"committed models: {' '.join(path.stem for path in committed) or 'none'}", flush=True)
     for path in committed:
         cell = path.stem
-        fresh = verilog.format_model(cell, ROOT / "cells" / cell / f"{cell}.cdl", verilog.command_line("cells", "verilog", cell))
+        fresh = verilog.format_model(cell, ROOT / "cells" / cell / f"{cell}.cdl",
+                                     verilog.command_line("cells", TYPICAL_LIB, "verilog", cell), ROOT / TYPICAL_LIB)
         assert path.read_text() == fresh, f"{path} differs from a fresh run of its command"
 
 

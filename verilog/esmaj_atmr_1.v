@@ -1,4 +1,4 @@
-// Written by python -m esmaj.views.verilog --cells-dir cells --out verilog esmaj_atmr_1
+// Written by python -m esmaj.views.verilog --cells-dir cells --liberty lib/esmaj_typ_1p20V_25C.lib --out verilog esmaj_atmr_1
 // Do not edit, rebuild it with the same command.
 
 `timescale 1ns/10ps
@@ -25,12 +25,14 @@ module esmaj_atmr_1 (X, A, B, C);
 
 	// Timing
 	specify
-		(posedge A => (X : A)) = (0.0,0.0);
-		(negedge A => (X : A)) = (0.0,0.0);
-		(posedge B => (X : B)) = (0.0,0.0);
-		(negedge B => (X : B)) = (0.0,0.0);
-		(posedge C => (X : C)) = (0.0,0.0);
-		(negedge C => (X : C)) = (0.0,0.0);
+		// Delays (rise, fall) in ns are cell_rise and cell_fall of esmaj_typ_1p20V_25C (esmaj_typ_1p20V_25C.lib),
+		// at index_1 entry 2 (input transition 0.0966 ns) and index_2 entry 2 (output load 0.0234 pF).
+		(posedge A => (X : A)) = (0.177,0.2014);
+		(negedge A => (X : A)) = (0.177,0.2014);
+		(posedge B => (X : B)) = (0.177,0.2014);
+		(negedge B => (X : B)) = (0.177,0.2014);
+		(posedge C => (X : C)) = (0.1788,0.2032);
+		(negedge C => (X : C)) = (0.1788,0.2032);
 	endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-// Written by python -m esmaj.views.verilog --cells-dir cells --out verilog esmaj_cel2_1
+// Written by python -m esmaj.views.verilog --cells-dir cells --liberty lib/esmaj_typ_1p20V_25C.lib --out verilog esmaj_cel2_1
 // Do not edit, rebuild it with the same command.
 
 `timescale 1ns/10ps
@@ -42,10 +42,12 @@ module esmaj_cel2_1 (Q, A, B);
 
 	// Timing
 	specify
-		(posedge A => (Q : A)) = (0.0,0.0);
-		(negedge A => (Q : A)) = (0.0,0.0);
-		(posedge B => (Q : B)) = (0.0,0.0);
-		(negedge B => (Q : B)) = (0.0,0.0);
+		// Delays (rise, fall) in ns are cell_rise and cell_fall of esmaj_typ_1p20V_25C (esmaj_typ_1p20V_25C.lib),
+		// at index_1 entry 2 (input transition 0.0966 ns) and index_2 entry 2 (output load 0.0234 pF).
+		(posedge A => (Q : A)) = (0.2262,0.2353);
+		(negedge A => (Q : A)) = (0.2262,0.2353);
+		(posedge B => (Q : B)) = (0.2313,0.2378);
+		(negedge B => (Q : B)) = (0.2313,0.2378);
 	endspecify
 
 endmodule

@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from esmaj.views import liberty
 from esmaj.views.readers import ViewError
 from esmaj.views.schematic import SUPPLIES, read_ports
 
@@ -25,6 +26,10 @@ FUNCTIONS = {
     "esmaj_cel2_1": CellFunction("Q", "(A&B) | (Q&(A|B))", "Two-input C-element, holds Q while A and B differ"),
 }
 START_VALUE = 0
+
+# The Liberty entry that the specify delays take: index_1 (input transition) and index_2
+# (output load), counted from 1
+ENTRY = (2, 2)
 
 
 @dataclass(frozen=True)
@@ -201,9 +206,11 @@ def delay_text(value):
     return text + "0" if text.endswith(".") else text
 
 
-def specify_lines(arcs):
+def specify_lines(arcs, note=None):
     """Return a specify block with one rise and fall delay pair (ns) for each arc."""
     lines = ["\tspecify"]
+    if note:
+        lines += [f"\t\t// {line}" for line in note]
     for arc in arcs:
         delays = f"({delay_text(arc.rise)},{delay_text(arc.fall)})"
         for edge in ("posedge", "negedge"):
@@ -212,13 +219,27 @@ def specify_lines(arcs):
     return lines
 
 
-def format_model(cell, cdl_path, command, arcs=None):
+def liberty_arcs(path, cell, output, inputs, entry=ENTRY):
+    """Return the arcs with the cell_rise and cell_fall of each input's timing group at entry, and a note saying so."""
+    library = liberty.read(path)
+    pin = liberty.check_library(library, [cell])[cell].one("pin", output)
+    arcs = []
+    for name in inputs:
+        timing = [group for group in pin.all("timing") if group.attributes.get("related_pin") == name][0]
+        rise, fall = (liberty.table(timing.one(kind)) for kind in ("cell_rise", "cell_fall"))
+        arcs.append(Arc(name, output, rise.at(entry[0] - 1, entry[1] - 1), fall.at(entry[0] - 1, entry[1] - 1)))
+    note = [f"Delays (rise, fall) in ns are cell_rise and cell_fall of {library.names[0]} ({Path(path).name}),",
+            f"at index_1 entry {entry[0]} (input transition {rise.index_1[entry[0] - 1]:g} ns)"
+            f" and index_2 entry {entry[1]} (output load {rise.index_2[entry[1] - 1]:g} pF)."]
+    return arcs, note
+
+
+def format_model(cell, cdl_path, command, liberty_path):
     output, inputs, port_order = model_ports(cell, cdl_path)
+    arcs, note = liberty_arcs(liberty_path, cell, output, inputs)
     function = cell_function(cell)
     tree = parse(function.function)
     stateful = output in variables(tree)
-    if arcs is None:
-        arcs = [Arc(port, output) for port in inputs]
 
     # Write the header in the kit's form
     lines = [
@@ -260,18 +281,19 @@ def format_model(cell, cdl_path, command, arcs=None):
         lines += [f"\t{gate}" for gate in gates]
 
     # Write the timing
-    lines += ["", "\t// Timing"] + specify_lines(arcs)
+    lines += ["", "\t// Timing"] + specify_lines(arcs, note)
     lines += ["", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def command_line(cells_dir, out, cell):
-    return f"python -m esmaj.views.verilog --cells-dir {cells_dir} --out {out} {cell}"
+def command_line(cells_dir, liberty_path, out, cell):
+    return f"python -m esmaj.views.verilog --cells-dir {cells_dir} --liberty {liberty_path} --out {out} {cell}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m esmaj.views.verilog", description="Write a Verilog model for each cell.")
     parser.add_argument("--cells-dir", default="cells", help="folder of NAME/NAME.cdl schematics (default cells)")
+    parser.add_argument("--liberty", required=True, help="Liberty file whose delays the specify blocks take")
     parser.add_argument("--out", required=True, help="folder to write NAME.v into")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     arguments = parser.parse_args(argv)
@@ -280,9 +302,10 @@ def main(argv=None):
     models = {}
     errors = []
     for cell in sorted(set(arguments.cells)):
-        command = command_line(arguments.cells_dir, arguments.out, cell)
+        command = command_line(arguments.cells_dir, arguments.liberty, arguments.out, cell)
         try:
-            models[cell] = format_model(cell, Path(arguments.cells_dir) / cell / f"{cell}.cdl", command)
+            models[cell] = format_model(cell, Path(arguments.cells_dir) / cell / f"{cell}.cdl", command,
+                                        arguments.liberty)
         except ViewError as error:
             errors.append(str(error))
     if errors:

@@ -1,0 +1,791 @@
+"""Characterisation of the cells on their extracted netlists"""
+
+import argparse
+import itertools
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from esmaj import spice
+from esmaj.views import liberty
+from esmaj.views import verilog
+from esmaj.views.lef import read_lef
+from esmaj.views.readers import ViewError
+from esmaj.views.schematic import read_ports
+
+ROOT = Path(__file__).resolve().parents[1]
+MAX_STEP = 10e-12
+LEAD = 20e-12           # time before the first edge
+SIDE_GAP = 100e-12      # between two side pins that move in turn
+SIDE_SETTLE = 300e-12   # after the last side pin has moved
+SETTLED = 0.02          # share of VDD within which the output must be at its rail
+RETRIES = 3             # times a run is repeated with twice the windows where the output had not settled
+GENEROUS_OHMS = 20e3    # window of the corner runs: ramp + 0.3 ns + 20 kOhm x (load + 5 fF)
+TEMPLATE_DELAY = "delay_7x7"
+TEMPLATE_POWER = "energy_7x7"
+KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+
+
+class CharError(RuntimeError):
+    """A cell that cannot be characterised, or a run whose result cannot be trusted"""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "tt", 1.20, 25),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125),
+}
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The kit's index values in seconds and farads, and its thresholds as shares of VDD"""
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    delay: float = 0.5
+    lower: float = 0.2
+    upper: float = 0.8
+    derate: float = 1.0
+
+    def ramp(self, slew: float) -> float:
+        """How long a straight rail-to-rail ramp of this table slew lasts"""
+        return slew * self.derate / (self.upper - self.lower)
+
+    def point(self, i: int, j: int) -> tuple[float, float]:
+        if not (0 <= i < len(self.slews) and 0 <= j < len(self.loads)):
+            raise CharError(f"grid point ({i}, {j}) lies outside the {len(self.slews)} by {len(self.loads)} grid")
+        return self.slews[i], self.loads[j]
+
+    @property
+    def corners(self) -> tuple[tuple[int, int], ...]:
+        last_i, last_j = len(self.slews) - 1, len(self.loads) - 1
+        return ((0, 0), (0, last_j), (last_i, 0), (last_i, last_j))
+
+    @property
+    def points(self) -> tuple[tuple[int, int], ...]:
+        return tuple(itertools.product(range(len(self.slews)), range(len(self.loads))))
+
+
+def kit_liberty(corner: Corner) -> Path:
+    return spice.kit_root() / KIT_LIBERTY.format(corner=corner.name)
+
+
+def kit_grid(corner: Corner, path: Path | None = None) -> Grid:
+    """The kit's thresholds, slew derate and 7 by 7 index values of this corner"""
+    path = path or kit_liberty(corner)
+    try:
+        header = liberty.read_header(path)
+        template = header.one("lu_table_template", KIT_TEMPLATE)
+        if (template.get("variable_1"), template.get("variable_2")) != ("input_net_transition",
+                                                                         "total_output_net_capacitance"):
+            raise CharError(f"{path}: {KIT_TEMPLATE} is not indexed by input transition and output load")
+        if header.get("time_unit") != "1ns" or header.complex.get("capacitive_load_unit") != [["1", "pf"]]:
+            raise CharError(f"{path}: units are not 1ns and 1pf")
+        shares = {}
+        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                     "slew_upper_threshold_pct"):
+            rise, fall = header.number(f"{name}_rise"), header.number(f"{name}_fall")
+            if rise != fall:
+                raise CharError(f"{path}: {name} differs between rise ({rise}) and fall ({fall})")
+            shares[name] = rise / 100
+        if shares["input_threshold_pct"] != shares["output_threshold_pct"]:
+            raise CharError(f"{path}: input and output delay thresholds differ")
+        return Grid(tuple(value * 1e-9 for value in template.floats("index_1")),
+                    tuple(value * 1e-12 for value in template.floats("index_2")),
+                    shares["input_threshold_pct"], shares["slew_lower_threshold_pct"],
+                    shares["slew_upper_threshold_pct"], header.number("slew_derate_from_library"))
+    except ViewError as error:
+        raise CharError(str(error)) from None
+
+
+# The cell's logic
+
+@dataclass(frozen=True)
+class Model:
+    name: str
+    output: str
+    inputs: tuple[str, ...]
+    ports: tuple[str, ...]
+    function: str
+    stateful: bool
+
+    def next(self, levels: dict[str, int], state: int) -> int:
+        """The output after the inputs have settled at levels, from a stored output state"""
+        tree = verilog.parse(self.function)
+        value = verilog.evaluate(tree, {**levels, self.output: state})
+        for _ in range(3):
+            if not self.stateful:
+                break
+            again = verilog.evaluate(tree, {**levels, self.output: value})
+            if again == value:
+                break
+            value = again
+        return value
+
+    def stable(self, levels: dict[str, int]) -> list[int]:
+        """The output levels that hold at these inputs"""
+        if not self.stateful:
+            return [self.next(levels, 0)]
+        return [state for state in (0, 1) if self.next(levels, state) == state]
+
+
+def model(cell: str, cells_dir: Path = ROOT / "cells") -> Model:
+    path = Path(cells_dir) / cell / f"{cell}.cdl"
+    try:
+        output, inputs, _ = verilog.model_ports(cell, path)
+        ports = tuple(port for port, _ in read_ports(path, cell))
+        function = verilog.cell_function(cell).function
+        stateful = output in verilog.variables(verilog.parse(function))
+    except ViewError as error:
+        raise CharError(str(error)) from None
+    return Model(cell, output, tuple(inputs), ports, function, stateful)
+
+
+Side = tuple[tuple[str, int], ...]
+
+
+@dataclass(frozen=True)
+class Arc:
+    """An input pin, the side states under which its edges move the output, and the sense"""
+    pin: str
+    positive: bool
+    rise_sides: tuple[Side, ...]
+    fall_sides: tuple[Side, ...]
+
+    @property
+    def sense(self) -> str:
+        return "positive_unate" if self.positive else "negative_unate"
+
+    @property
+    def pairs(self) -> tuple[tuple[Side, Side], ...]:
+        """Every rise side and every fall side, paired so that each is run at least once"""
+        count = max(len(self.rise_sides), len(self.fall_sides))
+        return tuple((self.rise_sides[k % len(self.rise_sides)], self.fall_sides[k % len(self.fall_sides)])
+                     for k in range(count))
+
+
+def arcs(cell: Model) -> tuple[Arc, ...]:
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        events = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            for edge in (1, 0):
+                before = dict(side, **{pin: 1 - edge})
+                after = dict(side, **{pin: edge})
+                for state in cell.stable(before):
+                    moved = cell.next(after, state)
+                    if moved != state:
+                        events.append((edge, side, moved))
+        if not events:
+            raise CharError(f"{cell.name}: input {pin} never moves {cell.output}")
+        positive = {edge == moved for edge, _, moved in events}
+        if len(positive) != 1:
+            raise CharError(f"{cell.name}: {pin} moves {cell.output} both ways (non-unate), which is not characterised")
+        rise = tuple(dict.fromkeys(side for _, side, moved in events if moved == 1))
+        fall = tuple(dict.fromkeys(side for _, side, moved in events if moved == 0))
+        found.append(Arc(pin, positive.pop(), rise, fall))
+    return tuple(found)
+
+
+def moves(cell: Model, pin_level: dict[str, int], start: Side, end: Side, output: int) -> list[tuple[str, int]]:
+    """The side pins that change from start to end, in an order that keeps the output where it is"""
+    changing = [(name, level) for (name, level), (_, old) in zip(end, start) if level != old]
+    for order in itertools.permutations(changing):
+        levels = dict(start, **pin_level)
+        state, kept = output, True
+        for name, level in order:
+            levels[name] = level
+            state = cell.next(levels, state)
+            kept &= state == output
+        if kept:
+            return list(order)
+    raise CharError(f"{cell.name}: no order of side moves from {start} to {end} keeps {cell.output} at {output}")
+
+
+# One transient for one grid point
+
+@dataclass
+class Window:
+    """One measured edge of the pin"""
+    start: float
+    length: float
+    pin_edge: int
+    out_edge: int
+
+
+@dataclass
+class Transient:
+    tstop: float
+    sources: dict[str, list[tuple[float, float]]]
+    rise: Window
+    fall: Window
+    load: float
+
+
+def plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vdd: float, slew: float,
+         load: float, windows: tuple[float, float]) -> Transient:
+    """Sources and windows: the pin's edge that raises the output, side moves, then the edge that lowers it"""
+    rise_edge = 1 if arc.positive else 0
+    ramp, quick = grid.ramp(slew), grid.ramp(grid.slews[0])
+    start = {arc.pin: 1 - rise_edge}
+    if len(set(cell.next(dict(fall_side, **start), state) for state in (0, 1))) != 1 or \
+            cell.next(dict(fall_side, **start), 0) != 0:
+        raise CharError(f"{cell.name}: {arc.pin}={start[arc.pin]} with {fall_side} does not set {cell.output} low")
+    levels = {**dict(fall_side), **start}
+    points = {name: [(0.0, levels[name] * vdd)] for name in cell.inputs}
+
+    def edge(name, level, at, length):
+        points[name] += [(at, levels[name] * vdd), (at + length, level * vdd)]
+        levels[name] = level
+
+    def side_moves(now, target, pin_level, output):
+        order = moves(cell, {arc.pin: pin_level}, tuple((n, levels[n]) for n, _ in target), target, output)
+        for name, level in order:
+            edge(name, level, now, quick)
+            now += SIDE_GAP
+        return now + SIDE_SETTLE if order else now
+
+    now = side_moves(LEAD, rise_side, start[arc.pin], 0)
+    rise = Window(now, windows[0], rise_edge, 1)
+    edge(arc.pin, rise_edge, now, ramp)
+    now = side_moves(now + windows[0], fall_side, rise_edge, 1)
+    fall = Window(now, windows[1], 1 - rise_edge, 0)
+    edge(arc.pin, 1 - rise_edge, now, ramp)
+    return Transient(now + windows[1] + MAX_STEP, points, rise, fall, load)
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def measures(tag: str, transient: Transient, pin: str, vdd: float, grid: Grid) -> list[str]:
+    lines = []
+    for name, window in (("r", transient.rise), ("f", transient.fall)):
+        pin_word = "rise" if window.pin_edge else "fall"
+        out_word = "rise" if window.out_edge else "fall"
+        low, high = (grid.lower, grid.upper) if window.out_edge else (grid.upper, grid.lower)
+        end = window.start + window.length
+        td = f"td={window.start:.6g}"
+        lines += [
+            f"meas tran d{name}_{tag} trig v(in_{pin.lower()}) val={grid.delay * vdd:.6g} {pin_word}=1 {td}"
+            f" targ v(out) val={grid.delay * vdd:.6g} {out_word}=1 {td}",
+            f"meas tran s{name}_{tag} trig v(out) val={low * vdd:.6g} {out_word}=1 {td}"
+            f" targ v(out) val={high * vdd:.6g} {out_word}=1 {td}",
+            f"meas tran b{name}_{tag} find v(out) at={window.start:.6g}",
+            f"meas tran e{name}_{tag} find v(out) at={end:.6g}",
+            f"meas tran q{name}_{tag} integ i(vdd_dut) from={window.start:.6g} to={end:.6g}",
+            f"meas tran i{name}_{tag} avg i(vdd_dut) from={end - 0.05 * window.length:.6g} to={end:.6g}",
+            f"meas tran c{name}_{tag} integ i(v{pin.lower()}) from={window.start:.6g} to={end:.6g}",
+        ]
+    return lines
+
+
+FIGURES = ("d", "s", "b", "e", "q", "i", "c")
+
+
+@dataclass
+class Edge:
+    """What one measured edge gave, in seconds, joules and farads"""
+    delay: float
+    slew: float
+    energy: float
+    capacitance: float
+
+
+def judge(figures: dict[str, float], tag: str, transient: Transient, vdd: float) -> dict[str, Edge] | None:
+    """Both edges of one grid point, or None where the output had not settled"""
+    found = {}
+    for name, window in (("r", transient.rise), ("f", transient.fall)):
+        value = {key: figures[f"{key}{name}_{tag}"] for key in FIGURES}
+        if abs(value["b"] - (1 - window.out_edge) * vdd) > SETTLED * vdd:
+            raise CharError(f"point {tag}: the output was {value['b']:.3f} V before the {'rising' if window.out_edge else 'falling'}"
+                            f" output edge, not at its rail")
+        if abs(value["e"] - window.out_edge * vdd) > SETTLED * vdd:
+            return None
+        if value["d"] <= -window.length or value["s"] <= 0:
+            raise CharError(f"point {tag}: delay {value['d']:.3g} s or slew {value['s']:.3g} s is out of range")
+        # Supply energy less the standing current at the window's end; a rising output less its load's CV2
+        energy = -vdd * (value["q"] - value["i"] * window.length)
+        if window.out_edge:
+            energy -= transient.load * vdd ** 2
+        charge = -value["c"] if window.pin_edge else value["c"]
+        found["rise" if window.out_edge else "fall"] = Edge(value["d"], value["s"], energy, charge / vdd)
+    return found
+
+
+def deck(cell: Model, corner: Corner, netlist: str, arc: Arc, transients: list[Transient], grid: Grid) -> tuple[str, list[str]]:
+    """One ngspice process: every transient of one arc at one corner, in a control loop"""
+    first = transients[0]
+    lines = [
+        f"{cell.name} {arc.pin} at {corner.name}",
+        spice.model_lines(corner.process).rstrip(),
+        netlist.rstrip(),
+        f"vdd_dut vdd 0 {corner.vdd}",
+        "vss vss 0 0",
+    ]
+    nets = {"VDD": "vdd", "VSS": "vss", cell.output: "out"}
+    for pin in cell.inputs:
+        nets[pin] = f"in_{pin.lower()}"
+        lines.append(f"v{pin.lower()} in_{pin.lower()} 0 pwl({pwl(first.sources[pin])})")
+    lines.append(f"xdut {' '.join(nets[port] for port in cell.ports)} {cell.name}")
+    lines.append(f"cl out 0 {first.load:.6g}")
+    lines += [".control", "save v(out) i(vdd_dut) " + " ".join(f"v(in_{p.lower()}) i(v{p.lower()})" for p in cell.inputs),
+              f"option temp={corner.temp}"]
+    names = []
+    for tag, transient in enumerate(transients):
+        lines.append(f"alter cl {transient.load:.6g}")
+        for pin in cell.inputs:
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(transient.sources[pin])} ]")
+        lines.append(f"tran 1p {transient.tstop:.6g} 0 {MAX_STEP:.6g}")
+        lines += measures(str(tag), transient, arc.pin, corner.vdd, grid)
+        lines.append("destroy all")
+        names += [f"{key}{name}_{tag}" for name in "rf" for key in FIGURES]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def netlist_text(path: Path, cell: str) -> str:
+    """The cell's subcircuit from the extracted netlist, in ngspice form"""
+    subcircuit = spice.read_subcircuit(path, cell)
+    return spice.to_ngspice(subcircuit.text())
+
+
+def run_transients(cell: Model, corner: Corner, netlist: str, arc: Arc, jobs: list[tuple], grid: Grid,
+                   folder: Path) -> list[dict[str, Edge]]:
+    """Run (rise side, fall side, i, j, windows) jobs in one process, doubling the windows of unsettled points"""
+    windows = [job[4] for job in jobs]
+    for attempt in range(RETRIES + 1):
+        transients = [plan(cell, arc, rise, fall, grid, corner.vdd, *grid.point(i, j), windows[k])
+                      for k, (rise, fall, i, j, _) in enumerate(jobs)]
+        text, names = deck(cell, corner, netlist, arc, transients, grid)
+        try:
+            figures = spice.run(text, folder, names)
+        except spice.SimulationError as error:
+            raise CharError(f"{cell.name} {arc.pin} at {corner.name}: {error}") from None
+        results = [judge(figures, str(k), transients[k], corner.vdd) for k in range(len(jobs))]
+        unsettled = [k for k, result in enumerate(results) if result is None]
+        if not unsettled:
+            return results
+        for k in unsettled:
+            windows[k] = tuple(2 * length for length in windows[k])
+    raise CharError(f"{cell.name} {arc.pin} at {corner.name}: the output had not settled at"
+                    f" {len(unsettled)} points after {RETRIES} doublings of their windows (in {folder})")
+
+
+def generous(grid: Grid, slew: float, load: float) -> float:
+    return grid.ramp(slew) + 0.3e-9 + GENEROUS_OHMS * (load + 5e-15)
+
+
+def interpolate(corners: dict[tuple[int, int], float], grid: Grid, i: int, j: int) -> float:
+    """Bilinear in slew and load between the four corner values"""
+    last_i, last_j = len(grid.slews) - 1, len(grid.loads) - 1
+    x = (grid.slews[i] - grid.slews[0]) / (grid.slews[-1] - grid.slews[0])
+    y = (grid.loads[j] - grid.loads[0]) / (grid.loads[-1] - grid.loads[0])
+    return ((1 - x) * (1 - y) * corners[0, 0] + (1 - x) * y * corners[0, last_j]
+            + x * (1 - y) * corners[last_i, 0] + x * y * corners[last_i, last_j])
+
+
+def slowest(delays: dict[Side, list[float]]) -> Side:
+    """The side state that is slowest at most grid corners; on a tie, the larger sum, then the first"""
+    if not delays:
+        raise CharError("no side states to compare")
+    count = len(next(iter(delays.values())))
+    if any(len(values) != count for values in delays.values()):
+        raise CharError("side states were measured at different numbers of points")
+    wins = {side: 0 for side in delays}
+    for k in range(count):
+        best = None
+        for side, values in delays.items():
+            if best is None or values[k] > delays[best][k]:
+                best = side
+        wins[best] += 1
+    chosen = None
+    for side in delays:
+        key = (wins[side], sum(delays[side]))
+        if chosen is None or key > (wins[chosen], sum(delays[chosen])):
+            chosen = side
+    return chosen
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    rise_side: Side
+    fall_side: Side
+    tables: dict[str, list[list[float]]]
+    capacitance: dict[str, float]
+    capacitance_range: dict[str, tuple[float, float]]
+    side_delays: dict[str, dict[str, list[float]]] = field(default_factory=dict)
+
+
+def characterise_arc(cell: Model, corner: Corner, netlist: str, arc: Arc, grid: Grid, folder: Path) -> ArcResult:
+    # The corner runs: every pairing of side states at the four grid corners
+    corner_jobs = [(rise, fall, i, j, (generous(grid, *grid.point(i, j)),) * 2)
+                   for rise, fall in arc.pairs for i, j in grid.corners]
+    found = run_transients(cell, corner, netlist, arc, corner_jobs, grid, folder / f"{arc.pin.lower()}_corners")
+
+    # Pick the slowest side state of each output edge, and take the window estimates
+    delays = {"rise": {}, "fall": {}}
+    spans = {"rise": {}, "fall": {}}
+    capacitance = {"rise": [], "fall": []}
+    for (rise, fall, i, j, _), result in zip(corner_jobs, found):
+        for edge, side in (("rise", rise), ("fall", fall)):
+            delays[edge].setdefault(side, []).append(result[edge].delay)
+            total = max(result[edge].delay, 0.0) + 3 * result[edge].slew
+            spans[edge][i, j] = max(spans[edge].get((i, j), 0.0), total)
+            if (i, j) == (0, 0):
+                # The pin rises in the window where the output rises for a positive arc
+                key = "rise" if (edge == "rise") == arc.positive else "fall"
+                capacitance[key].append(result[edge].capacitance)
+    rise_side, fall_side = slowest(delays["rise"]), slowest(delays["fall"])
+
+    # The sweep: the whole grid with the chosen side states
+    jobs = []
+    for i, j in grid.points:
+        slew, _ = grid.point(i, j)
+        windows = tuple(grid.ramp(slew) + 2 * interpolate(spans[edge], grid, i, j) + 50e-12 for edge in ("rise", "fall"))
+        jobs.append((rise_side, fall_side, i, j, windows))
+    swept = run_transients(cell, corner, netlist, arc, jobs, grid, folder / f"{arc.pin.lower()}_sweep")
+
+    # Tables in ns and pJ
+    size = (len(grid.slews), len(grid.loads))
+    tables = {name: [[0.0] * size[1] for _ in range(size[0])] for name in
+              ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+    for (_, _, i, j, _), result in zip(jobs, swept):
+        for edge in ("rise", "fall"):
+            tables[f"cell_{edge}"][i][j] = result[edge].delay * 1e9
+            tables[f"{edge}_transition"][i][j] = result[edge].slew * 1e9
+            tables[f"{edge}_power"][i][j] = result[edge].energy * 1e12
+    return ArcResult(arc, rise_side, fall_side, tables,
+                     {edge: max(values) for edge, values in capacitance.items()},
+                     {edge: (min(values), max(values)) for edge, values in capacitance.items()},
+                     {edge: {side_label(side): values for side, values in delays[edge].items()} for edge in delays})
+
+
+def side_label(side: Side) -> str:
+    return " ".join(f"{name}={level}" for name, level in side) or "none"
+
+
+# Leakage in every state
+
+@dataclass(frozen=True)
+class State:
+    levels: tuple[tuple[str, int], ...]
+    output: int
+
+    def when(self, cell: Model) -> str:
+        terms = [f"{'' if level else '!'}{name}" for name, level in self.levels]
+        if cell.stateful:
+            terms.append(f"{'' if self.output else '!'}{cell.output}")
+        return "&".join(terms)
+
+
+def states(cell: Model) -> list[State]:
+    found = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        levels = tuple(zip(cell.inputs, values))
+        for output in cell.stable(dict(levels)):
+            found.append(State(levels, output))
+    return found
+
+
+def leakage(cell: Model, corner: Corner, netlist: str, folder: Path) -> list[tuple[State, float]]:
+    """Power from every source at the operating point of each state, one copy of the cell a state"""
+    found = states(cell)
+    lines = [f"{cell.name} leakage at {corner.name}", spice.model_lines(corner.process).rstrip(), netlist.rstrip()]
+    names, prints = [], []
+    for k, state in enumerate(found):
+        nets = {"VDD": f"vdd_{k}", "VSS": "0", cell.output: f"out_{k}"}
+        lines.append(f"vdd_{k} vdd_{k} 0 {corner.vdd}")
+        sources = [(f"vdd_{k}", corner.vdd)]
+        for name, level in state.levels:
+            nets[name] = f"in_{name.lower()}_{k}"
+            lines.append(f"v{name.lower()}_{k} {nets[name]} 0 {level * corner.vdd:g}")
+            sources.append((f"v{name.lower()}_{k}", level * corner.vdd))
+        lines.append(f"x{k} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
+        if cell.stateful:
+            lines.append(f".nodeset v(out_{k})={state.output * corner.vdd:g}")
+        power = " ".join(f"- {volts:g} * i({source})" for source, volts in sources)
+        prints += [f"let p_{k} = {power}", f"print p_{k}", f"print v(out_{k})"]
+        names += [f"p_{k}", f"v(out_{k})"]
+    lines += [".control", f"option temp={corner.temp}", "op", *prints, ".endc", ".end"]
+    try:
+        figures = spice.run("\n".join(lines) + "\n", folder, names)
+    except spice.SimulationError as error:
+        raise CharError(f"{cell.name} leakage at {corner.name}: {error}") from None
+    result = []
+    for k, state in enumerate(found):
+        level = figures[f"v(out_{k})"]
+        if abs(level - state.output * corner.vdd) > SETTLED * corner.vdd:
+            raise CharError(f"{cell.name} leakage at {corner.name}: {state.when(cell)} settled with"
+                            f" {cell.output} at {level:.3f} V")
+        watts = figures[f"p_{k}"]
+        if watts <= 0:
+            raise CharError(f"{cell.name} leakage at {corner.name}: {state.when(cell)} draws {watts:.3g} W")
+        result.append((state, watts))
+    return result
+
+
+# One cell at one corner
+
+@dataclass
+class CellResult:
+    cell: Model
+    corner: Corner
+    grid: Grid
+    area: float
+    arcs: list[ArcResult]
+    leakage: list[tuple[State, float]]
+    seconds: float
+
+
+def lef_area(lef: Path, cell: str) -> float:
+    macros = read_lef(lef)
+    if cell not in macros or macros[cell]["size"] is None:
+        raise CharError(f"{lef} has no SIZE for {cell}")
+    width, height = macros[cell]["size"]
+    return float(width * height)
+
+
+def parallel(jobs: int, function, items):
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(function, items))
+
+
+def characterise(cells: list[str], corners: list[Corner], netlists: Path, lef: Path, work: Path, jobs: int,
+                 grids: dict[str, Grid] | None = None) -> list[CellResult]:
+    """Every arc and the leakage of each cell at each corner, in one pool of jobs processes"""
+    grids = grids or {corner.name: kit_grid(corner) for corner in corners}
+    models = {name: model(name) for name in cells}
+    texts = {}
+    for name in cells:
+        path = Path(netlists) / f"{name}.spice"
+        if not path.is_file():
+            raise CharError(f"no extracted netlist {path}; run signoff extract first")
+        texts[name] = netlist_text(path, name)
+    areas = {name: lef_area(lef, name) for name in cells}
+
+    # Each task is one ngspice chain in its own folder
+    tasks = [(corner, name, arc) for corner in corners for name in cells for arc in arcs(models[name])]
+    tasks += [(corner, name, None) for corner in corners for name in cells]
+
+    def task(item):
+        corner, name, arc = item
+        folder = Path(work) / corner.name / name
+        begin = time.monotonic()
+        if arc is None:
+            result = leakage(models[name], corner, texts[name], folder / "leakage")
+        else:
+            result = characterise_arc(models[name], corner, texts[name], arc, grids[corner.name], folder)
+        return result, time.monotonic() - begin
+
+    outcomes = parallel(jobs, task, tasks)
+    results = []
+    for corner in corners:
+        for name in cells:
+            mine = [(arc, out) for (where, owner, arc), out in zip(tasks, outcomes) if (where, owner) == (corner, name)]
+            results.append(CellResult(models[name], corner, grids[corner.name], areas[name],
+                                      [out[0] for arc, out in mine if arc is not None],
+                                      next(out[0] for arc, out in mine if arc is None),
+                                      sum(out[1] for _, out in mine)))
+    return results
+
+
+# Liberty
+
+def library_text(results: list[CellResult], corner: Corner, grid: Grid, command: str) -> str:
+    name = f"esmaj_{corner.name}"
+    slews = [value * 1e9 for value in grid.slews]
+    loads = [value * 1e12 for value in grid.loads]
+    lines = [
+        f"/* Written by {command}",
+        "   Do not edit; rebuild it with the same command. Delays, slews, energies, capacitances and",
+        "   leakage come from ngspice runs of the netlists that signoff extract writes, with the kit's",
+        f"   {corner.process} models at {corner.vdd:g} V and {corner.temp:g} C, and the kit's thresholds and index values.",
+        "   Energy is the supply energy of an edge less the standing current at the end of its window,",
+        "   and for a rising output less the load's C V2. Leakage is the power from every source at the",
+        "   operating point of each state, which for a voter with one input against the others is its",
+        "   static contention current. */",
+        f"library ({name}) {{",
+        '  comment : "Esmaj radiation-hardened cells for IHP SG13G2";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        f"  default_max_transition : {slews[-1]:g};",
+        f"  default_max_capacitance : {loads[-1]:g};",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_cell_leakage_power : 0;",
+        "  default_leakage_power_density : 0;",
+    ]
+    for key, share in (("input_threshold_pct", grid.delay), ("output_threshold_pct", grid.delay),
+                       ("slew_lower_threshold_pct", grid.lower), ("slew_upper_threshold_pct", grid.upper)):
+        lines += [f"  {key}_fall : {share * 100:g};", f"  {key}_rise : {share * 100:g};"]
+    lines += [
+        f"  slew_derate_from_library : {grid.derate:g};",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        f"  lu_table_template ({TEMPLATE_DELAY}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{liberty.format_numbers(slews)}");',
+        f'    index_2 ("{liberty.format_numbers(loads)}");',
+        "  }",
+        f"  power_lut_template ({TEMPLATE_POWER}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{liberty.format_numbers(slews)}");',
+        f'    index_2 ("{liberty.format_numbers(loads)}");',
+        "  }",
+    ]
+    for result in results:
+        lines += cell_lines(result, slews, loads)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_lines(result: CellResult, slews: list[float], loads: list[float]) -> list[str]:
+    cell = result.cell
+    leaks = [(state.when(cell), watts * 1e12) for state, watts in result.leakage]
+    lines = [
+        f"  cell ({cell.name}) {{",
+        f"    area : {result.area:.6g};",
+        f"    cell_leakage_power : {sum(value for _, value in leaks) / len(leaks):.6g};",
+    ]
+    for when, value in leaks:
+        lines += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{when}";', "    }"]
+    if cell.stateful:
+        state = f"I{cell.output}"
+        rows = []
+        for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+            levels = dict(zip(cell.inputs, values))
+            held = cell.stable(levels)
+            words = " ".join("H" if value else "L" for value in values)
+            rows.append(f"{words} : - : {'N' if len(held) == 2 else 'H' if held[0] else 'L'}")
+        lines += [f'    statetable ("{" ".join(cell.inputs)}", "{state}") {{',
+                  '      table : "' + ", \\\n               ".join(rows) + '";', "    }"]
+    lines += [f"    pin ({cell.output}) {{", '      direction : "output";']
+    if cell.stateful:
+        lines.append(f'      state_function : "I{cell.output}";')
+    else:
+        lines.append(f'      function : "{cell.function}";')
+    lines += [f"      max_capacitance : {loads[-1]:g};", f"      min_capacitance : {loads[0]:g};"]
+    for arc_result in result.arcs:
+        arc = arc_result.arc
+        lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                  f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+        for kind in liberty.TABLES:
+            lines += liberty.table_lines(kind, TEMPLATE_DELAY, slews, loads, arc_result.tables[kind], "        ")
+        lines.append("      }")
+        lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+        for kind in liberty.POWER_TABLES:
+            lines += liberty.table_lines(kind, TEMPLATE_POWER, slews, loads, arc_result.tables[kind], "        ")
+        lines.append("      }")
+    lines.append("    }")
+    for arc_result in result.arcs:
+        rise, fall = arc_result.capacitance["rise"] * 1e12, arc_result.capacitance["fall"] * 1e12
+        rise_range = tuple(value * 1e12 for value in arc_result.capacitance_range["rise"])
+        fall_range = tuple(value * 1e12 for value in arc_result.capacitance_range["fall"])
+        lines += [f"    pin ({arc_result.arc.pin}) {{", '      direction : "input";',
+                  f"      max_transition : {slews[-1]:g};",
+                  f"      capacitance : {(rise + fall) / 2:.6g};",
+                  f"      rise_capacitance : {rise:.6g};",
+                  f"      rise_capacitance_range ({rise_range[0]:.6g}, {rise_range[1]:.6g});",
+                  f"      fall_capacitance : {fall:.6g};",
+                  f"      fall_capacitance_range ({fall_range[0]:.6g}, {fall_range[1]:.6g});",
+                  "    }"]
+    lines.append("  }")
+    return lines
+
+
+def summary(results: list[CellResult]) -> dict:
+    """Side states, corner delays and run times, for the record beside the Liberty files"""
+    return {f"{result.cell.name}/{result.corner.name}": {
+        "run_seconds": round(result.seconds, 1),
+        "arcs": {arc.arc.pin: {"rise_side": side_label(arc.rise_side), "fall_side": side_label(arc.fall_side),
+                               "corner_delays_ps": {edge: {side: [round(value * 1e12, 2) for value in values]
+                                                           for side, values in sides.items()}
+                                                    for edge, sides in arc.side_delays.items()}}
+                 for arc in result.arcs}} for result in results}
+
+
+def command_line(arguments) -> str:
+    corners = " ".join(f"--corner {name}" for name in arguments.corners)
+    return (f"python -m esmaj.char {corners} --netlists {arguments.netlists} --lef {arguments.lef}"
+            f" --out-dir {arguments.out_dir} {' '.join(arguments.cells)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m esmaj.char", description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", dest="corners", action="append", choices=sorted(CORNERS), required=True,
+                        help="corner to characterise; repeat for more")
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"),
+                        help="folder of NAME.spice from signoff extract (default build/extracted)")
+    parser.add_argument("--lef", type=Path, default=Path("lef/esmaj.lef"), help="LEF that gives each cell's size")
+    parser.add_argument("--out-dir", type=Path, required=True, help="folder to write esmaj_CORNER.lib into")
+    parser.add_argument("--work", type=Path, default=Path("build/char"), help="run folders")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    arguments = parser.parse_args(argv)
+
+    corners = [CORNERS[name] for name in dict.fromkeys(arguments.corners)]
+    begin = time.monotonic()
+    try:
+        grids = {corner.name: kit_grid(corner) for corner in corners}
+        results = characterise(arguments.cells, corners, arguments.netlists, arguments.lef, arguments.work,
+                               arguments.jobs, grids)
+        texts = {}
+        for corner in corners:
+            mine = [result for result in results if result.corner == corner]
+            path = arguments.out_dir / f"esmaj_{corner.name}.lib"
+            texts[path] = library_text(mine, corner, grids[corner.name], command_line(arguments))
+            liberty.check_library(liberty.parse(texts[path], str(path)), arguments.cells)
+    except (CharError, ViewError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Write the files and the record of side states and times
+    arguments.out_dir.mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        path.write_text(text)
+        print(f"wrote {path}", flush=True)
+    record_path = Path(arguments.work) / "record.json"
+    record_path.parent.mkdir(parents=True, exist_ok=True)
+    record_path.write_text(json.dumps(summary(results), indent=1) + "\n")
+    for result in results:
+        print(f"{result.cell.name} at {result.corner.name}: {len(result.arcs)} arcs, {len(result.leakage)} leakage"
+              f" states, {result.seconds:.1f} s of ngspice runs", flush=True)
+    print(f"characterised {len(arguments.cells)} cells at {len(corners)} corners in {time.monotonic() - begin:.1f} s"
+          f" on {arguments.jobs} jobs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

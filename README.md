@@ -25,7 +25,7 @@ and run the tests and the sign-off with
 
     make check
 
-`make` creates the project's Python 3.11 environment in .venv and lclayout's Python 3.12 environment in .venv-layout, both with the pinned lclayout 0.0.18 and klayout 0.29.12 (constraints.txt). It then routes every cell from its committed positions into build/gds, and writes the LEF into build/lef and the Verilog models into verilog/. lclayout needs Python 3.12 or later to give the same routes on every run (doc/layout.md).
+`make` creates the project's Python 3.11 environment in .venv and lclayout's Python 3.12 environment in .venv-layout, both with the pinned lclayout 0.0.18 and klayout 0.29.12 (constraints.txt). It then routes every cell from its committed positions into build/gds, writes the LEF into build/lef, extracts the cells with `signoff extract`, characterises them into build/lib at the typical and slow corners, and writes the Verilog models into verilog/. lclayout needs Python 3.12 or later to give the same routes on every run (doc/layout.md).
 
 ## Flow steps
 
@@ -35,7 +35,9 @@ and run the tests and the sign-off with
 | `make place CELL=NAME` | places a cell again with lclayout and rewrites cells/NAME/placement.json |
 | `make lef` | writes build/lef/esmaj.lef from the layouts, with antenna areas measured from them |
 | `make pin-access` | places every cell between kit cells in OpenROAD and requires two access points on every signal pin |
-| `make verilog` | writes the functional models verilog/NAME.v |
+| `make extract` | writes build/extracted/NAME.spice with `signoff extract`, the netlists that the characteriser and the sign-off simulate |
+| `make lib` | characterises every cell with ngspice at typ_1p20V_25C and slow_1p08V_125C into build/lib/esmaj_CORNER.lib (doc/characterisation.md) |
+| `make verilog` | writes the models verilog/NAME.v, with specify delays from lib/esmaj_typ_1p20V_25C.lib |
 | `make sizing` | runs the schematic sizing sweep over 45 process, voltage and temperature conditions, and the schematics' delays |
 | `make delay` | extracts the cells and the kit cells with `signoff extract` and measures their delays beside the NAND TMR voter's |
 | `make test` | runs pytest |
@@ -43,10 +45,11 @@ and run the tests and the sign-off with
 
 Placement is slow, so it is run once per cell and only transistor positions are committed. Every build writes the current schematic's nets into a working copy of the placement and routes again, so a changed schematic is laid out without a new placement. Run `make place CELL=NAME` when a cell gains or loses a transistor. A route that does not settle within 120 iterations stops and says so. A cell drawn by its own generator follows a change of device widths but not of wiring, which then fails LVS.
 
-When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef and commit it. The sign-off holds the committed LEF equal to the rebuilt one.
+When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef and build/lib/*.lib to lib/, run `make verilog`, and commit the three. The sign-off holds the committed LEF equal to the rebuilt one, and the committed Liberty files within 1% of the rebuilt ones. The row margin_atmr_1 is measured by benches/margin.py, which signoff runs on the extracted voter.
 
 ## Documents
 
 - doc/layout.md describes the technology file, the template and the layout steps.
 - doc/sizing.md gives the chosen device sizes and the sweep that chose them.
+- doc/characterisation.md describes the Liberty files and how they are measured.
 - doc/design_review.rst is the review table of the architecture.

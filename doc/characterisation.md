@@ -1,0 +1,75 @@
+# Characterisation
+
+## Overview
+
+The Liberty files lib/esmaj_typ_1p20V_25C.lib (tt, 1.20 V, 25 C) and lib/esmaj_slow_1p08V_125C.lib (ss, 1.08 V, 125 C) are written by `python -m esmaj.char` from ngspice runs. Every run simulates the netlist that `signoff extract` writes for the cell (build/extracted/NAME.spice), which is the netlist that the sign-off simulates too, with the kit's sg13_lv_nmos and sg13_lv_pmos models of the corner. The thresholds (50% for delay, 20% and 80% for slew), the slew derate and the 7 by 7 index values of input transition and output load are read from the kit's own Liberty file of the same corner, so the tables sit on the kit's grid. The Verilog models in verilog/ take their specify delays from the typical file.
+
+The sign-off re-simulates the tables at chosen points (the `arcs` check), so the characteriser and the sign-off must agree on the input waveform. Every input edge is a straight rail-to-rail ramp, which lasts the table's slew divided by 0.6, and the load is an ideal capacitor on the output.
+
+## Usage
+
+    make lib
+
+runs `signoff extract` on the cells when their layout has changed, then characterises every cell at both corners into build/lib. The sign-off holds the committed files in lib/ equal to the rebuilt ones within 1%, so copy build/lib/*.lib to lib/ and run `make verilog` whenever a cell or its extraction changes. The characteriser can be called by hand:
+
+    python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C \
+        --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_cel2_1
+
+The cell's area comes from the LEF, and its function and ports from esmaj.views.verilog and the schematic. build/char/record.json lists the side state that each arc was swept with, the delays of every side state at the four grid corners, and the run time of each cell at each corner.
+
+## Method
+
+Each arc is an input pin with the output. The characteriser lists, from the cell's function, every state of the other inputs (the side state) under which an edge of the pin moves the output, and the sense of the arc. For a C-element the side state of a rising output differs from that of a falling one (B high for A to raise Q, B low for A to lower it), and the run moves the side inputs between the two edges, in an order that keeps the output where it is.
+
+One ngspice process, with one thread and its own folder, handles one arc at one corner. It first runs every side state at the four corners of the grid. The side state that is slowest at most of those corners is then swept over all 49 grid points by a second process, in a control loop that alters the load capacitor and the input ramps between transients, so the models are loaded once. The sign-off requires each table to be the delay of the slowest side state, within 5% or 2 ps.
+
+Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps, and the maximum time step is 10 ps. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. A failed measure, an ngspice error or a missing figure fails the cell as well. The number of processes that run at once follows `nproc`.
+
+The figures are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| cell_rise, cell_fall | input at 50% to output at 50% of VDD |
+| rise_transition, fall_transition | output from 20% to 80% of VDD |
+| rise_power, fall_power | supply energy over the edge's window, less the supply current at the window's end times the window, and for a rising output less the load's C times VDD squared |
+| rise_capacitance, fall_capacitance | charge delivered by the input's source over its edge, over VDD, at the least slew and load, largest over the side states that let the pin move the output; capacitance is their mean |
+| leakage_power | power from every source at the operating point of each input state, and for the C-element of each stored state; cell_leakage_power is their mean |
+
+A voter with one input against the other two draws a static contention current through the losing input inverter. Its leakage in those states is therefore that current times VDD, not a leakage in the usual sense, and its cell_leakage_power is dominated by it.
+
+## Results
+
+The figures below are from `make lib` on the current layouts, read from the committed Liberty files. Delays are at the second entry of each index (input transition 0.0966 ns, load 23.4 fF), which is also the entry that the Verilog specify blocks take.
+
+| Cell | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
+|---|---|---|---|---|---|---|
+| esmaj_atmr_1 | A to X | typ_1p20V_25C | 177.0 | 201.4 | 148.8 | 162.0 |
+| esmaj_atmr_1 | C to X | typ_1p20V_25C | 178.8 | 203.2 | 148.8 | 162.0 |
+| esmaj_atmr_1 | A to X | slow_1p08V_125C | 290.2 | 294.5 | 251.2 | 256.6 |
+| esmaj_cel2_1 | A to Q | typ_1p20V_25C | 226.2 | 235.3 | 117.7 | 104.9 |
+| esmaj_cel2_1 | B to Q | typ_1p20V_25C | 231.3 | 237.8 | 117.5 | 104.9 |
+| esmaj_cel2_1 | A to Q | slow_1p08V_125C | 352.5 | 364.8 | 184.8 | 173.0 |
+
+| Cell | Corner | Pin capacitance (fF) | Leakage, inputs agreeing (pW) | Leakage, one input against two (uW) | Rise plus fall energy, least slew and load (fJ) |
+|---|---|---|---|---|---|
+| esmaj_atmr_1 | typ_1p20V_25C | A 1.83, B 1.95, C 2.22 | 124 to 146 | 138.0 to 141.8 | 7.1 (from A) |
+| esmaj_atmr_1 | slow_1p08V_125C | A 1.79, B 1.91, C 2.19 | 594 to 801 | 67.9 to 70.8 | 6.1 (from A) |
+| esmaj_cel2_1 | typ_1p20V_25C | A 3.34, B 3.82 | 92 to 134 (every state) | none | 17.9 (from A) |
+| esmaj_cel2_1 | slow_1p08V_125C | A 3.23, B 3.71 | 375 to 646 (every state) | none | 14.3 (from A) |
+
+At the slowest input transition (2.5 ns) with the least load, the voter's rising delay (47 ps at typ) is shorter than at a fast one, while its falling delay grows to 439 ps. The two correct inputs already hold QB against the moving one, so QB turns when the moving input is still far from mid-rail on one edge and only late on the other. The tables keep what ngspice gives.
+
+The run time of one `make lib` on two cores (`taskset -c 4,5`, `--jobs 2`) was 81.5 s for both cells at both corners. The summed run time of each cell's ngspice processes was:
+
+| Cell | typ_1p20V_25C (s) | slow_1p08V_125C (s) |
+|---|---|---|
+| esmaj_atmr_1 | 36.4 | 58.1 |
+| esmaj_cel2_1 | 28.6 | 35.5 |
+
+## Comparison with hand values
+
+tests/test_char_hand.py compares each kind of figure that the sign-off does not re-simulate once with a hand calculation or a second, independently written ngspice deck (tests/cases/char/). tests/test_char.py covers the characteriser's own logic: the pick of the slowest side state in both orders, points past the grid, missing and garbled ngspice output, a failed simulation, an output that does not settle, and the Liberty reader, which refuses a file with any one group removed.
+
+## Contention margin bench
+
+benches/margin.py is the sign-off's command bench for the row margin_atmr_1. It runs the sizing sweep of doc/sizing.md on the extracted netlist that the sign-off gives it, over the same 45 conditions, and prints `contention_mv`. It sweeps its own process corners, so the bench is marked `no_corners`. On the current layout it gives 286.4 mV (`signoff run signoff/esmaj.toml --only spec`). A copy of the extracted voter with the nmos of input C removed gives -139.7 mV (tests/test_char.py).

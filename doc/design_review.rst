@@ -62,7 +62,7 @@ Findings on the architecture
      - Characterisation as first planned takes about 106 minutes on 2 cores, against a 60-minute CI.
      - blocker
      - Windows sized to each grid point, a 10 ps maximum step, the slowest side state found at the grid's corners, bisection bracketed from the neighbouring point, all cores used. .ci/run prints the time of each step.
-     - the step times printed by .ci/run; esmaj.char runs one process per arc and corner, finds the slowest side state at the grid's corners, sizes each window from those runs with a 10 ps maximum step, and characterised both cells at both corners in 81.5 s on 2 cores (doc/characterisation.md); the bisection comes with the latches
+     - the step times printed by .ci/run; esmaj.char runs one process per arc and corner, finds the slowest side state at the grid's corners, sizes each window from those runs with a 10 ps maximum step, and characterised both cells at both corners in 95.4 s on 2 cores (doc/characterisation.md); the bisection comes with the latches
      - covered for the voter and the C-element; not yet for setup and hold
    * - R9
      - signoff gives each fault one core, and a fault that fails ``logic`` with no item re-simulates logic for every cell at both corners.

@@ -223,6 +223,7 @@ class Window:
     """One measured edge of the pin"""
     start: float
     length: float
+    ramp: float
     pin_edge: int
     out_edge: int
 
@@ -260,10 +261,10 @@ def plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vd
         return now + SIDE_SETTLE if order else now
 
     now = side_moves(LEAD, rise_side, start[arc.pin], 0)
-    rise = Window(now, windows[0], rise_edge, 1)
+    rise = Window(now, windows[0], ramp, rise_edge, 1)
     edge(arc.pin, rise_edge, now, ramp)
     now = side_moves(now + windows[0], fall_side, rise_edge, 1)
-    fall = Window(now, windows[1], 1 - rise_edge, 0)
+    fall = Window(now, windows[1], ramp, 1 - rise_edge, 0)
     edge(arc.pin, 1 - rise_edge, now, ramp)
     return Transient(now + windows[1] + MAX_STEP, points, rise, fall, load)
 
@@ -288,13 +289,14 @@ def measures(tag: str, transient: Transient, pin: str, vdd: float, grid: Grid) -
             f"meas tran b{name}_{tag} find v(out) at={window.start:.6g}",
             f"meas tran e{name}_{tag} find v(out) at={end:.6g}",
             f"meas tran q{name}_{tag} integ i(vdd_dut) from={window.start:.6g} to={end:.6g}",
+            f"meas tran a{name}_{tag} find i(vdd_dut) at={window.start:.6g}",
             f"meas tran i{name}_{tag} avg i(vdd_dut) from={end - 0.05 * window.length:.6g} to={end:.6g}",
             f"meas tran c{name}_{tag} integ i(v{pin.lower()}) from={window.start:.6g} to={end:.6g}",
         ]
     return lines
 
 
-FIGURES = ("d", "s", "b", "e", "q", "i", "c")
+FIGURES = ("d", "s", "b", "e", "q", "a", "i", "c")
 
 
 @dataclass
@@ -318,8 +320,10 @@ def judge(figures: dict[str, float], tag: str, transient: Transient, vdd: float)
             return None
         if value["d"] <= -window.length or value["s"] <= 0:
             raise CharError(f"point {tag}: delay {value['d']:.3g} s or slew {value['s']:.3g} s is out of range")
-        # Supply energy less the standing current at the window's end; a rising output less its load's CV2
-        energy = -vdd * (value["q"] - value["i"] * window.length)
+        # Supply energy less the standing current of the state before the output's crossing and of the
+        # state after it, and for a rising output less its load's CV2
+        crossing = window.ramp / 2 + value["d"]
+        energy = -vdd * (value["q"] - value["a"] * crossing - value["i"] * (window.length - crossing))
         if window.out_edge:
             energy -= transient.load * vdd ** 2
         charge = -value["c"] if window.pin_edge else value["c"]
@@ -616,10 +620,10 @@ def library_text(results: list[CellResult], corner: Corner, grid: Grid, command:
         "   Do not edit; rebuild it with the same command. Delays, slews, energies, capacitances and",
         "   leakage come from ngspice runs of the netlists that signoff extract writes, with the kit's",
         f"   {corner.process} models at {corner.vdd:g} V and {corner.temp:g} C, and the kit's thresholds and index values.",
-        "   Energy is the supply energy of an edge less the standing current at the end of its window,",
-        "   and for a rising output less the load's C V2. Leakage is the power from every source at the",
-        "   operating point of each state, which for a voter with one input against the others is its",
-        "   static contention current. */",
+        "   Energy is the supply energy of an edge less the standing current of the state before the",
+        "   output's 50% crossing and of the state after it, and for a rising output less the load's",
+        "   C V2. Leakage is the power from every source at the operating point of each state, which",
+        "   for a voter with one input against the others is its static contention current. */",
         f"library ({name}) {{",
         '  comment : "Esmaj radiation-hardened cells for IHP SG13G2";',
         "  delay_model : table_lookup;",

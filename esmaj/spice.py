@@ -53,7 +53,7 @@ class Subcircuit:
 
     @property
     def devices(self) -> tuple[Device, ...]:
-        return tuple(parse_device(line) for line in self.lines if is_mos_line(line))
+        return tuple(parse_device(line) for line in self.lines if is_device_line(line))
 
     @property
     def nodes(self) -> set[str]:
@@ -116,6 +116,12 @@ def is_mos_line(line: str) -> bool:
         and fields[0][0] in "mM"
         and fields[5].lower() in MOS_MODELS
     )
+
+
+def is_device_line(line: str) -> bool:
+    # Take the X lines of an extracted netlist as well as a schematic's M lines
+    fields = line.split()
+    return len(fields) >= 6 and fields[0][0] in "mMxX" and fields[5].lower() in MOS_MODELS
 
 
 def parse_device(line: str) -> Device:

@@ -2,10 +2,10 @@
    Do not edit; rebuild it with the same command. Delays, slews, energies, capacitances and
    leakage come from ngspice runs of the netlists that signoff extract writes, with the kit's
    ss models at 1.08 V and 125 C, and the kit's thresholds and index values.
-   Energy is the supply energy of an edge less the standing current at the end of its window,
-   and for a rising output less the load's C V2. Leakage is the power from every source at the
-   operating point of each state, which for a voter with one input against the others is its
-   static contention current. */
+   Energy is the supply energy of an edge less the standing current of the state before the
+   output's 50% crossing and of the state after it, and for a rising output less the load's
+   C V2. Leakage is the power from every source at the operating point of each state, which
+   for a voter with one input against the others is its static contention current. */
 library (esmaj_slow_1p08V_125C) {
   comment : "Esmaj radiation-hardened cells for IHP SG13G2";
   delay_model : table_lookup;
@@ -156,26 +156,26 @@ library (esmaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0015777, 0.00180312, 0.00182323, 0.00184294, 0.0018608, 0.00186177, 0.00185439", \
-            "0.000392127, 0.000584191, 0.000619273, 0.0006505, 0.000677948, 0.000699214, 0.000693257", \
-            "-0.000358556, -0.000232807, -0.000195155, -0.000159801, -0.000127478, -0.000106727, -0.000104541", \
-            "-0.0015414, -0.00153107, -0.00150395, -0.00147242, -0.00143968, -0.00141643, -0.00140468", \
-            "-0.00351787, -0.00373894, -0.00375178, -0.0037508, -0.00373951, -0.00371205, -0.00370948", \
-            "-0.00700962, -0.00773226, -0.00783852, -0.00792542, -0.0079855, -0.00802227, -0.00805296", \
-            "-0.013641, -0.0152026, -0.0155152, -0.0158005, -0.0160509, -0.0162539, -0.0164051" \
+            "0.00189464, 0.00259062, 0.00292118, 0.00345288, 0.00432612, 0.00575147, 0.00811773", \
+            "0.000969444, 0.00163211, 0.0019782, 0.00252178, 0.0034048, 0.00485062, 0.00721846", \
+            "0.000486263, 0.00108469, 0.00143336, 0.0019811, 0.00286898, 0.00431431, 0.00669037", \
+            "-0.000200389, 0.000326117, 0.000662993, 0.00120601, 0.0020936, 0.00354107, 0.00592657", \
+            "-0.00127285, -0.000810786, -0.000510743, -1.75462e-06, 0.000861608, 0.00231155, 0.00468698", \
+            "-0.00307651, -0.00279433, -0.00250179, -0.00203578, -0.00124863, 0.000131734, 0.00247066", \
+            "-0.0064778, -0.0065481, -0.00627924, -0.00582422, -0.00507102, -0.00382714, -0.00161814" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00456316, 0.00481833, 0.00481717, 0.00482365, 0.00485053, 0.00485068, 0.00482717", \
-            "0.00380408, 0.0040197, 0.00405577, 0.00407627, 0.00409533, 0.00410083, 0.00409811", \
-            "0.00344694, 0.00359732, 0.00363359, 0.00366218, 0.00369094, 0.00369818, 0.00371709", \
-            "0.0030355, 0.00304807, 0.00307749, 0.00310659, 0.00313722, 0.00315696, 0.00316862", \
-            "0.00259948, 0.00232716, 0.00231835, 0.00231766, 0.0023324, 0.00234616, 0.00236082", \
-            "0.00212552, 0.00132315, 0.00121165, 0.00111954, 0.00105626, 0.00102964, 0.00100687", \
-            "0.00146488, -0.000126519, -0.000473643, -0.000784213, -0.00104672, -0.00125563, -0.00139862" \
+            "0.00424659, 0.00402945, 0.00373381, 0.00324778, 0.00242149, 0.000974006, -0.00146913", \
+            "0.00323619, 0.00298117, 0.00272617, 0.00225587, 0.00141996, -2.51719e-05, -0.00244979", \
+            "0.00262379, 0.00230359, 0.00205283, 0.00159268, 0.000764815, -0.000681479, -0.0030867", \
+            "0.00174435, 0.00124582, 0.000997637, 0.00054301, -0.000285541, -0.00172467, -0.00414131", \
+            "0.000460297, -0.000483025, -0.000760797, -0.00123318, -0.00208122, -0.00353597, -0.00595724", \
+            "-0.00158883, -0.00336307, -0.00380481, -0.00440907, -0.00534593, -0.00685808, -0.00933048", \
+            "-0.00525662, -0.00826518, -0.0090666, -0.0100505, -0.011387, -0.0131732, -0.015789" \
           );
         }
       }
@@ -242,26 +242,26 @@ library (esmaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00159564, 0.00182146, 0.00184156, 0.00186124, 0.00187905, 0.0018821, 0.00187458", \
-            "0.000410449, 0.000602491, 0.000637557, 0.00066984, 0.000696165, 0.00070872, 0.000713446", \
-            "-0.000339528, -0.000214552, -0.000176913, -0.000140499, -0.000108211, -8.64374e-05, -8.43477e-05", \
-            "-0.00152247, -0.00151183, -0.00148471, -0.0014532, -0.00142047, -0.00139617, -0.00138447", \
-            "-0.00349882, -0.00371988, -0.00373272, -0.00373173, -0.00371502, -0.00370266, -0.00370006", \
-            "-0.00699097, -0.00771356, -0.0078198, -0.00790665, -0.00796774, -0.00800222, -0.00802191", \
-            "-0.0136221, -0.0151836, -0.0154918, -0.015777, -0.0160314, -0.0162449, -0.0163956" \
+            "0.0019126, 0.00260898, 0.00293951, 0.00347117, 0.00434434, 0.00577173, 0.00813782", \
+            "0.000987783, 0.00165042, 0.00199648, 0.00254111, 0.00342298, 0.00486006, 0.00723856", \
+            "0.000505306, 0.00110295, 0.0014516, 0.00200039, 0.00288821, 0.00433453, 0.00671046", \
+            "-0.000181451, 0.000345358, 0.000682213, 0.0012252, 0.00211276, 0.00356124, 0.00594667", \
+            "-0.00125379, -0.000791751, -0.00049172, 1.72676e-05, 0.000886024, 0.00232083, 0.00469627", \
+            "-0.00305788, -0.0027757, -0.00248315, -0.00201711, -0.00123099, 0.000151631, 0.00250155", \
+            "-0.00645895, -0.00652917, -0.00625597, -0.00580085, -0.0050518, -0.00381841, -0.00160886" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00456254, 0.00478242, 0.00479965, 0.00480941, 0.00481258, 0.00483012, 0.00480462", \
-            "0.00378604, 0.00400105, 0.00403714, 0.00405875, 0.0040768, 0.00408779, 0.00408632", \
-            "0.00342737, 0.00357648, 0.0036171, 0.00364896, 0.00366914, 0.00368512, 0.00369448", \
-            "0.00301653, 0.00302934, 0.00305879, 0.00309116, 0.00310997, 0.00313736, 0.00314593", \
-            "0.00257955, 0.00230942, 0.00229847, 0.00229672, 0.00231259, 0.00232752, 0.002338", \
-            "0.00210648, 0.00130845, 0.00119048, 0.00109732, 0.00103624, 0.00100644, 0.000983781", \
-            "0.00144762, -0.000150243, -0.000494123, -0.000812245, -0.00107474, -0.00126851, -0.00142226" \
+            "0.00424595, 0.00399353, 0.00371628, 0.00323352, 0.00238353, 0.000953455, -0.00149163", \
+            "0.00321813, 0.00296249, 0.00270753, 0.00223834, 0.00140141, -3.82022e-05, -0.00246153", \
+            "0.00260419, 0.00228273, 0.00203632, 0.00157943, 0.000742994, -0.000694539, -0.00310927", \
+            "0.00172535, 0.00122708, 0.000978914, 0.000527554, -0.000312791, -0.00174427, -0.00416395", \
+            "0.000440452, -0.000500755, -0.000780671, -0.00125412, -0.00210102, -0.00355458, -0.00597998", \
+            "-0.00160784, -0.00337777, -0.00382597, -0.0044313, -0.00536596, -0.00688125, -0.00935349", \
+            "-0.00527388, -0.0082889, -0.0090871, -0.0100785, -0.011415, -0.013186, -0.0158125" \
           );
         }
       }
@@ -328,26 +328,26 @@ library (esmaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0014365, 0.00166357, 0.00168188, 0.00169936, 0.00171632, 0.00172263, 0.00172054", \
-            "0.000234141, 0.000428181, 0.000462607, 0.000493831, 0.000520543, 0.000533385, 0.000533187", \
-            "-0.000522056, -0.000394461, -0.000357404, -0.000320875, -0.000289121, -0.000266798, -0.000269192", \
-            "-0.00170701, -0.00169541, -0.00166877, -0.00163695, -0.00160444, -0.00157582, -0.00156773", \
-            "-0.00368515, -0.00390439, -0.00391855, -0.00391687, -0.00390083, -0.00389173, -0.00388016", \
-            "-0.0071776, -0.00789988, -0.0080059, -0.00809346, -0.00815502, -0.00818849, -0.00821727", \
-            "-0.0138093, -0.0153703, -0.0156762, -0.0159671, -0.0162173, -0.0164256, -0.0165783" \
+            "0.00176095, 0.00245868, 0.00278739, 0.00331683, 0.00418914, 0.0056198, 0.00799135", \
+            "0.000819139, 0.00148374, 0.00182918, 0.00237276, 0.00325504, 0.00469243, 0.00706604", \
+            "0.000331222, 0.000931327, 0.00127943, 0.00182836, 0.00271566, 0.00416257, 0.00653406", \
+            "-0.000356246, 0.00017091, 0.00050738, 0.00105073, 0.00193811, 0.00339095, 0.00577283", \
+            "-0.00142866, -0.000966393, -0.000667653, -0.000157898, 0.000710237, 0.00214182, 0.00452628", \
+            "-0.00323175, -0.00295128, -0.00265879, -0.00219346, -0.0014078, -2.41423e-05, 0.00231673", \
+            "-0.00663252, -0.00670379, -0.00642896, -0.00597994, -0.00522686, -0.00398826, -0.00178071" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00476, 0.00499834, 0.00501285, 0.00501912, 0.00502193, 0.0050223, 0.00501822", \
-            "0.00397676, 0.00419384, 0.00423034, 0.00424716, 0.00427095, 0.00427604, 0.00427121", \
-            "0.00361689, 0.00376888, 0.0038076, 0.00383446, 0.00385785, 0.00387164, 0.00388311", \
-            "0.00320463, 0.00321767, 0.00324711, 0.00327619, 0.00330289, 0.00332471, 0.00333119", \
-            "0.00276767, 0.00249819, 0.00248347, 0.00248512, 0.00249445, 0.00251647, 0.00252725", \
-            "0.00229383, 0.00149276, 0.00137536, 0.001286, 0.001223, 0.00119108, 0.00118108", \
-            "0.00163774, 4.13482e-05, -0.000310567, -0.000615436, -0.000886808, -0.00108385, -0.00123047" \
+            "0.00443628, 0.00420236, 0.00392285, 0.00343716, 0.00258675, 0.00113876, -0.00128594", \
+            "0.00340098, 0.00314761, 0.00289355, 0.00242012, 0.00158882, 0.000142493, -0.0022853", \
+            "0.00278476, 0.00246647, 0.00221874, 0.0017574, 0.000924019, -0.000516617, -0.00293043", \
+            "0.00190312, 0.00140571, 0.00115817, 0.000704179, -0.000128561, -0.00156671, -0.00398974", \
+            "0.000616521, -0.000322309, -0.000605111, -0.00107439, -0.00192831, -0.00337616, -0.00580271", \
+            "-0.00143363, -0.00320428, -0.00365019, -0.0042506, -0.00518842, -0.00670747, -0.00916883", \
+            "-0.00509748, -0.00810893, -0.00891208, -0.00988803, -0.0112347, -0.0130123, -0.0156341" \
           );
         }
       }
@@ -481,26 +481,26 @@ library (esmaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00527507, 0.00572216, 0.00576057, 0.00576446, 0.00575142, 0.00573159, 0.00570757", \
-            "0.00513764, 0.00558464, 0.00564466, 0.00566307, 0.00565313, 0.00562763, 0.00559688", \
-            "0.00508301, 0.00548823, 0.00556362, 0.00560311, 0.00560916, 0.00559119, 0.00556254", \
-            "0.0049691, 0.00533954, 0.00543529, 0.00550788, 0.00554669, 0.00555249, 0.0055357", \
-            "0.00490227, 0.00521271, 0.00531627, 0.00541365, 0.00549043, 0.00553408, 0.00554326", \
-            "0.00502887, 0.00523605, 0.00533123, 0.00543363, 0.00553305, 0.00561135, 0.00565736", \
-            "0.00556865, 0.00561747, 0.00569022, 0.00578143, 0.00588374, 0.00598158, 0.00606123" \
+            "0.00524921, 0.00568774, 0.00571957, 0.005712, 0.00567925, 0.00562705, 0.00554996", \
+            "0.00509976, 0.00553991, 0.00559353, 0.00560052, 0.00557083, 0.00551297, 0.0054292", \
+            "0.00503365, 0.0054336, 0.00550273, 0.0055308, 0.00551702, 0.00546664, 0.005385", \
+            "0.00489687, 0.00526515, 0.00535491, 0.00541607, 0.00543485, 0.00540817, 0.00533843", \
+            "0.00478598, 0.00509991, 0.00519805, 0.00528402, 0.00534043, 0.00535144, 0.00530772", \
+            "0.00483083, 0.00505162, 0.00514235, 0.00523337, 0.00531186, 0.0053573, 0.00535059", \
+            "0.00521821, 0.00529927, 0.00536932, 0.0054492, 0.00552947, 0.00559401, 0.00562128" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00906334, 0.00950984, 0.00953948, 0.00957557, 0.00954275, 0.00957472, 0.00958203", \
-            "0.00901567, 0.00946343, 0.00950605, 0.00952044, 0.00950729, 0.0094998, 0.00950427", \
-            "0.00897703, 0.00939391, 0.00945668, 0.0094804, 0.00947833, 0.00947622, 0.00947305", \
-            "0.00887199, 0.00926611, 0.00935426, 0.00941257, 0.00943678, 0.00944428, 0.00944689", \
-            "0.00879652, 0.00913334, 0.00924054, 0.00933283, 0.00939589, 0.00943295, 0.00944939", \
-            "0.00891051, 0.00913417, 0.00923856, 0.00934531, 0.0094406, 0.00950988, 0.00955091", \
-            "0.00943787, 0.00948211, 0.00956603, 0.00966812, 0.00977765, 0.00987691, 0.00995101" \
+            "0.00908284, 0.00953308, 0.00956978, 0.00961363, 0.00958314, 0.0096258, 0.00965138", \
+            "0.00904106, 0.00949148, 0.00954226, 0.00956481, 0.00955621, 0.00955539, 0.00957776", \
+            "0.00900905, 0.0094274, 0.00949918, 0.00953129, 0.00953288, 0.00953644, 0.00955078", \
+            "0.00891768, 0.00930472, 0.00940954, 0.00947664, 0.00950273, 0.00951397, 0.00953327", \
+            "0.00886878, 0.00920003, 0.0093207, 0.00942187, 0.00948283, 0.00951985, 0.00955166", \
+            "0.00903212, 0.00924196, 0.00936513, 0.00948074, 0.00956574, 0.00961926, 0.00968017", \
+            "0.00965408, 0.00966834, 0.00977893, 0.00988732, 0.00996987, 0.0100463, 0.0101278" \
           );
         }
       }
@@ -567,26 +567,26 @@ library (esmaj_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00552814, 0.00605752, 0.00616027, 0.00622427, 0.00624465, 0.00621737, 0.00615564", \
-            "0.00531875, 0.00583002, 0.00594139, 0.00601768, 0.00605187, 0.00603629, 0.00597982", \
-            "0.0052228, 0.00568617, 0.00579977, 0.00588895, 0.00594225, 0.0059449, 0.00590125", \
-            "0.00510367, 0.00550238, 0.00562081, 0.00572893, 0.00581127, 0.00585055, 0.00583485", \
-            "0.00506375, 0.00537369, 0.00548984, 0.00560953, 0.00571899, 0.00580049, 0.00583017", \
-            "0.00527701, 0.00546013, 0.00555916, 0.00567128, 0.00578919, 0.00589464, 0.00597206", \
-            "0.00596792, 0.00596328, 0.00603297, 0.00612547, 0.00623547, 0.00634751, 0.00644892" \
+            "0.0055187, 0.00604338, 0.00614265, 0.00620001, 0.0062101, 0.00616869, 0.00608579", \
+            "0.00530461, 0.00581168, 0.00591953, 0.00598892, 0.00601266, 0.00598307, 0.00590567", \
+            "0.00520413, 0.00566362, 0.00577365, 0.00585566, 0.00589833, 0.00588707, 0.00582273", \
+            "0.00507599, 0.00547138, 0.00558605, 0.00568642, 0.00575775, 0.00578335, 0.00574743", \
+            "0.00501889, 0.00532636, 0.0054384, 0.00554918, 0.00564688, 0.00571511, 0.00572545", \
+            "0.00520091, 0.00538288, 0.00547713, 0.00557819, 0.00568294, 0.00577589, 0.0058356", \
+            "0.00583412, 0.00583063, 0.00589421, 0.00597172, 0.006066, 0.00616697, 0.00625367" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00888858, 0.0094661, 0.00953046, 0.00960707, 0.0096661, 0.00970801, 0.00976881", \
-            "0.00879997, 0.00932207, 0.00942556, 0.00950404, 0.0095714, 0.0096159, 0.0096472", \
-            "0.0087371, 0.00921459, 0.00932586, 0.00942467, 0.00950792, 0.0095672, 0.00959525", \
-            "0.00865516, 0.00907789, 0.00920218, 0.00932806, 0.00944113, 0.00952639, 0.00956871", \
-            "0.00866673, 0.00899348, 0.00912086, 0.00926646, 0.00941746, 0.00954308, 0.00961669", \
-            "0.00892232, 0.00910022, 0.00921373, 0.00935804, 0.0095281, 0.00969196, 0.0098077", \
-            "0.00963248, 0.0095948, 0.00967932, 0.00980789, 0.00997887, 0.0101624, 0.0103198" \
+            "0.0089218, 0.00950884, 0.0095565, 0.00957196, 0.00953523, 0.00949077, 0.00951056", \
+            "0.00884318, 0.0093742, 0.00945597, 0.00946165, 0.0094222, 0.00937739, 0.00937194", \
+            "0.00879155, 0.00927674, 0.00936103, 0.00937509, 0.00934022, 0.00930712, 0.00930273", \
+            "0.00873289, 0.00916092, 0.00924738, 0.00926404, 0.00923589, 0.00922246, 0.00924104", \
+            "0.00878897, 0.0091171, 0.00918469, 0.00917207, 0.00913621, 0.00915131, 0.00921901", \
+            "0.00912529, 0.00929769, 0.00931071, 0.00920522, 0.00910154, 0.00913091, 0.00927404", \
+            "0.00998216, 0.00992664, 0.00983414, 0.00954222, 0.00927948, 0.00928455, 0.00952823" \
           );
         }
       }

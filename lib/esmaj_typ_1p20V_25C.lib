@@ -2,10 +2,10 @@
    Do not edit; rebuild it with the same command. Delays, slews, energies, capacitances and
    leakage come from ngspice runs of the netlists that signoff extract writes, with the kit's
    tt models at 1.2 V and 25 C, and the kit's thresholds and index values.
-   Energy is the supply energy of an edge less the standing current at the end of its window,
-   and for a rising output less the load's C V2. Leakage is the power from every source at the
-   operating point of each state, which for a voter with one input against the others is its
-   static contention current. */
+   Energy is the supply energy of an edge less the standing current of the state before the
+   output's 50% crossing and of the state after it, and for a rising output less the load's
+   C V2. Leakage is the power from every source at the operating point of each state, which
+   for a voter with one input against the others is its static contention current. */
 library (esmaj_typ_1p20V_25C) {
   comment : "Esmaj radiation-hardened cells for IHP SG13G2";
   delay_model : table_lookup;
@@ -156,26 +156,26 @@ library (esmaj_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00198941, 0.00227572, 0.00229972, 0.00231533, 0.00232374, 0.00232856, 0.0023286", \
-            "0.000780352, 0.000932376, 0.000971039, 0.00100184, 0.00102362, 0.00103111, 0.00103959", \
-            "0.000351655, 0.000330068, 0.000356968, 0.000384519, 0.000408519, 0.00042532, 0.000439322", \
-            "-0.000152239, -0.000476779, -0.000493783, -0.00049749, -0.000492703, -0.000481923, -0.000477957", \
-            "-0.000654725, -0.0016027, -0.0017315, -0.00183447, -0.00190978, -0.00195608, -0.00198126", \
-            "-0.00126836, -0.00321912, -0.00359672, -0.00393707, -0.00423769, -0.00446473, -0.00464712", \
-            "-0.00228322, -0.00554116, -0.00640075, -0.00723867, -0.00803192, -0.00875002, -0.00935484" \
+            "0.00171822, 0.00163068, 0.00140691, 0.00101359, 0.000337822, -0.000797326, -0.00269708", \
+            "0.00016886, -5.57715e-05, -0.000264865, -0.0006431, -0.00130566, -0.0024383, -0.0043297", \
+            "-0.000560394, -0.000993963, -0.00121354, -0.00159419, -0.0022541, -0.00337719, -0.00526292", \
+            "-0.00160982, -0.00246093, -0.002729, -0.00313824, -0.0038155, -0.00494348, -0.0068386", \
+            "-0.00313174, -0.00481104, -0.00525191, -0.00579806, -0.00655498, -0.00773668, -0.00965872", \
+            "-0.00569153, -0.00866707, -0.00947856, -0.0103932, -0.0114936, -0.0128885, -0.0149618", \
+            "-0.0104833, -0.0151556, -0.0166344, -0.0182801, -0.0201408, -0.022301, -0.0249524" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00513854, 0.00544066, 0.00544924, 0.00546787, 0.00550299, 0.00548593, 0.00548549", \
-            "0.00353565, 0.00371667, 0.00376991, 0.00381616, 0.00385053, 0.00385702, 0.00386784", \
-            "0.00258967, 0.00260928, 0.00265462, 0.00269766, 0.00272952, 0.00275822, 0.00275805", \
-            "0.00111716, 0.000783502, 0.000785195, 0.000805855, 0.000827249, 0.000846506, 0.000858601", \
-            "-0.00136892, -0.00236386, -0.00248328, -0.00256057, -0.00260873, -0.00264301, -0.00265615", \
-            "-0.00599003, -0.00799157, -0.00837221, -0.008705, -0.00898646, -0.00918796, -0.00932179", \
-            "-0.0149898, -0.0183134, -0.0192165, -0.0200783, -0.0208671, -0.0215338, -0.0220771" \
+            "0.00544935, 0.00615962, 0.00643961, 0.00690877, 0.00768926, 0.00895395, 0.0110745", \
+            "0.00419813, 0.00479778, 0.00512435, 0.00561838, 0.00640055, 0.00765687, 0.00973546", \
+            "0.00359947, 0.00405149, 0.00436621, 0.00485675, 0.00563718, 0.00691524, 0.00899169", \
+            "0.00276214, 0.00294588, 0.00321833, 0.00368295, 0.00445378, 0.00571905, 0.00780776", \
+            "0.0014859, 0.00118795, 0.00138217, 0.00176045, 0.00245537, 0.00366467, 0.00572761", \
+            "-0.000813234, -0.00184323, -0.0018028, -0.00156366, -0.00103462, 2.07779e-06, 0.00193824", \
+            "-0.00528611, -0.00725741, -0.00756872, -0.00765064, -0.00738833, -0.00660453, -0.00504436" \
           );
         }
       }
@@ -242,26 +242,26 @@ library (esmaj_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00201279, 0.0022996, 0.00232361, 0.00233804, 0.00234769, 0.00235137, 0.0023515", \
-            "0.000803703, 0.000956223, 0.000993697, 0.00102572, 0.00104633, 0.00106587, 0.00107444", \
-            "0.000374889, 0.000352681, 0.000380793, 0.000408361, 0.000431193, 0.000448045, 0.000450132", \
-            "-0.000128509, -0.000453034, -0.000470028, -0.000473719, -0.000468903, -0.000459277, -0.000455233", \
-            "-0.000631128, -0.0015779, -0.00170788, -0.00181084, -0.00188492, -0.00193359, -0.00195871", \
-            "-0.00124623, -0.00319579, -0.00357338, -0.00391492, -0.00421553, -0.00444255, -0.00462491", \
-            "-0.00225923, -0.00551958, -0.00637797, -0.00721709, -0.00802236, -0.00872847, -0.00932132" \
+            "0.00174158, 0.00165454, 0.00143079, 0.00103629, 0.000361754, -0.000774537, -0.0026742", \
+            "0.000192183, -3.19507e-05, -0.000242232, -0.000619248, -0.00128298, -0.00240357, -0.00429487", \
+            "-0.00053716, -0.000971379, -0.00118974, -0.00157037, -0.00223145, -0.00335449, -0.00525214", \
+            "-0.00158612, -0.00243722, -0.00270527, -0.0031145, -0.00379173, -0.00492086, -0.0068159", \
+            "-0.00310819, -0.00478621, -0.00522828, -0.00577442, -0.00653012, -0.00771417, -0.00963615", \
+            "-0.00566943, -0.00864369, -0.00945519, -0.010371, -0.0114714, -0.0128663, -0.0149395", \
+            "-0.0104593, -0.015134, -0.0166116, -0.0182585, -0.0201313, -0.0222794, -0.0249189" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00511527, 0.00541729, 0.00544741, 0.00546473, 0.00545647, 0.00548472, 0.00547179", \
-            "0.00351315, 0.00369204, 0.00374763, 0.00379017, 0.00382077, 0.00384377, 0.00383011", \
-            "0.00256724, 0.0025846, 0.00263108, 0.00267522, 0.00271651, 0.00273293, 0.00273229", \
-            "0.00109365, 0.000761109, 0.000760344, 0.00078211, 0.000802146, 0.000821138, 0.000832793", \
-            "-0.00139267, -0.00238527, -0.00250595, -0.00258452, -0.00263643, -0.00266854, -0.00268206", \
-            "-0.00601304, -0.00801344, -0.00839891, -0.00873177, -0.00899773, -0.0092138, -0.00934791", \
-            "-0.0150174, -0.0183398, -0.0192308, -0.0201047, -0.0208815, -0.0215483, -0.0221036" \
+            "0.00542609, 0.00613627, 0.0064378, 0.00690565, 0.00764276, 0.00895276, 0.0110608", \
+            "0.00417566, 0.00477318, 0.00510209, 0.00559241, 0.00637081, 0.00764365, 0.00969776", \
+            "0.00357707, 0.00402684, 0.0043427, 0.00483434, 0.0056242, 0.00688998, 0.00896597", \
+            "0.00273866, 0.00292352, 0.00319351, 0.00365924, 0.0044287, 0.00569372, 0.00778198", \
+            "0.00146209, 0.00116647, 0.00135952, 0.00173653, 0.00242771, 0.00363917, 0.00570173", \
+            "-0.000836252, -0.00186508, -0.00182947, -0.0015904, -0.00104586, -2.37371e-05, 0.00191214", \
+            "-0.00531364, -0.00728375, -0.00758306, -0.00767701, -0.00740272, -0.00661896, -0.00507088" \
           );
         }
       }
@@ -328,26 +328,26 @@ library (esmaj_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00186667, 0.00214598, 0.00216904, 0.00218713, 0.00221202, 0.00222749, 0.00223129", \
-            "0.000606545, 0.000760519, 0.000798404, 0.000833183, 0.000867111, 0.000898058, 0.000911635", \
-            "0.000177911, 0.000152164, 0.000178459, 0.000209069, 0.000242101, 0.000272355, 0.000292777", \
-            "-0.00033505, -0.000658454, -0.000675718, -0.000678192, -0.000667015, -0.000650785, -0.000625736", \
-            "-0.000836548, -0.0017836, -0.00191436, -0.00201735, -0.00209034, -0.0021328, -0.00214356", \
-            "-0.00145173, -0.00340318, -0.00378015, -0.00412183, -0.0044163, -0.00465709, -0.00482641", \
-            "-0.00246489, -0.00572433, -0.00658413, -0.00742479, -0.00821863, -0.00893768, -0.00953211" \
+            "0.00158498, 0.00148573, 0.00125789, 0.0008619, 0.000193455, -0.000946885, -0.00286919", \
+            "-2.22607e-05, -0.000248529, -0.000461462, -0.000840752, -0.00150022, -0.00262531, -0.00453804", \
+            "-0.00075669, -0.00119811, -0.00142126, -0.00180373, -0.00246357, -0.00358917, -0.00549499", \
+            "-0.00182476, -0.00267834, -0.00294963, -0.00336221, -0.00404192, -0.00518046, -0.00708114", \
+            "-0.00336192, -0.0050449, -0.00549105, -0.00604182, -0.00680509, -0.00799907, -0.00993353", \
+            "-0.00595431, -0.00893552, -0.0097507, -0.0106718, -0.0117758, -0.0132015, -0.0152889", \
+            "-0.0108037, -0.0154809, -0.0169657, -0.0186208, -0.0204948, -0.0226772, -0.0253484" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00533858, 0.00563947, 0.00564499, 0.00568444, 0.00566113, 0.00567948, 0.00569607", \
-            "0.00372009, 0.00390419, 0.0039576, 0.00400006, 0.00401459, 0.00404281, 0.00405584", \
-            "0.00277108, 0.00279514, 0.00284028, 0.00287654, 0.00290555, 0.0029363, 0.00294755", \
-            "0.0013013, 0.000968403, 0.000971572, 0.000980643, 0.00099837, 0.00102112, 0.00103903", \
-            "-0.00118584, -0.0021749, -0.00229791, -0.0023832, -0.00244868, -0.00247541, -0.00248196", \
-            "-0.00580661, -0.00780527, -0.00819721, -0.00853083, -0.00881968, -0.0090223, -0.00915999", \
-            "-0.0148142, -0.0181312, -0.0190298, -0.0199057, -0.0207001, -0.0213841, -0.021916" \
+            "0.00566107, 0.00638894, 0.00667952, 0.00719953, 0.00797092, 0.0092794, 0.0114179", \
+            "0.00441069, 0.00502048, 0.00536179, 0.00588994, 0.00670159, 0.00801825, 0.0101503", \
+            "0.00381469, 0.00428097, 0.00461573, 0.00514193, 0.00597008, 0.00728723, 0.00941445", \
+            "0.00300035, 0.00319444, 0.00349006, 0.0039963, 0.00481604, 0.0061205, 0.0082478", \
+            "0.00175399, 0.00147417, 0.00170005, 0.00214095, 0.0028813, 0.00412533, 0.00621395", \
+            "-0.000482427, -0.00149357, -0.0014105, -0.00106188, -0.000456408, 0.00059013, 0.00251639", \
+            "-0.00484163, -0.00678753, -0.00700273, -0.00691388, -0.00653222, -0.00577593, -0.00425862" \
           );
         }
       }
@@ -481,26 +481,26 @@ library (esmaj_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00648378, 0.00705273, 0.00711373, 0.00712715, 0.00711624, 0.00709763, 0.00707274", \
-            "0.00630075, 0.00680264, 0.00690132, 0.00695356, 0.00696305, 0.00694789, 0.00692037", \
-            "0.00615564, 0.00662904, 0.00675296, 0.00684356, 0.00688899, 0.00689672, 0.00688004", \
-            "0.00608179, 0.00646181, 0.00659729, 0.00672118, 0.00681242, 0.00685986, 0.00686847", \
-            "0.00624295, 0.00649055, 0.00661417, 0.00674697, 0.00687128, 0.00696204, 0.00701283", \
-            "0.00693922, 0.00697681, 0.00707152, 0.00719162, 0.00732112, 0.00744318, 0.00753497", \
-            "0.00864715, 0.008375, 0.00842257, 0.00850993, 0.00862758, 0.00875929, 0.00888604" \
+            "0.00646542, 0.00702873, 0.00708513, 0.00709089, 0.00706687, 0.00702614, 0.00696467", \
+            "0.00626956, 0.0067677, 0.00686191, 0.00690661, 0.00690302, 0.00686574, 0.00680168", \
+            "0.00611206, 0.00658353, 0.00670312, 0.00678626, 0.00681861, 0.00680417, 0.00675095", \
+            "0.00601421, 0.00639567, 0.00652709, 0.0066437, 0.00672188, 0.00674707, 0.00671914", \
+            "0.00613053, 0.00638565, 0.00650569, 0.0066316, 0.00674292, 0.00681133, 0.00682556", \
+            "0.00674306, 0.00679944, 0.00689145, 0.00700534, 0.00712201, 0.00722152, 0.00727679", \
+            "0.00829238, 0.00806051, 0.0081069, 0.00818929, 0.00829435, 0.00840313, 0.00849336" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0114586, 0.0119631, 0.0120098, 0.0120206, 0.0120188, 0.0120175, 0.0120228", \
-            "0.0113101, 0.0118455, 0.0119116, 0.0119419, 0.0119519, 0.011939, 0.0119436", \
-            "0.0112204, 0.0117044, 0.0118093, 0.0118717, 0.0119025, 0.0119041, 0.011909", \
-            "0.0111451, 0.0115591, 0.0116928, 0.0117997, 0.0118693, 0.0119007, 0.011918", \
-            "0.0112929, 0.0115772, 0.0117133, 0.0118455, 0.0119522, 0.012022, 0.0120608", \
-            "0.0120164, 0.0120531, 0.0121662, 0.0122988, 0.0124297, 0.012539, 0.0126122", \
-            "0.0136542, 0.0133869, 0.0134589, 0.0135724, 0.0137139, 0.0138602, 0.0139881" \
+            "0.0114777, 0.0119881, 0.0120398, 0.0120591, 0.0120683, 0.0120819, 0.0121142", \
+            "0.0113392, 0.0118794, 0.0119508, 0.0119903, 0.0120114, 0.0120129, 0.0120441", \
+            "0.0112594, 0.0117474, 0.0118581, 0.0119304, 0.0119721, 0.0119875, 0.0120188", \
+            "0.011203, 0.0116193, 0.0117594, 0.0118772, 0.0119574, 0.0120012, 0.0120444", \
+            "0.0113864, 0.01167, 0.0118134, 0.0119579, 0.0120729, 0.0121506, 0.0122133", \
+            "0.0121742, 0.012204, 0.0123266, 0.0124735, 0.0126085, 0.012718, 0.0128105", \
+            "0.0139228, 0.0136266, 0.0137072, 0.0138262, 0.0139473, 0.0140729, 0.0142201" \
           );
         }
       }
@@ -567,26 +567,26 @@ library (esmaj_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00680189, 0.00748343, 0.00762266, 0.0077142, 0.00776236, 0.00776197, 0.00770843", \
-            "0.00650621, 0.0070921, 0.00724232, 0.00735881, 0.00743269, 0.00745596, 0.00742015", \
-            "0.00638202, 0.00688209, 0.00703828, 0.00717723, 0.00728134, 0.00733706, 0.00732998", \
-            "0.00632942, 0.00669232, 0.00684584, 0.00700184, 0.00714045, 0.0072396, 0.00727833", \
-            "0.00655841, 0.00678024, 0.00690752, 0.00705445, 0.00720552, 0.00733726, 0.00743147", \
-            "0.00744171, 0.00739052, 0.00747953, 0.00759984, 0.00773955, 0.00788219, 0.00800543", \
-            "0.0094078, 0.00900414, 0.00903495, 0.00911195, 0.00922623, 0.00936409, 0.00950546" \
+            "0.00679214, 0.00746904, 0.00760533, 0.00769174, 0.00773061, 0.00771525, 0.00763891", \
+            "0.00648895, 0.00707092, 0.00721832, 0.00732969, 0.00739411, 0.00740233, 0.00734382", \
+            "0.00635765, 0.00685426, 0.00700771, 0.00714147, 0.00723589, 0.00727642, 0.00724676", \
+            "0.00629146, 0.00665165, 0.00680253, 0.00695321, 0.00708167, 0.00716534, 0.00718166", \
+            "0.00649554, 0.00671589, 0.00684071, 0.00698211, 0.00712221, 0.00723798, 0.00731009", \
+            "0.00733283, 0.00728229, 0.0073692, 0.00748361, 0.00761084, 0.00773658, 0.00783836", \
+            "0.00921203, 0.00881324, 0.00884246, 0.00891277, 0.00901173, 0.00913103, 0.00925211" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0111743, 0.0118404, 0.0119651, 0.0120973, 0.0121285, 0.0122223, 0.0122608", \
-            "0.0109956, 0.0116172, 0.011753, 0.0118611, 0.0119416, 0.0120161, 0.0120571", \
-            "0.0109202, 0.011464, 0.0116145, 0.0117475, 0.0118696, 0.0119577, 0.0120183", \
-            "0.010937, 0.0113729, 0.01153, 0.0116924, 0.0118496, 0.0119827, 0.0120713", \
-            "0.0112919, 0.0115099, 0.0116519, 0.011816, 0.011999, 0.0121777, 0.0123127", \
-            "0.0122441, 0.0121552, 0.0122612, 0.0124076, 0.0125935, 0.0128002, 0.0129842", \
-            "0.0141957, 0.0137405, 0.0137887, 0.0138988, 0.0140756, 0.0143002, 0.0145288" \
+            "0.0112001, 0.0118751, 0.0119998, 0.0121106, 0.0120683, 0.0120628, 0.0120225", \
+            "0.0110329, 0.0116633, 0.0117974, 0.0118727, 0.0118668, 0.0118322, 0.0118008", \
+            "0.010971, 0.0115333, 0.0116725, 0.0117609, 0.0117804, 0.0117477, 0.011727", \
+            "0.0110143, 0.011457, 0.0116066, 0.0117084, 0.0117304, 0.0117192, 0.0117253", \
+            "0.0114181, 0.0116356, 0.0117681, 0.011836, 0.01182, 0.0118078, 0.0118576", \
+            "0.0124606, 0.0123739, 0.0124512, 0.0124353, 0.0123055, 0.0122348, 0.0123249", \
+            "0.0145769, 0.0141203, 0.014112, 0.0139258, 0.0135532, 0.0133353, 0.0134642" \
           );
         }
       }

@@ -69,10 +69,12 @@ def test_kit_grid_reads_the_kit_liberty():
     grid = char.kit_grid(TYPICAL)
     print(f"slews {grid.slews}, loads {grid.loads}", flush=True)
     assert len(grid.slews) == len(grid.loads) == 7
-    assert grid.slews[0] == pytest.approx(18.6e-12) and grid.slews[-1] == pytest.approx(2.5074e-9)
-    assert grid.loads[0] == pytest.approx(1e-15) and grid.loads[-1] == pytest.approx(0.3e-12)
+    assert grid.slews[0] == pytest.approx(18.6e-12, rel=1e-9, abs=0)
+    assert grid.slews[-1] == pytest.approx(2.5074e-9, rel=1e-9, abs=0)
+    assert grid.loads[0] == pytest.approx(1e-15, rel=1e-9, abs=0)
+    assert grid.loads[-1] == pytest.approx(0.3e-12, rel=1e-9, abs=0)
     assert (grid.delay, grid.lower, grid.upper, grid.derate) == (0.5, 0.2, 0.8, 1.0)
-    assert grid.ramp(60e-12) == pytest.approx(100e-12)
+    assert grid.ramp(60e-12) == pytest.approx(100e-12, rel=1e-9, abs=0)
 
 
 def test_grid_point_just_past_the_grid_fails():
@@ -176,7 +178,7 @@ def figures_for(transient, vdd, **changes):
     values = {}
     for name, window in (("r", transient.rise), ("f", transient.fall)):
         values.update({f"d{name}_0": 100e-12, f"s{name}_0": 80e-12, f"b{name}_0": (1 - window.out_edge) * vdd,
-                       f"e{name}_0": window.out_edge * vdd, f"q{name}_0": -10e-15, f"i{name}_0": 0.0,
+                       f"e{name}_0": window.out_edge * vdd, f"q{name}_0": -10e-15, f"a{name}_0": 0.0, f"i{name}_0": 0.0,
                        f"c{name}_0": (-2e-15 if window.pin_edge else 2e-15) * vdd})
     values.update(changes)
     return values
@@ -191,13 +193,23 @@ def voter_transient():
 
 def test_judge_energy_and_capacitance_by_hand():
     _, _, transient = voter_transient()
-    found = char.judge(figures_for(transient, 1.2, ir_0=-1e-6), "0", transient, 1.2)
-    # Rising output: 1.2 V x (10 fC - 1 uA x 1 ns) less 50 fF x 1.44 V2
-    assert found["rise"].energy == pytest.approx(1.2 * (10e-15 - 1e-15) - 50e-15 * 1.44)
-    assert found["fall"].energy == pytest.approx(12e-15)
-    assert found["rise"].capacitance == pytest.approx(2e-15)
-    assert found["fall"].capacitance == pytest.approx(2e-15)
-    print(f"energies {found['rise'].energy:.3g} J and {found['fall'].energy:.3g} J", flush=True)
+    ramp = transient.rise.ramp
+    assert ramp == pytest.approx(20e-12 / 0.6, rel=1e-9, abs=0)
+    found = char.judge(figures_for(transient, 1.2, ar_0=-3e-6, ir_0=-1e-6), "0", transient, 1.2)
+
+    # Rising output: 1.2 V x (10 fC - 3 uA before the crossing - 1 uA after it) less 50 fF x 1.44 V2
+    crossing = ramp / 2 + 100e-12
+    standing = 3e-6 * crossing + 1e-6 * (1e-9 - crossing)
+    assert found["rise"].energy == pytest.approx(1.2 * (10e-15 - standing) - 50e-15 * 1.44, rel=1e-9, abs=0)
+    assert found["fall"].energy == pytest.approx(12e-15, rel=1e-9, abs=0)
+    assert found["rise"].capacitance == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert found["fall"].capacitance == pytest.approx(2e-15, rel=1e-9, abs=0)
+    print(f"energies {found['rise'].energy:.4g} J and {found['fall'].energy:.4g} J", flush=True)
+
+    # Before and after exchanged: the standing charge differs
+    swapped = char.judge(figures_for(transient, 1.2, ar_0=-1e-6, ir_0=-3e-6), "0", transient, 1.2)
+    print(f"with the standing currents exchanged: {swapped['rise'].energy:.4g} J", flush=True)
+    assert abs(swapped["rise"].energy - found["rise"].energy) > 1e-15
 
 
 def test_judge_refuses_an_output_away_from_its_rail_before_an_edge():

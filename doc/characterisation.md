@@ -31,11 +31,11 @@ The figures are defined as follows.
 |---|---|
 | cell_rise, cell_fall | input at 50% to output at 50% of VDD |
 | rise_transition, fall_transition | output from 20% to 80% of VDD |
-| rise_power, fall_power | supply energy over the edge's window, less the supply current at the window's end times the window, and for a rising output less the load's C times VDD squared |
+| rise_power, fall_power | supply energy over the edge's window, less the standing current of the state before the output's 50% crossing up to that crossing and of the state after it from there, and for a rising output less the load's C times VDD squared |
 | rise_capacitance, fall_capacitance | charge delivered by the input's source over its edge, over VDD, at the least slew and load, largest over the side states that let the pin move the output; capacitance is their mean |
 | leakage_power | power from every source at the operating point of each input state, and for the C-element of each stored state; cell_leakage_power is their mean |
 
-A voter with one input against the other two draws a static contention current through the losing input inverter. Its leakage in those states is therefore that current times VDD, not a leakage in the usual sense, and its cell_leakage_power is dominated by it.
+A voter with one input against the other two draws a static contention current through the losing input inverter. Its leakage in those states is therefore that current times VDD, not a leakage in the usual sense, and its cell_leakage_power is dominated by it. The energy tables take out the standing current of each state up to the output's crossing, so that they add up with state-dependent leakage. During a slow edge the contention current dips below both standing currents, so the voter's rise_power and fall_power are negative at the slow and heavy end of the grid (down to -25 fJ at typ, against the load's 432 fJ at 0.3 pF).
 
 ## Results
 
@@ -52,23 +52,35 @@ The figures below are from `make lib` on the current layouts, read from the comm
 
 | Cell | Corner | Pin capacitance (fF) | Leakage, inputs agreeing (pW) | Leakage, one input against two (uW) | Rise plus fall energy, least slew and load (fJ) |
 |---|---|---|---|---|---|
-| esmaj_atmr_1 | typ_1p20V_25C | A 1.83, B 1.95, C 2.22 | 124 to 146 | 138.0 to 141.8 | 7.1 (from A) |
-| esmaj_atmr_1 | slow_1p08V_125C | A 1.79, B 1.91, C 2.19 | 594 to 801 | 67.9 to 70.8 | 6.1 (from A) |
-| esmaj_cel2_1 | typ_1p20V_25C | A 3.34, B 3.82 | 92 to 134 (every state) | none | 17.9 (from A) |
-| esmaj_cel2_1 | slow_1p08V_125C | A 3.23, B 3.71 | 375 to 646 (every state) | none | 14.3 (from A) |
+| esmaj_atmr_1 | typ_1p20V_25C | A 1.83, B 1.95, C 2.22 | 124 to 146 | 138.0 to 141.8 | 7.17 (from A) |
+| esmaj_atmr_1 | slow_1p08V_125C | A 1.79, B 1.91, C 2.19 | 594 to 801 | 67.9 to 70.8 | 6.14 (from A) |
+| esmaj_cel2_1 | typ_1p20V_25C | A 3.34, B 3.82 | 92 to 134 (every state) | none | 17.94 (from A) |
+| esmaj_cel2_1 | slow_1p08V_125C | A 3.23, B 3.71 | 375 to 646 (every state) | none | 14.33 (from A) |
 
 At the slowest input transition (2.5 ns) with the least load, the voter's rising delay (47 ps at typ) is shorter than at a fast one, while its falling delay grows to 439 ps. The two correct inputs already hold QB against the moving one, so QB turns when the moving input is still far from mid-rail on one edge and only late on the other. The tables keep what ngspice gives.
 
-The run time of one `make lib` on two cores (`taskset -c 4,5`, `--jobs 2`) was 81.5 s for both cells at both corners. The summed run time of each cell's ngspice processes was:
+The characteriser's command of `make lib`, run on two cores (`taskset -c 4,5` with `--jobs 2`), took 95.4 s for both cells at both corners. The summed run time of each cell's ngspice processes was:
 
 | Cell | typ_1p20V_25C (s) | slow_1p08V_125C (s) |
 |---|---|---|
-| esmaj_atmr_1 | 36.4 | 58.1 |
-| esmaj_cel2_1 | 28.6 | 35.5 |
+| esmaj_atmr_1 | 49.3 | 66.1 |
+| esmaj_cel2_1 | 32.5 | 37.2 |
 
 ## Comparison with hand values
 
-tests/test_char_hand.py compares each kind of figure that the sign-off does not re-simulate once with a hand calculation or a second, independently written ngspice deck (tests/cases/char/). tests/test_char.py covers the characteriser's own logic: the pick of the slowest side state in both orders, points past the grid, missing and garbled ngspice output, a failed simulation, an output that does not settle, and the Liberty reader, which refuses a file with any one group removed.
+tests/test_char_hand.py compares each kind of figure that the sign-off does not re-simulate once with a hand calculation or a second, independently written ngspice deck (tests/cases/char/), on esmaj_atmr_1 at typ_1p20V_25C unless another cell is named. The values below are from that file's run on the committed Liberty file.
+
+| Figure | Hand value or second deck | Liberty | Tolerance |
+|---|---|---|---|
+| Capacitance of pin A | 1.817 fF, from the gate, overlap and fringe capacitance of the PSP model parameters of the kit plus the extracted wiring on A | 1.830 fF | 25% |
+| Leakage, A high with B and C low | 1.41835e8 pW, own operating point | 1.41835e8 pW | 1% |
+| Leakage of esmaj_cel2_1, A high, B low, Q high | 120.541 pW, own operating point | 120.541 pW | 1% |
+| Supply energy of a rise and a fall at 0.174 ns and 108 fF | 158.912 fJ, own transient | 158.903 fJ (load 155.520, rise -2.254, fall 5.637) | 1% |
+| cell_rise and cell_fall of A at 0.6408 ns and 39 fF | 383.26 and 473.31 ps, own transient | 383.26 and 473.32 ps | 1% or 1 ps |
+
+The energy case also checks each edge within 0.1 fJ, so that rise_power and fall_power cannot be exchanged, and shows that the sum would miss by far more than its tolerance with the load's C V2 left out or counted twice. The hand sum of the pin capacitance takes the gate length that the kit's model uses for capacitance, which is much shorter than the drawn 0.13 um. The drawn W times L would give about 1.8 times the simulated value.
+
+tests/test_char.py covers the characteriser's own logic: the pick of the slowest side state in both orders, points past the grid, missing and garbled ngspice output, a failed simulation, an output that does not settle, the energy and capacitance of one point against hand figures, and the Liberty reader, which refuses a file with any one group removed.
 
 ## Contention margin bench
 

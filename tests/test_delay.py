@@ -96,8 +96,8 @@ def test_judge_takes_the_worst_of_every_arc():
     print("judging figures with one slow arc")
     result = delay.judge(VOTER, TYPICAL, figures_of(VOTER, {"drise_0_4": 170e-12}), "0")
     assert (result.worst, result.worst_arc) == (170e-12, "c_a0b1 rise")
-    assert result.capacitance == pytest.approx(1.6e-15 / 1.2)
-    assert result.fault_current == pytest.approx(1.1e-4)
+    assert result.capacitance == pytest.approx(1.6e-15 / 1.2, rel=1e-9, abs=0)
+    assert result.fault_current == pytest.approx(1.1e-4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("overrides", [
@@ -171,7 +171,7 @@ def test_delay_against_hand_deck(tmp_path):
     print("running atmr_charge_tt_1p20V_25C.cir")
     second = spice.run((CASES / "delay" / "atmr_charge_tt_1p20V_25C.cir").read_text(), tmp_path / "charge", ["cin"])
     print(f"  input capacitance: second deck {second['cin'] * 1e15:.3f} fF, bench {bench.capacitance * 1e15:.3f} fF")
-    assert bench.capacitance == pytest.approx(second["cin"], rel=0.03)
+    assert bench.capacitance == pytest.approx(second["cin"], rel=0.03, abs=0)
 
     # Compare the fault current with the saturation current of the losing device
     print(f"running {deck.name}'s companion operating point of one input device")
@@ -179,7 +179,7 @@ def test_delay_against_hand_deck(tmp_path):
                        ["id_pmos", "id_nmos"])
     saturation = max(abs(losing["id_pmos"]), abs(losing["id_nmos"]))
     print(f"  fault current {bench.fault_current * 1e6:.1f} uA, saturation current {saturation * 1e6:.1f} uA")
-    assert bench.fault_current == pytest.approx(saturation, rel=0.10)
+    assert bench.fault_current == pytest.approx(saturation, rel=0.10, abs=0)
 
 
 def test_extracted_voter_is_faster_than_the_nand_voter(tmp_path):

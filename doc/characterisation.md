@@ -21,7 +21,7 @@ The cell's area comes from the LEF, and its function and ports from esmaj.views.
 
 Each arc is an input pin with the output. The characteriser lists, from the cell's function, every state of the other inputs (the side state) under which an edge of the pin moves the output, and the sense of the arc. For a C-element the side state of a rising output differs from that of a falling one (B high for A to raise Q, B low for A to lower it), and the run moves the side inputs between the two edges, in an order that keeps the output where it is.
 
-One ngspice process, with one thread and its own folder, handles one arc at one corner. It first runs every side state at the four corners of the grid. The side state that is slowest at most of those corners is then swept over all 49 grid points by a second process, in a control loop that alters the load capacitor and the input ramps between transients, so the models are loaded once. The sign-off requires each table to be the delay of the slowest side state, within 5% or 2 ps.
+Two ngspice processes in turn, each with one thread and its own folder, handle one arc at one corner. The first runs every side state at the four corners of the grid. The second sweeps the side state that was slowest at most of those corners over all 49 grid points, in a control loop that alters the load capacitor and the input ramps between transients, so the models are loaded once. The sign-off requires each table to be the delay of the slowest side state, within 5% or 2 ps.
 
 Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps, and the maximum time step is 10 ps. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. A failed measure, an ngspice error or a missing figure fails the cell as well. The number of processes that run at once follows `nproc`.
 

@@ -67,7 +67,8 @@ extract: $(EXTRACTED)
 
 # Liberty at both corners from ngspice runs on the extracted netlists, in one pool of nproc runs;
 # commit lib/ as rebuilt
-$(LIBS) &: $(EXTRACTED) $(BUILD)/lef/esmaj.lef esmaj/char.py esmaj/spice.py esmaj/views/liberty.py
+$(LIBS) &: $(EXTRACTED) $(BUILD)/lef/esmaj.lef esmaj/char.py esmaj/spice.py esmaj/views/liberty.py \
+		esmaj/views/verilog.py
 	$(PY) -m esmaj.char $(CORNERS:%=--corner %) --netlists $(BUILD)/extracted --lef $(BUILD)/lef/esmaj.lef \
 		--out-dir $(BUILD)/lib $(CELLS)
 
@@ -86,8 +87,8 @@ sizing: venv
 	$(PY) -m esmaj.sizing --delay --baseline
 
 # Delays of the extracted cells beside the extracted NAND TMR voter's
-delay: $(GDS)
-	signoff extract signoff/esmaj.toml $(CELLS) $(KIT_CELLS)
+delay: $(EXTRACTED)
+	signoff extract signoff/esmaj.toml $(KIT_CELLS)
 	for cell in $(CELLS); do \
 		$(PY) -m esmaj.sizing --cell $$cell --delay --netlist $(BUILD)/extracted/$$cell.spice $(EXTRACTED_KIT) || exit 1; \
 	done

@@ -6,7 +6,6 @@ import json
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -123,16 +122,7 @@ class Model:
 
     def next(self, levels: dict[str, int], state: int) -> int:
         """The output after the inputs have settled at levels, from a stored output state"""
-        tree = verilog.parse(self.function)
-        value = verilog.evaluate(tree, {**levels, self.output: state})
-        for _ in range(3):
-            if not self.stateful:
-                break
-            again = verilog.evaluate(tree, {**levels, self.output: value})
-            if again == value:
-                break
-            value = again
-        return value
+        return verilog.next_state(self.name, {**levels, self.output: state})
 
     def stable(self, levels: dict[str, int]) -> list[int]:
         """The output levels that hold at these inputs"""
@@ -565,11 +555,6 @@ def lef_area(lef: Path, cell: str) -> float:
     return float(width * height)
 
 
-def parallel(jobs: int, function, items):
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(function, items))
-
-
 def characterise(cells: list[str], corners: list[Corner], netlists: Path, lef: Path, work: Path, jobs: int,
                  grids: dict[str, Grid] | None = None) -> list[CellResult]:
     """Every arc and the leakage of each cell at each corner, in one pool of jobs processes"""
@@ -597,7 +582,7 @@ def characterise(cells: list[str], corners: list[Corner], netlists: Path, lef: P
             result = characterise_arc(models[name], corner, texts[name], arc, grids[corner.name], folder)
         return result, time.monotonic() - begin
 
-    outcomes = parallel(jobs, task, tasks)
+    outcomes = list(spice.parallel(jobs, task, tasks))
     results = []
     for corner in corners:
         for name in cells:

@@ -6,7 +6,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -268,11 +267,6 @@ def definitions(path: Path) -> str:
     return "\n".join(line for line in text.splitlines() if line.strip().lower() != ".end")
 
 
-def parallel(jobs: int, function, items):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        yield from pool.map(function, items)
-
-
 def checked_subcircuit(cell: Cell, netlist: Path, node: str) -> spice.Subcircuit:
     subcircuit = spice.read_subcircuit(netlist, cell.name)
     if node not in subcircuit.nodes:
@@ -302,7 +296,7 @@ def sweep(cell: Cell, netlist: Path, node: str, work: Path, jobs: int):
     def run_group(group):
         return evaluate(cell, netlist, node, group, work / f"{group[0].process}_{group[0].vdd:.2f}V")
 
-    for group, levels in zip(groups, parallel(jobs, run_group, groups)):
+    for group, levels in zip(groups, spice.parallel(jobs, run_group, groups)):
         yield from zip(group, levels)
 
 
@@ -405,7 +399,7 @@ def explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int, grids: 
         return simulate(cell, conditions, text, node, stage_in, stage_out, work / process / name)
 
     figures: dict[Condition, dict[str, float]] = {}
-    for done, results in enumerate(parallel(jobs, run_task, tasks), start=1):
+    for done, results in enumerate(spice.parallel(jobs, run_task, tasks), start=1):
         print(f"  deck {done} of {len(tasks)} done", flush=True)
         for condition, values in results.items():
             figures.setdefault(condition, {}).update(values)
@@ -440,7 +434,7 @@ def measure_delays(cell: Cell, netlist: Path, node: str, candidates: list[Candid
         corner, k, part = task
         return corner, delay.measure(cell, corner, part, kit_cells, work / "delay" / corner.process / f"deck_{k}")
 
-    for done, (corner, results) in enumerate(parallel(jobs, run_task, tasks), start=1):
+    for done, (corner, results) in enumerate(spice.parallel(jobs, run_task, tasks), start=1):
         print(f"  delay deck {done} of {len(tasks)} done", flush=True)
         for tag, figures in results.items():
             candidates[int(tag)].delays[corner.process] = figures
@@ -532,7 +526,7 @@ def report_delay(cell: Cell, subcircuit: spice.Subcircuit, support: str, kit_cel
         return delay.measure(cell, corner, {"0": subcircuit}, kit_cells, work / corner.process, support)["0"]
 
     # Print every arc, then the worst and the other figures
-    for corner, figures in zip(DELAY_CORNERS, parallel(jobs, run_corner, DELAY_CORNERS)):
+    for corner, figures in zip(DELAY_CORNERS, spice.parallel(jobs, run_corner, DELAY_CORNERS)):
         print(f"{corner.label}")
         for label, value in figures.arcs:
             print(f"  {label:14} {value * 1e12:7.1f} ps")

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -251,3 +252,9 @@ def run(deck: str, folder: Path, names: list[str] | None = None) -> dict[str, fl
         return parse(output, names)
     except SimulationError as error:
         raise SimulationError(f"{error} (in {folder})") from None
+
+
+def parallel(jobs: int, function, items):
+    # Run function over items, jobs at a time, yielding results in order
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        yield from pool.map(function, items)

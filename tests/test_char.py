@@ -14,20 +14,10 @@ from esmaj.views.readers import ViewError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
-EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL = char.CORNERS["typ_1p20V_25C"]
 LIBS = {name: ROOT / "lib" / f"esmaj_{name}.lib" for name in char.CORNERS}
 CELLS = ["esmaj_atmr_1", "esmaj_cel2_1"]
 SMALL = char.Grid((20e-12, 200e-12), (1e-15, 50e-15))
-
-
-def extracted(cell: str) -> Path:
-    # Extract the cells once, as the Makefile's extract target does
-    path = EXTRACTED / f"{cell}.spice"
-    if not path.is_file():
-        print("running signoff extract", flush=True)
-        subprocess.run(["signoff", "extract", "signoff/esmaj.toml", *CELLS], cwd=ROOT, check=True)
-    return path
 
 
 # Picks
@@ -262,10 +252,10 @@ def test_unsettled_output_doubles_the_window_then_fails(monkeypatch, tmp_path):
     assert all(later > 1.9 * earlier for earlier, later in zip(stops, stops[1:]))
 
 
-def test_failed_simulation_fails_the_cell(tmp_path):
+def test_failed_simulation_fails_the_cell(tmp_path, extract):
     netlists = tmp_path / "extracted"
     netlists.mkdir()
-    text = extracted("esmaj_atmr_1").read_text()
+    text = extract("esmaj_atmr_1")[0].read_text()
     assert "sg13_lv_nmos" in text
     (netlists / "esmaj_atmr_1.spice").write_text(text.replace("sg13_lv_nmos", "sg13_lv_nmoz", 1))
     out = tmp_path / "lib"
@@ -383,8 +373,8 @@ def test_margin_bench_refuses_missing_variables_and_files(tmp_path):
     assert bench(tmp_path, "esmaj_atmr_1", netlist=tmp_path / "nokit.spice").returncode == 1
 
 
-def test_margin_bench_catches_a_voter_with_one_input_device_dropped(tmp_path):
-    text = extracted("esmaj_atmr_1").read_text()
+def test_margin_bench_catches_a_voter_with_one_input_device_dropped(tmp_path, extract):
+    text = extract("esmaj_atmr_1")[0].read_text()
     lines = text.splitlines()
 
     # Drop the nmos of input C (gate C, drain or source on qb)

@@ -2,7 +2,6 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -30,14 +29,9 @@ def si(text: str) -> float:
 
 
 @pytest.fixture(scope="module")
-def library():
+def library(extract):
     # Extract the cells if their netlists are missing
-    if not all((EXTRACTED / f"{cell}.spice").is_file() for cell in CELLS):
-        print(f"signoff extract signoff/esmaj.toml {' '.join(CELLS)}", flush=True)
-        result = subprocess.run(["signoff", "extract", "signoff/esmaj.toml", *CELLS], cwd=ROOT,
-                                capture_output=True, text=True)
-        print(result.stdout + result.stderr)
-        assert result.returncode == 0
+    extract(*CELLS)
 
     # Read the typical library and check its conditions
     print(f"reading {TYPICAL.relative_to(ROOT)}", flush=True)

@@ -1,7 +1,6 @@
 """Delay bench and delay pick tests"""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -182,18 +181,14 @@ def test_delay_against_hand_deck(tmp_path):
     assert bench.fault_current == pytest.approx(saturation, rel=0.10, abs=0)
 
 
-def test_extracted_voter_is_faster_than_the_nand_voter(tmp_path):
+def test_extracted_voter_is_faster_than_the_nand_voter(tmp_path, extract):
     # Extract the built voter and the kit cells with signoff
     names = [VOTER.name, delay.LOAD_CELL, *delay.BASELINE_PORTS]
     gds = sizing.ROOT / "build" / "gds" / f"{VOTER.name}.gds"
     assert gds.is_file(), f"{gds} is missing, run make layout"
-    print(f"signoff extract signoff/esmaj.toml {' '.join(names)}", flush=True)
-    result = subprocess.run(["signoff", "extract", "signoff/esmaj.toml", *names], cwd=sizing.ROOT,
-                            capture_output=True, text=True)
-    print(result.stdout + result.stderr)
-    assert result.returncode == 0
-    extracted = sizing.ROOT / "build" / "extracted"
-    kit_cells = [extracted / f"{name}.spice" for name in names[1:]]
+    netlists = extract(*names)
+    extracted = netlists[0].parent
+    kit_cells = netlists[1:]
 
     # Compare the worst delays at tt on the same bench
     print("measuring esmaj_atmr_1 and the NAND TMR voter, both extracted, at tt")

@@ -10,7 +10,7 @@ The sign-off re-simulates the tables at chosen points (the `arcs` check), so the
 
     make lib
 
-runs `signoff extract` on the cells when their layout has changed, then characterises every cell at both corners into build/lib. The sign-off holds the committed files in lib/ equal to the rebuilt ones within 1%, so copy build/lib/*.lib to lib/ and run `make verilog` whenever a cell or its extraction changes. The characteriser can be called by hand:
+This target runs `signoff extract` on the cells when their layout has changed, then characterises every cell at both corners into build/lib. The sign-off holds the committed files in lib/ equal to the rebuilt ones within 1%, so copy build/lib/*.lib to lib/ and run `make verilog` whenever a cell or its extraction changes. The characteriser can be called by hand:
 
     python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C \
         --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_cel2_1

@@ -17,6 +17,7 @@ EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=$(BUILD)/lib/esmaj_%.lib)
 VERILOG_LIB := lib/esmaj_typ_1p20V_25C.lib
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 .PHONY: all venv layout lef extract lib verilog place pin-access sizing delay test signoff check clean
 
@@ -36,10 +37,10 @@ $(LAYOUT_VENV)/installed: constraints.txt
 
 venv: $(VENV)/installed $(LAYOUT_VENV)/installed
 
-# Route each cell from its committed positions, or draw it with its own generator
+# Draw each cell with its own generator, from its schematic's nets and its committed device order
 .SECONDEXPANSION:
-$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl $$(wildcard cells/$$*/placement.json cells/$$*/layout.py) $(LAYOUT_SOURCES) $(VENV)/installed $(LAYOUT_VENV)/installed
-	$(PY) -m esmaj.layout route $* --build $(BUILD)
+$(BUILD)/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/layout.py $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PY) -m esmaj.layout draw $* --build $(BUILD)
 
 layout: $(GDS)
 
@@ -74,9 +75,12 @@ $(LIBS) &: $(EXTRACTED) $(BUILD)/lef/esmaj.lef esmaj/char.py esmaj/spice.py esma
 
 lib: $(LIBS)
 
-# Verilog models whose specify delays come from the committed typical Liberty file
-verilog: venv
-	$(PY) -m esmaj.views.verilog --liberty $(VERILOG_LIB) --out verilog $(CELLS)
+# Verilog models whose specify delays come from the committed typical Liberty file;
+# commit verilog/ as rebuilt
+$(VERILOG) &: $(VERILOG_LIB) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) esmaj/views/verilog.py $(VENV)/installed
+	$(PY) -m esmaj.views.verilog --liberty $(VERILOG_LIB) --out $(BUILD)/verilog $(CELLS)
+
+verilog: $(VERILOG)
 
 # Schematic sizing sweep over 45 conditions, and the schematics' delays
 sizing: venv

@@ -14,9 +14,11 @@ from pathlib import Path
 import klayout.db as db
 from lccommon.net_util import load_transistor_netlist
 
+from esmaj import generator as cell_generator
 from esmaj.tech import sg13g2_lclayout as technology
 from esmaj.tech import template as cell_template
 from esmaj.tech.rules import LayerTable, RuleTable
+from esmaj.tech.template import row_limits
 
 ROOT = Path(__file__).resolve().parent.parent
 TECH_FILE = Path(__file__).resolve().parent / "tech" / "sg13g2_lclayout.py"
@@ -85,11 +87,6 @@ def check_lengths(transistors, rules):
         if length != rules.nm("Gat_a"):
             raise LayoutError("%s has a gate length of %d nm; the layout draws every gate at Gat.a, %d nm"
                               % (name, length, rules.nm("Gat_a")))
-
-
-def row_limits(rules, template):
-    """Highest nmos diffusion edge and lowest pmos diffusion edge that the template allows"""
-    return template.psd_body[0] - rules.nm("pSD_j"), template.nwell[0] + rules.nm("NW_c")
 
 
 def check_widths(transistors, rules, template):
@@ -261,36 +258,49 @@ def place(cell, build="build", cells_dir=None):
     return gds
 
 
-def draw(cell, work, generator, transistors, rules, layers, template):
-    """Run a cell's own klayout.db generator into lclayout's frame"""
-    spec = importlib.util.spec_from_file_location("esmaj_generator_" + cell, generator)
-    module = importlib.util.module_from_spec(spec)
+def draw(cell, build="build", cells_dir=None):
+    """Draw a cell with its own generator from its schematic, and finish it on the template"""
+    rules, layers, template = RuleTable(), LayerTable(), cell_template.measure()
+    generator = generator_path(cell, cells_dir)
+    schematic = schematic_path(cell, cells_dir)
+    if not generator.is_file():
+        raise LayoutError("%s has no generator %s; the library draws every cell with its own generator"
+                          % (cell, generator))
+    if not schematic.is_file():
+        raise LayoutError("schematic %s is missing" % schematic)
+    work = (Path(build) / "layout" / cell).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Draw in lclayout's frame, so that finishing treats both alike
+    started = time.monotonic()
+    offset = technology.build(rules, layers, template)["transistor_offset_y"]
     try:
-        spec.loader.exec_module(module)
-        offset = technology.build(rules, layers, template)["transistor_offset_y"]
-        layout = module.draw(rules, layers, template, offset, transistors)
+        layout = cell_generator.draw(cell, schematic, generator, rules, layers, template, offset)
     except Exception as error:
         raise LayoutError("generator %s failed on %s: %s" % (generator, cell, error)) from error
     raw = work / (cell + ".gds")
     layout.write(str(raw))
-    return raw
+
+    # Finish the cell on the template
+    out = Path(build) / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    final = out / (cell + ".gds")
+    finish(raw, final, cell, rules, layers, template)
+    print("drew %s in %.1f s, layout in %s" % (cell, time.monotonic() - started, final))
+    return final
 
 
 def route(cell, build="build", cells_dir=None, iterations=None):
-    """Route the committed positions with the current schematic's nets, or draw the cell"""
+    """Route the committed lclayout positions with the current schematic's nets"""
     rules, layers, template = RuleTable(), LayerTable(), cell_template.measure()
     work, netlist, transistors = prepare(cell, build, cells_dir)
     check_lengths(transistors, rules)
+    check_widths(transistors, rules, template)
     started = time.monotonic()
-    generator = generator_path(cell, cells_dir)
-    if generator.is_file():
-        raw = draw(cell, work, generator, transistors, rules, layers, template)
-    else:
-        check_widths(transistors, rules, template)
-        positions = read_placement(placement_path(cell, cells_dir), cell)
-        working = work / "placement.json"
-        working.write_text(json.dumps(working_placement(positions, transistors, cell)))
-        raw = run_lclayout(cell, netlist, work, working, iterations=iterations)
+    positions = read_placement(placement_path(cell, cells_dir), cell)
+    working = work / "placement.json"
+    working.write_text(json.dumps(working_placement(positions, transistors, cell)))
+    raw = run_lclayout(cell, netlist, work, working, iterations=iterations)
     routed = time.monotonic() - started
 
     # Finish the cell on the template
@@ -298,7 +308,7 @@ def route(cell, build="build", cells_dir=None, iterations=None):
     out.mkdir(parents=True, exist_ok=True)
     final = out / (cell + ".gds")
     finish(raw, final, cell, rules, layers, template)
-    print("%s %s in %.1f s, layout in %s" % ("drew" if generator.is_file() else "routed", cell, routed, final))
+    print("routed %s in %.1f s, layout in %s" % (cell, routed, final))
     return final
 
 
@@ -484,14 +494,17 @@ def finish(raw_gds, final_gds, cell, rules, layers, template):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Lay out Esmaj cells with lclayout or their own generators")
-    parser.add_argument("action", choices=("place", "route"))
+    parser = argparse.ArgumentParser(description="Draw Esmaj cells with their own generators, or lay them out with lclayout")
+    parser.add_argument("action", choices=("draw", "place", "route"))
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     status = 0
     for cell in args.cells:
         try:
+            if args.action == "draw":
+                draw(cell, args.build)
+                continue
             if args.action == "place":
                 place(cell, args.build)
             route(cell, args.build)

@@ -1,41 +1,18 @@
-"""Cell layout from source"""
+"""Cell layout by lclayout"""
 
 import importlib.metadata
 import re
-import shutil
 import time
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from esmaj import layout
+from layout_files import CASES, ROOT, copy_cell, differs, geometry, labels
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "lclayout"
 ROUTED = "and2_case"
 VOTER = "esmaj_atmr_1"
-DRAWN = ("esmaj_atmr_1", "esmaj_cel2_1")
 METAL2, VIA1 = "10/0", "19/0"
-
-
-def copy_cell(tmp_path, cell, edit=None, positions=None):
-    # Copy a cell's sources, with an optional edit of the schematic and other positions
-    cells = tmp_path / "cells"
-    source = ROOT / "cells" / cell if (ROOT / "cells" / cell).is_dir() else CASES / cell
-    shutil.copytree(source, cells / cell)
-    if positions is not None:
-        shutil.copy(positions, cells / cell / "placement.json")
-        (cells / cell / "layout.py").unlink(missing_ok=True)
-
-        # Route the schematic that the positions were placed for
-        placed = Path(positions).parent / (cell + ".cdl")
-        if placed.is_file():
-            shutil.copy(placed, cells / cell / (cell + ".cdl"))
-    if edit is not None:
-        schematic = cells / cell / (cell + ".cdl")
-        schematic.write_text(edit(schematic.read_text()))
-    return cells
 
 
 def swap_inputs(first, second, devices):
@@ -48,27 +25,6 @@ def swap_inputs(first, second, devices):
                 text = re.sub(pattern, r"\1 %s " % new, text, flags=re.M)
         return text
     return edit
-
-
-def geometry(path):
-    # Merged shapes per layer of a finished cell
-    layout_ = db.Layout()
-    layout_.read(str(path))
-    top = layout_.top_cell()
-    return {layout_.get_info(index).to_s(): db.Region(top.shapes(index)).merged()
-            for index in layout_.layer_indexes()}
-
-
-def labels(path):
-    layout_ = db.Layout()
-    layout_.read(str(path))
-    top = layout_.top_cell()
-    return {text.string: (text.x, text.y) for text in db.Texts(top.begin_shapes_rec(layout_.layer(8, 25)))}
-
-
-def differs(first, second):
-    return any(not (first.get(key, db.Region()) ^ second.get(key, db.Region())).is_empty()
-               for key in set(first) | set(second))
 
 
 @pytest.fixture(scope="module")
@@ -91,76 +47,6 @@ def test_lays_out_from_source(clean):
     assert boundary.height() == 3780 and boundary.width() % 480 == 0
     assert set(labels(clean)) == {"A", "B", "X", "VDD", "VSS"}
     assert shapes.get(METAL2, db.Region()).is_empty() and shapes.get(VIA1, db.Region()).is_empty()
-
-
-@pytest.mark.parametrize("cell", DRAWN)
-def test_generator_draws_its_cell(cell, tmp_path):
-    print("%s is drawn by its own generator, whole sites, pins labelled, no Metal2" % cell)
-    final = layout.route(cell, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, cell))
-    shapes = geometry(final)
-    boundary = shapes["189/4"].bbox()
-    assert boundary.height() == 3780 and boundary.width() % 480 == 0
-    ports = set(re.search(r"^\.SUBCKT \S+ (.*)$", (ROOT / "cells" / cell / (cell + ".cdl")).read_text(), flags=re.M).group(1).split())
-    assert set(labels(final)) == ports
-    assert shapes.get(METAL2, db.Region()).is_empty() and shapes.get(VIA1, db.Region()).is_empty()
-
-
-def test_generator_cell_is_not_placed(tmp_path):
-    print("make place refuses a cell that has its own generator")
-    with pytest.raises(layout.LayoutError, match="not placed by lclayout"):
-        layout.place(VOTER, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, VOTER))
-
-
-def test_failing_generator_fails_the_build(tmp_path):
-    print("a generator that raises fails the build with its message")
-    cells = copy_cell(tmp_path, VOTER)
-    generator = cells / VOTER / "layout.py"
-    generator.write_text(generator.read_text().replace('GATES = ("A", "B", "C", "QB", "QB")', 'GATES = ("A", "B")'))
-    with pytest.raises(layout.LayoutError, match="generator .* failed on %s" % VOTER):
-        layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=cells)
-
-
-def test_generator_refuses_unequal_inputs(tmp_path):
-    print("a generator draws equal input devices and refuses a schematic whose input widths differ")
-
-    def narrow(text):
-        assert re.search("^MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.32u", text, flags=re.M)
-        return re.sub("^(MN3 QB C VSS VSS sg13_lv_nmos m=1) w=0.32u", r"\1 w=0.30u", text, flags=re.M)
-
-    with pytest.raises(layout.LayoutError, match="nmos input devices differ in width"):
-        layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, VOTER, narrow))
-
-
-@pytest.mark.parametrize("device, width, message", [
-    ("MN4", "0.50u", "nmos inverter fingers .250 nm. are narrower than the inputs"),
-    ("MN4", "0.745u", "off the 5 nm grid"),
-    ("MP1 MP2 MP3", "0.74u", "pmos inverter fingers .560 nm. are narrower than the inputs"),
-    ("MN1 MN2 MN3", "0.38u", "nmos inverter fingers .370 nm. are narrower than the inputs"),
-    ("MN4=1.48u MP4", "2.24u", "no room for an input contact"),
-])
-def test_generator_refuses_widths_it_cannot_draw(device, width, message, tmp_path):
-    print("%s at %s is refused with the limit it breaks" % (device, width))
-
-    def resize(text):
-        for name in device.split():
-            name, _, value = name.partition("=")
-            assert re.search(r"^%s .* w=\S+" % name, text, flags=re.M), "the schematic has no " + name
-            text = re.sub(r"^(%s .*) w=\S+" % name, r"\1 w=%s" % (value or width), text, flags=re.M)
-        return text
-
-    with pytest.raises(layout.LayoutError, match=message):
-        layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, VOTER, resize))
-
-
-def test_metal2_is_refused(tmp_path):
-    print("a layout with a Metal2 shape is refused, because Metal2 belongs to the block's router")
-    cells = copy_cell(tmp_path, VOTER)
-    generator = cells / VOTER / "layout.py"
-    generator.write_text(generator.read_text().replace(
-        "    return sketch.layout()\n",
-        "    sketch.shapes[\"Metal2\"] = sketch.shapes[\"Metal1\"].dup()\n    return sketch.layout()\n"))
-    with pytest.raises(layout.LayoutError, match="layout of %s has Metal2" % VOTER):
-        layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=cells)
 
 
 def test_swapped_nets_rebuild(clean, tmp_path):
@@ -225,7 +111,7 @@ def test_missing_lclayout_fails(monkeypatch, tmp_path):
         layout.lclayout_python()
 
 
-@pytest.mark.parametrize("cell, device", [(ROUTED, "MN3"), (VOTER, "MP4")])
+@pytest.mark.parametrize("cell, device", [(ROUTED, "MN3")])
 def test_long_gate_is_refused(cell, device, tmp_path):
     print("%s of %s with a 0.40 um gate is refused before it is drawn at 0.13 um" % (device, cell))
 

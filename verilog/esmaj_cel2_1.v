@@ -1,4 +1,4 @@
-// Written by python -m esmaj.views.verilog --cells-dir cells --liberty lib/esmaj_typ_1p20V_25C.lib --out verilog esmaj_cel2_1
+// Written by python -m esmaj.views.verilog --cells-dir cells --liberty lib/esmaj_typ_1p20V_25C.lib --out build/verilog esmaj_cel2_1
 // Do not edit, rebuild it with the same command.
 
 `timescale 1ns/10ps

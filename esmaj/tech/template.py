@@ -37,6 +37,11 @@ class Template:
         return asdict(self)
 
 
+def row_limits(rules, template):
+    """Highest nmos diffusion edge and lowest pmos diffusion edge that the template allows"""
+    return template.psd_body[0] - rules.nm("pSD_j"), template.nwell[0] + rules.nm("NW_c")
+
+
 def read_site(lef_path, site="CoreSite"):
     # Read the site size from the kit's cell LEF
     text = open(lef_path).read()

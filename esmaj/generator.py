@@ -33,6 +33,7 @@ class Device:
     drain: str
     gate: str
     source: str
+    bulk: str
     width: int
     length: int
 
@@ -77,9 +78,6 @@ def read_devices(path, cell):
         row = MODELS.get(device.model)
         if row is None:
             raise GeneratorError("%s uses model %s, which the generator does not draw" % (device.name, device.model))
-        if device.bulk != SUPPLIES[row]:
-            raise GeneratorError("%s has its body on %s; the template ties every %s body to %s"
-                                 % (device.name, device.bulk, row, SUPPLIES[row]))
         for key in ("m", "ng"):
             if device.parameters.get(key, "1") != "1":
                 raise GeneratorError("%s has %s=%s; the generator draws single devices and folds them only"
@@ -89,7 +87,7 @@ def read_devices(path, cell):
                 raise GeneratorError("%s has no %s" % (device.name, key))
         if device.name in devices:
             raise GeneratorError("%s is named twice in %s" % (device.name, path))
-        devices[device.name] = Device(device.name, row, device.drain, device.gate, device.source,
+        devices[device.name] = Device(device.name, row, device.drain, device.gate, device.source, device.bulk,
                                       nanometres(device.parameters["w"], device.name, "w"),
                                       nanometres(device.parameters["l"], device.name, "l"))
     if not devices:
@@ -110,18 +108,30 @@ def fingers(order, devices, row):
         if name not in devices:
             raise GeneratorError("layout.py puts %s in the %s row, but the schematic has no device %s; the"
                                  " committed order cannot hold this netlist" % (name, row, name))
-        if devices[name].row != row:
-            raise GeneratorError("%s is an %s device in the schematic, but layout.py puts it in the %s row; the"
-                                 " committed order cannot hold this netlist" % (name, devices[name].row, row))
+        device = devices[name]
+        if device.row != row:
+            raise GeneratorError("%s is %s %s device in the schematic, but layout.py puts it in the %s row; the"
+                                 " committed order cannot hold this netlist"
+                                 % (name, "an" if device.row == "nmos" else "a", device.row, row))
+        if device.bulk != SUPPLIES[row]:
+            raise GeneratorError("%s has its body on %s; the template ties every %s body to %s"
+                                 % (name, device.bulk, row, SUPPLIES[row]))
     return [(devices[name], counts[name]) for name in names]
 
 
 def orient(entries):
     """Choose source and drain sides for the fewest diffusion breaks, as written where free"""
     sides = []
-    for device, count in entries:
+    for j, (device, count) in enumerate(entries):
         written = (device.drain, device.source)
-        sides.append((written, written[::-1]))
+        if count == 1:
+            sides.append((written, written[::-1]))
+            continue
+
+        # Fold a device with its drain between its fingers and its source outside
+        finger = sum(1 for other, _ in entries[:j] if other is device)
+        folded = (device.source, device.drain) if finger % 2 == 0 else written
+        sides.append((folded, folded))
 
     # Count the breaks from each slot's side to the row's right end
     cost = [[0, 0] for _ in sides]
@@ -381,24 +391,26 @@ class Sketch:
             self.vertical(net, x, self.contact_y[row], y)
         self.horizontal(net, xs[0] - self.wire // 2, xs[-1] + self.wire // 2, y)
 
-    def inverter_input(self, net, high):
-        """Take the inverter's input from its diffusion on the low and high tracks to jogged contacts"""
+    def inverter_input(self, net, row, y, columns=None):
+        """Take the inverter's input from a row's diffusion columns on one track to a jogged contact
+
+        columns gives the x of the columns to take, all of the net's in the row by default.
+        """
         inverter = self.gates[self.first_finger]
-        if net not in (self.gate_nets["nmos"][self.first_finger], self.gate_nets["pmos"][self.first_finger]):
-            raise GeneratorError("the wiring takes %s to the output inverter, whose gate is %s"
-                                 % (net, self.gate_nets["nmos"][self.first_finger]))
+        if net != self.gate_nets[row][self.first_finger]:
+            raise GeneratorError("the wiring takes %s to the output inverter, whose %s gate is %s"
+                                 % (net, row, self.gate_nets[row][self.first_finger]))
+        xs = self.net_columns(row, net) if columns is None else list(columns)
+        if not xs or any(x not in self.net_columns(row, net) for x in xs):
+            raise GeneratorError("the wiring takes %s from the %s row to the output inverter, but the columns it"
+                                 " names do not carry %s" % (net, row, net))
         contact_x = inverter - self.jog
-        for row, y in (("nmos", self.low), ("pmos", high)):
-            xs = self.net_columns(row, net)
-            if not xs:
-                raise GeneratorError("the wiring takes %s from the %s row to the output inverter, but no %s"
-                                     " diffusion carries it" % (net, row, row))
-            for x in xs:
-                self.vertical(net, x, self.contact_y[row], y)
-            self.horizontal(net, xs[0] - self.wire // 2, contact_x + self.metal_pad // 2, y)
-            self.box("GatPoly", net, contact_x - self.poly_pad // 2, y - self.poly_pad // 2,
-                     inverter + self.gate // 2, y + self.poly_pad // 2)
-            self.poly_contact(net, contact_x, y)
+        for x in xs:
+            self.vertical(net, x, self.contact_y[row], y)
+        self.horizontal(net, xs[0] - self.wire // 2, contact_x + self.metal_pad // 2, y)
+        self.box("GatPoly", net, contact_x - self.poly_pad // 2, y - self.poly_pad // 2,
+                 inverter + self.gate // 2, y + self.poly_pad // 2)
+        self.poly_contact(net, contact_x, y)
 
     def inverter_output(self, net, bridge, bottom, top):
         """Join the fingers on GatPoly and widen the output wire where the band is free"""

@@ -1,15 +1,22 @@
 """Cells drawn by their generators, with nets from the schematic"""
 
 import re
+import shutil
+import subprocess
+import sys
 
 import pytest
 
-from esmaj import layout
-from layout_files import ROOT, copy_cell, geometry, labels
+from esmaj import generator, layout
+from esmaj.tech import sg13g2_lclayout
+from esmaj.tech import template as cell_template
+from esmaj.tech.rules import LayerTable, RuleTable
+from layout_files import ROOT, copy_cell, differs, geometry, labels
 
 VOTER = "esmaj_atmr_1"
 DRAWN = ("esmaj_atmr_1", "esmaj_cel2_1")
 METAL2, VIA1 = "10/0", "19/0"
+PATCHES = ROOT / "tests" / "cases" / "generator"
 
 
 def draw(tmp_path, cell, edit=None, cells=None):
@@ -110,3 +117,203 @@ def test_metal2_is_refused(tmp_path):
         "    sketch.layout = with_metal2\n"))
     with pytest.raises(layout.LayoutError, match="Metal2"):
         draw(tmp_path, VOTER, cells=cells)
+
+
+# Rows from the schematic
+
+@pytest.mark.parametrize("cell, nmos, gates", [
+    ("esmaj_atmr_1", ("QB", "VSS", "QB", "VSS", "X", "VSS"), ("A", "B", "C", "QB", "QB")),
+    ("esmaj_cel2_1", ("N2", "VSS", "N2", "QB", "N1", "VSS", "Q", "VSS"), ("B", "A", "Q", "B", "A", "QB", "QB")),
+])
+def test_rows_follow_the_schematic(cell, nmos, gates, tmp_path):
+    print("%s: the nmos row reads %s with gates %s" % (cell, " ".join(nmos), " ".join(gates)))
+    sketch = sketch_of(cell, copy_cell(tmp_path, cell))
+    assert tuple(sketch.column_nets["nmos"]) == nmos
+    assert tuple(sketch.gate_nets["nmos"]) == tuple(sketch.gate_nets["pmos"]) == gates
+    assert not sketch.breaks["nmos"] and not sketch.breaks["pmos"]
+
+
+def sketch_of(cell, cells):
+    # Build a cell's rows and columns without drawing its wiring
+    rules, layers, template = RuleTable(), LayerTable(), cell_template.measure()
+    ports, devices = generator.read_devices(cells / cell / (cell + ".cdl"), cell)
+    module = {}
+    exec((cells / cell / "layout.py").read_text(), module)
+    offset = sg13g2_lclayout.build(rules, layers, template)["transistor_offset_y"]
+    order = {"nmos": module["NMOS"], "pmos": module["PMOS"]}
+    return generator.Sketch(cell, ports, devices, order, rules, layers, template, offset)
+
+
+def device(name, drain, source, gate="G", width=320):
+    return generator.Device(name, "nmos", drain, gate, source, "VSS", width, 130)
+
+
+def test_orientation_takes_the_fewest_breaks():
+    print("MN1 written VSS-first must turn round to share QB with MN2")
+    entries = [(device("MN1", "VSS", "QB"), 1), (device("MN2", "QB", "X"), 1)]
+    slots = generator.orient(entries)
+    assert [(slot.left, slot.right) for slot in slots] == [("VSS", "QB"), ("QB", "X")]
+
+
+def test_orientation_keeps_the_written_side_on_a_tie():
+    print("two devices that share both nets keep the first as written, drain on the left")
+    for first in (("QB", "VSS"), ("VSS", "QB")):
+        entries = [(device("MN1", *first), 1), (device("MN2", "QB", "VSS"), 1)]
+        slots = generator.orient(entries)
+        assert (slots[0].left, slots[0].right) == first
+        assert slots[0].right == slots[1].left
+
+
+def test_fingers_put_the_drain_between_them():
+    print("a device named twice is folded with its drain in the middle, whatever its neighbour offers")
+    inverter = device("MN4", "X", "VSS", width=740)
+    entries = [(device("MN1", "QB", "X"), 1), (inverter, 2), (inverter, 2)]
+    slots = generator.orient(entries)
+    assert [(slot.left, slot.right) for slot in slots[1:]] == [("VSS", "X"), ("X", "VSS")]
+    assert slots[1].width == slots[2].width == 370
+
+
+def test_break_where_neighbours_share_no_net(tmp_path):
+    print("MN3's source on a net of its own breaks the nmos diffusion before the inverter and widens the cell")
+    cells = copy_cell(tmp_path, VOTER, replace_line("MN3 QB C VSS VSS ", "MN3 QB C N9 VSS "))
+    sketch = sketch_of(VOTER, cells)
+    clean = sketch_of(VOTER, copy_cell(tmp_path / "clean", VOTER))
+    assert sketch.column_nets["nmos"] == ["QB", "VSS", "QB", "N9", "VSS", "X", "VSS"]
+    assert sketch.column_nets["pmos"] == ["QB", "VDD", "QB", "VDD", "VDD", "X", "VDD"]
+    assert sketch.breaks == {"nmos": {4}, "pmos": set()}
+    # The break adds one pitch, and it leaves the inverter's jogged contacts room that
+    # the clean cell gets by widening the pitch before the inverter
+    widening = clean.gates[3] - clean.gates[2] - clean.pitch
+    assert sketch.gates[3] - sketch.gates[2] == 2 * sketch.pitch
+    assert sketch.width == clean.width + sketch.pitch - widening
+
+
+# Refusals by name
+
+REFUSALS = [
+    ("type moved", VOTER, [("MN2 QB B VSS VSS sg13_lv_nmos", "MN2 QB B VDD VDD sg13_lv_pmos")],
+     "MN2 is a pmos device in the schematic, but layout.py puts it in the nmos row"),
+    ("type moved, body kept", VOTER, [("MP3 QB C VDD VDD sg13_lv_pmos", "MP3 QB C VDD VDD sg13_lv_nmos")],
+     "MP3 is an nmos device in the schematic, but layout.py puts it in the pmos row"),
+    ("device added", VOTER, [(".ENDS", "MN9 X A VSS VSS sg13_lv_nmos m=1 w=0.32u l=0.13u ng=1\n.ENDS")],
+     "MN9 of the schematic is in no row of layout.py"),
+    ("device dropped", VOTER, [("MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.32u l=0.13u ng=1\n", "")],
+     "layout.py puts MN3 in the nmos row, but the schematic has no device MN3"),
+    ("gate tied to a rail", VOTER, [("MN1 QB A VSS VSS ", "MN1 QB VSS VSS VSS ")],
+     r"net VSS is drawn in 2 pieces \(the gate of MN1; "),
+    ("open input", VOTER, [("MP2 QB B VDD VDD ", "MP2 QB NB VDD VDD "), ("MN2 QB B VSS VSS ", "MN2 QB NB VSS VSS ")],
+     "the wiring puts the pin B on a gate, but no gate carries B"),
+    ("feedback gate moved", "esmaj_cel2_1", [("MP5 QB Q P2 VDD ", "MP5 QB QB P2 VDD ")],
+     r"net QB is drawn in 2 pieces \(the gate of MP5; "),
+    ("nets touch", "esmaj_cel2_1", [("MN4 N2 B VSS VSS ", "MN4 N2 B QB VSS ")],
+     "Metal1 of N2 and QB would touch"),
+    ("garbled width", VOTER, [("MN1 QB A VSS VSS sg13_lv_nmos m=1 w=0.32u", "MN1 QB A VSS VSS sg13_lv_nmos m=1 w=0.3x2u")],
+     "MN1 has w=0.3x2u, which is not a length"),
+    ("multiplier", VOTER, [("MN1 QB A VSS VSS sg13_lv_nmos m=1", "MN1 QB A VSS VSS sg13_lv_nmos m=2")],
+     "MN1 has m=2"),
+]
+
+
+@pytest.mark.parametrize("case, cell, edits, message", REFUSALS, ids=[case for case, *_ in REFUSALS])
+def test_generator_refuses_by_name(case, cell, edits, message, tmp_path):
+    print("%s: %s must stop the build with: %s" % (cell, case, message.replace("\\", "")))
+
+    def edit(text):
+        for old, new in edits:
+            assert old in text, "the schematic has no text " + old
+            text = text.replace(old, new, 1)
+        return text
+
+    with pytest.raises(layout.LayoutError, match=message):
+        draw(tmp_path, cell, edit)
+
+
+def test_missing_device_order_is_refused(tmp_path):
+    print("a layout.py without its PMOS order is refused")
+    cells = copy_cell(tmp_path, VOTER)
+    generator_file = cells / VOTER / "layout.py"
+    generator_file.write_text(generator_file.read_text().replace("PMOS = (", "PMOS_ORDER = ("))
+    with pytest.raises(layout.LayoutError, match="has no device order PMOS"):
+        draw(tmp_path, VOTER, cells=cells)
+
+
+def patch_copy(tmp_path, name):
+    # Copy the cells and apply one of the generator's test patches
+    cells = tmp_path / "project"
+    shutil.copytree(ROOT / "cells", cells / "cells")
+    patch = PATCHES / (name + ".patch")
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=cells, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return cells / "cells"
+
+
+@pytest.mark.parametrize("shift, drawn", [(0, True), (-5, False)], ids=["at Gat.b", "5 nm short"])
+def test_cut_keeps_gat_b_between_its_pieces(shift, drawn, tmp_path):
+    print("MN1's gate tied to VSS, with A's contact %d nm from its place %s Gat.b above the tie's pad"
+          % (shift, "at" if drawn else "short of"))
+    cells = patch_copy(tmp_path, "atmr_mn1_gate_vss")
+    generator_file = cells / VOTER / "layout.py"
+    text = generator_file.read_text()
+    placed = 'contact = tie + sketch.poly_pad + rules.nm("Gat_b")'
+    assert placed in text
+    generator_file.write_text(text.replace(placed, placed + " + (%d)" % shift))
+    if drawn:
+        draw(tmp_path, VOTER, cells=cells)
+        return
+    with pytest.raises(layout.LayoutError, match="the gate line of MN1 .VSS. and MP1 .A. must be cut between the rows,"
+                       " but its pieces' contacts leave 175 nm, less than Gat.b"):
+        draw(tmp_path, VOTER, cells=cells)
+
+
+# Patched copies judged by signoff's LVS
+
+LVS_CASES = [
+    ("atmr_mn1_gate_vss", VOTER),
+    ("atmr_open_input", VOTER),
+    ("cel2_feedback_gate_qb", "esmaj_cel2_1"),
+    (None, VOTER),
+]
+
+
+def project_copy(tmp_path):
+    # Copy the project with the layouts that make built, as a fault build does
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(
+        ".git", ".venv", ".venv-layout", "build", "__pycache__", ".pytest_cache", "*.egg-info"))
+    built = sorted((ROOT / "build" / "gds").glob("*.gds"))
+    assert built, "no layouts in build/gds; run make layout first"
+    (copy / "build" / "gds").mkdir(parents=True)
+    for gds in built:
+        shutil.copy(gds, copy / "build" / "gds")
+    return copy
+
+
+@pytest.mark.parametrize("name, cell", LVS_CASES, ids=[name or "voter_with_a_break" for name, _ in LVS_CASES])
+def test_patched_copy_passes_lvs(name, cell, tmp_path):
+    copy = project_copy(tmp_path)
+    if name is None:
+        print("%s with MN3's source on a net of its own, drawn from the committed wiring with a diffusion break" % cell)
+        schematic = copy / "cells" / cell / (cell + ".cdl")
+        text = schematic.read_text()
+        assert "MN3 QB C VSS VSS " in text
+        schematic.write_text(text.replace("MN3 QB C VSS VSS ", "MN3 QB C N9 VSS "))
+    else:
+        print("%s patched by %s, rebuilt alone and judged by signoff run --only lvs" % (cell, name))
+        result = subprocess.run(["patch", "-p1", "--forward", "-i", str(PATCHES / (name + ".patch"))], cwd=copy,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    before = geometry(copy / "build" / "gds" / (cell + ".gds"))
+
+    # Rebuild the patched cell alone with the copy's own sources
+    result = subprocess.run([sys.executable, "-m", "esmaj.layout", "draw", cell, "--build", "build"], cwd=copy,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
+    assert differs(before, geometry(copy / "build" / "gds" / (cell + ".gds"))), "the patch did not change the layout"
+
+    # Judge both cells' layouts against their schematics
+    result = subprocess.run(["signoff", "run", "signoff/esmaj.toml", "--only", "lvs"], cwd=copy,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
+    assert re.search(r"^PASS\s+lvs\b", result.stdout, flags=re.M), "signoff's lvs did not pass"

@@ -19,7 +19,8 @@ def draw(sketch):
 
     # Take QB from both input columns to the inverter's gate
     # The low track carries the nmos side and the high track the pmos side.
-    sketch.inverter_input("QB", high)
+    sketch.inverter_input("QB", "nmos", low)
+    sketch.inverter_input("QB", "pmos", high)
     sketch.inverter_output("X", middle, bottom, top)
 
     # Strap the two QB tracks beside the inverter's gate

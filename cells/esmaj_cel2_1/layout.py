@@ -28,7 +28,8 @@ def draw(sketch):
     sketch.join("pmos", "P2", levels["high"])
 
     # Take QB to the inverter's gate and Q to its feedback gate
-    sketch.inverter_input("QB", levels["high"])
+    sketch.inverter_input("QB", "nmos", levels["low"])
+    sketch.inverter_input("QB", "pmos", levels["high"])
     q = sketch.inverter_output("Q", levels["A"], levels["Q"] - wire // 2, levels["high"] - wire // 2 - space)
     feedback = sketch.gate_columns("Q")[0]
     sketch.poly_contact("Q", feedback, levels["Q"])

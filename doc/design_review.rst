@@ -112,6 +112,36 @@ Findings on the architecture
      - Liberty keeps the fault-free arcs, and each datasheet states the delay with one chain wrong as a derate. Setup and hold are bisected on all three slave storage nodes.
      - the characteriser and the datasheets, with the latches and the flop
      - not yet
+   * - R17
+     - A generator that draws each net's committed wiring cannot follow a fault that moves a net onto other terminals. With D and GATE swapped in the schematic of esmaj_atmrl_1 alone, D's committed wiring lands on transmission-gate sources that are now GATE's, or is dropped, so LVS of the fault copy fails and logic never runs. The flop's shared master clock inverter needs wiring that the clean cell does not have.
+     - major
+     - The generators read every device's nets, type and width from the schematic, and layout.py commits only the device order and the wiring by net name. A fault patch changes layout.py too where the fault needs a route that the committed wiring does not hold. LVS of every fault copy must pass, and the faults check runs at each faulted cell's first landing.
+     - tests/test_generator.py: three patched copies (MN1's gate of esmaj_atmr_1 tied to VSS, an open input on esmaj_atmr_1, a feedback gate of esmaj_cel2_1 moved from Q to QB) and a diffusion break pass ``signoff run --only lvs`` after rebuilding the patched cell alone, and the schematic changes alone are refused by name; the [[fault]] entries and their LVS come with esmaj_atmrst_1, esmaj_atmrl_1 and esmaj_aqmr_1
+     - covered for the generator; not yet for the faults
+   * - R18
+     - Cutting one inner node of the Schmitt feedback is not caught by the locked 50 mV hysteresis row. Read at QB, hysteresis was 205 to 352 mV intact and 83 to 194 mV with one side's feedback cut. Read at the tied inputs, the intact cell shows only 32 mV, so a row read there fails with no fault.
+     - major
+     - Hysteresis is read at QB. The project states the cell's least hysteresis from the intact cell over its corners with a guard band, adds a row of its own at that figure beside the locked row, and the fault entry names that row.
+     - the hysteresis bench and the fault entry, with esmaj_atmrst_1
+     - not yet
+   * - R19
+     - lclayout 0.0.18 ends an unsettled route by raising the same exception as R1's crash. A flow that falls back on any exception would hide a klayout upgrade crash, and one that fails on every exception could never fall back.
+     - major
+     - Only lclayout's "reached maximum iterations" counts as lclayout not serving a cell, and every other exception or exit fails. The lclayout trial runs outside CI (``make lclayout-trial``, which writes its outcome to doc/layout.md), and CI and the fault builds draw every cell from cells/NAME/layout.py alone.
+     - tests/test_layout.py (a small netlist that routes through lclayout's notch filling, and a route that stops at its iteration limit and says so); ``make lclayout-trial``
+     - covered
+   * - R20
+     - At eleven cells CI would pass 60 minutes on 2 cores: pytest ran on one core (7 to 11 minutes with two cells), lclayout attempts cost about 2 minutes a cell, and the sequential cells' characterisation was estimated at 36 to 52 minutes.
+     - major
+     - pytest runs on every core with one run folder per worker, lclayout leaves CI (R19), and esmaj_atmrl_1's characterisation time is measured, with a projection for all eleven cells on 2 cores, before another sequential cell is drawn.
+     - the step times and the ten slowest tests that .ci/run prints; the latch's projection with esmaj_atmrl_1
+     - covered for pytest and lclayout; not yet for the latch
+   * - R21
+     - A bench that reads an inner net (the hysteresis bench reads QB, the flop's hold bench strikes clock inverter outputs) reaches it in a fault build only if the net is labelled in the top cell, and the template labels pins only.
+     - major
+     - The generator labels every inner net that a bench reads or strikes, in the top cell, in a form that LVS and the LEF check do not take as a port. The first fault run of each cell confirms it.
+     - the fault entry of esmaj_atmrst_1, and later the flop's
+     - not yet
 
 Findings on the layout flow
 ---------------------------
@@ -196,8 +226,8 @@ Both central cells had inner Metal2 that blocked pins and tracks in a routed blo
      - No planted fault of the architecture can fail its named check on these layouts. An open input planted in the voter's schematic alone was not followed by the drawn layout: signoff's faults check found no logic item going from pass to fail, and LVS failed instead. On lclayout positions a net change does not settle: the voter's positions with inputs A and B swapped ran 120 iterations (167 s) unsettled, and a D and GATE swap on esmaj_atmrl_1 is the same kind of change. The same open input, planted in the schematic and the generator together, was caught by logic (25 of 96 steps differ) with LVS and DRC clean.
      - blocker
      - The cells with planted faults come with a layout that follows their fault patches: each patch edits the generator with the schematic, or their generators read each column's nets from the schematic. The architecture's words that the layout follows a patch through the committed positions do not hold for a drawn cell. With MN1's gate tied to VSS in the voter's schematic, the drawn layout did not change and LVS failed, as it must.
-     - signoff's faults check and a pytest that applies each fault patch in a copy and requires LVS to pass, with esmaj_atmrst_1, esmaj_atmrl_1 and esmaj_aqmr_1; tests/test_layout.py::test_voter_with_inputs_swapped_routes is a listed miss meanwhile
-     - not yet
+     - The generators now read every device's nets from the schematic (R17). tests/test_generator.py applies three wiring patches to copies of the project and requires ``signoff run --only lvs`` to pass on each; signoff's faults check and each fault's LVS come with esmaj_atmrst_1, esmaj_atmrl_1 and esmaj_aqmr_1. The voter's lclayout positions with inputs A and B swapped stay a listed miss in ``make lclayout-trial``.
+     - covered for the generator; not yet for the faults
    * - M2
      - pytest failed on every run: the antenna test still expected the voter's unfolded drain, 0.6324 um2, where the folded inverter gives (0.56 + 0.37) x 0.38 = 0.3534 um2.
      - blocker
@@ -232,8 +262,8 @@ Both central cells had inner Metal2 that blocked pins and tracks in a routed blo
      - The cells of the next issue do not route on GatPoly and Metal1 either. A review schematic of esmaj_atmrst_1 (three input inverters and a six-transistor Schmitt trigger) did not settle in 120 iterations on two placements chosen for it (293 s and 280 s) nor on three candidates of lclayout's own placer (892 s). The voter's lclayout positions with C's gate on a floating net crashed in lclayout's router after 52 s. lclayout keeps Metal1 nodes of two nets 0.39 um apart, more than the 0.34 um track pitch, so parallel tracks of two nets need 0.51 um.
      - blocker
      - The cells of the next issue are drawn by generators. Those generators keep fixed device columns but take each net and its track from the schematic, and fail naming the device when a net has no free track.
-     - a pytest that lays out every cell and every fault's schematic, with those cells
-     - not yet
+     - tests/test_generator.py draws both cells from their schematics, draws patched schematics that need a cut gate line, a diffusion break or an open input, and refuses by name what the committed order or wiring cannot hold; each fault's schematic is laid out by the faults check when its cell lands
+     - covered for the generator; not yet for the faults
    * - M8
      - esmaj_setflt_1's delay element uses long-channel inverters, but lclayout and the generators draw every gate at Gat.a. An inverter with l = 0.40 um failed inside lclayout with an LVS error that did not name the gate length; the same inverter at 0.13 um routed in 8.7 s.
      - major

@@ -95,7 +95,7 @@ def read_devices(path, cell):
     return subcircuit.ports, devices
 
 
-def fingers(order, devices, row):
+def row_devices(order, devices, row):
     """The row's devices from left to right, one entry per finger, with the finger count"""
     names = list(order)
     counts = {}
@@ -172,7 +172,7 @@ class Sketch:
         placed = set()
         self.slots = {}
         for row in ROWS:
-            entries = fingers(order[row], devices, row)
+            entries = row_devices(order[row], devices, row)
             placed.update(device.name for device, _ in entries)
             self.slots[row] = orient(entries)
         missing = sorted(set(devices) - placed)
@@ -490,7 +490,7 @@ class Sketch:
                 contacts = self.shapes["Cont"].get(net, db.Region()).interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
                 if contacts.is_empty():
                     continue
-                found.setdefault(net, []).append(("the %s diffusion at column %d" % (row, k), "Metal1", x, y))
+                found.setdefault(net, []).append(("the diffusion of %s" % self.column_devices(row, k), "Metal1", x, y))
         for j, x in enumerate(self.gates):
             for row in ROWS:
                 net = self.gate_nets[row][j]
@@ -499,6 +499,14 @@ class Sketch:
         for net, x, y in self.labels:
             found.setdefault(net, []).append(("the pin %s" % net, "Metal1", x, y))
         return found
+
+    def column_devices(self, row, k):
+        # Name the devices beside a diffusion column
+        names = []
+        for j, left in enumerate(self.left_column):
+            if k in (left, left + 1) and self.slots[row][j].device.name not in names:
+                names.append(self.slots[row][j].device.name)
+        return " and ".join(names)
 
     def check_opens(self):
         # Refuse a net whose shapes leave any of its terminals apart
@@ -546,9 +554,11 @@ class Sketch:
                         raise GeneratorError("the wiring does not reach %s, on net %s; the committed wiring cannot"
                                              " hold this netlist" % (description, net))
                     continue
-                groups.setdefault(find(hits[0]), []).append(description)
+                part = groups.setdefault(find(hits[0]), [])
+                if description not in part:
+                    part.append(description)
             if len(groups) > 1:
-                parts = sorted(groups.values())
+                parts = sorted(groups.values(), key=lambda part: (len(part), part))
                 raise GeneratorError("net %s is drawn in %d pieces (%s); the committed wiring cannot hold this netlist"
                                      % (net, len(parts), "; ".join(", ".join(part) for part in parts)))
 

@@ -317,3 +317,55 @@ def test_patched_copy_passes_lvs(name, cell, tmp_path):
     print(result.stdout + result.stderr, flush=True)
     assert result.returncode == 0
     assert re.search(r"^PASS\s+lvs\b", result.stdout, flags=re.M), "signoff's lvs did not pass"
+
+
+def wired_voter(tmp_path):
+    # The voter's rows and committed wiring, not yet checked
+    cells = copy_cell(tmp_path, VOTER)
+    sketch = sketch_of(VOTER, cells)
+    module = {}
+    exec((cells / VOTER / "layout.py").read_text(), module)
+    module["draw"](sketch)
+    return sketch
+
+
+@pytest.mark.parametrize("gap, refused", [(0, True), (1, False)], ids=["abutting", "1 nm apart"])
+def test_touching_nets_are_refused(gap, refused, tmp_path):
+    print("a Metal1 box of C %d nm from B's bar %s" % (gap, "is refused" if refused else "is left to DRC"))
+    sketch = wired_voter(tmp_path)
+    bar = sketch.shapes["Metal1"]["B"].merged().bbox()
+    sketch.metal("C", bar.right + gap, bar.bottom, bar.right + gap + 200, bar.bottom + 200)
+    sketch.metal("C", bar.right + gap + 100, bar.bottom, bar.right + gap + 200, bar.top)
+    if refused:
+        with pytest.raises(generator.GeneratorError, match="Metal1 of B and C would touch"):
+            sketch.layout()
+    else:
+        sketch.layout()
+
+
+@pytest.mark.parametrize("labels_, message", [
+    ([("B", 0, 0)], "the wiring gives the port B 2 pins, not one"),
+    ([("QB", 0, 0)], "the wiring labels QB, which is not a port of the schematic"),
+])
+def test_pins_are_the_ports(labels_, message, tmp_path):
+    print("extra labels %s are refused" % labels_)
+    sketch = wired_voter(tmp_path)
+    sketch.labels.extend(labels_)
+    with pytest.raises(generator.GeneratorError, match=message):
+        sketch.layout()
+
+
+def test_missing_pin_is_refused(tmp_path):
+    print("a voter whose wiring drops the pin C is refused")
+    sketch = wired_voter(tmp_path)
+    sketch.labels = [label for label in sketch.labels if label[0] != "C"]
+    with pytest.raises(generator.GeneratorError, match="the wiring gives the port C 0 pins, not one"):
+        sketch.layout()
+
+
+def test_pin_off_its_metal_is_refused(tmp_path):
+    print("a pin label away from its net's Metal1 is refused")
+    sketch = wired_voter(tmp_path)
+    sketch.labels = [(net, 5, 5) if net == "C" else (net, x, y) for net, x, y in sketch.labels]
+    with pytest.raises(generator.GeneratorError, match="the wiring does not reach the pin C, on net C"):
+        sketch.layout()

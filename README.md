@@ -2,7 +2,7 @@
 
 Esmaj is a library of radiation-hardened voters, voter-based latches and C-elements for the IHP SG13G2 process. The cells are row cells on the kit's CoreSite and abut the kit's own cells (sg13g2_stdcell). They follow the voters and latches of "Cost-Effective and Highly Reliable Circuit Components Design for Safety-Critical Applications" (Yan et al.) and the C-elements of "Hardening Self-Timed Circuit Indication against Soft Errors" (Stepchenkov et al.), re-sized for SG13G2 at 1.2 V.
 
-Each cell is laid out on GatPoly and Metal1 alone, by lclayout on a technology file that is read from the kit's rule deck or by a klayout.db generator of its own, finished on a template measured from the kit's cells, and judged by the sign-off command `signoff`. No cell has Metal2, so a block's router reaches every pin.
+Each cell is laid out on GatPoly and Metal1 alone by a klayout.db generator of its own, which takes every net from the cell's schematic, finished on a template measured from the kit's cells, and judged by the sign-off command `signoff`. No cell has Metal2, so a block's router reaches every pin. lclayout, on a technology file that is read from the kit's rule deck, is tried on every cell outside CI.
 
 ## Cells
 
@@ -25,27 +25,27 @@ and run the tests and the sign-off with
 
     make check
 
-`make` creates the project's Python 3.11 environment in .venv and lclayout's Python 3.12 environment in .venv-layout, both with the pinned lclayout 0.0.18 and klayout 0.29.12 (constraints.txt). It then routes every cell from its committed positions into build/gds, writes the LEF into build/lef, extracts the cells with `signoff extract`, characterises them into build/lib at the typical and slow corners, and writes the Verilog models into verilog/. lclayout needs Python 3.12 or later to give the same routes on every run (doc/layout.md).
+`make venv` creates the project's Python 3.11 environment in .venv and lclayout's Python 3.12 environment in .venv-layout, both with the pinned lclayout 0.0.18 and klayout 0.29.12 (constraints.txt). `make` then draws every cell with its generator into build/gds, writes the LEF into build/lef, extracts the cells with `signoff extract`, characterises them into build/lib at the typical and slow corners, and writes the Verilog models into build/verilog.
 
 ## Flow steps
 
 | Target | What it does |
 |---|---|
-| `make layout` | routes each cell from cells/NAME/placement.json, or draws it with cells/NAME/layout.py, into build/gds/NAME.gds |
-| `make place CELL=NAME` | places a cell again with lclayout and rewrites cells/NAME/placement.json |
+| `make layout` | draws each cell with cells/NAME/layout.py and the nets of cells/NAME/NAME.cdl into build/gds/NAME.gds |
+| `make lclayout-trial` | tries lclayout on every cell, outside CI, and writes the outcome to doc/layout.md |
 | `make lef` | writes build/lef/esmaj.lef from the layouts, with antenna areas measured from them |
 | `make pin-access` | places every cell between kit cells in OpenROAD and requires two access points on every signal pin |
 | `make extract` | writes build/extracted/NAME.spice with `signoff extract`, the netlists that the characteriser and the sign-off simulate |
 | `make lib` | characterises every cell with ngspice at typ_1p20V_25C and slow_1p08V_125C into build/lib/esmaj_CORNER.lib (doc/characterisation.md) |
-| `make verilog` | writes the models verilog/NAME.v, with specify delays from lib/esmaj_typ_1p20V_25C.lib |
+| `make verilog` | writes the models build/verilog/NAME.v, with specify delays from lib/esmaj_typ_1p20V_25C.lib |
 | `make sizing` | runs the schematic sizing sweep over 45 process, voltage and temperature conditions, and the schematics' delays |
 | `make delay` | extracts the cells and the kit cells with `signoff extract` and measures their delays beside the NAND TMR voter's |
-| `make test` | runs pytest |
+| `make test` | runs pytest on every core and lists the ten slowest tests |
 | `make signoff` | runs `signoff run signoff/esmaj.toml` on what was just built |
 
-Placement is slow, so it is run once per cell and only transistor positions are committed. Every build writes the current schematic's nets into a working copy of the placement and routes again, so a changed schematic is laid out without a new placement. Run `make place CELL=NAME` when a cell gains or loses a transistor. A route that does not settle within 120 iterations stops and says so. A cell drawn by its own generator follows a change of device widths but not of wiring, which then fails LVS.
+A generator commits only the order of the devices in each row and the wiring between the rows by net name, and reads every device's nets, type and width from the schematic. A changed schematic is drawn through the same order and wiring, or the build stops with the names of the devices or nets that the committed order or wiring cannot hold (doc/layout.md).
 
-When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef and build/lib/*.lib to lib/, run `make verilog`, and commit the three. The sign-off holds the committed LEF equal to the rebuilt one, and the committed Liberty files within 1% of the rebuilt ones. The row margin_atmr_1 is measured by benches/margin.py, which signoff runs on the extracted voter.
+When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The row margin_atmr_1 is measured by benches/margin.py, which signoff runs on the extracted voter.
 
 ## Documents
 

@@ -4,7 +4,9 @@
 
 Every Esmaj cell is wired on GatPoly and Metal1 alone, as the kit's cells are. No cell has Metal2 or Via1, so a block's router reaches every pin from the Metal2 tracks above it and can use every Metal2 track over the cells. The layout step refuses a cell that has either layer.
 
-A cell is laid out by lclayout 0.0.18 from its schematic (cells/NAME/NAME.cdl) and committed transistor positions (cells/NAME/placement.json), or, where lclayout cannot route it on GatPoly and Metal1, drawn by a klayout.db generator of its own (cells/NAME/layout.py). In both cases esmaj.layout then finishes the cell on the template measured from the kit's cells, so that it abuts the kit's cells in a row. Pins are on Metal1 as in the kit. Both cells of this release are drawn by their generators, and the lclayout flow is held by the tests on a test cell (tests/cases/lclayout).
+Every library cell is drawn by a klayout.db generator of its own (cells/NAME/layout.py on esmaj/generator.py), which takes every net from the cell's schematic (cells/NAME/NAME.cdl). `make layout` runs `python -m esmaj.layout draw NAME` for each cell, and esmaj.layout then finishes the cell on the template measured from the kit's cells, so that it abuts the kit's cells in a row. Pins are on Metal1 as in the kit. CI and the fault builds draw the cells this way and never run lclayout.
+
+lclayout 0.0.18 (LibreCell) is tried on every cell outside CI by `make lclayout-trial`, on the technology file below. It settled neither central cell on GatPoly and Metal1, so both are drawn by their generators.
 
 ## Technology file
 
@@ -42,14 +44,13 @@ esmaj.tech.template measures the template from the kit's GDS each time the libra
 
 ## Layout steps
 
-1. The lclayout netlist is written from the schematic with the model names changed to nmos and pmos, because lclayout takes a model name that does not begin with n as a p device. Nothing else changes. A device whose gate length is not Gat.a is refused by name, because lclayout and the generators draw every gate at Gat.a.
-2. The working placement is written from the committed positions and the current schematic's nets. Each device keeps the net that was placed on its left on the left. Where a changed schematic no longer has that net on the device, a flip flag decides, which records whether source and drain were swapped against the schematic as written.
-3. lclayout routes the cell, with at most 120 routing iterations. A route that has not settled by then stops and the build says so. An exception, a non-zero exit, an ERROR line in its log or a missing layout fails the build. lclayout runs in an environment of its own on Python 3.12 (.venv-layout), because its router orders Python sets that hold None, and before Python 3.12 the hash of None is its address. On the project's Python 3.11 three runs of esmaj_atmr_1 gave different wiring, and another build of Python 3.11 did not route the voter in 1000 iterations. On Python 3.12 the layout is the same from run to run and from folder to folder, with a fixed string hash seed.
-4. A cell with a generator skips steps 2 and 3. Its generator draws Activ, GatPoly, Cont, Metal1 and the pin labels in lclayout's frame, with the diffusion rows at lclayout's distance from the cell edges.
-5. A layout with any Metal2 or Via1 is refused. The cell is widened to whole sites with its content centred, and by one more site while any Activ, GatPoly or Metal1 shape comes closer to a side than half its space rule. The rails, the tie strips with a contact at each site centre, NWell and pSD are drawn from the template, and lclayout's own well taps are switched off.
-6. Where two devices of different widths share a diffusion, lclayout ends the wider one's extra width 0.04 um beside the narrower one's gate. That step is cut back to Gat.d, and the build fails if a contact loses its Cnt.c enclosure.
-7. Each Metal1 shape below the M1.d area is lengthened upwards and downwards, or sideways, while keeping M1.b to every other shape as already grown and half of it to the cell's sides. lclayout's own area fixer found no solution on esmaj_atmr_1. The build fails if no extension keeps the space.
-8. Pin shapes on Metal1.pin are the whole Metal1 wire under each label, and the rails for VDD and VSS.
+1. The generator reads the schematic and lays out the two diffusion rows in the order that layout.py commits, with the nets, widths and types of the schematic (see Generators below). It refuses a device whose gate length is not Gat.a, because every gate is drawn at Gat.a.
+2. layout.py wires the rows by net name, and the generator checks that no two nets touch and that every net is drawn in one piece.
+3. A layout with any Metal2 or Via1 is refused. The cell is widened to whole sites with its content centred, and by one more site while any Activ, GatPoly or Metal1 shape comes closer to a side than half its space rule. The rails, the tie strips with a contact at each site centre, NWell and pSD are drawn from the template.
+4. Each Metal1 shape below the M1.d area is lengthened upwards and downwards, or sideways, while keeping M1.b to every other shape as already grown and half of it to the cell's sides. The build fails if no extension keeps the space.
+5. Pin shapes on Metal1.pin are the whole Metal1 wire under each label, and the rails for VDD and VSS.
+
+The drawing is in lclayout's frame, with the diffusion rows at lclayout's distance from the cell edges, so that a cell routed by lclayout in the trial is finished by the same steps 3 to 5. For lclayout, the schematic's model names are changed to nmos and pmos, and each device keeps the net that was placed on its left on the left, or else follows a flip flag that records whether source and drain were swapped against the schematic as written. lclayout runs in an environment of its own on Python 3.12 (.venv-layout), because its router orders Python sets that hold None, and before Python 3.12 the hash of None is its address. Where two devices of different widths share a diffusion, lclayout ends the wider one's extra width 0.04 um beside the narrower one's gate, and the finishing cuts that step back to Gat.d.
 
 ## Cells
 
@@ -60,23 +61,51 @@ The widths below are from `make layout`. Before Metal2 was taken out of the cell
 | esmaj_atmr_1 | 3.36 um (7 sites) | 12.701 um2 (was 10.886) | 8, the output inverter in two fingers | cells/esmaj_atmr_1/layout.py | none |
 | esmaj_cel2_1 | 4.32 um (9 sites) | 16.330 um2 (was 14.515) | 12, the output inverter in two fingers | cells/esmaj_cel2_1/layout.py | none |
 
-## Cells drawn by a generator
+## Generators
 
-lclayout's router did not settle either cell on GatPoly and Metal1 reliably. The runs below used the technology file above, with the routing limits given.
+A generator commits two things in cells/NAME/layout.py: the order of the devices in each row (NMOS and PMOS, by device name), and the wiring between the rows (draw(sketch), by net name). Everything else comes from the schematic at each build: every device's drain, gate, source and body, its type (sg13_lv_nmos or sg13_lv_pmos), width and length. A changed schematic is therefore drawn through the same order and wiring, or refused by name.
 
-| Cell | What lclayout did |
+Both generators share esmaj/generator.py. Every gate is one straight GatPoly line on the contacted pitch, and both rows share the gate lines. The rows are built as follows:
+
+- Each device is turned so that it shares its diffusion with its left neighbour wherever a net allows, which gives the fewest diffusion breaks. Where both turns are equal, the device keeps its drain on the left, as the schematic writes it.
+- A device named twice is the output inverter, folded into two fingers of half the schematic's width with its output between them and its supply outside. The extraction merges the fingers back into the schematic's device.
+- Where two neighbours share no net, the diffusion breaks. The next gate moves one pitch to the right (two diffusion ends, each wide enough for its contact, with Act.b between them), so the cell widens. The other row keeps its diffusion across the gap, with a contact on both columns.
+- Where a gate's nmos and pmos devices have different gate nets, its GatPoly line is cut between the rows. Each piece runs to the furthest GatPoly of its own net on the line, such as a contact pad, and the two pieces must keep Gat.b.
+- A net that is no port, drives no gate and lies in one diffusion column, such as the inner node of a series stack, gets no contact. Every other column is contacted, and VSS and VDD columns are strapped to their rails.
+
+The wiring finds every position by net. A track joins the diffusion columns of a net in one row, the output inverter's input is taken from the columns of its gate net to contacts moved off its gate, and an input's pin bar stands on the first gate line that carries the input. Every shape is drawn on its net, and the generator stops the build with names where the committed order or wiring cannot hold the schematic:
+
+| Case | The message names |
 |---|---|
-| esmaj_atmr_1 | Positions with an empty column between the input inverters and the output inverter settled in 77 iterations (132 s). The same positions with inputs A and B swapped, A and C, or B and C had not settled after 323 to 338 iterations, when the runs were stopped, and the voter's earlier positions and three other placements did not settle in 150 to 200. A fault patch or a re-sizing could not be relied on to route. |
-| esmaj_cel2_1 | Five placements did not settle in 200 to 300 iterations. Q runs from the output inverter to the gates of its feedback devices and QB from the stacks to the inverter's gate, and with straight gates on the 0.51 um pitch the router found no way for both to cross between the rows beside the A and B wires. |
+| a schematic device in no row, or a row device that the schematic does not have | the device |
+| a device whose type belongs to the other row, or whose body is not its row's supply | the device and the rows |
+| m or ng other than 1, a gate length other than Gat.a, input devices of unequal width, inverter fingers off the 5 nm grid, narrower than the inputs or too wide for the rows | the device or row and the limit |
+| a wiring step that names a net where no gate or diffusion carries it | the net |
+| shapes of two nets that touch on GatPoly, Cont or Metal1 | both nets and the place |
+| a net whose shapes leave a terminal (a contacted diffusion column, a gate piece or its pin) apart from the rest | the net and the terminals of each piece |
+| a cut gate line whose pieces come closer than Gat.b | both devices and their gate nets |
+| a signal port with no pin or two, or a pin that is no port | the port |
 
-Both generators share esmaj/generator.py. Every gate is one straight GatPoly line on the contacted pitch. The output inverter is folded into two fingers of half the schematic's width each, with the output in the diffusion column between them, and the extraction merges the fingers back into the schematic's devices. The inverter's input reaches its gate on two Metal1 tracks, one beside each row, through contacts moved off the gate so that they keep M1.b from the output wire. The pitch before the inverter is widened to 0.53 um so that those contacts keep Gat.b from the gate on their left. The nmos and pmos sides of the inverter's input then join through its GatPoly.
+These are the generator's own checks on its drawing, made in well under a second. DRC and LVS of every layout are signoff's.
+
+A schematic change that only moves nets among the committed terminals, or breaks a diffusion, needs nothing else. A change that needs a route which the committed wiring does not hold, such as a gate tied to a rail through a cut gate line, changes layout.py too. tests/test_generator.py applies three such patches to copies of the project, rebuilds the patched cell alone and requires `signoff run --only lvs` to pass on the copy:
+
+| Patch (tests/cases/generator) | Schematic change | Wiring added |
+|---|---|---|
+| atmr_mn1_gate_vss | MN1's gate of esmaj_atmr_1 tied to VSS | a contact beside the cut gate piece, joined to the next VSS column; QB's first column taken up to the pmos side; A's contact beside its piece and B's moved up, clear of it |
+| atmr_open_input | the gate of MN2 and MP2 of esmaj_atmr_1 on a new net NB that nothing drives | B's pin bar over the NB gate line, with no contact |
+| cel2_feedback_gate_qb | the gate of MP5 of esmaj_cel2_1 moved from Q to QB | a contact beside the cut gate's QB piece, under the pmos row, joined to QB's high track |
+
+The same test draws esmaj_atmr_1 with MN3's source on a net of its own from the committed wiring alone: the nmos diffusion breaks before the inverter, the cell widens from 7 to 8 sites, and LVS passes. With the schematic change alone, each of the three patches' cases is refused by name (net VSS drawn in two pieces, no gate carries B, net QB drawn in two pieces).
+
+The rows of the two cells, as the generators build them from the schematics:
 
 | Cell | nmos row | Between the rows |
 |---|---|---|
-| esmaj_atmr_1 | QB -A- VSS -B- QB -C- VSS -QB- X -QB- VSS | a Metal1 bar 0.26 um wide over each input's contact, X widened beside its column |
+| esmaj_atmr_1 | QB -A- VSS -B- QB -C- VSS -QB- X -QB- VSS | a Metal1 bar 0.26 um wide over each input's contact, X widened beside its column, QB's two tracks strapped beside the inverter's gate |
 | esmaj_cel2_1 | N2 -B- VSS -A- N2 -Q- QB -B- N1 -A- VSS -QB- Q -QB- VSS | Q, A and B on tracks of their own, Q to its feedback gate, each input widened where no other track runs beside it |
 
-The pmos rows are the same with P2, P1 and VDD. A generator takes every spacing from the rule table and the device widths from the schematic, and it refuses input devices of unequal width. It draws its own wiring, so a change to the schematic's wiring is not followed by the layout and fails LVS.
+The pmos rows are the same with P2, P1 and VDD. The inverter's input reaches its gate on two Metal1 tracks, one beside each row, through contacts moved off the gate so that they keep M1.b from the output wire. The pitch before the inverter is widened to 0.53 um so that those contacts keep Gat.b from the gate on their left.
 
 ## Pin access
 

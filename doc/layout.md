@@ -98,6 +98,19 @@ A schematic change that only moves nets among the committed terminals, or breaks
 
 The same test draws esmaj_atmr_1 with MN3's source on a net of its own from the committed wiring alone: the nmos diffusion breaks before the inverter, the cell widens from 7 to 8 sites, and LVS passes. With the schematic change alone, each of the three patches' cases is refused by name (net VSS drawn in two pieces, no gate carries B, net QB drawn in two pieces).
 
+A random mutant of the wiring is drawn or refused in the same way. One mutant of each earlier unjudged class was run on each cell in a copy of the project (2026-12-20: `make -j3 lef lib verilog`, then `signoff run signoff/esmaj.toml` on the committed views), with the committed layout.py:
+
+| Cell | Mutant | Outcome |
+|---|---|---|
+| esmaj_atmr_1 | MN1's gate tied to VSS | refused by name: net VSS is drawn in 2 pieces (the gate of MN1; ...) |
+| esmaj_atmr_1 | MN2 turned into sg13_lv_pmos, body left on VSS | refused by name: MN2 is a pmos device in the nmos row |
+| esmaj_atmr_1 | MN2's source moved from VSS to QB | drawn, LVS and DRC clean; caught by logic at slow_1p08V_125C (A=1 B=1 C=0 gave 0.440 V for 1) and by margin_atmr_1 (-139.7 mV against 50 mV); esmaj.char stops on it |
+| esmaj_cel2_1 | MN1's gate tied to VSS | refused by name: net VSS is drawn in 2 pieces (the gate of MN1; ...) |
+| esmaj_cel2_1 | MN5 turned into sg13_lv_pmos, body left on VSS | refused by name: MN5 is a pmos device in the nmos row |
+| esmaj_cel2_1 | MN2's source moved from N1 to VSS | drawn with a diffusion break (10 sites), LVS and DRC clean; caught by logic at both corners (A=0 B=0, then B=1, gave 1.200 V for 0); esmaj.char stops on it |
+
+Two other source moves of esmaj_cel2_1 were refused by name (MN3's drain moved to QB: Metal1 of N2 and QB would touch; MP4's source moved to P1: net P1 is drawn in 2 pieces). No case survived. Because esmaj.char stops on both drawn mutants, no library could be characterised again from them, so whether a library rebuilt from such a mutant would pass was not run.
+
 The rows of the two cells, as the generators build them from the schematics:
 
 | Cell | nmos row | Between the rows |
@@ -114,3 +127,19 @@ The pmos rows are the same with P2, P1 and VDD. The inverter's input reaches its
 ## Antenna data
 
 The LEF gives ANTENNAGATEAREA with ANTENNAMODEL OXIDE1 on each input and ANTENNADIFFAREA on each output, on Metal1, as the kit's LEF does. esmaj.views.lef measures them from the layout: the gate area is the GatPoly over Activ that the pin's net reaches, and the diffusion area is the Activ, less the gates, of the source and drain regions that the net contacts. The same measurement gives every figure of the kit's LEF from the kit's GDS.
+
+## lclayout trial
+
+`make lclayout-trial` (python -m esmaj.layout trial) wrote this section on 2026-12-20 at 09:35 UTC. The target writes the section again on each run, and it is not part of CI.
+
+The trial lays out every library cell with lclayout 0.0.18 in a copy of the cell's folder under build/lclayout_trial, without the cell's generator. A cell with no committed positions is first placed by lclayout's placer, which routes up to 5 placement candidates with at most 120 iterations each. It keeps the first that settles, and it stops early when the placer has no further candidate. The positions are then routed with at most 120 iterations. The voter's committed positions in tests/cases/lclayout/esmaj_atmr_1 are tried as one more case, with the schematic that they were placed for and inputs A and B swapped on the gates.
+
+Only lclayout's warning "reached maximum iterations" counts as lclayout not serving a case. Any other exception or exit fails the target and leaves this section as it was. A layout that settles is judged by `signoff run --only drc,lvs` (the kit's DRC deck, and LVS against the schematic) on a configuration of its own beside the layout, with a LEF written by esmaj.views.lef.
+
+| Case | Positions | Placement | Routing | Layout |
+|---|---|---|---|---|
+| esmaj_atmr_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 631 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_cel2_1 | placed by lclayout | did not settle: reached maximum iterations with the only candidate that lclayout's placer gave (120 iterations, 211 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_atmr_1 with inputs A and B swapped | committed (tests/cases/lclayout/esmaj_atmr_1/placement.json) | not run | did not settle: reached maximum iterations (120, 153 s) | not judged, because lclayout did not settle it |
+
+The times are wall-clock times of this run, with 3 cases at a time. Each case's layout, lclayout's logs and signoff's report are in a folder of its own under build/lclayout_trial.

@@ -608,7 +608,7 @@ def test_committed_models_are_current():
     for path in committed:
         cell = path.stem
         fresh = verilog.format_model(cell, ROOT / "cells" / cell / f"{cell}.cdl",
-                                     verilog.command_line("cells", TYPICAL_LIB, "verilog", cell), ROOT / TYPICAL_LIB)
+                                     verilog.command_line("cells", TYPICAL_LIB, "build/verilog", cell), ROOT / TYPICAL_LIB)
         assert path.read_text() == fresh, f"{path} differs from a fresh run of its command"
 
 

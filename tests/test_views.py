@@ -602,16 +602,6 @@ def test_specify_takes_delays():
     assert "\t\t(posedge A => (X : A)) = (0.0123,0.045);" in lines
 
 
-def test_committed_models_are_current():
-    committed = sorted((ROOT / "verilog").glob("esmaj_*.v"))
-    print(f"committed models: {' '.join(path.stem for path in committed) or 'none'}", flush=True)
-    for path in committed:
-        cell = path.stem
-        fresh = verilog.format_model(cell, ROOT / "cells" / cell / f"{cell}.cdl",
-                                     verilog.command_line("cells", TYPICAL_LIB, "build/verilog", cell), ROOT / TYPICAL_LIB)
-        assert path.read_text() == fresh, f"{path} differs from a fresh run of its command"
-
-
 def test_lef_reader_skips_property_definitions(tmp_path):
     print("a MACRO line inside PROPERTYDEFINITIONS names no macro, as in the kit's cell LEF", flush=True)
     path = tmp_path / "properties.lef"

@@ -19,7 +19,7 @@ LIBS := $(CORNERS:%=$(BUILD)/lib/esmaj_%.lib)
 VERILOG_LIB := lib/esmaj_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all venv layout lef extract lib verilog place pin-access sizing delay test signoff check clean
+.PHONY: all venv layout lef extract lib verilog place lclayout-trial pin-access sizing delay test signoff check clean
 
 all: lef lib verilog
 
@@ -48,6 +48,10 @@ layout: $(GDS)
 place: venv
 	@test -n "$(CELL)" || { echo "usage: make place CELL=NAME"; exit 2; }
 	$(PY) -m esmaj.layout place $(CELL) --build $(BUILD)
+
+# Try lclayout on every cell outside CI, and write the outcome at the end of doc/layout.md
+lclayout-trial: venv
+	$(PY) -m esmaj.layout trial $(CELLS) --build $(BUILD)/lclayout_trial --doc doc/layout.md --jobs $(JOBS)
 
 $(BUILD)/lef/esmaj.lef: $(GDS) esmaj/views/lef.py
 	@mkdir -p $(dir $@)
@@ -98,8 +102,11 @@ delay: $(EXTRACTED)
 	done
 	$(PY) -m esmaj.sizing --delay --baseline $(EXTRACTED_KIT)
 
+# One pytest worker per core, each with its own run folders under pytest's temporary folder.
+# An idle worker takes tests queued on a busy one, since a few layout and OpenROAD tests take most
+# of the time. The workers print no module lines, so -v names each test as it ends.
 test: all
-	$(PY) -m pytest
+	$(PY) -m pytest -n $(JOBS) --dist worksteal -v --durations=10
 
 signoff: all
 	signoff run signoff/esmaj.toml

@@ -1,14 +1,16 @@
 """Cell layout by lclayout or a cell's own generator, on the kit's template"""
 
 import argparse
-import importlib.util
 import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -27,9 +29,13 @@ TECH_FILE = Path(__file__).resolve().parent / "tech" / "sg13g2_lclayout.py"
 MODEL_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 PLACEMENT_VERSION = 1
-PLACE_CANDIDATES = 20
-PLACE_ROUTE_ITERATIONS = 100
 ROUTE_ITERATIONS = 120
+
+# Route each placement candidate within the route's own limit
+# At about 2 s an iteration on esmaj_cel2_1, five candidates end within about
+# 20 minutes.
+PLACE_CANDIDATES = 5
+PLACE_ROUTE_ITERATIONS = ROUTE_ITERATIONS
 
 # lclayout runs in its own environment on Python 3.12 or later
 # Its router orders sets of nodes that hold None. Before Python 3.12 the hash of
@@ -38,9 +44,32 @@ ROUTE_ITERATIONS = 120
 LCLAYOUT = ROOT / ".venv-layout" / "bin" / "lclayout"
 LCLAYOUT_PYTHON = (3, 12)
 
+# Lines of lclayout's log
+CANDIDATE_LINE = "Find next transistor placement"
+GAVE_UP_LINE = "failed to create layout: Failed to create layout"
+EXHAUSTED_LINE = "failed to create layout: Out of placement candidates."
+SETTLED = re.compile(r"Global routing done in (\d+) iterations")
+ITERATION = re.compile(r"Routing iteration (\d+)$")
+PROGRESS_STEP = 20
+
+# The trial's own section of doc/layout.md
+TRIAL_HEADING = "## lclayout trial"
+TRIAL_COMMAND = "make lclayout-trial"
+TRIAL_CHECKS = "drc,lvs"
+
 
 class LayoutError(RuntimeError):
     pass
+
+
+class Unsettled(LayoutError):
+    """lclayout stopped every route at its iteration limit, the one way it may decline a cell"""
+
+    def __init__(self, message, candidates=None, iterations=None, exhausted=False):
+        super().__init__(message)
+        self.candidates = candidates
+        self.iterations = iterations
+        self.exhausted = exhausted
 
 
 def schematic_path(cell, cells_dir=None):
@@ -182,7 +211,34 @@ def lclayout_python():
                           % (LCLAYOUT, ".".join(map(str, version)) or "unknown", *LCLAYOUT_PYTHON))
 
 
-def run_lclayout(cell, netlist, work, placement_file, candidates=1, iterations=None):
+def progress(label, placing):
+    """Print each placement candidate, every twentieth routing iteration and the end of each route"""
+    candidates = 0
+
+    def report(line):
+        nonlocal candidates
+        iteration = ITERATION.search(line)
+        settled = SETTLED.search(line)
+        if CANDIDATE_LINE in line and placing:
+            candidates += 1
+            print("%s: placement candidate %d" % (label, candidates), flush=True)
+        elif iteration and int(iteration.group(1)) % PROGRESS_STEP == 0:
+            print("%s: routing iteration %s" % (label, iteration.group(1)), flush=True)
+        elif settled:
+            print("%s: settled in %s iterations" % (label, settled.group(1)), flush=True)
+        elif "reached maximum iterations" in line:
+            print("%s: reached maximum iterations" % label, flush=True)
+    return report
+
+
+def routing_record(log):
+    """Placement candidates tried and the iterations of the route that settled, from lclayout's log"""
+    text = Path(log).read_text()
+    settled = SETTLED.findall(text)
+    return text.count(CANDIDATE_LINE), int(settled[-1]) if settled else None
+
+
+def run_lclayout(cell, netlist, work, placement_file, candidates=1, iterations=None, label=None):
     # Run lclayout; an exception or an error line fails the build
     iterations = ROUTE_ITERATIONS if iterations is None else iterations
     lclayout_python()
@@ -200,23 +256,44 @@ def run_lclayout(cell, netlist, work, placement_file, candidates=1, iterations=N
         "--placement-file", str(placement_file),
         "--place-max-candidates", str(candidates),
         "--route-max-iter", str(iterations),
-        "--log", str(log),
     ]
     # Fix the string hash seed and import this tree's esmaj in the technology module
     environment = dict(os.environ, PYTHONHASHSEED="0", PYTHONPATH=str(ROOT))
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True, env=environment)
-    text = log.read_text() if log.exists() else ""
+
+    # Keep the log and report progress as lclayout writes it
+    # Without --log, lclayout logs to its standard error.
+    report = progress(label or cell, candidates > 1)
+    with open(log, "w") as record:
+        process = subprocess.Popen(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, env=environment)
+        for line in process.stdout:
+            record.write(line)
+            report(line)
+        returncode = process.wait()
+    text = log.read_text()
     errors = [line for line in text.splitlines() if " ERROR: " in line]
 
-    # Say plainly when the routing did not settle
-    unsettled = "reached maximum iterations (%d)" % iterations
-    if (result.returncode != 0 or errors) and unsettled in text:
-        raise LayoutError("lclayout did not settle the routing of %s within %d iterations and stopped;"
-                          " change the schematic back or place the cell again with make place CELL=%s"
-                          % (cell, iterations, cell))
-    if result.returncode != 0 or errors:
-        tail = "\n".join((errors or text.splitlines()[-5:]) + result.stderr.splitlines()[-5:])
-        raise LayoutError("lclayout failed on %s (exit %d):\n%s" % (cell, result.returncode, tail))
+    # Count a route as unsettled only by lclayout's own warning
+    # lclayout raises the same exception for routes stopped at the limit as for a
+    # crash. The limit counts only where every candidate that it routed stopped
+    # there, and it then gave up or its placer had no further candidate.
+    tried = text.count(CANDIDATE_LINE)
+    stopped = text.count("reached maximum iterations (%d)" % iterations)
+    gave_up = GAVE_UP_LINE in text and stopped == tried
+    exhausted = EXHAUSTED_LINE in text and stopped == tried - 1
+    if returncode != 0 and stopped and (gave_up or exhausted):
+        if exhausted:
+            routed = "the %d placement candidate%s that its placer gave" % (stopped, "s" if stopped > 1 else "")
+        elif stopped > 1:
+            routed = "any of %d placement candidates" % stopped
+        else:
+            routed = "its placement"
+        raise Unsettled("lclayout did not settle the routing of %s within %d iterations with %s and stopped"
+                        " (reached maximum iterations); change the schematic back or place the cell again"
+                        " with make place CELL=%s" % (cell, iterations, routed, cell), stopped, iterations, exhausted)
+    if returncode != 0 or errors:
+        tail = "\n".join(errors[-3:] + [line for line in text.splitlines()[-3:] if line not in errors])
+        raise LayoutError("lclayout failed on %s (exit %d):\n%s" % (cell, returncode, tail))
     if not gds.is_file():
         raise LayoutError("lclayout wrote no layout for %s" % cell)
     return gds
@@ -237,7 +314,8 @@ def prepare(cell, build, cells_dir=None):
     return work, netlist, transistors
 
 
-def place(cell, build="build", cells_dir=None):
+def place(cell, build="build", cells_dir=None, candidates=PLACE_CANDIDATES, iterations=PLACE_ROUTE_ITERATIONS,
+          label=None):
     """Place once with lclayout and commit positions only"""
     if generator_path(cell, cells_dir).is_file():
         raise LayoutError("%s is drawn by %s, not placed by lclayout" % (cell, generator_path(cell, cells_dir)))
@@ -249,12 +327,14 @@ def place(cell, build="build", cells_dir=None):
     if stored.exists():
         stored.unlink()
     started = time.monotonic()
-    gds = run_lclayout(cell, netlist, work, stored, candidates=PLACE_CANDIDATES, iterations=PLACE_ROUTE_ITERATIONS)
+    print("%s: placing with at most %d candidates of %d routing iterations each"
+          % (label or cell, candidates, iterations), flush=True)
+    gds = run_lclayout(cell, netlist, work, stored, candidates=candidates, iterations=iterations, label=label)
     positions = positions_from_lclayout(json.loads(stored.read_text()), transistors)
     data = {"cell": cell, "version": PLACEMENT_VERSION, "transistors": positions}
     path = placement_path(cell, cells_dir)
     path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    print("placed %s in %.1f s, positions in %s" % (cell, time.monotonic() - started, path))
+    print("placed %s in %.1f s, positions in %s" % (cell, time.monotonic() - started, path), flush=True)
     return gds
 
 
@@ -290,7 +370,7 @@ def draw(cell, build="build", cells_dir=None):
     return final
 
 
-def route(cell, build="build", cells_dir=None, iterations=None):
+def route(cell, build="build", cells_dir=None, iterations=None, label=None):
     """Route the committed lclayout positions with the current schematic's nets"""
     rules, layers, template = RuleTable(), LayerTable(), cell_template.measure()
     work, netlist, transistors = prepare(cell, build, cells_dir)
@@ -300,7 +380,9 @@ def route(cell, build="build", cells_dir=None, iterations=None):
     positions = read_placement(placement_path(cell, cells_dir), cell)
     working = work / "placement.json"
     working.write_text(json.dumps(working_placement(positions, transistors, cell)))
-    raw = run_lclayout(cell, netlist, work, working, iterations=iterations)
+    print("%s: routing with at most %d iterations"
+          % (label or cell, ROUTE_ITERATIONS if iterations is None else iterations), flush=True)
+    raw = run_lclayout(cell, netlist, work, working, iterations=iterations, label=label)
     routed = time.monotonic() - started
 
     # Finish the cell on the template
@@ -308,7 +390,7 @@ def route(cell, build="build", cells_dir=None, iterations=None):
     out.mkdir(parents=True, exist_ok=True)
     final = out / (cell + ".gds")
     finish(raw, final, cell, rules, layers, template)
-    print("routed %s in %.1f s, layout in %s" % (cell, routed, final))
+    print("routed %s in %.1f s, layout in %s" % (cell, routed, final), flush=True)
     return final
 
 
@@ -493,12 +575,273 @@ def finish(raw_gds, final_gds, cell, rules, layers, template):
     out.write(str(final_gds))
 
 
+@dataclass
+class TrialCase:
+    """A cell, or a changed copy of one, that the lclayout trial lays out"""
+    name: str
+    cell: str
+    source: Path
+    folder: str
+    swap: tuple = ()
+
+
+def trial_cases(cells):
+    # Try every library cell, and the voter's committed positions with inputs A and B swapped
+    cases = [TrialCase(cell, cell, ROOT / "cells" / cell, cell) for cell in cells]
+    cases.append(TrialCase("esmaj_atmr_1 with inputs A and B swapped", "esmaj_atmr_1",
+                           ROOT / "tests" / "cases" / "lclayout" / "esmaj_atmr_1", "esmaj_atmr_1_swapped", ("A", "B")))
+    return cases
+
+
+def swap_gates(text, first, second):
+    """Exchange two nets on every gate that they drive"""
+    lines, found = [], {first: 0, second: 0}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0][0] in "Mm" and fields[2] in found:
+            found[fields[2]] += 1
+            fields[2] = second if fields[2] == first else first
+            line = " ".join(fields)
+        lines.append(line)
+    missing = [net for net, count in found.items() if not count]
+    if missing:
+        raise LayoutError("no gate is on %s, so %s and %s cannot be swapped" % (" or ".join(missing), first, second))
+    return "\n".join(lines) + "\n"
+
+
+def copy_case(case, folder):
+    # Copy the cell's folder without its generator, which place() refuses
+    cells = folder / "cells"
+    shutil.copytree(case.source, cells / case.cell, ignore=shutil.ignore_patterns("layout.py", "__pycache__"))
+    if case.swap:
+        schematic = schematic_path(case.cell, cells)
+        schematic.write_text(swap_gates(schematic.read_text(), *case.swap))
+    return cells
+
+
+def try_case(case, build):
+    """Place where no positions are committed, route, and judge a layout that settles"""
+    folder = (Path(build) / case.folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    cells = copy_case(case, folder)
+    work = folder / "layout" / case.cell
+    committed = placement_path(case.cell, cells).is_file()
+    outcome = {"case": case.name, "positions": placement_path(case.cell, case.source.parent) if committed else None,
+               "place": None, "route": None, "findings": None}
+
+    # Place with lclayout's placer
+    if not committed:
+        started = time.monotonic()
+        try:
+            place(case.cell, build=str(folder), cells_dir=cells, label=case.name)
+        except Unsettled as error:
+            outcome["place"] = {"settled": False, "candidates": error.candidates, "exhausted": error.exhausted,
+                                "seconds": time.monotonic() - started}
+            return outcome
+        candidates, iterations = routing_record(work / "lclayout.log")
+        outcome["place"] = {"settled": True, "candidates": candidates, "iterations": iterations,
+                            "seconds": time.monotonic() - started}
+        (work / "lclayout.log").rename(work / "placement.log")
+
+    # Route the positions
+    started = time.monotonic()
+    try:
+        route(case.cell, build=str(folder), cells_dir=cells, label=case.name)
+    except Unsettled as error:
+        outcome["route"] = {"settled": False, "seconds": time.monotonic() - started}
+        return outcome
+    outcome["route"] = {"settled": True, "iterations": routing_record(work / "lclayout.log")[1],
+                        "seconds": time.monotonic() - started}
+
+    outcome["findings"] = judge(case, folder, cells)
+    return outcome
+
+
+def judge(case, folder, cells):
+    """signoff's failed items on a trial layout, from a configuration of its own"""
+    # Write the LEF that signoff needs for a row cell
+    lef = folder / "lef" / (case.cell + ".lef")
+    lef.parent.mkdir(parents=True, exist_ok=True)
+    print("%s: writing the LEF and judging with signoff run --only %s" % (case.name, TRIAL_CHECKS), flush=True)
+    result = subprocess.run([sys.executable, "-m", "esmaj.views.lef", "--gds-dir", str(folder / "gds"),
+                             "--cells-dir", str(cells), "--out", str(lef), case.cell],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LayoutError("the LEF of the trial layout of %s was not written, so it cannot be judged:\n%s"
+                          % (case.name, (result.stdout + result.stderr).strip()))
+
+    # Judge only this layout, with the kit's deck and LVS
+    config = folder / "signoff.toml"
+    config.write_text("\n".join([
+        "# Written by python -m esmaj.layout trial, to judge the lclayout trial layout of %s" % case.name,
+        'kind = "cells"',
+        'kit = "ihp-sg13g2"',
+        "",
+        "[library]",
+        "cells = [%s]" % json.dumps(case.cell),
+        "layout = %s" % json.dumps(str(folder / "gds" / "{cell}.gds")),
+        "schematic = %s" % json.dumps(str(cells / "{cell}" / "{cell}.cdl")),
+        "lef = [%s]" % json.dumps(str(lef)),
+        "",
+    ]))
+    out = folder / "signoff"
+    try:
+        result = subprocess.run(["signoff", "run", str(config), "--only", TRIAL_CHECKS, "-j", "1", "--out", str(out)],
+                                cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise LayoutError("signoff could not be started, so the trial layout of %s cannot be judged: %s"
+                          % (case.name, error)) from error
+    (folder / "signoff.log").write_text(result.stdout + result.stderr)
+    report = out / "report.json"
+    if result.returncode not in (0, 1) or not report.is_file():
+        raise LayoutError("signoff did not judge the trial layout of %s (exit %d); see %s"
+                          % (case.name, result.returncode, folder / "signoff.log"))
+
+    # Fail on a check that could not run, and keep every failed item
+    checks = json.loads(report.read_text())["checks"]
+    findings = []
+    for name in TRIAL_CHECKS.split(","):
+        check = checks.get(name) or {}
+        items = check.get("items", [])
+        if check.get("status") not in ("pass", "fail") or not items or any(
+                item["status"] not in ("pass", "fail") for item in items):
+            raise LayoutError("signoff could not run %s on the trial layout of %s; see %s"
+                              % (name, case.name, folder / "signoff.log"))
+        findings += ["%s %s: %s" % (name, item["name"], item["text"]) for item in items if item["status"] == "fail"]
+    return findings
+
+
+def describe_step(step, limit):
+    # Say how a placement or a route ended
+    if step is None:
+        return "not run"
+    seconds = "%.0f s" % step["seconds"]
+    tried = step.get("candidates")
+    if not step["settled"] and tried and step["exhausted"]:
+        which = "the only candidate" if tried == 1 else "the %d candidates" % tried
+        return ("did not settle: reached maximum iterations with %s that the placer gave (%d iterations%s, %s)"
+                % (which, limit, " each" if tried > 1 else "", seconds))
+    if not step["settled"] and tried and tried > 1:
+        return "did not settle: reached maximum iterations with all %d candidates (%d iterations each, %s)" % (
+            tried, limit, seconds)
+    if not step["settled"]:
+        return "did not settle: reached maximum iterations (%d iterations, %s)" % (limit, seconds)
+    if tried:
+        return "settled with candidate %d in %d iterations (%s)" % (tried, step["iterations"], seconds)
+    return "settled in %d of %d iterations (%s)" % (step["iterations"], limit, seconds)
+
+
+def describe_layout(outcome):
+    # Say whether a settled layout is clean
+    findings = outcome["findings"]
+    if findings is None:
+        return "not judged, because lclayout did not settle it"
+    if not findings:
+        return "clean in the kit's DRC deck, and LVS matches"
+    return "not clean: " + "; ".join(findings).replace("|", "/")
+
+
+def trial_section(outcomes, started, jobs, build):
+    """The trial's section of doc/layout.md"""
+    rows = []
+    for outcome in outcomes:
+        positions = outcome["positions"]
+        rows.append("| %s | %s | %s | %s | %s |" % (
+            outcome["case"],
+            "committed (%s)" % positions.relative_to(ROOT) if positions else "placed by lclayout",
+            describe_step(outcome["place"], PLACE_ROUTE_ITERATIONS),
+            describe_step(outcome["route"], ROUTE_ITERATIONS),
+            describe_layout(outcome)))
+    folder = Path(build).resolve()
+    folder = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    return "\n".join([
+        TRIAL_HEADING,
+        "",
+        "`%s` (python -m esmaj.layout trial) wrote this section on %s. The target writes the section again on"
+        " each run, and it is not part of CI." % (TRIAL_COMMAND, time.strftime("%Y-%m-%d at %H:%M %Z", started)),
+        "",
+        "The trial lays out each library cell with lclayout 0.0.18 in a copy of the cell folder under %s, without"
+        " the generator. A cell with no committed positions is first placed by the lclayout placer, which routes up"
+        " to %d placement candidates with at most %d iterations each. It keeps the first candidate that settles, and"
+        " it stops early when the placer has no further candidate. The positions are then routed with at most %d"
+        " iterations. The voter positions committed in tests/cases/lclayout/esmaj_atmr_1 are tried as one more"
+        " case, with the schematic that they were placed for and inputs A and B swapped on the gates."
+        % (folder, PLACE_CANDIDATES, PLACE_ROUTE_ITERATIONS, ROUTE_ITERATIONS),
+        "",
+        "Only the lclayout warning \"reached maximum iterations\" counts as lclayout not serving a case. Any other"
+        " exception or exit fails the target and leaves this section unchanged. A layout that settles is judged by"
+        " `signoff run --only %s` (the kit's DRC deck, and LVS against the schematic) on a separate configuration"
+        " beside the layout, with a LEF written by esmaj.views.lef." % TRIAL_CHECKS,
+        "",
+        "| Case | Positions | Placement | Routing | Layout |",
+        "|---|---|---|---|---|",
+        *rows,
+        "",
+        "The times are wall-clock times of this run, with %d %s at a time. Each case has a folder under %s with the"
+        " lclayout logs, and with the layout and the signoff report where the case settles."
+        % (jobs, "case" if jobs == 1 else "cases", folder),
+        "",
+    ])
+
+
+def write_section(doc, section):
+    """Replace the trial's section of doc, or add it at the end, and keep every other line"""
+    lines = doc.read_text().splitlines(keepends=True)
+    heading = [number for number, line in enumerate(lines) if line.rstrip("\n") == TRIAL_HEADING]
+    if heading:
+        start = heading[0]
+        end = next((number for number in range(start + 1, len(lines)) if re.match(r"#{1,2} ", lines[number])),
+                   len(lines))
+        lines[start:end] = [section] + (["\n"] if end < len(lines) else [])
+    else:
+        if lines and not lines[-1].endswith("\n"):
+            lines[-1] += "\n"
+        lines += ["\n", section]
+    doc.write_text("".join(lines))
+
+
+def trial(cells, build, doc, jobs=1):
+    """Try lclayout on every cell and on the swapped voter, and write the outcome to doc"""
+    started = time.localtime()
+    cases = trial_cases(cells)
+    jobs = max(1, min(jobs, len(cases)))
+    print("lclayout trial of %d cases, %d at a time, in %s" % (len(cases), jobs, build), flush=True)
+    outcomes, failures = {}, []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(try_case, case, build): case for case in cases}
+        for future in as_completed(futures):
+            case = futures[future]
+            try:
+                outcomes[case.name] = future.result()
+            except Exception as error:
+                failures.append(case.name)
+                print("error: %s: %s" % (case.name, error), file=sys.stderr, flush=True)
+                continue
+            print("%s: done" % case.name, flush=True)
+    if failures:
+        print("error: the trial failed on %s; %s is left as it was" % (", ".join(failures), doc),
+              file=sys.stderr, flush=True)
+        return 1
+    write_section(Path(doc), trial_section([outcomes[case.name] for case in cases], started, jobs, build))
+    print("wrote the section %r of %s" % (TRIAL_HEADING[3:], doc), flush=True)
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw Esmaj cells with their own generators, or lay them out with lclayout")
-    parser.add_argument("action", choices=("draw", "place", "route"))
+    parser = argparse.ArgumentParser(description="Draw Esmaj cells with their own generators, lay them out with lclayout,"
+                                                 " or try lclayout on them")
+    parser.add_argument("action", choices=("draw", "place", "route", "trial"))
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--doc", help="document whose lclayout trial section the trial writes")
+    parser.add_argument("--jobs", type=int, default=1, help="trial cases at a time")
     args = parser.parse_args(argv)
+    if args.action == "trial":
+        if not args.doc:
+            parser.error("the trial needs --doc")
+        return trial(args.cells, args.build, args.doc, args.jobs)
     status = 0
     for cell in args.cells:
         try:

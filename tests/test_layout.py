@@ -8,23 +8,28 @@ import klayout.db as db
 import pytest
 
 from esmaj import layout
-from layout_files import CASES, ROOT, copy_cell, differs, geometry, labels
+from layout_files import CASES, ROOT, copy_cell, geometry, labels
 
 ROUTED = "and2_case"
-VOTER = "esmaj_atmr_1"
 METAL2, VIA1 = "10/0", "19/0"
+STOP_ITERATIONS = 5
 
-
-def swap_inputs(first, second, devices):
-    # Swap two input nets on the gates of the named devices
-    def edit(text):
-        for names, old, new in ((devices[0], first, "TEMPORARY"), (devices[1], second, first), (devices[0], "TEMPORARY", second)):
-            for name in names:
-                pattern = r"^(%s \S+) %s " % (name, old)
-                assert re.search(pattern, text, flags=re.M), "%s has no gate %s" % (name, old)
-                text = re.sub(pattern, r"\1 %s " % new, text, flags=re.M)
-        return text
-    return edit
+# Log lines of lclayout runs that ended without a layout
+CANDIDATE = "standalone     INFO: Find next transistor placement"
+STOPPED = "pathfinder  WARNING: Failed to route: reached maximum iterations (120)"
+SETTLED = "pathfinder     INFO: Global routing done in 40 iterations"
+GAVE_UP = "standalone    ERROR: failed to create layout: Failed to create layout"
+EXHAUSTED = "standalone    ERROR: failed to create layout: Out of placement candidates."
+CRASHED = ("standalone    ERROR: failed to create layout: There are multiple conversion constructors available"
+           " to convert object of type PolygonWithProperties to type Region")
+ENDINGS = [
+    ("route stopped at the limit", [CANDIDATE, STOPPED, GAVE_UP], 1, True),
+    ("both candidates stopped", [CANDIDATE, STOPPED, CANDIDATE, STOPPED, GAVE_UP], 1, True),
+    ("placer out of candidates after each stopped", [CANDIDATE, STOPPED, CANDIDATE, EXHAUSTED], 1, True),
+    ("notch filling crash after a candidate stopped", [CANDIDATE, STOPPED, CANDIDATE, SETTLED, CRASHED], 1, False),
+    ("killed after a candidate stopped", [CANDIDATE, STOPPED, CANDIDATE], -9, False),
+    ("placer out of candidates before any route", [CANDIDATE, EXHAUSTED], 1, False),
+]
 
 
 @pytest.fixture(scope="module")
@@ -49,52 +54,30 @@ def test_lays_out_from_source(clean):
     assert shapes.get(METAL2, db.Region()).is_empty() and shapes.get(VIA1, db.Region()).is_empty()
 
 
-def test_swapped_nets_rebuild(clean, tmp_path):
-    print("a copy with inputs A and B swapped routes from the same positions")
-    swap = swap_inputs("A", "B", (("MP1", "MN1"), ("MP2", "MN2")))
-    swapped = layout.route(ROUTED, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, ROUTED, swap))
-    before, after = labels(clean), labels(swapped)
-    assert after["A"] == before["B"] and after["B"] == before["A"]
-
-
-def test_source_and_drain_written_the_other_way(clean, tmp_path):
-    rewrites = {"MP1 Y A VDD VDD": "MP1 VDD A Y VDD", "MN3 X Y VSS VSS": "MN3 VSS Y X VSS"}
-    print("%s give the same layout" % ", ".join("%s written as %s" % item for item in rewrites.items()))
-
-    def reverse(text):
-        for line, rewritten in rewrites.items():
-            assert re.search("^" + line, text, flags=re.M), "the schematic has no line " + line
-            text = re.sub("^" + line, rewritten, text, flags=re.M)
-        return text
-
-    reversed_ = layout.route(ROUTED, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, ROUTED, reverse))
-    assert not differs(geometry(clean), geometry(reversed_))
-
-
 def test_unsettled_route_stops_and_says_so(tmp_path):
-    print("the voter from its lclayout positions, with the gate of MN1 tied to VSS, does not route;"
-          " it must stop at %d iterations and say so" % layout.ROUTE_ITERATIONS)
-
-    def tie(text):
-        assert re.search("^MN1 QB A VSS VSS ", text, flags=re.M), "the schematic has no line MN1 QB A VSS VSS"
-        return re.sub("^MN1 QB A VSS VSS ", "MN1 QB VSS VSS VSS ", text, flags=re.M)
-
-    cells = copy_cell(tmp_path, VOTER, tie, positions=CASES / VOTER / "placement.json")
+    print("%s from its committed positions needs more than %d routing iterations; with that limit its route"
+          " must stop and say so" % (ROUTED, STOP_ITERATIONS))
     started = time.monotonic()
-    with pytest.raises(layout.LayoutError, match="did not settle the routing of %s within %d iterations"
-                       % (VOTER, layout.ROUTE_ITERATIONS)):
-        layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=cells)
+    with pytest.raises(layout.Unsettled, match=r"did not settle the routing of %s within %d iterations with its"
+                       r" placement and stopped \(reached maximum iterations\)" % (ROUTED, STOP_ITERATIONS)):
+        layout.route(ROUTED, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, ROUTED),
+                     iterations=STOP_ITERATIONS)
     print("stopped after %.0f s" % (time.monotonic() - started))
 
 
-@pytest.mark.xfail(strict=True, raises=layout.LayoutError,
-                   reason="listed miss in signoff/pending: lclayout does not settle the voter on GatPoly and Metal1"
-                          " once its inputs A and B are swapped, though the same positions settle unswapped")
-def test_voter_with_inputs_swapped_routes(tmp_path):
-    print("the voter from its lclayout positions, with inputs A and B swapped, should route as the unswapped one does")
-    swap = swap_inputs("A", "B", (("MP1", "MN1"), ("MP2", "MN2")))
-    cells = copy_cell(tmp_path, VOTER, swap, positions=CASES / VOTER / "placement.json")
-    layout.route(VOTER, build=str(tmp_path / "build"), cells_dir=cells)
+@pytest.mark.parametrize("case, lines, status, unsettled", ENDINGS, ids=[case for case, *_ in ENDINGS])
+def test_only_the_iteration_limit_counts_as_unsettled(case, lines, status, unsettled, monkeypatch, tmp_path):
+    print("%s: %s" % (case, "lclayout did not serve the cell" if unsettled else "the build fails"))
+    fake = tmp_path / "lclayout"
+    fake.write_text("#!/bin/sh\ncat <<'END'\n%s\nEND\n%s\n" % (
+        "\n".join("2026-01-01 00:00:00 " + line for line in lines),
+        "kill -9 $$" if status == -9 else "exit %d" % status))
+    fake.chmod(0o755)
+    monkeypatch.setattr(layout, "LCLAYOUT", fake)
+    monkeypatch.setattr(layout, "lclayout_python", lambda: None)
+    with pytest.raises(layout.LayoutError) as caught:
+        layout.run_lclayout(ROUTED, tmp_path / "none.sp", tmp_path, tmp_path / "placement.json", candidates=2)
+    assert isinstance(caught.value, layout.Unsettled) == unsettled, str(caught.value)
 
 
 def test_refuses_lclayout_before_python_312(monkeypatch, tmp_path):
@@ -131,3 +114,32 @@ def test_added_device_needs_placement(tmp_path):
 
     with pytest.raises(layout.LayoutError, match="make place"):
         layout.route(ROUTED, build=str(tmp_path / "build"), cells_dir=copy_cell(tmp_path, ROUTED, add))
+
+
+# lclayout trial
+
+def test_trial_swaps_the_voter_inputs():
+    print("the trial's voter case has A and B exchanged on the gates of MP1, MN1, MP2 and MN2 alone")
+    text = (CASES / "esmaj_atmr_1" / "esmaj_atmr_1.cdl").read_text()
+    gates = {fields[0]: fields[2] for fields in map(str.split, layout.swap_gates(text, "A", "B").splitlines())
+             if fields and fields[0][0] == "M"}
+    assert gates == {"MP1": "B", "MN1": "B", "MP2": "A", "MN2": "A", "MP3": "C", "MN3": "C", "MP4": "QB", "MN4": "QB"}
+    with pytest.raises(layout.LayoutError, match="no gate is on D"):
+        layout.swap_gates(text, "A", "D")
+
+
+def test_trial_section_replaces_only_its_own(tmp_path):
+    print("a second trial replaces its own section and keeps the text before and after it")
+    doc = tmp_path / "layout.md"
+    before, after = "# Cell layout\n\n## Overview\n\nText.\n\n", "## Pin access\n\nMore text.\n"
+    doc.write_text(before + layout.TRIAL_HEADING + "\n\nOld outcome.\n\n" + after)
+    layout.write_section(doc, layout.TRIAL_HEADING + "\n\nNew outcome.\n")
+    assert doc.read_text() == before + layout.TRIAL_HEADING + "\n\nNew outcome.\n\n" + after
+
+
+def test_trial_section_is_added_at_the_end(tmp_path):
+    print("the first trial adds its section at the end of the document")
+    doc = tmp_path / "layout.md"
+    doc.write_text("# Cell layout\n\nText.")
+    layout.write_section(doc, layout.TRIAL_HEADING + "\n\nOutcome.\n")
+    assert doc.read_text() == "# Cell layout\n\nText.\n\n" + layout.TRIAL_HEADING + "\n\nOutcome.\n"

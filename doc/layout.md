@@ -130,16 +130,16 @@ The LEF gives ANTENNAGATEAREA with ANTENNAMODEL OXIDE1 on each input and ANTENNA
 
 ## lclayout trial
 
-`make lclayout-trial` (python -m esmaj.layout trial) wrote this section on 2026-12-20 at 09:35 UTC. The target writes the section again on each run, and it is not part of CI.
+`make lclayout-trial` (python -m esmaj.layout trial) wrote this section on 2026-12-20 at 09:48 UTC. The target writes the section again on each run, and it is not part of CI.
 
-The trial lays out every library cell with lclayout 0.0.18 in a copy of the cell's folder under build/lclayout_trial, without the cell's generator. A cell with no committed positions is first placed by lclayout's placer, which routes up to 5 placement candidates with at most 120 iterations each. It keeps the first that settles, and it stops early when the placer has no further candidate. The positions are then routed with at most 120 iterations. The voter's committed positions in tests/cases/lclayout/esmaj_atmr_1 are tried as one more case, with the schematic that they were placed for and inputs A and B swapped on the gates.
+The trial lays out each library cell with lclayout 0.0.18 in a copy of the cell folder under build/lclayout_trial, without the generator. A cell with no committed positions is first placed by the lclayout placer, which routes up to 5 placement candidates with at most 120 iterations each. It keeps the first candidate that settles, and it stops early when the placer has no further candidate. The positions are then routed with at most 120 iterations. The voter positions committed in tests/cases/lclayout/esmaj_atmr_1 are tried as one more case, with the schematic that they were placed for and inputs A and B swapped on the gates.
 
-Only lclayout's warning "reached maximum iterations" counts as lclayout not serving a case. Any other exception or exit fails the target and leaves this section as it was. A layout that settles is judged by `signoff run --only drc,lvs` (the kit's DRC deck, and LVS against the schematic) on a configuration of its own beside the layout, with a LEF written by esmaj.views.lef.
+Only the lclayout warning "reached maximum iterations" counts as lclayout not serving a case. Any other exception or exit fails the target and leaves this section unchanged. A layout that settles is judged by `signoff run --only drc,lvs` (the kit's DRC deck, and LVS against the schematic) on a separate configuration beside the layout, with a LEF written by esmaj.views.lef.
 
 | Case | Positions | Placement | Routing | Layout |
 |---|---|---|---|---|
-| esmaj_atmr_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 631 s) | not run | not judged, because lclayout did not settle it |
-| esmaj_cel2_1 | placed by lclayout | did not settle: reached maximum iterations with the only candidate that lclayout's placer gave (120 iterations, 211 s) | not run | not judged, because lclayout did not settle it |
-| esmaj_atmr_1 with inputs A and B swapped | committed (tests/cases/lclayout/esmaj_atmr_1/placement.json) | not run | did not settle: reached maximum iterations (120, 153 s) | not judged, because lclayout did not settle it |
+| esmaj_atmr_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 681 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_cel2_1 | placed by lclayout | did not settle: reached maximum iterations with the only candidate that the placer gave (120 iterations, 242 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_atmr_1 with inputs A and B swapped | committed (tests/cases/lclayout/esmaj_atmr_1/placement.json) | not run | did not settle: reached maximum iterations (120 iterations, 187 s) | not judged, because lclayout did not settle it |
 
-The times are wall-clock times of this run, with 3 cases at a time. Each case's layout, lclayout's logs and signoff's report are in a folder of its own under build/lclayout_trial.
+The times are wall-clock times of this run, with 3 cases at a time. Each case has a folder under build/lclayout_trial with the lclayout logs, and with the layout and the signoff report where the case settles.

@@ -33,6 +33,7 @@ and run the tests and the sign-off with
 |---|---|
 | `make layout` | draws each cell with cells/NAME/layout.py and the nets of cells/NAME/NAME.cdl into build/gds/NAME.gds |
 | `make lclayout-trial` | tries lclayout on every cell, outside CI, and writes the outcome to doc/layout.md |
+| `make place CELL=NAME` | places a cell that has no generator with lclayout and writes its positions to cells/NAME/placement.json |
 | `make lef` | writes build/lef/esmaj.lef from the layouts, with antenna areas measured from them |
 | `make pin-access` | places every cell between kit cells in OpenROAD and requires two access points on every signal pin |
 | `make extract` | writes build/extracted/NAME.spice with `signoff extract`, the netlists that the characteriser and the sign-off simulate |

@@ -165,7 +165,7 @@ class Sketch:
 
     def __init__(self, name, ports, devices, order, rules, layers, template, offset):
         self.name, self.rules, self.layers, self.template = name, rules, layers, template
-        self.ports, self.devices = tuple(ports), devices
+        self.ports = tuple(ports)
         nm = rules.nm
 
         # Lay out the rows from the committed order

@@ -134,7 +134,7 @@ Findings on the architecture
      - At eleven cells CI would pass 60 minutes on 2 cores: pytest ran on one core (7 to 11 minutes with two cells), lclayout attempts cost about 2 minutes a cell, and the sequential cells' characterisation was estimated at 36 to 52 minutes.
      - major
      - pytest runs on every core with one run folder per worker, lclayout leaves CI (R19), and esmaj_atmrl_1's characterisation time is measured, with a projection for all eleven cells on 2 cores, before another sequential cell is drawn.
-     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, the commit before 8ef9a9f, which differs from it only by an unused attribute of the generator); the latch's projection with esmaj_atmrl_1
+     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); the latch's projection with esmaj_atmrl_1
      - covered for pytest and lclayout; not yet for the latch
    * - R21
      - A bench that reads an inner net (the hysteresis bench reads QB, the flop's hold bench strikes clock inverter outputs) reaches it in a fault build only if the net is labelled in the top cell, and the template labels pins only.

@@ -51,7 +51,7 @@ place: venv
 
 # Try lclayout on every cell outside CI, and write the outcome at the end of doc/layout.md
 lclayout-trial: venv
-	$(PY) -m esmaj.layout trial $(CELLS) --build $(BUILD)/lclayout_trial --doc doc/layout.md --jobs $(JOBS)
+	$(PY) -m esmaj.trial $(CELLS) --build $(BUILD)/lclayout_trial --doc doc/layout.md --jobs $(JOBS)
 
 $(BUILD)/lef/esmaj.lef: $(GDS) esmaj/views/lef.py
 	@mkdir -p $(dir $@)

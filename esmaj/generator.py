@@ -298,9 +298,6 @@ class Sketch:
     def gate_columns(self, net):
         return [x for j, x in enumerate(self.gates) if net in (self.gate_nets["nmos"][j], self.gate_nets["pmos"][j])]
 
-    def gate_net(self, x, row="nmos"):
-        return self.gate_nets[row][self.gates.index(x)]
-
     # Shapes, each on its net
 
     def box(self, layer, net, x0, y0, x1, y1):
@@ -490,14 +487,16 @@ class Sketch:
                 contacts = self.shapes["Cont"].get(net, db.Region()).interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
                 if contacts.is_empty():
                     continue
-                found.setdefault(net, []).append(("the diffusion of %s" % self.column_devices(row, k), "Metal1", x, y))
+                found.setdefault(net, []).append(("the diffusion of %s" % self.column_devices(row, k), "Metal1", x, y,
+                                                  (row, self.node(row, k))))
         for j, x in enumerate(self.gates):
             for row in ROWS:
                 net = self.gate_nets[row][j]
                 y = self.nmos_low if row == "nmos" else self.pmos_high
-                found.setdefault(net, []).append(("the gate of %s" % self.slots[row][j].device.name, "GatPoly", x, y))
+                found.setdefault(net, []).append(("the gate of %s" % self.slots[row][j].device.name, "GatPoly", x, y,
+                                                  None))
         for net, x, y in self.labels:
-            found.setdefault(net, []).append(("the pin %s" % net, "Metal1", x, y))
+            found.setdefault(net, []).append(("the pin %s" % net, "Metal1", x, y, None))
         return found
 
     def column_devices(self, row, k):
@@ -510,11 +509,10 @@ class Sketch:
 
     def check_opens(self):
         # Refuse a net whose shapes leave any of its terminals apart
-        pieces, owner = [], {}
+        pieces = []
         for layer in ("GatPoly", "Metal1"):
             for net, region in self.shapes[layer].items():
                 for polygon in region.merged().each():
-                    owner[(layer, len(pieces))] = net
                     pieces.append((layer, net, db.Region(polygon)))
         parent = list(range(len(pieces)))
 
@@ -542,10 +540,10 @@ class Sketch:
             for i in strapped[1:]:
                 union(strapped[0], i)
 
-        # Find each terminal's piece
+        # Find each terminal's piece, and join the contacts of one diffusion through its Activ
         for net, places in sorted(self.terminals().items()):
-            groups = {}
-            for description, layer, x, y in places:
+            found, nodes = [], {}
+            for description, layer, x, y, node in places:
                 point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
                 hits = [i for i, (piece_layer, owner_net, region) in enumerate(pieces)
                         if piece_layer == layer and owner_net == net and not region.interacting(point).is_empty()]
@@ -554,7 +552,12 @@ class Sketch:
                         raise GeneratorError("the wiring does not reach %s, on net %s; the committed wiring cannot"
                                              " hold this netlist" % (description, net))
                     continue
-                part = groups.setdefault(find(hits[0]), [])
+                found.append((description, hits[0]))
+                if node is not None:
+                    union(nodes.setdefault(node, hits[0]), hits[0])
+            groups = {}
+            for description, hit in found:
+                part = groups.setdefault(find(hit), [])
                 if description not in part:
                     part.append(description)
             if len(groups) > 1:

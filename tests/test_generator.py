@@ -377,3 +377,10 @@ def test_pin_off_its_metal_is_refused(tmp_path):
     sketch.labels = [(net, 5, 5) if net == "C" else (net, x, y) for net, x, y in sketch.labels]
     with pytest.raises(generator.GeneratorError, match="the wiring does not reach the pin C, on net C"):
         sketch.layout()
+
+
+def test_one_diffusion_across_the_other_rows_break(tmp_path):
+    print("the pmos columns on either side of an nmos break are one diffusion, the nmos columns two")
+    sketch = sketch_of(VOTER, copy_cell(tmp_path, VOTER, replace_line("MN3 QB C VSS VSS ", "MN3 QB C N9 VSS ")))
+    assert sketch.node("pmos", 4) == sketch.node("pmos", 3) == 3
+    assert sketch.node("nmos", 4) == 4 and sketch.node("nmos", 3) == 3

@@ -7,7 +7,7 @@ import time
 import klayout.db as db
 import pytest
 
-from esmaj import layout
+from esmaj import layout, trial
 from layout_files import CASES, ROOT, copy_cell, geometry, labels
 
 ROUTED = "and2_case"
@@ -121,25 +121,25 @@ def test_added_device_needs_placement(tmp_path):
 def test_trial_swaps_the_voter_inputs():
     print("the trial's voter case has A and B exchanged on the gates of MP1, MN1, MP2 and MN2 alone")
     text = (CASES / "esmaj_atmr_1" / "esmaj_atmr_1.cdl").read_text()
-    gates = {fields[0]: fields[2] for fields in map(str.split, layout.swap_gates(text, "A", "B").splitlines())
+    gates = {fields[0]: fields[2] for fields in map(str.split, trial.swap_gates(text, "A", "B").splitlines())
              if fields and fields[0][0] == "M"}
     assert gates == {"MP1": "B", "MN1": "B", "MP2": "A", "MN2": "A", "MP3": "C", "MN3": "C", "MP4": "QB", "MN4": "QB"}
     with pytest.raises(layout.LayoutError, match="no gate is on D"):
-        layout.swap_gates(text, "A", "D")
+        trial.swap_gates(text, "A", "D")
 
 
 def test_trial_section_replaces_only_its_own(tmp_path):
     print("a second trial replaces its own section and keeps the text before and after it")
     doc = tmp_path / "layout.md"
     before, after = "# Cell layout\n\n## Overview\n\nText.\n\n", "## Pin access\n\nMore text.\n"
-    doc.write_text(before + layout.TRIAL_HEADING + "\n\nOld outcome.\n\n" + after)
-    layout.write_section(doc, layout.TRIAL_HEADING + "\n\nNew outcome.\n")
-    assert doc.read_text() == before + layout.TRIAL_HEADING + "\n\nNew outcome.\n\n" + after
+    doc.write_text(before + trial.TRIAL_HEADING + "\n\nOld outcome.\n\n" + after)
+    trial.write_section(doc, trial.TRIAL_HEADING + "\n\nNew outcome.\n")
+    assert doc.read_text() == before + trial.TRIAL_HEADING + "\n\nNew outcome.\n\n" + after
 
 
 def test_trial_section_is_added_at_the_end(tmp_path):
     print("the first trial adds its section at the end of the document")
     doc = tmp_path / "layout.md"
     doc.write_text("# Cell layout\n\nText.")
-    layout.write_section(doc, layout.TRIAL_HEADING + "\n\nOutcome.\n")
-    assert doc.read_text() == "# Cell layout\n\nText.\n\n" + layout.TRIAL_HEADING + "\n\nOutcome.\n"
+    trial.write_section(doc, trial.TRIAL_HEADING + "\n\nOutcome.\n")
+    assert doc.read_text() == "# Cell layout\n\nText.\n\n" + trial.TRIAL_HEADING + "\n\nOutcome.\n"

@@ -130,7 +130,7 @@ The LEF gives ANTENNAGATEAREA with ANTENNAMODEL OXIDE1 on each input and ANTENNA
 
 ## lclayout trial
 
-`make lclayout-trial` (python -m esmaj.layout trial) wrote this section on 2026-12-20 at 09:48 UTC. The target writes the section again on each run, and it is not part of CI.
+`make lclayout-trial` (python -m esmaj.trial) wrote this section on 2026-12-20 at 10:43 UTC. The target writes the section again on each run, and it is not part of CI.
 
 The trial lays out each library cell with lclayout 0.0.18 in a copy of the cell folder under build/lclayout_trial, without the generator. A cell with no committed positions is first placed by the lclayout placer, which routes up to 5 placement candidates with at most 120 iterations each. It keeps the first candidate that settles, and it stops early when the placer has no further candidate. The positions are then routed with at most 120 iterations. The voter positions committed in tests/cases/lclayout/esmaj_atmr_1 are tried as one more case, with the schematic that they were placed for and inputs A and B swapped on the gates.
 
@@ -138,8 +138,8 @@ Only the lclayout warning "reached maximum iterations" counts as lclayout not se
 
 | Case | Positions | Placement | Routing | Layout |
 |---|---|---|---|---|
-| esmaj_atmr_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 681 s) | not run | not judged, because lclayout did not settle it |
-| esmaj_cel2_1 | placed by lclayout | did not settle: reached maximum iterations with the only candidate that the placer gave (120 iterations, 242 s) | not run | not judged, because lclayout did not settle it |
-| esmaj_atmr_1 with inputs A and B swapped | committed (tests/cases/lclayout/esmaj_atmr_1/placement.json) | not run | did not settle: reached maximum iterations (120 iterations, 187 s) | not judged, because lclayout did not settle it |
+| esmaj_atmr_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 653 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_cel2_1 | placed by lclayout | did not settle: reached maximum iterations with the only candidate that the placer gave (120 iterations, 248 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_atmr_1 with inputs A and B swapped | committed (tests/cases/lclayout/esmaj_atmr_1/placement.json) | not run | did not settle: reached maximum iterations (120 iterations, 178 s) | not judged, because lclayout did not settle it |
 
 The times are wall-clock times of this run, with 3 cases at a time. Each case has a folder under build/lclayout_trial with the lclayout logs, and with the layout and the signoff report where the case settles.

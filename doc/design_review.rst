@@ -56,8 +56,8 @@ Findings on the architecture
      - At fs, 1.08 V and 25 C, QB of esmaj_aqmrst_1 sat at 0.664 V against an upper switching point of 0.688 V, and no input pmos width from 0.70 to 0.80 um cleared all 45 conditions. tt and ss cannot show this.
      - major
      - A sizing sweep over five process corners, 1.08 to 1.32 V and -40 to 125 C chooses the sizes, and a margin bench holds them on the extracted netlist against the locked 50 mV.
-     - the schematic sweep of doc/sizing.md (``make sizing``) for esmaj_atmr_1 and esmaj_cel2_1; benches/margin.py on the extracted netlist for the locked row margin_atmr_1 (286.4 mV in ``signoff run``), and tests/test_char.py, where a copy of the extracted voter with one input nmos removed gives -139.7 mV; the other margin_* rows come with their cells
-     - covered for esmaj_atmr_1; not yet for the cells not drawn
+     - the schematic sweep of doc/sizing.md (``make sizing``) for esmaj_atmr_1, esmaj_atmrst_1 (with the Schmitt trigger's lower and upper switching points and its feedback devices among the swept sizes) and esmaj_cel2_1; benches/margin.py on the extracted netlist for the locked rows margin_atmr_1 (286.4 mV in ``signoff run``) and margin_atmrst_1 (155.0 mV in ``signoff run``), and tests/test_char.py, where a copy of the extracted voter with one input nmos removed gives -139.7 mV; the other margin_* rows come with their cells
+     - covered for esmaj_atmr_1 and esmaj_atmrst_1; not yet for the cells not drawn
    * - R8
      - Characterisation as first planned takes about 106 minutes on 2 cores, against a 60-minute CI.
      - blocker
@@ -116,14 +116,14 @@ Findings on the architecture
      - A generator that draws each net's committed wiring cannot follow a fault that moves a net onto other terminals. With D and GATE swapped in the schematic of esmaj_atmrl_1 alone, D's committed wiring lands on transmission-gate sources that are now GATE's, or is dropped, so LVS of the fault copy fails and logic never runs. The flop's shared master clock inverter needs wiring that the clean cell does not have.
      - major
      - The generators read every device's nets, type and width from the schematic, and layout.py commits only the device order and the wiring by net name. A fault patch changes layout.py too where the fault needs a route that the committed wiring does not hold. LVS of every fault copy must pass, and the faults check runs at each faulted cell's first landing.
-     - tests/test_generator.py: three patched copies (MN1's gate of esmaj_atmr_1 tied to VSS, an open input on esmaj_atmr_1, a feedback gate of esmaj_cel2_1 moved from Q to QB) and a diffusion break pass ``signoff run --only lvs`` after rebuilding the patched cell alone, and the schematic changes alone are refused by name; the [[fault]] entries and their LVS come with esmaj_atmrst_1, esmaj_atmrl_1 and esmaj_aqmr_1
-     - covered for the generator; not yet for the faults
+     - tests/test_generator.py: three patched copies (MN1's gate of esmaj_atmr_1 tied to VSS, an open input on esmaj_atmr_1, a feedback gate of esmaj_cel2_1 moved from Q to QB) and a diffusion break pass ``signoff run --only lvs`` after rebuilding the patched cell alone, and the schematic changes alone are refused by name; the same test rebuilds esmaj_atmrst_1 with tests/faults/atmrst_feedback_cut.patch and passes LVS; the [[fault]] entries of esmaj_atmrl_1 and esmaj_aqmr_1 come with those cells
+     - covered for the generator and esmaj_atmrst_1; not yet for the other faults
    * - R18
      - Cutting one inner node of the Schmitt feedback is not caught by the locked 50 mV hysteresis row. Read at QB, hysteresis was 205 to 352 mV intact and 83 to 194 mV with one side's feedback cut. Read at the tied inputs, the intact cell shows only 32 mV, so a row read there fails with no fault.
      - major
      - Hysteresis is read at QB. The project states the cell's least hysteresis from the intact cell over its corners with a guard band, adds a row of its own at that figure beside the locked row, and the fault entry names that row.
-     - the hysteresis bench and the fault entry, with esmaj_atmrst_1
-     - not yet
+     - benches/hysteresis.py reads QB on the extracted cell at both Liberty corners (185.5 and 163.7 mV intact, 72.1 and 65.3 mV with MN6 cut off N1); the row hysteresis_atmrst_1_stated at 130 mV, which is 163.7 mV less four mismatch sigmas (doc/hysteresis.md); the [[fault]] entry with tests/faults/atmrst_feedback_cut.patch names that row, and signoff's faults check runs it; tests/test_hysteresis.py
+     - covered
    * - R19
      - lclayout 0.0.18 ends an unsettled route by raising the same exception as R1's crash. A flow that falls back on any exception would hide a klayout upgrade crash, and one that fails on every exception could never fall back.
      - major
@@ -140,8 +140,8 @@ Findings on the architecture
      - A bench that reads an inner net (the hysteresis bench reads QB, the flop's hold bench strikes clock inverter outputs) reaches it in a fault build only if the net is labelled in the top cell, and the template labels pins only.
      - major
      - The generator labels every inner net that a bench reads or strikes, in the top cell, in a form that LVS and the LEF check do not take as a port. The first fault run of each cell confirms it.
-     - the fault entry of esmaj_atmrst_1, and later the flop's
-     - not yet
+     - esmaj_atmrst_1 labels QB with the generator's probe (tests/test_generator.py refuses a probe on a port, on no net, twice or off its net's Metal1, and tests/test_views.py requires the LEF to leave the label out and to refuse it on a pin); the fault entry of esmaj_atmrst_1 runs the hysteresis bench on QB of the fault build; the latch's and the flop's inner nets come with those cells
+     - covered for esmaj_atmrst_1; not yet for the latch and the flop
 
 Findings on the layout flow
 ---------------------------

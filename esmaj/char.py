@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import sys
 import time
@@ -302,12 +303,15 @@ def judge(figures: dict[str, float], tag: str, transient: Transient, vdd: float)
     """Both edges of one grid point, or None where the output had not settled"""
     found = {}
     for name, window in (("r", transient.rise), ("f", transient.fall)):
-        value = {key: figures[f"{key}{name}_{tag}"] for key in FIGURES}
+        value = {key: figures.get(f"{key}{name}_{tag}", math.nan) for key in FIGURES}
         if abs(value["b"] - (1 - window.out_edge) * vdd) > SETTLED * vdd:
             raise CharError(f"point {tag}: the output was {value['b']:.3f} V before the {'rising' if window.out_edge else 'falling'}"
                             f" output edge, not at its rail")
         if abs(value["e"] - window.out_edge * vdd) > SETTLED * vdd:
             return None
+        if any(math.isnan(value[key]) for key in "ds"):
+            raise CharError(f"point {tag}: the output settled, but its {'delay' if math.isnan(value['d']) else 'slew'}"
+                            f" could not be measured")
         if value["d"] <= -window.length or value["s"] <= 0:
             raise CharError(f"point {tag}: delay {value['d']:.3g} s or slew {value['s']:.3g} s is out of range")
         # Supply energy less the standing current of the state before the output's crossing and of the
@@ -366,8 +370,11 @@ def run_transients(cell: Model, corner: Corner, netlist: str, arc: Arc, jobs: li
         transients = [plan(cell, arc, rise, fall, grid, corner.vdd, *grid.point(i, j), windows[k])
                       for k, (rise, fall, i, j, _) in enumerate(jobs)]
         text, names = deck(cell, corner, netlist, arc, transients, grid)
+
+        # Let the delay and slew measures fail where the output may not have settled
+        timed = {name for name in names if name[0] in "ds"}
         try:
-            figures = spice.run(text, folder, names)
+            figures = spice.run(text, folder, names, may_fail=timed)
         except spice.SimulationError as error:
             raise CharError(f"{cell.name} {arc.pin} at {corner.name}: {error}") from None
         results = [judge(figures, str(k), transients[k], corner.vdd) for k in range(len(jobs))]

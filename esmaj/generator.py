@@ -119,8 +119,11 @@ def row_devices(order, devices, row):
     return [(devices[name], counts[name]) for name in names]
 
 
-def orient(entries):
-    """Choose source and drain sides for the fewest diffusion breaks, as written where free"""
+def orient(entries, forced=frozenset()):
+    """Choose source and drain sides for the fewest diffusion breaks, as written where free
+
+    forced holds the slots before which the diffusion breaks whatever the nets.
+    """
     sides = []
     for j, (device, count) in enumerate(entries):
         written = (device.drain, device.source)
@@ -138,13 +141,13 @@ def orient(entries):
     for j in range(len(sides) - 2, -1, -1):
         for k in (0, 1):
             right = sides[j][k][1]
-            cost[j][k] = min(cost[j + 1][m] + (sides[j + 1][m][0] != right) for m in (0, 1))
+            cost[j][k] = min(cost[j + 1][m] + (j + 1 not in forced and sides[j + 1][m][0] != right) for m in (0, 1))
 
     # Walk from the left and keep the written side on a tie
     chosen = []
     for j, options in enumerate(sides):
         def total(k):
-            joint = 0 if j == 0 else (options[k][0] != chosen[-1][1])
+            joint = 0 if j == 0 or j in forced else (options[k][0] != chosen[-1][1])
             return joint + cost[j][k]
         k = 0 if total(0) <= total(1) else 1
         chosen.append(options[k])
@@ -153,37 +156,42 @@ def orient(entries):
 
 
 class Sketch:
-    """A row cell with one GatPoly line per gate and a two-finger output inverter at its right end
+    """A row cell with one GatPoly line per gate
 
     The device order of each row comes from the cell's layout.py, and every net, type
     and width from its schematic. Neighbours that share a net share their diffusion,
-    and the diffusion breaks where they do not. A gate whose nmos and pmos devices have
-    different gate nets is cut between the rows. Every shape carries its net, and
+    and the diffusion breaks where they do not, or where layout.py asks for a gap. Each
+    device's diffusion has the device's own width. A gate whose nmos and pmos devices
+    have different gate nets is cut between the rows. A device named twice is an output
+    inverter drawn in two fingers at the right end. Every shape carries its net, and
     layout() refuses shapes of two nets that touch and a net drawn in pieces. Positions
     are in nm, in lclayout's frame.
     """
 
-    def __init__(self, name, ports, devices, order, rules, layers, template, offset):
+    def __init__(self, name, ports, devices, order, rules, layers, template, offset, gaps=None):
         self.name, self.rules, self.layers, self.template = name, rules, layers, template
         self.ports = tuple(ports)
+        self.nets = {net for device in devices.values() for net in (device.drain, device.gate, device.source)}
         nm = rules.nm
 
         # Lay out the rows from the committed order
         placed = set()
-        self.slots = {}
+        self.slots, entries = {}, {}
         for row in ROWS:
-            entries = row_devices(order[row], devices, row)
-            placed.update(device.name for device, _ in entries)
-            self.slots[row] = orient(entries)
+            entries[row] = row_devices(order[row], devices, row)
+            placed.update(device.name for device, _ in entries[row])
         missing = sorted(set(devices) - placed)
         if missing:
             raise GeneratorError("%s of the schematic %s in no row of layout.py; the committed order cannot hold"
                                  " this netlist" % (", ".join(missing), "is" if len(missing) == 1 else "are"))
-        count = len(self.slots["nmos"])
-        if len(self.slots["pmos"]) != count:
+        count = len(entries["nmos"])
+        if len(entries["pmos"]) != count:
             raise GeneratorError("the nmos row has %d gates and the pmos row %d; the rows share their gate lines"
-                                 % (count, len(self.slots["pmos"])))
-        self.check_fingers()
+                                 % (count, len(entries["pmos"])))
+        self.gaps = self.gap_slots(entries, gaps or {})
+        for row in ROWS:
+            self.slots[row] = orient(entries[row], frozenset(self.gaps))
+        self.first_finger = self.check_fingers()
 
         self.gate, self.contact = nm("Gat_a"), nm("Cnt_a")
         self.pitch = nm("Gat_a") + 2 * nm("Cnt_f") + self.contact
@@ -192,16 +200,16 @@ class Sketch:
         self.metal_pad = self.contact + 2 * nm("M1_c1")
         self.shapes = {layer: {} for layer in NET_LAYERS}
         self.activ = db.Region()
-        self.labels = []
+        self.labels, self.probes = [], []
 
         # Place the gates and the diffusion columns
-        # The contacts on the inverter's gate move left, clear of the output wire
-        # in the inverter's middle column, and their GatPoly pads must keep Gat.b
-        # from the gate on their left. A diffusion break keeps Act.b between the
-        # two diffusion ends, each wide enough for its contact.
+        # The contacts on an output inverter's gate move left, clear of the output
+        # wire in the inverter's middle column, and their GatPoly pads must keep
+        # Gat.b from the gate on their left. A diffusion break keeps Act.b between
+        # the two diffusion ends, each wide enough for its contact, or the gap that
+        # layout.py asks for.
         self.jog = ceil5(self.space + self.metal_pad // 2 + self.wire // 2 - self.pitch // 2)
         wide = ceil5(self.jog + self.poly_pad // 2 + self.gate // 2 + nm("Gat_b"))
-        self.first_finger = count - 2
         margin = ceil5(nm("Act_b") // 2)
         self.extension = self.contact // 2 + nm("Cnt_c")
         step = ceil5(2 * self.extension + nm("Act_b"))
@@ -211,9 +219,9 @@ class Sketch:
         self.gates, self.left_column = [], []
         for j in range(count):
             if j > 0:
-                split = [row for row in ROWS if self.slots[row][j - 1].right != self.slots[row][j].left]
+                split = [row for row in ROWS if j in self.gaps or self.slots[row][j - 1].right != self.slots[row][j].left]
                 if split:
-                    self.columns.append(self.columns[-1] + step)
+                    self.columns.append(self.columns[-1] + max(step, ceil5(self.gaps.get(j, 0))))
                     for row in ROWS:
                         self.column_nets[row].append(self.slots[row][j].left)
                         if row in split:
@@ -231,64 +239,75 @@ class Sketch:
         self.gate_nets = {row: [slot.device.gate for slot in self.slots[row]] for row in ROWS}
 
         # Refuse widths that this drawing cannot hold
-        inputs, finger_widths = self.inputs, self.fingers
+        self.narrowest = {row: min(slot.width for slot in self.slots[row]) for row in ROWS}
+        self.widest = {row: max(slot.width for slot in self.slots[row]) for row in ROWS}
         self.nmos_low, self.pmos_high = offset, template.height - offset
         nmos_top, pmos_bottom = row_limits(rules, template)
         for row in ROWS:
-            if inputs[row] < self.contact + 2 * nm("Cnt_c"):
-                raise GeneratorError("the %s inputs are %d nm wide, too narrow for a contact" % (row, inputs[row]))
-            if finger_widths[row] < inputs[row]:
-                raise GeneratorError("the %s inverter fingers (%d nm) are narrower than the inputs (%d nm), which"
-                                     " share their diffusion" % (row, finger_widths[row], inputs[row]))
-        if self.nmos_low + finger_widths["nmos"] > nmos_top or self.pmos_high - finger_widths["pmos"] < pmos_bottom:
-            raise GeneratorError("inverter fingers of %d and %d nm do not fit the rows (at most %d and %d nm)"
-                                 % (finger_widths["nmos"], finger_widths["pmos"], nmos_top - self.nmos_low,
+            narrow = [slot for slot in self.slots[row] if slot.width < self.contact + 2 * nm("Cnt_c")]
+            if narrow:
+                raise GeneratorError("%s is %s nm wide, too narrow for a contact" % (
+                    narrow[0].device.name, "%g" % narrow[0].width))
+        if self.nmos_low + self.widest["nmos"] > nmos_top or self.pmos_high - self.widest["pmos"] < pmos_bottom:
+            raise GeneratorError("devices of %d and %d nm do not fit the rows (at most %d and %d nm)"
+                                 % (self.widest["nmos"], self.widest["pmos"], nmos_top - self.nmos_low,
                                     self.pmos_high - pmos_bottom))
 
         # Find the contact rows and the band between the rows
-        # The lowest Metal1 track keeps M1.b from the nmos contacts' Metal1, and a
-        # contact on the inverter's gate keeps Cnt.e from its wider diffusion and its
-        # GatPoly pad Gat.d from the inputs' diffusion.
-        self.contact_y = {"nmos": self.nmos_low + inputs["nmos"] // 2, "pmos": self.pmos_high - inputs["pmos"] // 2}
+        # Every diffusion contact sits in the narrowest device's width. The lowest
+        # Metal1 track keeps M1.b from the nmos contacts' Metal1, and a contact on a
+        # gate keeps Cnt.e from the widest diffusion and its GatPoly pad Gat.d.
+        self.contact_y = {"nmos": self.nmos_low + self.narrowest["nmos"] // 2,
+                          "pmos": self.pmos_high - self.narrowest["pmos"] // 2}
         reach = self.contact // 2 + nm("M1_c1") + self.space + self.wire // 2
-        self.low = max(self.contact_y["nmos"] + reach,
-                       self.nmos_low + finger_widths["nmos"] + nm("Cnt_e") + self.contact // 2,
-                       self.nmos_low + inputs["nmos"] + nm("Gat_d") + self.poly_pad // 2)
-        self.high_limit = min(self.contact_y["pmos"] - reach,
-                              self.pmos_high - finger_widths["pmos"] - nm("Cnt_e") - self.contact // 2,
-                              self.pmos_high - inputs["pmos"] - nm("Gat_d") - self.poly_pad // 2)
-        if self.high_limit - self.low < 2 * (self.wire + self.space) + self.poly_pad:
-            raise GeneratorError("the band between the rows (%d to %d nm) has no room for an input contact"
-                                 % (self.low, self.high_limit))
+        self.metal_low = self.contact_y["nmos"] + reach
+        self.metal_high = self.contact_y["pmos"] - reach
+        clear = max(nm("Cnt_e") + self.contact // 2, nm("Gat_d") + self.poly_pad // 2)
+        self.low = max(self.metal_low, self.nmos_low + self.widest["nmos"] + clear)
+        self.high_limit = min(self.metal_high, self.pmos_high - self.widest["pmos"] - clear)
+
+    def gap_slots(self, entries, gaps):
+        # Turn layout.py's gaps, named by the device after each, into slot numbers
+        found = {}
+        for name, width in gaps.items():
+            places = [j for row in ROWS for j, (device, _) in enumerate(entries[row]) if device.name == name]
+            if not places:
+                raise GeneratorError("layout.py asks for a gap before %s, which no row holds" % name)
+            if places[0] == 0:
+                raise GeneratorError("layout.py asks for a gap before %s, the first device of its row" % name)
+            found[places[0]] = width
+        return found
 
     def check_fingers(self):
-        # Insist on the output inverter's two fingers at the right end of both rows
+        # Insist that a device named twice is the output inverter, in two fingers at the right end of both rows
+        folded = []
         for row in ROWS:
             slots = self.slots[row]
             last = [slot.device for slot in slots[-2:]]
-            if len(slots) < 3 or last[0] is not last[1] or any(slot.device is last[0] for slot in slots[:-2]):
-                raise GeneratorError("the %s row of layout.py must end with the output inverter's device named"
-                                     " twice, once for each finger" % row)
+            if len(slots) >= 3 and last[0] is last[1] and not any(slot.device is last[0] for slot in slots[:-2]):
+                folded.append(row)
             for slot in slots[:-2]:
                 if any(other.device is slot.device for other in slots if other is not slot):
                     raise GeneratorError("layout.py names %s twice; only the output inverter is drawn in fingers"
                                          % slot.device.name)
-            width = last[0].width
+        if not folded:
+            return None
+        if len(folded) == 1:
+            raise GeneratorError("the %s row of layout.py must end with the output inverter's device named"
+                                 " twice, once for each finger" % [row for row in ROWS if row not in folded][0])
+        for row in ROWS:
+            width = self.slots[row][-1].device.width
             if width % 2 or (width // 2) % 5:
                 raise GeneratorError("the %s inverter fingers are %s nm wide, off the 5 nm grid; give the inverter"
                                      " a width in whole 10 nm" % (row, "%g" % (width / 2)))
-            found = {slot.width for slot in slots[:-2]}
-            if len(found) != 1:
-                raise GeneratorError("the %s input devices differ in width (%s nm); the layout draws them equal"
-                                     % (row, ", ".join(map(str, sorted(found)))))
+        return len(self.slots["nmos"]) - 2
 
-    @property
-    def inputs(self):
-        return {row: self.slots[row][0].width for row in ROWS}
+    def folded(self):
+        # Give the output inverter's first finger, or refuse wiring that needs one
+        if self.first_finger is None:
+            raise GeneratorError("the wiring uses an output inverter, but layout.py names no device twice")
+        return self.first_finger
 
-    @property
-    def fingers(self):
-        return {row: self.slots[row][-1].width for row in ROWS}
 
     # Positions by net
 
@@ -321,6 +340,10 @@ class Sketch:
     def label(self, net, x, y):
         self.labels.append((net, int(x), int(y)))
 
+    def probe(self, net, x, y):
+        # Name an inner net for the benches, with a label that is no pin
+        self.probes.append((net, int(x), int(y)))
+
     # Devices and wiring
 
     def draw_rows(self):
@@ -339,18 +362,10 @@ class Sketch:
         inner = {net for net, nodes in spread.items()
                  if len(nodes) == 1 and net not in gate_nets and net not in self.ports}
 
-        # Draw each diffusion row in pieces between its breaks, and the wider inverter fingers
-        start = self.gates[self.first_finger - 1] + self.gate // 2 + rules.nm("Gat_d")
+        # Draw each device at its own width, and each diffusion piece between its breaks
         for row, edge, sign in (("nmos", low, 1), ("pmos", high, -1)):
-            pieces = self.pieces(row)
-            for first, last in pieces:
-                left, right = self.columns[first] - self.extension, self.columns[last] + self.extension
-                self.activ.insert(db.Box(left, min(edge, edge + sign * self.inputs[row]), right,
-                                         max(edge, edge + sign * self.inputs[row])))
-            left = max(start, self.columns[pieces[-1][0]] - self.extension)
-            right = self.columns[-1] + self.extension
-            self.activ.insert(db.Box(left, min(edge, edge + sign * self.fingers[row]), right,
-                                     max(edge, edge + sign * self.fingers[row])))
+            for left, right, width in self.diffusion(row):
+                self.activ.insert(db.Box(left, min(edge, edge + sign * width), right, max(edge, edge + sign * width)))
 
         # Contact every diffusion column but the inner stack nodes
         half, endcap = self.contact // 2, rules.nm("M1_c1")
@@ -367,6 +382,35 @@ class Sketch:
                     self.vertical(net, x, self.template.vss_rail[0], y)
                 elif net == "VDD" and row == "pmos":
                     self.vertical(net, x, y, self.template.vdd_rail[1])
+
+    def diffusion(self, row):
+        """Spans of the row's diffusion as (left, right, width)
+
+        A device wider than its neighbour keeps its width up to Gat.d from the
+        neighbour's gate, and a piece ends one contact enclosure past its last column.
+        """
+        gap = self.rules.nm("Gat_d")
+        spans = []
+        for first, last in self.pieces(row):
+            inside = [j for j, column in enumerate(self.left_column) if first <= column < last]
+            for n, j in enumerate(inside):
+                width = self.slots[row][j].width
+                left, right = self.columns[self.left_column[j]], self.columns[self.left_column[j] + 1]
+                if n == 0:
+                    left = self.columns[first] - self.extension
+                elif width > self.slots[row][inside[n - 1]].width:
+                    left = self.gates[inside[n - 1]] + self.gate // 2 + gap
+                if n == len(inside) - 1:
+                    right = self.columns[last] + self.extension
+                elif width > self.slots[row][inside[n + 1]].width:
+                    right = self.gates[inside[n + 1]] - self.gate // 2 - gap
+                spans.append((left, right, width))
+
+                # Bridge a column that the other row's break added
+                if n < len(inside) - 1 and self.left_column[inside[n + 1]] != self.left_column[j] + 1:
+                    spans.append((self.columns[self.left_column[j] + 1], self.columns[self.left_column[inside[n + 1]]],
+                                  min(width, self.slots[row][inside[n + 1]].width)))
+        return spans
 
     def pieces(self, row):
         # Column ranges of the row's diffusion between its breaks
@@ -393,10 +437,12 @@ class Sketch:
 
         columns gives the x of the columns to take, all of the net's in the row by default.
         """
-        inverter = self.gates[self.first_finger]
-        if net != self.gate_nets[row][self.first_finger]:
+        finger = self.folded()
+        self.check_band()
+        inverter = self.gates[finger]
+        if net != self.gate_nets[row][finger]:
             raise GeneratorError("the wiring takes %s to the output inverter, whose %s gate is %s"
-                                 % (net, row, self.gate_nets[row][self.first_finger]))
+                                 % (net, row, self.gate_nets[row][finger]))
         xs = self.net_columns(row, net) if columns is None else list(columns)
         if not xs or any(x not in self.net_columns(row, net) for x in xs):
             raise GeneratorError("the wiring takes %s from the %s row to the output inverter, but the columns it"
@@ -411,10 +457,11 @@ class Sketch:
 
     def inverter_output(self, net, bridge, bottom, top):
         """Join the fingers on GatPoly and widen the output wire where the band is free"""
-        first, second = self.gates[self.first_finger], self.gates[self.first_finger + 1]
-        self.box("GatPoly", self.gate_nets["nmos"][self.first_finger], first, bridge - self.poly_pad // 2,
+        finger = self.folded()
+        first, second = self.gates[finger], self.gates[finger + 1]
+        self.box("GatPoly", self.gate_nets["nmos"][finger], first, bridge - self.poly_pad // 2,
                  second, bridge + self.poly_pad // 2)
-        k = self.left_column[self.first_finger + 1]
+        k = self.left_column[finger + 1]
         for row in ROWS:
             if self.column_nets[row][k] != net:
                 raise GeneratorError("the wiring takes %s from the output inverter, whose %s fingers drive %s"
@@ -467,6 +514,29 @@ class Sketch:
             self.box("GatPoly", nmos, left, bottom, right, reach["nmos"])
             self.box("GatPoly", pmos, left, reach["pmos"], right, top)
 
+    def check_band(self):
+        # Refuse an output inverter's input whose contacts find no room between the rows
+        if self.high_limit - self.low < 2 * (self.wire + self.space) + self.poly_pad:
+            raise GeneratorError("the band between the rows (%d to %d nm) has no room for an input contact"
+                                 % (self.low, self.high_limit))
+
+    def check_clearance(self):
+        # Refuse GatPoly wiring within Gat.d of the diffusion, and a contact on it within Cnt.e
+        rules = self.rules
+        activ = self.activ.merged()
+        for layer, rule in (("GatPoly", "Gat_d"), ("Cont", "Cnt_e")):
+            for net, region in sorted(self.shapes[layer].items()):
+                wiring = region.merged()
+                if layer == "Cont":
+                    wiring = wiring.not_inside(activ)
+                close = wiring.separation_check(activ, rules.nm(rule))
+                over = wiring & activ
+                if not close.is_empty() or not over.is_empty():
+                    box = close.bbox() if not close.is_empty() else over.bbox()
+                    raise GeneratorError("%s of %s comes within %s of the diffusion near (%.3f, %.3f) um"
+                                         % ("a contact on GatPoly" if layer == "Cont" else "GatPoly", net,
+                                            rule.replace("_", "."), box.center().x / 1000, box.center().y / 1000))
+
     def check_shorts(self):
         # Refuse shapes of two nets that touch on one layer
         for layer in NET_LAYERS:
@@ -497,6 +567,8 @@ class Sketch:
                                                   None))
         for net, x, y in self.labels:
             found.setdefault(net, []).append(("the pin %s" % net, "Metal1", x, y, None))
+        for net, x, y in self.probes:
+            found.setdefault(net, []).append(("the probe %s" % net, "Metal1", x, y, None))
         return found
 
     def column_devices(self, row, k):
@@ -577,8 +649,19 @@ class Sketch:
             if net not in self.ports:
                 raise GeneratorError("the wiring labels %s, which is not a port of the schematic" % net)
 
+        # Insist on one probe for an inner net, and none for a port
+        probed = [net for net, _, _ in self.probes]
+        for net in probed:
+            if net in self.ports:
+                raise GeneratorError("the wiring probes %s, which is a port and has its pin" % net)
+            if net not in self.nets:
+                raise GeneratorError("the wiring probes %s, which is no net of the schematic" % net)
+            if probed.count(net) != 1:
+                raise GeneratorError("the wiring probes %s %d times, not once" % (net, probed.count(net)))
+
     def layout(self):
         """Check the nets and write the shapes, labels and outline into a new layout"""
+        self.check_clearance()
         self.draw_gates()
         self.check_shorts()
         self.check_pins()
@@ -600,7 +683,11 @@ class Sketch:
 
 
 def draw(cell, schematic, generator, rules, layers, template, offset):
-    """Lay out a cell from its schematic and its layout.py, in lclayout's frame"""
+    """Lay out a cell from its schematic and its layout.py, in lclayout's frame
+
+    Returns the layout and the inner nets that layout.py labels for the benches, as
+    (net, x, y).
+    """
     ports, devices = read_devices(schematic, cell)
     for name, device in sorted(devices.items()):
         if device.length != rules.nm("Gat_a"):
@@ -612,6 +699,10 @@ def draw(cell, schematic, generator, rules, layers, template, offset):
     for key in ("NMOS", "PMOS"):
         if not isinstance(getattr(module, key, None), tuple):
             raise GeneratorError("%s has no device order %s" % (generator, key))
-    sketch = Sketch(cell, ports, devices, {"nmos": module.NMOS, "pmos": module.PMOS}, rules, layers, template, offset)
+    gaps = getattr(module, "GAPS", {})
+    if not isinstance(gaps, dict):
+        raise GeneratorError("%s gives GAPS that is no table of device names and widths" % generator)
+    sketch = Sketch(cell, ports, devices, {"nmos": module.NMOS, "pmos": module.PMOS}, rules, layers, template, offset,
+                    gaps)
     module.draw(sketch)
-    return sketch.layout()
+    return sketch.layout(), list(sketch.probes)

@@ -347,7 +347,7 @@ def draw(cell, build="build", cells_dir=None):
     started = time.monotonic()
     offset = technology.build(rules, layers, template)["transistor_offset_y"]
     try:
-        layout = cell_generator.draw(cell, schematic, generator, rules, layers, template, offset)
+        layout, probes = cell_generator.draw(cell, schematic, generator, rules, layers, template, offset)
     except Exception as error:
         raise LayoutError("generator %s failed on %s: %s" % (generator, cell, error)) from error
     raw = work / (cell + ".gds")
@@ -357,7 +357,7 @@ def draw(cell, build="build", cells_dir=None):
     out = Path(build) / "gds"
     out.mkdir(parents=True, exist_ok=True)
     final = out / (cell + ".gds")
-    finish(raw, final, cell, rules, layers, template)
+    finish(raw, final, cell, rules, layers, template, probes)
     print("drew %s in %.1f s, layout in %s" % (cell, time.monotonic() - started, final))
     return final
 
@@ -432,7 +432,7 @@ def outside(width, height, space):
     return sides
 
 
-def finish(raw_gds, final_gds, cell, rules, layers, template):
+def finish(raw_gds, final_gds, cell, rules, layers, template, probes=()):
     """Widen to whole sites and draw the rails, wells, implant and ties"""
     layout = db.Layout()
     layout.read(str(raw_gds))
@@ -558,6 +558,16 @@ def finish(raw_gds, final_gds, cell, rules, layers, template):
         pins += wire
         result.shapes(out.layer(*layers("Metal1", "text"))).insert(label)
     pins += rails
+
+    # Label each probed inner net on its Metal1, with no pin shape under it
+    for net, x, y in probes:
+        probe = db.Text(net, db.Trans(x, y)).transformed(shift)
+        point = db.Region(db.Box(probe.x - 1, probe.y - 1, probe.x + 1, probe.y + 1))
+        if metal.interacting(point).is_empty():
+            raise LayoutError("probe %s of %s is not on Metal1" % (net, cell))
+        if not pins.interacting(point).is_empty():
+            raise LayoutError("probe %s of %s lies on a pin's wire" % (net, cell))
+        result.shapes(out.layer(*layers("Metal1", "text"))).insert(probe)
     put("Metal1", "pin", pins.merged())
     text_layer = out.layer(*layers("Metal1", "text"))
     result.shapes(text_layer).insert(db.Text("VSS", db.Trans(width // 2, 0)))

@@ -1,15 +1,20 @@
 """Schematic sizing sweep"""
 
 import argparse
+import functools
 import itertools
 import os
 import re
 import sys
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from esmaj import delay, spice
+from esmaj import delay, generator, spice
+from esmaj.tech import sg13g2_lclayout
+from esmaj.tech import template as cell_template
+from esmaj.tech.rules import LayerTable, RuleTable
 
 ROOT = Path(__file__).resolve().parents[1]
 VOLTAGES = (1.08, 1.20, 1.32)
@@ -19,7 +24,12 @@ RAMP_STEPS = 8
 CHUNK = 12
 WIDTH_BANDS = {"nmos": (0.30, 0.74), "pmos": (0.30, 1.12)}
 ROLES = ("input_nmos", "input_pmos", "output_nmos", "output_pmos")
+FEEDBACK_ROLES = ("feedback_nmos", "feedback_pmos")
 DELAY_CHUNK = 8
+HYSTERESIS_FLOOR = 0.050
+
+# Widths in um of a Schmitt voter's grid, the rows' own; its generator decides the rest
+SCHMITT_BANDS = {"nmos": (0.30, 0.96), "pmos": (0.30, 1.24)}
 
 
 @dataclass(frozen=True)
@@ -66,6 +76,11 @@ class Cell:
     kind: str
     inputs: tuple[str, ...]
     output: str
+    schmitt: bool = False
+
+    @property
+    def roles(self) -> tuple[str, ...]:
+        return ROLES + FEEDBACK_ROLES if self.schmitt else ROLES
 
     @property
     def states(self) -> tuple[State, ...]:
@@ -102,6 +117,7 @@ class Cell:
 CELLS = {
     "esmaj_atmr_1": Cell("esmaj_atmr_1", "voter", ("A", "B", "C"), "X"),
     "esmaj_cel2_1": Cell("esmaj_cel2_1", "celement", ("A", "B"), "Q"),
+    "esmaj_atmrst_1": Cell("esmaj_atmrst_1", "voter", ("A", "B", "C"), "X", schmitt=True),
 }
 
 
@@ -112,10 +128,20 @@ class Levels:
     high: float
     high_state: str
     switch: float
+    lower: float | None = None
 
     @property
     def margin(self) -> float:
-        return min(self.switch - self.low, self.high - self.switch)
+        # Read a Schmitt output from the opposite state, where the low level
+        # must pass the lower switching point and the high level the upper one
+        lower = self.switch if self.lower is None else self.lower
+        return min(lower - self.low, self.high - self.switch)
+
+    @property
+    def hysteresis(self) -> float:
+        if self.lower is None:
+            raise ValueError("an output without a lower switching point has no hysteresis")
+        return self.switch - self.lower
 
 
 @dataclass
@@ -124,6 +150,8 @@ class Candidate:
     margin: float
     condition: Condition
     delays: dict[str, delay.Delays] = field(default_factory=dict)
+    hysteresis: float | None = None
+    hysteresis_condition: Condition | None = None
 
     @property
     def input_width(self) -> float:
@@ -136,41 +164,53 @@ class Candidate:
 
     @property
     def label(self) -> str:
-        return " ".join(f"{key}={self.widths[key]:.2f}" for key in ROLES)
+        return " ".join(f"{key}={width:.2f}" for key, width in self.widths.items())
 
 
 def least_margin(rows):
-    # Pick the row with the least margin, the first one on a tie
+    # Pick the row with the least value, the first one on a tie
     worst = None
     for key, margin in rows:
         if worst is None or margin < worst[1]:
             worst = (key, margin)
     if worst is None:
-        raise ValueError("no margins to compare")
+        raise ValueError("no figures to compare")
     return worst
 
 
-def combine(cell: Cell, qb: dict[str, float], switch: float) -> Levels:
+def combine(cell: Cell, qb: dict[str, float], switch: float, lower: float | None = None) -> Levels:
+    if cell.schmitt != (lower is not None):
+        raise ValueError(f"{cell.name} needs {'both switching points' if cell.schmitt else 'one switching point'}")
+
     # Take the worst level on each side
     lows = [(qb[state.name], state.name) for state in cell.states if state.side == "low"]
     highs = [(qb[state.name], state.name) for state in cell.states if state.side == "high"]
     low, low_state = max(lows)
     high, high_state = min(highs)
-    return Levels(low, low_state, high, high_state, switch)
+    return Levels(low, low_state, high, high_state, switch, lower)
 
 
-def role(device: spice.Device, node: str) -> str:
-    stage = "output" if device.gate.lower() == node else "input"
+def role(cell: Cell, device: spice.Device, node: str) -> str:
+    # Count a device gated by the output as feedback only in a Schmitt voter,
+    # so that the Q-gated stacks of the C-element stay input devices
+    gate = device.gate.lower()
+    if cell.schmitt and gate == cell.output.lower():
+        stage = "feedback"
+    elif gate == node:
+        stage = "output"
+    else:
+        stage = "input"
     kind = "nmos" if "nmos" in device.model else "pmos"
     return f"{stage}_{kind}"
 
 
-def resize(subcircuit: spice.Subcircuit, name: str, node: str, widths: dict[str, float]) -> spice.Subcircuit:
+def resize(cell: Cell, subcircuit: spice.Subcircuit, name: str, node: str,
+           widths: dict[str, float]) -> spice.Subcircuit:
     # Rewrite the widths of the devices whose role is given
     lines = []
     for line in subcircuit.lines:
         if spice.is_mos_line(line):
-            width = widths.get(role(spice.parse_device(line), node))
+            width = widths.get(role(cell, spice.parse_device(line), node))
             if width is not None:
                 line = set_width(line, width)
         lines.append(line)
@@ -240,6 +280,20 @@ def deck(cell: Cell, conditions: list[Condition], definitions: str, node: str,
             figure = f"vsw_{tag}_{k}"
             lines.append(f"meas dc {figure} when v(sw_{tag})={condition.vdd / 2:.6g} fall=1")
             names.append(figure)
+
+        # Sweep down from VDD for the lower switching point of a Schmitt output
+        if cell.schmitt and switching:
+            lines += [
+                f"dc vramp {condition.vdd} 0 {-step:.6g}",
+                "let last = length(v(up)) - 1",
+                f"let ramp_down_{k} = v(up)[last]",
+                f"print ramp_down_{k}",
+            ]
+            names.append(f"ramp_down_{k}")
+            for tag in switching:
+                figure = f"vsw_down_{tag}_{k}"
+                lines.append(f"meas dc {figure} when v(sw_{tag})={condition.vdd / 2:.6g} rise=1")
+                names.append(figure)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -254,6 +308,8 @@ def simulate(cell: Cell, conditions: list[Condition], definitions: str, node: st
     for k, condition in enumerate(conditions):
         if abs(figures[f"ramp_{k}"] - condition.vdd) > 1e-6:
             raise spice.SimulationError(f"the ramp ended at {figures[f'ramp_{k}']} V, not {condition.vdd} V, in {folder}")
+        if f"ramp_down_{k}" in names and abs(figures[f"ramp_down_{k}"]) > 1e-6:
+            raise spice.SimulationError(f"the down ramp ended at {figures[f'ramp_down_{k}']} V, not 0 V, in {folder}")
         suffix = f"_{k}"
         results[condition] = {
             name[: -len(suffix)]: figures[name] for name in names if name.endswith(suffix)
@@ -283,7 +339,8 @@ def evaluate(cell: Cell, netlist: Path, node: str, conditions: list[Condition], 
     for condition in conditions:
         figures = results[condition]
         qb = {state.name: figures[f"qb_{state.name}_0"] for state in cell.states}
-        levels.append(combine(cell, qb, figures["vsw_0"]))
+        lower = figures["vsw_down_0"] if cell.schmitt else None
+        levels.append(combine(cell, qb, figures["vsw_0"], lower))
     return levels
 
 
@@ -303,34 +360,46 @@ def sweep(cell: Cell, netlist: Path, node: str, work: Path, jobs: int):
 def report_sweep(cell: Cell, netlist: Path, node: str, work: Path, jobs: int):
     start = time.monotonic()
     print(f"{cell.name} from {netlist}, node {node}, {len(CONDITIONS)} conditions on {jobs} jobs", flush=True)
+    points = f"{'upper_mv':>10} {'lower_mv':>10}" if cell.schmitt else f"{'switch_mv':>10}"
+    last = f" {'hysteresis_mv':>13}" if cell.schmitt else ""
     print(f"{'process':8} {'vdd_v':>6} {'temp_c':>6} {'qb_low_mv':>10} {'state':>14} "
-          f"{'qb_high_mv':>10} {'state':>14} {'switch_mv':>10} {'margin_mv':>10}", flush=True)
+          f"{'qb_high_mv':>10} {'state':>14} {points} {'margin_mv':>10}{last}", flush=True)
 
     # Print each condition as it completes
-    margins = []
+    margins, hystereses = [], []
     for condition, levels in sweep(cell, netlist, node, work, jobs):
+        points = f"{levels.switch * 1e3:10.1f}"
+        last = ""
+        if cell.schmitt:
+            points += f" {levels.lower * 1e3:10.1f}"
+            last = f" {levels.hysteresis * 1e3:13.1f}"
+            hystereses.append((condition, levels.hysteresis))
         print(f"{condition.process:8} {condition.vdd:6.2f} {condition.temp:6d} "
               f"{levels.low * 1e3:10.1f} {levels.low_state:>14} {levels.high * 1e3:10.1f} "
-              f"{levels.high_state:>14} {levels.switch * 1e3:10.1f} {levels.margin * 1e3:10.1f}", flush=True)
+              f"{levels.high_state:>14} {points} {levels.margin * 1e3:10.1f}{last}", flush=True)
         margins.append((condition, levels.margin))
 
-    # Print the least margin
+    # Print the least margin and the least hysteresis
     condition, margin = least_margin(margins)
     print(f"least margin {margin * 1e3:.1f} mV at {condition.label}")
+    if cell.schmitt:
+        least, hysteresis = least_margin(hystereses)
+        print(f"least hysteresis {hysteresis * 1e3:.1f} mV at {least.label}")
     figure = "contention_mv" if cell.kind == "voter" else "margin_mv"
     print(f"{figure} = {margin * 1e3:.1f}")
     print(f"wall time {time.monotonic() - start:.1f} s")
 
 
-def widths_of(subcircuit: spice.Subcircuit, node: str) -> dict[str, float]:
+def widths_of(cell: Cell, subcircuit: spice.Subcircuit, node: str) -> dict[str, float]:
     # Read the one width of each role
     found: dict[str, set[float]] = {}
     for device in subcircuit.devices:
-        found.setdefault(role(device, node), set()).add(parse_width(device.parameters["w"]))
+        found.setdefault(role(cell, device, node), set()).add(parse_width(device.parameters["w"]))
     widths = {}
-    for key, values in found.items():
+    for key in cell.roles:
+        values = found.get(key, set())
         if len(values) != 1:
-            raise ValueError(f"{subcircuit.name} has several {key} widths, so give a grid for them")
+            raise ValueError(f"{subcircuit.name} has {len(values)} {key} widths, not one, so give a grid for them")
         widths[key] = values.pop()
     return widths
 
@@ -356,8 +425,10 @@ def grid(text: str) -> list[float]:
     return [round(float(part), 2) for part in text.split(",")]
 
 
-def check_band(key: str, width: float):
+def check_band(cell: Cell, key: str, width: float):
     low, high = WIDTH_BANDS[key.split("_")[1]]
+    if cell.schmitt:
+        low, high = SCHMITT_BANDS[key.split("_")[1]]
     if not low - 1e-9 <= width <= high + 1e-9:
         raise ValueError(f"{key} width {width:.2f} um is outside {low:.2f} to {high:.2f} um")
 
@@ -372,16 +443,17 @@ def explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int, grids: 
     base = checked_subcircuit(cell, netlist, node)
     for key, values in grids.items():
         for width in values:
-            check_band(key, width)
+            check_band(cell, key, width)
+    stages = [key for key in cell.roles if not key.startswith("input")]
     inputs = list(itertools.product(grids["input_nmos"], grids["input_pmos"]))
-    outputs = list(itertools.product(grids["output_nmos"], grids["output_pmos"]))
+    outputs = [dict(zip(stages, values)) for values in itertools.product(*(grids[key] for key in stages))]
     contention = {
-        str(k): resize(base, f"{cell.name}_in{k}", node, {"input_nmos": n, "input_pmos": p})
+        str(k): resize(cell, base, f"{cell.name}_in{k}", node, {"input_nmos": n, "input_pmos": p})
         for k, (n, p) in enumerate(inputs)
     }
     switching = {
-        str(k): resize(base, f"{cell.name}_out{k}", node, {"output_nmos": n, "output_pmos": p})
-        for k, (n, p) in enumerate(outputs)
+        str(k): resize(cell, base, f"{cell.name}_out{k}", node, widths)
+        for k, widths in enumerate(outputs)
     }
 
     # Split the contention copies into small decks, one process corner each,
@@ -390,7 +462,13 @@ def explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int, grids: 
     for process in spice.PROCESSES:
         for k, part in enumerate(chunks(contention, CHUNK)):
             tasks.append((process, f"contention_{k}", part, {}))
-        tasks.append((process, "switching", {}, switching))
+
+        # Give each Schmitt stage a deck of its own. When one copy snaps, ngspice
+        # solves the whole deck again from zero (gmin and source stepping), and
+        # another copy inside its hysteresis window can land on the other branch.
+        size = 1 if cell.schmitt else len(switching)
+        for k, part in enumerate(chunks(switching, size)):
+            tasks.append((process, f"switching_{k}", {}, part))
 
     def run_task(task):
         process, name, stage_in, stage_out = task
@@ -406,28 +484,69 @@ def explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int, grids: 
 
     # Combine every input stage with every output stage
     candidates = []
-    for (i, (in_n, in_p)), (j, (out_n, out_p)) in itertools.product(enumerate(inputs), enumerate(outputs)):
+    for (i, (in_n, in_p)), (j, stage) in itertools.product(enumerate(inputs), enumerate(outputs)):
         rows = []
         for condition in CONDITIONS:
-            qb = {state.name: figures[condition][f"qb_{state.name}_{i}"] for state in cell.states}
-            rows.append((condition, combine(cell, qb, figures[condition][f"vsw_{j}"]).margin))
-        condition, margin = least_margin(rows)
-        widths = {"input_nmos": in_n, "input_pmos": in_p, "output_nmos": out_n, "output_pmos": out_p}
-        candidates.append(Candidate(widths, margin, condition))
+            values = figures[condition]
+            qb = {state.name: values[f"qb_{state.name}_{i}"] for state in cell.states}
+            lower = values[f"vsw_down_{j}"] if cell.schmitt else None
+            rows.append((condition, combine(cell, qb, values[f"vsw_{j}"], lower)))
+        candidates.append(rate(cell, {"input_nmos": in_n, "input_pmos": in_p, **stage}, rows))
     return candidates
 
 
-def drawable(widths: dict[str, float]) -> bool:
+def rate(cell: Cell, widths: dict[str, float], rows: list[tuple[Condition, Levels]]) -> Candidate:
+    # Take the least margin and, for a Schmitt output, the least hysteresis over the conditions
+    condition, margin = least_margin((condition, levels.margin) for condition, levels in rows)
+    candidate = Candidate(widths, margin, condition)
+    if cell.schmitt:
+        candidate.hysteresis_condition, candidate.hysteresis = least_margin(
+            (condition, levels.hysteresis) for condition, levels in rows)
+    return candidate
+
+
+@functools.lru_cache(maxsize=1)
+def layout_kit():
+    # Read the kit's rules, layers and template once
+    rules, layers, template = RuleTable(), LayerTable(), cell_template.measure()
+    return rules, layers, template, sg13g2_lclayout.build(rules, layers, template)["transistor_offset_y"]
+
+
+def layout_draws(cell: Cell, widths: dict[str, float], cells_dir: Path = ROOT / "cells") -> bool:
+    """Whether the cell's own generator draws its schematic at these widths"""
+    source = cells_dir / cell.name / f"{cell.name}.cdl"
+    copy = resize(cell, spice.read_subcircuit(source, cell.name), cell.name, "qb", widths)
+    with tempfile.TemporaryDirectory() as folder:
+        schematic = Path(folder) / source.name
+        schematic.write_text(copy.text())
+        try:
+            generator.draw(cell.name, schematic, cells_dir / cell.name / "layout.py", *layout_kit())
+        except (generator.GeneratorError, ValueError):
+            return False
+    return True
+
+
+def drawable(cell: Cell, widths: dict[str, float]) -> bool:
+    # Draw a Schmitt voter with its generator, whose limits depend on several widths at once
+    if cell.schmitt:
+        return layout_draws(cell, widths)
+
     # The generators draw each input device no wider than one finger of the
     # two-finger output inverter, because both stand on one diffusion strip
     return all(widths[f"input_{row}"] <= widths[f"output_{row}"] / 2 + 1e-9 for row in ("nmos", "pmos"))
+
+
+def undrawn(cell: Cell) -> str:
+    if cell.schmitt:
+        return f"with widths at which cells/{cell.name}/layout.py does not draw the cell"
+    return "with an input device wider than an output finger, which the generators do not draw"
 
 
 def measure_delays(cell: Cell, netlist: Path, node: str, candidates: list[Candidate], work: Path, jobs: int,
                    kit_cells: list[Path]):
     """Worst delay, input capacitance and fault current of each candidate at both delay corners"""
     base = checked_subcircuit(cell, netlist, node)
-    copies = {str(k): resize(base, f"{cell.name}_d{k}", node, c.widths) for k, c in enumerate(candidates)}
+    copies = {str(k): resize(cell, base, f"{cell.name}_d{k}", node, c.widths) for k, c in enumerate(candidates)}
     tasks = [(corner, k, part) for corner in DELAY_CORNERS for k, part in enumerate(chunks(copies, DELAY_CHUNK))]
 
     def run_task(task):
@@ -440,10 +559,19 @@ def measure_delays(cell: Cell, netlist: Path, node: str, candidates: list[Candid
             candidates[int(tag)].delays[corner.process] = figures
 
 
-def pick(candidates: list[Candidate], target: float):
+def meets(candidate: Candidate, target: float, hysteresis: float | None = None) -> bool:
+    # Hold the margin to the target and, when a floor is given, the least hysteresis to it
+    if hysteresis is None:
+        return candidate.margin >= target
+    if candidate.hysteresis is None:
+        raise ValueError(f"candidate {candidate.label} has no hysteresis")
+    return candidate.margin >= target and candidate.hysteresis >= hysteresis
+
+
+def pick(candidates: list[Candidate], target: float, hysteresis: float | None = None):
     # Take the least worst delay at ss among those that meet the target,
     # then the least input width, then the largest margin
-    passing = [c for c in candidates if c.margin >= target]
+    passing = [c for c in candidates if meets(c, target, hysteresis)]
     if not passing:
         return None
     return min(passing, key=lambda c: (c.worst("ss"), c.input_width, -c.margin))
@@ -461,7 +589,7 @@ def write_widths(netlist: Path, cell: Cell, node: str, widths: dict[str, float])
         elif keyword == ".ends":
             inside = False
         elif inside and spice.is_mos_line(line):
-            lines[index] = set_width(line, widths[role(spice.parse_device(line), node)])
+            lines[index] = set_width(line, widths[role(cell, spice.parse_device(line), node)])
     netlist.write_text("".join(lines))
 
 
@@ -472,49 +600,78 @@ def report_explore(cell: Cell, netlist: Path, node: str, work: Path, jobs: int,
     for values in grids.values():
         count *= len(values)
     print(f"{cell.name} from {netlist}: {count} candidates over {len(CONDITIONS)} conditions on {jobs} jobs", flush=True)
+    for key in cell.roles:
+        print(f"  {key} grid: {' '.join(f'{width:.2f}' for width in grids[key])} um", flush=True)
     candidates = explore(cell, netlist, node, work, jobs, grids)
 
-    # Keep the candidates that the generators draw
-    drawn = [c for c in candidates if drawable(c.widths)]
-    print(f"{len(candidates) - len(drawn)} candidates left out, with an input device wider than an output finger,"
-          " which the generators do not draw", flush=True)
+    # Keep the candidates that the layout draws
+    drawn = [c for c in candidates if drawable(cell, c.widths)]
+    print(f"{len(candidates) - len(drawn)} candidates left out, {undrawn(cell)}", flush=True)
     if not drawn:
         raise ValueError("no candidate of the grids can be drawn")
 
     # Measure the delays of those that reach the target
-    passing = [c for c in drawn if c.margin >= target]
-    print(f"{len(passing)} candidates reach {target * 1e3:.0f} mV; measuring their delays at "
+    floor = HYSTERESIS_FLOOR if cell.schmitt else None
+    passing = [c for c in drawn if meets(c, target, floor)]
+    goal = f"{target * 1e3:.0f} mV"
+    if cell.schmitt:
+        goal += f" with at least {floor * 1e3:.0f} mV of hysteresis at every condition"
+    print(f"{len(passing)} candidates reach {goal}; measuring their delays at "
           + " and ".join(corner.label for corner in DELAY_CORNERS), flush=True)
     measure_delays(cell, netlist, node, passing, work, jobs, kit_cells)
 
     # Print every candidate, the smallest first
-    print(f"{'input_nmos':>10} {'input_pmos':>10} {'output_nmos':>11} {'output_pmos':>11} {'margin_mv':>10} "
+    hysteresis = f" {'hysteresis_mv':>13}" if cell.schmitt else ""
+    print(f"{' '.join(cell.roles)} {'margin_mv':>10}{hysteresis} "
           f"{'tt_ps':>7} {'ss_ps':>7} {'cin_ff':>7} {'fault_ua':>8}  condition")
-    for candidate in sorted(drawn, key=lambda c: tuple(c.widths[key] for key in ROLES)):
-        widths = candidate.widths
-        line = (f"{widths['input_nmos']:10.2f} {widths['input_pmos']:10.2f} {widths['output_nmos']:11.2f} "
-                f"{widths['output_pmos']:11.2f} {candidate.margin * 1e3:10.1f} ")
+    for candidate in sorted(drawn, key=lambda c: tuple(c.widths[key] for key in cell.roles)):
+        widths = " ".join(f"{candidate.widths[key]:{len(key)}.2f}" for key in cell.roles)
+        line = f"{widths} {candidate.margin * 1e3:10.1f} "
+        if cell.schmitt:
+            line += f"{candidate.hysteresis * 1e3:13.1f} "
         if candidate.delays:
             typical, slow = candidate.delays["tt"], candidate.delays["ss"]
             line += (f"{typical.worst * 1e12:7.1f} {slow.worst * 1e12:7.1f} {typical.capacitance * 1e15:7.2f} "
                      f"{typical.fault_current * 1e6:8.1f}")
         else:
             line += f"{'-':>7} {'-':>7} {'-':>7} {'-':>8}"
-        print(f"{line}  {candidate.condition.label}")
+        where = candidate.condition.label
+        if cell.schmitt:
+            where += f", hysteresis at {candidate.hysteresis_condition.label}"
+        print(f"{line}  {where}")
 
-    # Print the best margin and the pick
+    # Print the best margin, the best hysteresis and the pick
     best = max(drawn, key=lambda c: c.margin)
-    print(f"best margin {best.label} {best.margin * 1e3:.1f} mV at {best.condition.label}")
-    chosen = pick(passing, target)
+    print(f"best margin {best.label} {best.margin * 1e3:.1f} mV {describe(best)}")
+    if cell.schmitt:
+        best = max(drawn, key=lambda c: c.hysteresis)
+        print(f"best hysteresis {best.label} {best.hysteresis * 1e3:.1f} mV at {best.hysteresis_condition.label},"
+              f" margin {best.margin * 1e3:.1f} mV at {best.condition.label}")
+        steady = [c for c in drawn if c.hysteresis >= floor]
+        if steady:
+            best = max(steady, key=lambda c: c.margin)
+            print(f"best margin with {floor * 1e3:.0f} mV of hysteresis {best.label} {best.margin * 1e3:.1f} mV"
+                  f" {describe(best)}")
+        else:
+            print(f"no candidate has {floor * 1e3:.0f} mV of hysteresis at every condition")
+    chosen = pick(passing, target, floor)
     if chosen is None:
-        print(f"no candidate reaches {target * 1e3:.0f} mV")
+        print(f"no candidate reaches {goal}" + (", so nothing is written" if write else ""))
     else:
-        print(f"pick {chosen.label} margin {chosen.margin * 1e3:.1f} mV at {chosen.condition.label}, worst delay "
+        print(f"pick {chosen.label} margin {chosen.margin * 1e3:.1f} mV {describe(chosen)}, worst delay "
               f"{chosen.worst('tt') * 1e12:.1f} ps at tt and {chosen.worst('ss') * 1e12:.1f} ps at ss")
         if write:
             write_widths(netlist, cell, node, chosen.widths)
             print(f"wrote the pick into {netlist}")
     print(f"wall time {time.monotonic() - start:.1f} s")
+
+
+def describe(candidate: Candidate) -> str:
+    # Name the conditions of the least margin and the least hysteresis
+    if candidate.hysteresis is None:
+        return f"at {candidate.condition.label}"
+    return (f"at {candidate.condition.label}, least hysteresis {candidate.hysteresis * 1e3:.1f} mV"
+            f" at {candidate.hysteresis_condition.label}")
 
 
 def report_delay(cell: Cell, subcircuit: spice.Subcircuit, support: str, kit_cells: list[Path], work: Path, jobs: int):
@@ -551,7 +708,7 @@ def main(argv=None):
     parser.add_argument("--kit-netlist", type=Path, action="append", dest="kit_netlists",
                         help="netlist that holds kit cells for the loads and the baseline, first match first"
                              " (default: the kit's CDL)")
-    for key in ROLES:
+    for key in ROLES + FEEDBACK_ROLES:
         parser.add_argument("--" + key.replace("_", "-"), help="widths in um, as 0.30,0.42 or 0.30:1.12:0.02")
     parser.add_argument("--target", type=float, default=140.0, help="margin in mV that a pick must reach (default: 140)")
     parser.add_argument("--write", action="store_true", help="write the pick's widths into the netlist")
@@ -581,10 +738,13 @@ def main(argv=None):
             return 0
 
         # Default each missing grid to the netlist's own width
-        grids = {key: grid(getattr(arguments, key)) for key in ROLES if getattr(arguments, key)}
-        if len(grids) < len(ROLES):
-            own = widths_of(spice.read_subcircuit(netlist, cell.name), node)
-            grids = {key: grids.get(key, [own[key]]) for key in ROLES}
+        grids = {key: grid(getattr(arguments, key)) for key in ROLES + FEEDBACK_ROLES if getattr(arguments, key)}
+        foreign = [key for key in grids if key not in cell.roles]
+        if foreign:
+            raise ValueError(f"{cell.name} has no {' or '.join(foreign)} devices")
+        if len(grids) < len(cell.roles):
+            own = widths_of(cell, spice.read_subcircuit(netlist, cell.name), node)
+            grids = {key: grids.get(key, [own[key]]) for key in cell.roles}
         report_explore(cell, netlist, node, work, arguments.jobs, grids, arguments.target / 1e3, arguments.write,
                        kit_cells)
         return 0

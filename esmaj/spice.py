@@ -176,19 +176,30 @@ def read_subcircuit(path: Path, name: str) -> Subcircuit:
     raise SimulationError(f"no complete subcircuit {name} in {path}")
 
 
-def failure(text: str) -> str | None:
-    # Find the first line that reports a failure
+FAILED_MEASURE = re.compile(r"^\s*(?:meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed\b|error:\s*measure\s+(\w+)\b)",
+                            re.IGNORECASE)
+
+
+def failure(text: str, may_fail=frozenset()) -> str | None:
+    # Find the first line that reports a failure, other than a failed measure that may fail
     for line in text.splitlines():
+        measure = FAILED_MEASURE.match(line)
+        if measure and (measure.group(1) or measure.group(2)).lower() in may_fail:
+            continue
         if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
             return line.strip()
     return None
 
 
-def parse(text: str, names: list[str] | None = None) -> dict[str, float]:
+def parse(text: str, names: list[str] | None = None, may_fail=frozenset()) -> dict[str, float]:
+    """Figures printed as name = value, every one of names, except a measure in may_fail that failed"""
     # Reject any failure line
-    reason = failure(text)
+    may_fail = {name.lower() for name in may_fail}
+    reason = failure(text, may_fail)
     if reason:
         raise SimulationError(f"ngspice reported: {reason}")
+    failed = {(match.group(1) or match.group(2)).lower() for match in map(FAILED_MEASURE.match, text.splitlines())
+              if match}
 
     # Read name = value figures
     figures: dict[str, float] = {}
@@ -217,12 +228,12 @@ def parse(text: str, names: list[str] | None = None) -> dict[str, float]:
         key = name.lower()
         if key in garbled:
             raise SimulationError(f"figure {name} is not a number: {garbled[key]}")
-        if key not in figures:
+        if key not in figures and key not in failed:
             raise SimulationError(f"figure {name} is missing from the ngspice output")
     return figures
 
 
-def run(deck: str, folder: Path, names: list[str] | None = None) -> dict[str, float]:
+def run(deck: str, folder: Path, names: list[str] | None = None, may_fail=frozenset()) -> dict[str, float]:
     # Write the deck with the count limits after its title line
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -249,7 +260,7 @@ def run(deck: str, folder: Path, names: list[str] | None = None) -> dict[str, fl
         reason = failure(output) or " | ".join(lines[-3:])
         raise SimulationError(f"ngspice exited with {result.returncode} in {folder}: {reason}")
     try:
-        return parse(output, names)
+        return parse(output, names, may_fail)
     except SimulationError as error:
         raise SimulationError(f"{error} (in {folder})") from None
 

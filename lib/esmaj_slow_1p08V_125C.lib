@@ -1,4 +1,4 @@
-/* Written by python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_cel2_1
+/* Written by python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_atmrst_1 esmaj_cel2_1
    Do not edit; rebuild it with the same command. Delays, slews, energies, capacitances and
    leakage come from ngspice runs of the netlists that signoff extract writes, with the kit's
    ss models at 1.08 V and 125 C, and the kit's thresholds and index values.
@@ -378,6 +378,333 @@ library (esmaj_slow_1p08V_125C) {
       rise_capacitance_range (0.0021909, 0.0021909);
       fall_capacitance : 0.00219121;
       fall_capacitance_range (0.00219121, 0.00219121);
+    }
+  }
+  cell (esmaj_atmrst_1) {
+    area : 19.9584;
+    cell_leakage_power : 7.62623e+07;
+    leakage_power () {
+      value : 979.658;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 1.0164e+08;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 1.0164e+08;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 1.01725e+08;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 1.0164e+08;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 1.01725e+08;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 1.01725e+08;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 1278.8;
+      when : "A&B&C";
+    }
+    pin (X) {
+      direction : "output";
+      function : "(A&B) | (A&C) | (B&C)";
+      max_capacitance : 0.3;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.17893, 0.496306, 0.713812, 1.07288, 1.67311, 2.67264, 4.33812", \
+            "0.201379, 0.52093, 0.738945, 1.09842, 1.69902, 2.69883, 4.36448", \
+            "0.230457, 0.550394, 0.768711, 1.12845, 1.72929, 2.72929, 4.39505", \
+            "0.29134, 0.612093, 0.830718, 1.1908, 1.792, 2.79232, 4.45831", \
+            "0.393957, 0.735741, 0.955131, 1.3159, 1.91781, 2.91877, 4.58524", \
+            "0.553005, 0.980359, 1.20557, 1.56914, 2.17329, 3.17605, 4.84386", \
+            "0.794103, 1.39657, 1.6748, 2.07137, 2.68405, 3.6931, 5.36542" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0864032, 0.473037, 0.74275, 1.18887, 1.93587, 3.18088, 5.2559", \
+            "0.0865203, 0.473034, 0.742738, 1.18886, 1.93586, 3.18087, 5.25589", \
+            "0.0868973, 0.473031, 0.74276, 1.18886, 1.93585, 3.18087, 5.25589", \
+            "0.0925413, 0.473054, 0.742764, 1.18886, 1.93585, 3.18086, 5.25588", \
+            "0.119932, 0.474676, 0.742768, 1.18885, 1.93584, 3.18085, 5.25587", \
+            "0.16584, 0.512247, 0.758883, 1.19024, 1.93585, 3.18084, 5.25586", \
+            "0.22878, 0.632136, 0.863795, 1.25222, 1.95241, 3.18084, 5.25586" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.206123, 0.514133, 0.723687, 1.06927, 1.64702, 2.60931, 4.21269", \
+            "0.227517, 0.539125, 0.749354, 1.09546, 1.6736, 2.63614, 4.23967", \
+            "0.25697, 0.570061, 0.78075, 1.12724, 1.70564, 2.66834, 4.27196", \
+            "0.326101, 0.640587, 0.851808, 1.1988, 1.77761, 2.74058, 4.34435", \
+            "0.461231, 0.790049, 1.00245, 1.35051, 1.93022, 2.89385, 4.49804", \
+            "0.695391, 1.09283, 1.30985, 1.66159, 2.24417, 3.20988, 4.81549", \
+            "1.10041, 1.64866, 1.90842, 2.27974, 2.87248, 3.84554, 5.45613" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0825602, 0.424751, 0.663332, 1.0579, 1.71854, 2.81961, 4.65473", \
+            "0.082695, 0.424749, 0.663331, 1.05789, 1.71854, 2.81961, 4.65473", \
+            "0.0828267, 0.424748, 0.663311, 1.05787, 1.71852, 2.8196, 4.65472", \
+            "0.0843686, 0.424735, 0.663301, 1.05786, 1.7185, 2.81958, 4.6547", \
+            "0.102905, 0.424892, 0.663295, 1.05785, 1.71849, 2.81956, 4.65468", \
+            "0.135853, 0.44395, 0.667674, 1.05784, 1.71846, 2.81954, 4.65466", \
+            "0.180275, 0.532554, 0.733797, 1.08603, 1.72, 2.81952, 4.65464" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00633786, 0.00855497, 0.00993087, 0.0121579, 0.0158223, 0.0218718, 0.0319112", \
+            "0.00467266, 0.00704275, 0.00844712, 0.0106989, 0.0143823, 0.0204425, 0.0305076", \
+            "0.00381312, 0.00623021, 0.00765327, 0.00991643, 0.0136135, 0.0196951, 0.0297635", \
+            "0.00293532, 0.00548477, 0.00693555, 0.0092284, 0.0129492, 0.0190524, 0.0291285", \
+            "0.00192209, 0.00501457, 0.00655687, 0.00891766, 0.0126996, 0.0188457, 0.0289692", \
+            "0.000327871, 0.00464846, 0.00653618, 0.00918348, 0.013163, 0.0194702, 0.0296996", \
+            "-0.00318186, 0.00334054, 0.00599559, 0.00945469, 0.0141867, 0.0210328, 0.0316364" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0107935, 0.0149496, 0.0176192, 0.0220178, 0.0292818, 0.0413155, 0.0614229", \
+            "0.0091101, 0.0135524, 0.0162892, 0.0206971, 0.0279848, 0.040052, 0.0601571", \
+            "0.00821506, 0.0127852, 0.0155579, 0.0199933, 0.0272934, 0.0393635, 0.059491", \
+            "0.0075631, 0.0122833, 0.0150921, 0.0195545, 0.026861, 0.0389671, 0.0591034", \
+            "0.00714712, 0.0125524, 0.0154752, 0.0200175, 0.0274, 0.0395328, 0.0596837", \
+            "0.00657675, 0.0137211, 0.017088, 0.0219558, 0.0295592, 0.0418551, 0.0621137", \
+            "0.00480686, 0.0149977, 0.0194803, 0.0254134, 0.0338776, 0.0467805, 0.0674593" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.178936, 0.496311, 0.713817, 1.07288, 1.67311, 2.67264, 4.33813", \
+            "0.201384, 0.520935, 0.73895, 1.09843, 1.69903, 2.69884, 4.36449", \
+            "0.230463, 0.5504, 0.768717, 1.12846, 1.7293, 2.72929, 4.39506", \
+            "0.291346, 0.612099, 0.830724, 1.1908, 1.79201, 2.79232, 4.45831", \
+            "0.39396, 0.735746, 0.955135, 1.31591, 1.91781, 2.91877, 4.58524", \
+            "0.553005, 0.98036, 1.20557, 1.56914, 2.17329, 3.17605, 4.84387", \
+            "0.794086, 1.39654, 1.67479, 2.07136, 2.68405, 3.6931, 5.36543" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0864032, 0.473037, 0.74275, 1.18887, 1.93587, 3.18088, 5.2559", \
+            "0.0865206, 0.473034, 0.742738, 1.18886, 1.93586, 3.18087, 5.25589", \
+            "0.086897, 0.473031, 0.74276, 1.18886, 1.93585, 3.18087, 5.25589", \
+            "0.0925409, 0.473054, 0.742764, 1.18886, 1.93585, 3.18086, 5.25588", \
+            "0.119932, 0.474676, 0.742768, 1.18885, 1.93584, 3.18085, 5.25587", \
+            "0.165843, 0.512249, 0.758884, 1.19024, 1.93585, 3.18084, 5.25586", \
+            "0.228789, 0.632152, 0.863803, 1.25222, 1.95241, 3.18084, 5.25586" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.206126, 0.514136, 0.723689, 1.06927, 1.64702, 2.60931, 4.21269", \
+            "0.227522, 0.539131, 0.74936, 1.09547, 1.67361, 2.63614, 4.23967", \
+            "0.256976, 0.570067, 0.780755, 1.12724, 1.70565, 2.66835, 4.27197", \
+            "0.326107, 0.640593, 0.851814, 1.1988, 1.77762, 2.74059, 4.34436", \
+            "0.461236, 0.790054, 1.00246, 1.35051, 1.93023, 2.89386, 4.49804", \
+            "0.695375, 1.09285, 1.30982, 1.66155, 2.24413, 3.20985, 4.81545", \
+            "1.1004, 1.64867, 1.90843, 2.27975, 2.87249, 3.84555, 5.45614" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.08256, 0.424751, 0.663332, 1.0579, 1.71854, 2.81961, 4.65473", \
+            "0.0826952, 0.424749, 0.663331, 1.05789, 1.71854, 2.81961, 4.65473", \
+            "0.0828264, 0.424748, 0.663311, 1.05787, 1.71852, 2.8196, 4.65472", \
+            "0.0843684, 0.424735, 0.663301, 1.05786, 1.7185, 2.81958, 4.6547", \
+            "0.102906, 0.424892, 0.663295, 1.05785, 1.71849, 2.81956, 4.65468", \
+            "0.135864, 0.443976, 0.667677, 1.05784, 1.71846, 2.81954, 4.65466", \
+            "0.180279, 0.532555, 0.733801, 1.08604, 1.72, 2.81952, 4.65464" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00635217, 0.00856897, 0.00994488, 0.012172, 0.015832, 0.0218815, 0.031921", \
+            "0.00468772, 0.00705782, 0.00846111, 0.0107129, 0.014392, 0.0204631, 0.0305174", \
+            "0.00382709, 0.00624418, 0.00766834, 0.00993043, 0.013634, 0.0197157, 0.0297733", \
+            "0.00294926, 0.0054998, 0.0069506, 0.00923806, 0.0129697, 0.0190622, 0.0291491", \
+            "0.00193706, 0.00502862, 0.00657297, 0.0089273, 0.0127201, 0.0188663, 0.0289791", \
+            "0.000342752, 0.00466446, 0.00655112, 0.00919307, 0.0131835, 0.01948, 0.0297204", \
+            "-0.00316824, 0.00336286, 0.0060158, 0.00947498, 0.0141963, 0.0210427, 0.0316574" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0107787, 0.0149349, 0.017624, 0.0220021, 0.0292596, 0.0413042, 0.0614117", \
+            "0.00909106, 0.0135377, 0.0162723, 0.0206825, 0.0279735, 0.0400407, 0.0601567", \
+            "0.00819924, 0.0127683, 0.015541, 0.0199776, 0.0272604, 0.0393521, 0.0594798", \
+            "0.00754833, 0.0122675, 0.0150752, 0.0195398, 0.0268603, 0.0389557, 0.0590813", \
+            "0.00713228, 0.0125355, 0.0154582, 0.0200027, 0.0273669, 0.0395214, 0.0596723", \
+            "0.00656178, 0.013703, 0.0170806, 0.0219441, 0.0295368, 0.0418544, 0.0621023", \
+            "0.00478838, 0.0149718, 0.0194684, 0.0254015, 0.0338549, 0.0467687, 0.0674369" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.180612, 0.497889, 0.715348, 1.07438, 1.6746, 2.67413, 4.33961", \
+            "0.202956, 0.522476, 0.74047, 1.09993, 1.70052, 2.70032, 4.36598", \
+            "0.232102, 0.552017, 0.770317, 1.13004, 1.73087, 2.73087, 4.39664", \
+            "0.293122, 0.613867, 0.832485, 1.19255, 1.79375, 2.79406, 4.46005", \
+            "0.395901, 0.73764, 0.957028, 1.3178, 1.91969, 2.92065, 4.58712", \
+            "0.55515, 0.982336, 1.20754, 1.57111, 2.17526, 3.17801, 4.84582", \
+            "0.796456, 1.39863, 1.67682, 2.07339, 2.68606, 3.69511, 5.36742" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0863705, 0.473015, 0.742727, 1.18886, 1.93586, 3.18088, 5.25589", \
+            "0.086596, 0.473017, 0.742723, 1.18885, 1.93586, 3.18086, 5.25588", \
+            "0.0868256, 0.473041, 0.742762, 1.18886, 1.93585, 3.18087, 5.25589", \
+            "0.092387, 0.473056, 0.742757, 1.18886, 1.93585, 3.18086, 5.25588", \
+            "0.119886, 0.474664, 0.742775, 1.18886, 1.93584, 3.18085, 5.25587", \
+            "0.16571, 0.512221, 0.758895, 1.19024, 1.93585, 3.18085, 5.25586", \
+            "0.228718, 0.632013, 0.863743, 1.25221, 1.95243, 3.18085, 5.25585" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.207753, 0.515645, 0.725169, 1.07073, 1.64848, 2.61076, 4.21415", \
+            "0.229149, 0.540691, 0.7509, 1.097, 1.67513, 2.63767, 4.2412", \
+            "0.258648, 0.571707, 0.782382, 1.12886, 1.70726, 2.66997, 4.27359", \
+            "0.327953, 0.642426, 0.853639, 1.20062, 1.77944, 2.74241, 4.34618", \
+            "0.463134, 0.792033, 1.00444, 1.35249, 1.93221, 2.89584, 4.50003", \
+            "0.697359, 1.09486, 1.31185, 1.6636, 2.24619, 3.21191, 4.81752", \
+            "1.10245, 1.65066, 1.91046, 2.28182, 2.87458, 3.84765, 5.45824" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0824821, 0.424758, 0.663338, 1.0579, 1.71854, 2.81961, 4.65473", \
+            "0.0827345, 0.424757, 0.663335, 1.05789, 1.71854, 2.81961, 4.65473", \
+            "0.0827459, 0.424735, 0.663316, 1.05788, 1.71852, 2.8196, 4.65472", \
+            "0.0843066, 0.424729, 0.663308, 1.05786, 1.71851, 2.81958, 4.6547", \
+            "0.102832, 0.424887, 0.6633, 1.05784, 1.71849, 2.81956, 4.65468", \
+            "0.135801, 0.443992, 0.667725, 1.05783, 1.71847, 2.81954, 4.65466", \
+            "0.180178, 0.532608, 0.733884, 1.0861, 1.72002, 2.81952, 4.65464" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00623218, 0.00843401, 0.00980203, 0.012019, 0.0156651, 0.0216878, 0.0317113", \
+            "0.00454417, 0.00690349, 0.00830201, 0.0105479, 0.0142196, 0.0202639, 0.0302807", \
+            "0.00367413, 0.00608298, 0.00749918, 0.00975446, 0.0134452, 0.0195002, 0.0295313", \
+            "0.00278558, 0.00532727, 0.00677226, 0.00905836, 0.012759, 0.0188465, 0.0288855", \
+            "0.00176626, 0.0048442, 0.00638162, 0.00873585, 0.0124977, 0.0186284, 0.0287155", \
+            "0.000159828, 0.00446291, 0.00634462, 0.00897782, 0.0129485, 0.0192301, 0.029435", \
+            "-0.00337029, 0.00313362, 0.00578051, 0.009234, 0.0139362, 0.020758, 0.0313391" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0109553, 0.0150831, 0.0177979, 0.0221718, 0.0294416, 0.0415189, 0.0616122", \
+            "0.00925472, 0.0136956, 0.0164416, 0.0208425, 0.0281323, 0.040221, 0.0603542", \
+            "0.00835904, 0.0129262, 0.0157048, 0.0201437, 0.0274393, 0.0395412, 0.0596745", \
+            "0.00770375, 0.0124243, 0.0152345, 0.0196991, 0.0270253, 0.0391408, 0.0592812", \
+            "0.00728714, 0.01269, 0.0156267, 0.0201654, 0.0275583, 0.0397094, 0.0598826", \
+            "0.00672176, 0.0138669, 0.0172396, 0.0221095, 0.029727, 0.0420376, 0.0623118", \
+            "0.00495749, 0.015151, 0.0196447, 0.0255895, 0.0340537, 0.0469747, 0.0676667" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00228727;
+      rise_capacitance : 0.00228725;
+      rise_capacitance_range (0.00228725, 0.00228725);
+      fall_capacitance : 0.00228729;
+      fall_capacitance_range (0.00228729, 0.00228729);
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00244032;
+      rise_capacitance : 0.0024403;
+      rise_capacitance_range (0.0024403, 0.0024403);
+      fall_capacitance : 0.00244034;
+      fall_capacitance_range (0.00244034, 0.00244034);
+    }
+    pin (C) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00261843;
+      rise_capacitance : 0.00261865;
+      rise_capacitance_range (0.00261865, 0.00261865);
+      fall_capacitance : 0.0026182;
+      fall_capacitance_range (0.0026182, 0.0026182);
     }
   }
   cell (esmaj_cel2_1) {

@@ -1,4 +1,4 @@
-/* Written by python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_cel2_1
+/* Written by python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_atmrst_1 esmaj_cel2_1
    Do not edit; rebuild it with the same command. Delays, slews, energies, capacitances and
    leakage come from ngspice runs of the netlists that signoff extract writes, with the kit's
    tt models at 1.2 V and 25 C, and the kit's thresholds and index values.
@@ -378,6 +378,333 @@ library (esmaj_typ_1p20V_25C) {
       rise_capacitance_range (0.00222317, 0.00222317);
       fall_capacitance : 0.00222518;
       fall_capacitance_range (0.00222518, 0.00222518);
+    }
+  }
+  cell (esmaj_atmrst_1) {
+    area : 19.9584;
+    cell_leakage_power : 1.5283e+08;
+    leakage_power () {
+      value : 186.476;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 2.10322e+08;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 2.10322e+08;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 1.97225e+08;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 2.10322e+08;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 1.97225e+08;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 1.97225e+08;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 244.091;
+      when : "A&B&C";
+    }
+    pin (X) {
+      direction : "output";
+      function : "(A&B) | (A&C) | (B&C)";
+      max_capacitance : 0.3;
+      min_capacitance : 0.001;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.104466, 0.295243, 0.425712, 0.641269, 1.00202, 1.6031, 2.6048", \
+            "0.127035, 0.319122, 0.450105, 0.666007, 1.02697, 1.62819, 2.62995", \
+            "0.151035, 0.343821, 0.475035, 0.691156, 1.0523, 1.65363, 2.65546", \
+            "0.187386, 0.391767, 0.523472, 0.740055, 1.10157, 1.70318, 2.70519", \
+            "0.235222, 0.485035, 0.620165, 0.838357, 1.20115, 1.80368, 2.80631", \
+            "0.292382, 0.6327, 0.796069, 1.03246, 1.40008, 2.00602, 3.01098", \
+            "0.352069, 0.837668, 1.05519, 1.35287, 1.77647, 2.40258, 3.41607" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0517252, 0.286576, 0.450468, 0.721605, 1.17565, 1.93238, 3.19369", \
+            "0.0521419, 0.286611, 0.450528, 0.721645, 1.17568, 1.93243, 3.19372", \
+            "0.0557499, 0.286624, 0.450537, 0.721648, 1.17568, 1.93244, 3.19373", \
+            "0.0699786, 0.28776, 0.45056, 0.721666, 1.17569, 1.93244, 3.19373", \
+            "0.094066, 0.308398, 0.459782, 0.722653, 1.1757, 1.93245, 3.19374", \
+            "0.125916, 0.372581, 0.516525, 0.75678, 1.18533, 1.93247, 3.19375", \
+            "0.163962, 0.477587, 0.63921, 0.884387, 1.27851, 1.97293, 3.19642" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.14303, 0.357718, 0.50231, 0.740872, 1.13988, 1.8045, 2.91184", \
+            "0.168443, 0.38596, 0.531341, 0.77047, 1.16985, 1.83471, 2.94219", \
+            "0.203267, 0.421248, 0.567063, 0.806566, 1.20621, 1.87123, 2.97881", \
+            "0.278484, 0.499005, 0.64538, 0.885435, 1.28555, 1.95088, 3.05865", \
+            "0.41659, 0.660295, 0.808295, 1.04972, 1.45094, 2.11711, 3.22544", \
+            "0.662226, 0.97729, 1.1346, 1.38104, 1.78595, 2.45475, 3.56489", \
+            "1.10571, 1.54345, 1.74657, 2.02931, 2.44847, 3.12675, 4.24324" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0550751, 0.282505, 0.441021, 0.703081, 1.14187, 1.87319, 3.09204", \
+            "0.0552338, 0.282535, 0.44099, 0.703066, 1.14187, 1.87319, 3.09205", \
+            "0.055526, 0.282539, 0.44097, 0.703059, 1.14187, 1.87318, 3.09205", \
+            "0.0601699, 0.282512, 0.44097, 0.703047, 1.14186, 1.87317, 3.09204", \
+            "0.0759792, 0.28407, 0.440994, 0.703043, 1.14183, 1.87316, 3.09203", \
+            "0.09769, 0.311948, 0.453233, 0.703928, 1.14183, 1.87315, 3.09202", \
+            "0.123762, 0.383212, 0.525644, 0.749315, 1.15339, 1.87314, 3.09201" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00628683, 0.00653202, 0.00649794, 0.00641007, 0.00623229, 0.00591457, 0.00535903", \
+            "0.00366652, 0.00410667, 0.00412461, 0.00408046, 0.00392344, 0.00362497, 0.00307664", \
+            "0.00256909, 0.00316865, 0.00322135, 0.00319766, 0.00307722, 0.00278992, 0.00225922", \
+            "0.00121888, 0.00225623, 0.00241482, 0.00248113, 0.0024194, 0.00218613, 0.0016582", \
+            "-0.00072682, 0.00107311, 0.00157665, 0.00194249, 0.00211821, 0.00201801, 0.00161147", \
+            "-0.00424379, -0.0012691, -0.000275624, 0.000789049, 0.00172666, 0.00219089, 0.00217864", \
+            "-0.0112403, -0.00678082, -0.0050509, -0.00305436, -0.000850927, 0.00129648, 0.00264915" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0154135, 0.0248798, 0.0310731, 0.0411837, 0.059018, 0.0877235, 0.133082", \
+            "0.0131346, 0.0232412, 0.0295684, 0.039855, 0.0570281, 0.0854968, 0.132878", \
+            "0.0127415, 0.0229489, 0.0293458, 0.0396931, 0.0568698, 0.0853731, 0.132748", \
+            "0.013433, 0.0240425, 0.0305303, 0.040991, 0.0582275, 0.0867549, 0.134173", \
+            "0.0151349, 0.0276367, 0.0344269, 0.0451365, 0.0625527, 0.0912387, 0.138759", \
+            "0.0176532, 0.0344628, 0.0424116, 0.054041, 0.0721449, 0.101303, 0.149125", \
+            "0.0206763, 0.0441709, 0.0548412, 0.0693639, 0.0898547, 0.12068, 0.169637" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.104528, 0.295344, 0.425973, 0.6419, 1.00308, 1.60436, 2.60599", \
+            "0.127072, 0.319173, 0.450252, 0.666453, 1.02783, 1.62928, 2.63102", \
+            "0.151049, 0.343838, 0.475119, 0.691484, 1.05301, 1.6546, 2.65644", \
+            "0.187365, 0.391734, 0.52347, 0.740217, 1.10206, 1.70395, 2.70603", \
+            "0.235189, 0.484956, 0.62009, 0.838351, 1.20136, 1.80417, 2.80693", \
+            "0.292373, 0.632616, 0.795978, 1.03238, 1.40008, 2.0062, 3.01134", \
+            "0.352074, 0.837658, 1.05515, 1.35282, 1.77642, 2.40258, 3.4162" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0517333, 0.286575, 0.450472, 0.721602, 1.17565, 1.93238, 3.19369", \
+            "0.0521421, 0.286611, 0.450527, 0.721643, 1.17568, 1.93243, 3.19372", \
+            "0.0557563, 0.286624, 0.450536, 0.721645, 1.17568, 1.93244, 3.19372", \
+            "0.0699937, 0.287763, 0.45056, 0.721665, 1.17569, 1.93244, 3.19373", \
+            "0.0940838, 0.308419, 0.459793, 0.722654, 1.1757, 1.93245, 3.19374", \
+            "0.125921, 0.372621, 0.516561, 0.7568, 1.18533, 1.93247, 3.19375", \
+            "0.163961, 0.477598, 0.639227, 0.884409, 1.27852, 1.97293, 3.19642" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.143212, 0.35795, 0.502726, 0.741512, 1.14062, 1.80518, 2.91237", \
+            "0.168542, 0.386088, 0.531608, 0.77095, 1.17047, 1.83531, 2.94268", \
+            "0.203268, 0.421302, 0.567225, 0.806924, 1.20673, 1.87178, 2.97927", \
+            "0.278414, 0.498982, 0.645425, 0.885637, 1.28592, 1.95133, 3.05905", \
+            "0.416532, 0.660234, 0.808263, 1.04977, 1.45114, 2.11741, 3.22576", \
+            "0.66221, 0.97718, 1.13458, 1.381, 1.78599, 2.45489, 3.5651", \
+            "1.10564, 1.54345, 1.74655, 2.0293, 2.44847, 3.12678, 4.24332" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0550705, 0.282508, 0.441021, 0.703079, 1.14187, 1.87319, 3.09204", \
+            "0.0552592, 0.282537, 0.440986, 0.703067, 1.14187, 1.87318, 3.09205", \
+            "0.0555362, 0.28254, 0.440971, 0.70306, 1.14187, 1.87318, 3.09205", \
+            "0.0602452, 0.282512, 0.44097, 0.703047, 1.14186, 1.87317, 3.09204", \
+            "0.0759906, 0.284075, 0.440994, 0.703042, 1.14183, 1.87316, 3.09203", \
+            "0.0976951, 0.311983, 0.453265, 0.703912, 1.14183, 1.87315, 3.09202", \
+            "0.123774, 0.383213, 0.525647, 0.749326, 1.1534, 1.87314, 3.09201" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00633364, 0.0065828, 0.00655736, 0.00650282, 0.00635357, 0.00603218, 0.00543773", \
+            "0.00367655, 0.00411653, 0.00414341, 0.00411327, 0.00399671, 0.00368169, 0.0030936", \
+            "0.00256233, 0.00316258, 0.00322289, 0.00321765, 0.00311363, 0.00283317, 0.00226209", \
+            "0.00119105, 0.00223125, 0.00239448, 0.00247457, 0.00242926, 0.00218986, 0.00163258", \
+            "-0.000774559, 0.00102651, 0.00153407, 0.00190468, 0.00207273, 0.00197708, 0.00155177", \
+            "-0.0043237, -0.00133707, -0.000339868, 0.000721446, 0.00165022, 0.00210519, 0.00206046", \
+            "-0.0113834, -0.00688698, -0.00514024, -0.00313425, -0.000981843, 0.00113993, 0.00245826" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0153618, 0.0251021, 0.0313884, 0.0416834, 0.0588621, 0.087334, 0.134784", \
+            "0.0131404, 0.0233066, 0.0297123, 0.0401077, 0.0573127, 0.0858303, 0.13332", \
+            "0.0127521, 0.0230282, 0.0294943, 0.0399292, 0.0571851, 0.0857269, 0.133211", \
+            "0.013461, 0.0241501, 0.0307178, 0.0412443, 0.0585502, 0.0871338, 0.134653", \
+            "0.0152396, 0.0278209, 0.0347085, 0.0454869, 0.0629526, 0.0916898, 0.139287", \
+            "0.0178858, 0.0347945, 0.0429077, 0.0546126, 0.0727084, 0.101877, 0.149762", \
+            "0.021121, 0.0448409, 0.0557406, 0.0703244, 0.090766, 0.121526, 0.170493" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.105534, 0.296317, 0.426946, 0.642847, 1.004, 1.60528, 2.6069", \
+            "0.128106, 0.320197, 0.451267, 0.667463, 1.02883, 1.63028, 2.63202", \
+            "0.152175, 0.344963, 0.476242, 0.692604, 1.05412, 1.65571, 2.65755", \
+            "0.188566, 0.392944, 0.52468, 0.741427, 1.10326, 1.70515, 2.70723", \
+            "0.236462, 0.486198, 0.621348, 0.839608, 1.20262, 1.80542, 2.80818", \
+            "0.293685, 0.63386, 0.797225, 1.03365, 1.40135, 2.00747, 3.01261", \
+            "0.353441, 0.838947, 1.05641, 1.35407, 1.77768, 2.40386, 3.41748" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.051837, 0.286563, 0.450483, 0.721599, 1.17566, 1.93242, 3.1937", \
+            "0.0519869, 0.286599, 0.450518, 0.721635, 1.17568, 1.93243, 3.19372", \
+            "0.0556538, 0.286609, 0.450527, 0.721635, 1.17568, 1.93244, 3.19373", \
+            "0.0701535, 0.287752, 0.450555, 0.721656, 1.17569, 1.93245, 3.19373", \
+            "0.0939892, 0.308472, 0.459832, 0.72266, 1.17571, 1.93246, 3.19374", \
+            "0.125905, 0.372568, 0.516567, 0.75684, 1.18535, 1.93247, 3.19375", \
+            "0.163953, 0.477551, 0.639194, 0.884403, 1.27856, 1.97296, 3.19642" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.144223, 0.358899, 0.503654, 0.742422, 1.14152, 1.80607, 2.91326", \
+            "0.16953, 0.387076, 0.532586, 0.771921, 1.17144, 1.83628, 2.94365", \
+            "0.204383, 0.422415, 0.568332, 0.808024, 1.20783, 1.87287, 2.98037", \
+            "0.279614, 0.500215, 0.646659, 0.886869, 1.28714, 1.95256, 3.06029", \
+            "0.417723, 0.661524, 0.809562, 1.05108, 1.45244, 2.11872, 3.22707", \
+            "0.663412, 0.978523, 1.13588, 1.38232, 1.78733, 2.45624, 3.56645", \
+            "1.10693, 1.54468, 1.74781, 2.0306, 2.44981, 3.12814, 4.24469" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.055187, 0.282518, 0.441019, 0.703074, 1.14186, 1.87319, 3.09204", \
+            "0.0553626, 0.282548, 0.440978, 0.703067, 1.14187, 1.87319, 3.09205", \
+            "0.0556309, 0.282547, 0.440984, 0.703066, 1.14187, 1.87318, 3.09205", \
+            "0.0601657, 0.28253, 0.440959, 0.703051, 1.14185, 1.87317, 3.09204", \
+            "0.0761046, 0.28407, 0.441005, 0.703038, 1.14183, 1.87315, 3.09203", \
+            "0.0976707, 0.312015, 0.453312, 0.703932, 1.14182, 1.87314, 3.09201", \
+            "0.123805, 0.383265, 0.525711, 0.749399, 1.15343, 1.87314, 3.092" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "C";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0061861, 0.00642493, 0.0063969, 0.00633886, 0.00617958, 0.00583315, 0.00520479", \
+            "0.00349429, 0.00392979, 0.00395174, 0.00392103, 0.00378157, 0.00347635, 0.00285252", \
+            "0.00237078, 0.00296573, 0.00302196, 0.00302052, 0.0029049, 0.00259716, 0.00200055", \
+            "0.000995823, 0.00202807, 0.00218633, 0.00225737, 0.00221112, 0.00195425, 0.00139183", \
+            "-0.000977529, 0.000812857, 0.00131793, 0.00168506, 0.00183743, 0.00174396, 0.00127027", \
+            "-0.0045358, -0.00156462, -0.000564191, 0.000486134, 0.00139371, 0.00186614, 0.00178252", \
+            "-0.0116161, -0.00713902, -0.00539844, -0.00342279, -0.00125553, 0.000853614, 0.00212801" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0156059, 0.0252818, 0.031601, 0.041886, 0.0590669, 0.0875594, 0.135023", \
+            "0.013326, 0.0235052, 0.0299052, 0.0402976, 0.0575046, 0.0860416, 0.133543", \
+            "0.0129461, 0.0232244, 0.0296916, 0.0401429, 0.0573649, 0.0859491, 0.133444", \
+            "0.0136545, 0.02435, 0.0309209, 0.0414458, 0.0587401, 0.0873645, 0.134892", \
+            "0.0154351, 0.028026, 0.0349302, 0.0457082, 0.0631841, 0.0919344, 0.139556", \
+            "0.0180881, 0.0350153, 0.0431326, 0.054836, 0.0729498, 0.1021, 0.150009", \
+            "0.0213409, 0.0450725, 0.0559853, 0.0705989, 0.0910149, 0.121789, 0.170778" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00234358;
+      rise_capacitance : 0.00234214;
+      rise_capacitance_range (0.00234214, 0.00234214);
+      fall_capacitance : 0.00234503;
+      fall_capacitance_range (0.002345, 0.00234503);
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0024966;
+      rise_capacitance : 0.00249516;
+      rise_capacitance_range (0.00249516, 0.00249516);
+      fall_capacitance : 0.00249803;
+      fall_capacitance_range (0.00249803, 0.00249803);
+    }
+    pin (C) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00266796;
+      rise_capacitance : 0.0026661;
+      rise_capacitance_range (0.0026661, 0.0026661);
+      fall_capacitance : 0.00266982;
+      fall_capacitance_range (0.00266982, 0.00266982);
     }
   }
   cell (esmaj_cel2_1) {

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 TYPICAL = char.CORNERS["typ_1p20V_25C"]
 LIBS = {name: ROOT / "lib" / f"esmaj_{name}.lib" for name in char.CORNERS}
-CELLS = ["esmaj_atmr_1", "esmaj_cel2_1"]
+CELLS = ["esmaj_atmr_1", "esmaj_atmrst_1", "esmaj_cel2_1"]
 SMALL = char.Grid((20e-12, 200e-12), (1e-15, 50e-15))
 
 
@@ -218,7 +218,7 @@ GARBLED_OUTPUTS = [
     ("no figures", ""),
     ("a missing figure", "dr_0 = 1e-10\n"),
     ("a figure that is no number", "dr_0 = abc\n"),
-    ("a failed measure", "meas tran dr_0 failed!\n"),
+    ("a failed measure that may not fail", "meas tran er_0 failed!\n"),
     ("an ngspice error", "Error: no such vector v(out)\n"),
 ]
 
@@ -226,22 +226,26 @@ GARBLED_OUTPUTS = [
 @pytest.mark.parametrize("name, text", GARBLED_OUTPUTS, ids=[case[0] for case in GARBLED_OUTPUTS])
 def test_missing_or_garbled_ngspice_output_fails(monkeypatch, tmp_path, name, text):
     voter, arc, _ = voter_transient()
-    monkeypatch.setattr(spice, "run", lambda deck, folder, names: spice.parse(text, names))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, names, may_fail: spice.parse(text, names, may_fail))
     print(f"ngspice output with {name}", flush=True)
     with pytest.raises(char.CharError):
         char.run_transients(voter, TYPICAL, "", arc, [(arc.rise_sides[0], arc.fall_sides[0], 0, 0, (1e-9, 1e-9))],
                             SMALL, tmp_path)
 
 
+def attempt(voter, arc, stops, deck):
+    # Note one attempt's transient length and plan the transient that it ran
+    stops.append(float(re.search(r"^tran 1p (\S+)", deck, re.MULTILINE).group(1)))
+    return char.plan(voter, arc, arc.rise_sides[0], arc.fall_sides[0], SMALL, 1.2, 20e-12, 1e-15,
+                     (1e-9 * 2 ** (len(stops) - 1),) * 2)
+
+
 def test_unsettled_output_doubles_the_window_then_fails(monkeypatch, tmp_path):
     voter, arc, _ = voter_transient()
     stops = []
 
-    def stuck(deck, folder, names):
-        stops.append(float(re.search(r"^tran 1p (\S+)", deck, re.MULTILINE).group(1)))
-        transient = char.plan(voter, arc, arc.rise_sides[0], arc.fall_sides[0], SMALL, 1.2, 20e-12, 1e-15,
-                              (1e-9 * 2 ** (len(stops) - 1),) * 2)
-        return figures_for(transient, 1.2, er_0=0.6)
+    def stuck(deck, folder, names, may_fail):
+        return figures_for(attempt(voter, arc, stops, deck), 1.2, er_0=0.6)
 
     monkeypatch.setattr(spice, "run", stuck)
     with pytest.raises(char.CharError, match="had not settled"):
@@ -249,6 +253,41 @@ def test_unsettled_output_doubles_the_window_then_fails(monkeypatch, tmp_path):
                             SMALL, tmp_path)
     print(f"transient lengths: {stops}", flush=True)
     assert len(stops) == char.RETRIES + 1
+    assert all(later > 1.9 * earlier for earlier, later in zip(stops, stops[1:]))
+
+
+def failed_delay_output(transient, settled):
+    # ngspice's text for a point whose rising delay measure failed
+    figures = figures_for(transient, 1.2, **({} if settled else {"er_0": 0.6}))
+    lines = [f"{name} = {value:.6e}" for name, value in figures.items() if name != "dr_0"]
+    return "meas tran dr_0 trig v(in_a) val=0.6 rise=1 targ v(out) val=0.6 rise=1 failed!\n" + "\n".join(lines) + "\n"
+
+
+def test_failed_delay_of_a_settled_output_fails(monkeypatch, tmp_path):
+    voter, arc, transient = voter_transient()
+    text = failed_delay_output(transient, True)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, names, may_fail: spice.parse(text, names, may_fail))
+    print("a delay measure that failed although the output settled must fail the cell", flush=True)
+    with pytest.raises(char.CharError, match="settled, but its delay could not be measured"):
+        char.run_transients(voter, TYPICAL, "", arc, [(arc.rise_sides[0], arc.fall_sides[0], 0, 0, (1e-9, 1e-9))],
+                            SMALL, tmp_path)
+
+
+def test_failed_delay_of_an_unsettled_output_doubles_the_window(monkeypatch, tmp_path):
+    voter, arc, _ = voter_transient()
+    stops = []
+
+    def slow(deck, folder, names, may_fail):
+        transient = attempt(voter, arc, stops, deck)
+        if len(stops) > 2:
+            return figures_for(transient, 1.2)
+        return spice.parse(failed_delay_output(transient, False), names, may_fail)
+
+    monkeypatch.setattr(spice, "run", slow)
+    found = char.run_transients(voter, TYPICAL, "", arc, [(arc.rise_sides[0], arc.fall_sides[0], 0, 0, (1e-9, 1e-9))],
+                                SMALL, tmp_path)
+    print(f"transient lengths: {stops}", flush=True)
+    assert len(stops) == 3 and found[0] is not None
     assert all(later > 1.9 * earlier for earlier, later in zip(stops, stops[1:]))
 
 

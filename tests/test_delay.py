@@ -10,6 +10,8 @@ from esmaj import delay, sizing, spice
 CASES = Path(__file__).parent / "cases"
 TYPICAL = sizing.DELAY_CORNERS[0]
 VOTER = sizing.CELLS["esmaj_atmr_1"]
+SCHMITT = sizing.CELLS["esmaj_atmrst_1"]
+FLOOR = sizing.HYSTERESIS_FLOOR
 
 
 def schematic(cell: str) -> Path:
@@ -55,6 +57,39 @@ def test_pick_breaks_a_tie_on_input_width():
         assert sizing.pick(order, 0.140) is narrow
 
 
+def schmitt_candidate(delay_ss: float, margin: float, hysteresis: float | None, input_pmos: float = 0.56):
+    found = candidate(delay_ss, margin, input_pmos=input_pmos)
+    found.widths.update(feedback_nmos=0.30, feedback_pmos=0.30)
+    found.hysteresis, found.hysteresis_condition = hysteresis, sizing.Condition("ff", 1.08, 125)
+    return found
+
+
+def test_pick_with_unequal_hysteresis_in_both_orders():
+    fast = schmitt_candidate(400e-12, 0.150, 0.060, input_pmos=0.52)
+    slow = schmitt_candidate(450e-12, 0.150, 0.200, input_pmos=0.60)
+    for order in ([fast, slow], [slow, fast]):
+        print(f"picking from hysteresis {[c.hysteresis for c in order]} and delays {[c.worst('ss') for c in order]}")
+        assert sizing.pick(order, 0.140, FLOOR) is fast
+
+
+def test_pick_refuses_a_candidate_just_under_the_hysteresis_floor():
+    under = schmitt_candidate(1e-12, 0.300, 0.0499)
+    over = schmitt_candidate(600e-12, 0.141, 0.0501)
+    for order in ([under, over], [over, under]):
+        print("picking with a much faster candidate 0.1 mV under the hysteresis floor")
+        assert sizing.pick(order, 0.140, FLOOR) is over
+    assert sizing.pick([under], 0.140, FLOOR) is None
+    print("picking a candidate with exactly the floor")
+    assert sizing.pick([schmitt_candidate(600e-12, 0.141, 0.050)], 0.140, FLOOR) is not None
+
+
+def test_pick_without_a_hysteresis_fails():
+    bare = schmitt_candidate(400e-12, 0.150, None)
+    print("picking a Schmitt candidate whose hysteresis was never measured, which must fail")
+    with pytest.raises(ValueError):
+        sizing.pick([bare], 0.140, FLOOR)
+
+
 def test_pick_without_a_delay_fails():
     bare = sizing.Candidate(candidate(170e-12, 0.3).widths, 0.3, sizing.Condition("tt", 1.2, 25))
     print("picking a candidate whose delay was never measured, which must fail")
@@ -74,9 +109,36 @@ def test_greatest_delay_in_both_orders():
 def test_drawable_just_past_the_finger():
     widths = {"input_nmos": 0.37, "input_pmos": 0.56, "output_nmos": 0.74, "output_pmos": 1.12}
     print("checking inputs as wide as the output fingers and 10 nm wider")
-    assert sizing.drawable(widths)
-    assert not sizing.drawable(dict(widths, input_nmos=0.38))
-    assert not sizing.drawable(dict(widths, input_pmos=0.57))
+    assert sizing.drawable(VOTER, widths)
+    assert not sizing.drawable(VOTER, dict(widths, input_nmos=0.38))
+    assert not sizing.drawable(VOTER, dict(widths, input_pmos=0.57))
+
+
+# The widest width of each role that cells/esmaj_atmrst_1/layout.py draws with every other device at
+# 0.30 um: the input nmos is bound by Gat.d under its pin contact, the rest by their rows
+SCHMITT_WIDEST = {"input_nmos": 0.66, "input_pmos": 1.24, "output_nmos": 0.96, "output_pmos": 1.24,
+                  "feedback_nmos": 0.96, "feedback_pmos": 1.24}
+
+
+@pytest.mark.parametrize("key", sizing.ROLES + sizing.FEEDBACK_ROLES)
+def test_schmitt_drawable_just_past_each_limit(key):
+    widths = {role: 0.30 for role in sizing.ROLES + sizing.FEEDBACK_ROLES}
+    widest = SCHMITT_WIDEST[key]
+    print(f"drawing {key} at 0.30 and {widest:.2f} um and 10 nm past each with the cell's generator")
+    assert sizing.drawable(SCHMITT, widths)
+    assert sizing.drawable(SCHMITT, dict(widths, **{key: widest}))
+    assert not sizing.drawable(SCHMITT, dict(widths, **{key: 0.29}))
+    assert not sizing.drawable(SCHMITT, dict(widths, **{key: round(widest + 0.01, 2)}))
+
+
+@pytest.mark.parametrize("feedback, drawn", [((0.58, 0.58), True), ((0.59, 0.58), False), ((0.58, 0.59), False)])
+def test_schmitt_drawable_holds_the_tracks_between_the_rows(feedback, drawn):
+    # The contact rows sit in the narrowest devices, here the feedback devices, and the
+    # band between them must hold the cell's tracks: 1.16 um of narrowest widths at most
+    widths = dict(input_nmos=0.60, input_pmos=1.00, output_nmos=0.90, output_pmos=1.10,
+                  feedback_nmos=feedback[0], feedback_pmos=feedback[1])
+    print(f"feedback devices of {feedback[0]:.2f} and {feedback[1]:.2f} um are {'drawn' if drawn else 'refused'}")
+    assert sizing.drawable(SCHMITT, widths) is drawn
 
 
 def figures_of(cell, overrides):
@@ -151,7 +213,7 @@ def test_delay_against_hand_deck(tmp_path):
     deck = CASES / "delay" / "atmr_fall_tt_1p20V_25C.cir"
 
     # Check that the hand deck still has the schematic's widths
-    own = sizing.widths_of(spice.read_subcircuit(schematic(VOTER.name), VOTER.name), "qb")
+    own = sizing.widths_of(VOTER, spice.read_subcircuit(schematic(VOTER.name), VOTER.name), "qb")
     for name in ("atmr_fall_tt_1p20V_25C.cir", "atmr_charge_tt_1p20V_25C.cir", "atmr_losing_tt_1p20V_25C.cir"):
         print(f"checking the widths of {name} against the schematic")
         assert hand_widths(CASES / "delay" / name) == {f"w_{key}": value for key, value in own.items()}, f"update {name}"

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from esmaj import generator, layout
@@ -14,7 +15,8 @@ from esmaj.tech.rules import LayerTable, RuleTable
 from layout_files import ROOT, copy_cell, differs, geometry, labels
 
 VOTER = "esmaj_atmr_1"
-DRAWN = ("esmaj_atmr_1", "esmaj_cel2_1")
+DRAWN = ("esmaj_atmr_1", "esmaj_atmrst_1", "esmaj_cel2_1")
+PROBES = {"esmaj_atmrst_1": {"QB"}}
 METAL2, VIA1 = "10/0", "19/0"
 PATCHES = ROOT / "tests" / "cases" / "generator"
 
@@ -33,14 +35,19 @@ def replace_line(old, new):
 
 @pytest.mark.parametrize("cell", DRAWN)
 def test_generator_draws_its_cell(cell, tmp_path):
-    print("%s is drawn by its own generator, whole sites, pins labelled, no Metal2" % cell)
+    print("%s is drawn by its own generator, whole sites, pins and probes labelled, no Metal2" % cell)
     final = draw(tmp_path, cell)
     shapes = geometry(final)
     boundary = shapes["189/4"].bbox()
     assert boundary.height() == 3780 and boundary.width() % 480 == 0
     ports = set(re.search(r"^\.SUBCKT \S+ (.*)$", (ROOT / "cells" / cell / (cell + ".cdl")).read_text(), flags=re.M).group(1).split())
-    assert set(labels(final)) == ports
+    assert set(labels(final)) == ports | PROBES.get(cell, set())
     assert METAL2 not in shapes and VIA1 not in shapes
+
+    # Insist that no probe lies on a pin shape
+    for net in PROBES.get(cell, ()):
+        x, y = labels(final)[net]
+        assert shapes["8/2"].interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
 
 
 def test_generator_cell_is_not_placed(tmp_path):
@@ -66,18 +73,23 @@ def test_failing_generator_fails_the_build(tmp_path):
         draw(tmp_path, VOTER, cells=cells)
 
 
-def test_generator_refuses_unequal_inputs(tmp_path):
-    print("a generator draws equal input devices and refuses a schematic whose input widths differ")
+def test_generator_draws_unequal_widths(tmp_path):
+    print("MN3 narrower than the other inputs is drawn at its own width, its neighbours' diffusion kept at theirs")
     narrow = replace_line("MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.32u", "MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.30u")
-    with pytest.raises(layout.LayoutError, match="nmos input devices differ in width"):
-        draw(tmp_path, VOTER, narrow)
+    shapes = geometry(draw(tmp_path, VOTER, narrow))
+    sketch = sketch_of(VOTER, copy_cell(tmp_path / "sketch", VOTER, narrow))
+    shift = (shapes["189/4"].bbox().width() - sketch.width) // 2
+    for j, width in enumerate((320, 320, 300)):
+        # Measure the diffusion under each input gate in the finished cell's frame
+        x = sketch.gates[j] + shift
+        under = shapes["1/0"] & db.Region(db.Box(x - 1, 300, x + 1, 1760))
+        assert under.bbox().height() == width, "input %d is %d nm wide, not %d" % (j, under.bbox().height(), width)
 
 
 @pytest.mark.parametrize("device, width, message", [
-    ("MN4", "0.50u", "nmos inverter fingers .250 nm. are narrower than the inputs"),
+    ("MN1", "0.295u", "MN1 is 295 nm wide, too narrow for a contact"),
     ("MN4", "0.745u", "off the 5 nm grid"),
-    ("MP1 MP2 MP3", "0.74u", "pmos inverter fingers .560 nm. are narrower than the inputs"),
-    ("MN1 MN2 MN3", "0.38u", "nmos inverter fingers .370 nm. are narrower than the inputs"),
+    ("MN4", "1.93u", "devices of 965 and 560 nm do not fit the rows .at most 960 and 1240 nm."),
     ("MN4=1.48u MP4", "2.24u", "no room for an input contact"),
 ])
 def test_generator_refuses_widths_it_cannot_draw(device, width, message, tmp_path):
@@ -91,6 +103,20 @@ def test_generator_refuses_widths_it_cannot_draw(device, width, message, tmp_pat
         return text
 
     with pytest.raises(layout.LayoutError, match=message):
+        draw(tmp_path, VOTER, resize)
+
+
+@pytest.mark.parametrize("device, width", [("MN1", "0.30u"), ("MN4", "1.92u")])
+def test_generator_draws_widths_at_its_limits(device, width, tmp_path):
+    print("%s at %s, just inside the limit that the next case breaks, is drawn or stopped only by the band" % (device, width))
+
+    def resize(text):
+        return re.sub(r"^(%s .*) w=\S+" % device, r"\1 w=%s" % width, text, flags=re.M)
+
+    if device == "MN1":
+        draw(tmp_path, VOTER, resize)
+        return
+    with pytest.raises(layout.LayoutError, match="no room for an input contact"):
         draw(tmp_path, VOTER, resize)
 
 
@@ -141,7 +167,7 @@ def sketch_of(cell, cells):
     exec((cells / cell / "layout.py").read_text(), module)
     offset = sg13g2_lclayout.build(rules, layers, template)["transistor_offset_y"]
     order = {"nmos": module["NMOS"], "pmos": module["PMOS"]}
-    return generator.Sketch(cell, ports, devices, order, rules, layers, template, offset)
+    return generator.Sketch(cell, ports, devices, order, rules, layers, template, offset, module.get("GAPS"))
 
 
 def device(name, drain, source, gate="G", width=320):
@@ -276,9 +302,10 @@ def test_cut_keeps_gat_b_between_its_pieces(shift, drawn, tmp_path):
 # Patched copies judged by signoff's LVS
 
 LVS_CASES = [
-    ("atmr_mn1_gate_vss", VOTER),
-    ("atmr_open_input", VOTER),
-    ("cel2_feedback_gate_qb", "esmaj_cel2_1"),
+    (PATCHES / "atmr_mn1_gate_vss.patch", VOTER),
+    (PATCHES / "atmr_open_input.patch", VOTER),
+    (PATCHES / "cel2_feedback_gate_qb.patch", "esmaj_cel2_1"),
+    (ROOT / "tests" / "faults" / "atmrst_feedback_cut.patch", "esmaj_atmrst_1"),
     (None, VOTER),
 ]
 
@@ -296,18 +323,19 @@ def project_copy(tmp_path):
     return copy
 
 
-@pytest.mark.parametrize("name, cell", LVS_CASES, ids=[name or "voter_with_a_break" for name, _ in LVS_CASES])
-def test_patched_copy_passes_lvs(name, cell, tmp_path):
+@pytest.mark.parametrize("patch, cell", LVS_CASES,
+                         ids=[patch.stem if patch else "voter_with_a_break" for patch, _ in LVS_CASES])
+def test_patched_copy_passes_lvs(patch, cell, tmp_path):
     copy = project_copy(tmp_path)
-    if name is None:
+    if patch is None:
         print("%s with MN3's source on a net of its own, drawn from the committed wiring with a diffusion break" % cell)
         schematic = copy / "cells" / cell / (cell + ".cdl")
         text = schematic.read_text()
         assert "MN3 QB C VSS VSS " in text
         schematic.write_text(text.replace("MN3 QB C VSS VSS ", "MN3 QB C N9 VSS "))
     else:
-        print("%s patched by %s, rebuilt alone and judged by signoff run --only lvs" % (cell, name))
-        result = subprocess.run(["patch", "-p1", "--forward", "-i", str(PATCHES / (name + ".patch"))], cwd=copy,
+        print("%s patched by %s, rebuilt alone and judged by signoff run --only lvs" % (cell, patch.name))
+        result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
     before = geometry(copy / "build" / "gds" / (cell + ".gds"))
@@ -384,3 +412,119 @@ def test_one_diffusion_across_the_other_rows_break(tmp_path):
     sketch = sketch_of(VOTER, copy_cell(tmp_path, VOTER, replace_line("MN3 QB C VSS VSS ", "MN3 QB C N9 VSS ")))
     assert sketch.node("pmos", 4) == sketch.node("pmos", 3) == 3
     assert sketch.node("nmos", 4) == 4 and sketch.node("nmos", 3) == 3
+
+
+def test_unequal_widths_pass_drc_and_lvs(tmp_path):
+    print("esmaj_atmr_1 with MN3 at 0.30 um and MP1 at 0.60 um, among inputs of 0.32 and 0.56 um, judged by signoff's drc and lvs")
+    copy = project_copy(tmp_path)
+    schematic = copy / "cells" / VOTER / (VOTER + ".cdl")
+    text = schematic.read_text()
+    for old, new in (("MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.32u", "MN3 QB C VSS VSS sg13_lv_nmos m=1 w=0.30u"),
+                     ("MP1 QB A VDD VDD sg13_lv_pmos m=1 w=0.56u", "MP1 QB A VDD VDD sg13_lv_pmos m=1 w=0.60u")):
+        assert old in text, "the schematic has no text " + old
+        text = text.replace(old, new)
+    schematic.write_text(text)
+    result = subprocess.run([sys.executable, "-m", "esmaj.layout", "draw", VOTER, "--build", "build"], cwd=copy,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
+    result = subprocess.run(["signoff", "run", "signoff/esmaj.toml", "--only", "drc,lvs"], cwd=copy,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert re.search(r"^PASS\s+lvs\b", result.stdout, flags=re.M), "signoff's lvs did not pass"
+    assert re.search(r"^PASS\s+drc\b", result.stdout, flags=re.M), "signoff's drc did not pass"
+
+
+# Gaps and probes
+
+SCHMITT = "esmaj_atmrst_1"
+
+
+def test_forced_break_turns_no_device():
+    print("a gap before MN2 breaks the row there, and MN2 keeps its written side although it could share QB")
+    entries = [(device("MN1", "VSS", "QB"), 1), (device("MN2", "X", "QB"), 1)]
+    slots = generator.orient(entries, frozenset({1}))
+    assert [(slot.left, slot.right) for slot in slots] == [("VSS", "QB"), ("X", "QB")]
+    slots = generator.orient(entries)
+    assert [(slot.left, slot.right) for slot in slots] == [("VSS", "QB"), ("QB", "X")]
+
+
+@pytest.mark.parametrize("gap, columns", [(510, 510), (530, 530), (760, 760)])
+def test_gap_sets_the_column_distance(gap, columns, tmp_path):
+    print("a gap of %d nm before MN6 puts %d nm between the columns on either side" % (gap, columns))
+
+    def widen(text):
+        return text.replace('GAPS = {"MN4": 530, "MN6": 760}', 'GAPS = {"MN4": 530, "MN6": %d}' % gap)
+
+    cells = copy_cell(tmp_path, SCHMITT)
+    generator_file = cells / SCHMITT / "layout.py"
+    generator_file.write_text(widen(generator_file.read_text()))
+    sketch = sketch_of(SCHMITT, cells)
+    left = sketch.left_column[5]
+    assert sketch.columns[left] - sketch.columns[left - 1] == columns
+    assert left in sketch.breaks["nmos"] and left in sketch.breaks["pmos"]
+
+
+@pytest.mark.parametrize("gaps, message", [
+    ('{"MN9": 530}', "asks for a gap before MN9, which no row holds"),
+    ('{"MN1": 530}', "asks for a gap before MN1, the first device of its row"),
+    ('[530]', "GAPS that is no table"),
+])
+def test_bad_gap_is_refused(gaps, message, tmp_path):
+    print("GAPS = %s is refused: %s" % (gaps, message))
+    placed = 'GAPS = {"MN4": 530, "MN6": 760}'
+    refused_with_edit(tmp_path, placed, "GAPS = " + gaps, message)
+
+
+def refused_with_edit(tmp_path, old, new, message):
+    # Edit a copy of the Schmitt voter's layout.py and require the build to stop with message
+    cells = copy_cell(tmp_path, SCHMITT)
+    generator_file = cells / SCHMITT / "layout.py"
+    text = generator_file.read_text()
+    assert old in text, "layout.py has no text " + old
+    generator_file.write_text(text.replace(old, new))
+    with pytest.raises(layout.LayoutError, match=message):
+        draw(tmp_path, SCHMITT, cells=cells)
+
+
+@pytest.mark.parametrize("line, message", [
+    ('sketch.probe("X", strap, middle)', "probes X, which is a port"),
+    ('sketch.probe("QC", strap, middle)', "probes QC, which is no net of the schematic"),
+    ('sketch.probe("QB", strap, low)', "probes QB 2 times, not once"),
+    ('sketch.probe("N1", strap, middle)', "the wiring does not reach the probe N1, on net N1"),
+])
+def test_bad_probe_is_refused(line, message, tmp_path):
+    print("%s is refused: %s" % (line, message))
+    placed = '    sketch.probe("QB", strap, middle)\n'
+    refused_with_edit(tmp_path, placed, placed + "    " + line + "\n", message)
+
+
+def test_one_folded_row_is_refused(tmp_path):
+    print("an output inverter named twice in the nmos row only, with a second pmos in the other row, is refused")
+    edit = replace_line(".ENDS", "MP9 X QB VDD VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1\n.ENDS")
+    cells = copy_cell(tmp_path, VOTER, edit)
+    generator_file = cells / VOTER / "layout.py"
+    text = generator_file.read_text()
+    old = 'PMOS = ("MP1", "MP2", "MP3", "MP4", "MP4")'
+    assert old in text
+    generator_file.write_text(text.replace(old, 'PMOS = ("MP1", "MP2", "MP3", "MP4", "MP9")'))
+    with pytest.raises(layout.LayoutError, match="the pmos row of layout.py must end with the output inverter's device"):
+        draw(tmp_path, VOTER, cells=cells)
+
+
+@pytest.mark.parametrize("where, message", [("off", "probe QB of esmaj_atmrst_1 is not on Metal1"),
+                                            ("pin", "probe QB of esmaj_atmrst_1 lies on a pin's wire")])
+def test_finish_refuses_a_stray_probe(where, message, tmp_path):
+    print("finishing esmaj_atmrst_1 with its probe moved %s" % ("off Metal1" if where == "off" else "onto the X pin"))
+    draw(tmp_path, SCHMITT)
+    raw = tmp_path / "build" / "layout" / SCHMITT / (SCHMITT + ".gds")
+    rules, layers, template = RuleTable(), LayerTable(), cell_template.measure()
+    layout_raw = db.Layout()
+    layout_raw.read(str(raw))
+    pins = {text.string: (text.x, text.y) for text in db.Texts(layout_raw.top_cell().shapes(layout_raw.layer(8, 25)))}
+    metal = db.Region(layout_raw.top_cell().shapes(layout_raw.layer(8, 0)))
+    bare = [(x, y) for x in range(100, 5000, 50) for y in range(1000, 2800, 50)
+            if metal.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()]
+    x, y = pins["X"] if where == "pin" else bare[0]
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.finish(raw, tmp_path / "final.gds", SCHMITT, rules, layers, template, [("QB", x, y)])

@@ -312,7 +312,7 @@ def test_two_small_pads_keep_space(rules):
 def band_limits(rules, template):
     # Widest device each row holds, from the technology's diffusion offset
     offset = sg13g2_lclayout.build(template=template)["transistor_offset_y"]
-    nmos = template.psd_body[0] - rules.nm("pSD_j") - offset
+    nmos = min(template.psd_body[0] - rules.nm("pSD_j"), template.nwell[0] - rules.nm("NW_d")) - offset
     pmos = template.height - offset - (template.nwell[0] + rules.nm("NW_c"))
     return nmos, pmos
 

@@ -9,6 +9,7 @@ from esmaj import sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 TYPICAL = sizing.Condition("tt", 1.20, 25)
+SCHMITT = sizing.CELLS["esmaj_atmrst_1"]
 
 # Widths of the hand-written decks, by device name
 HAND_WIDTHS = {
@@ -53,6 +54,107 @@ def test_worst_levels_in_both_orders():
         assert result.margin == pytest.approx(0.25)
 
 
+def test_schmitt_margin_by_hand():
+    levels = {"low_a": 0.110, "low_b": 0.140, "low_c": 0.125, "high_a": 0.830, "high_b": 0.870, "high_c": 0.850}
+    swapped = {"low_a": 0.140, "low_b": 0.110, "low_c": 0.125, "high_a": 0.870, "high_b": 0.830, "high_c": 0.850}
+
+    # Expect the worst low 0.140 V and high 0.830 V in both orders, and with points of 0.700 and 0.450 V
+    # a margin of min(0.450 - 0.140, 0.830 - 0.700) = 0.130 V
+    for qb in (levels, swapped):
+        print(f"Schmitt margin of {qb} with points 0.700 and 0.450 V")
+        result = sizing.combine(SCHMITT, qb, 0.700, 0.450)
+        assert (result.low, result.high) == (0.140, 0.830)
+        assert result.margin == pytest.approx(0.130, abs=1e-12)
+        assert result.hysteresis == pytest.approx(0.250, abs=1e-12)
+
+    # Let the low side limit, min(0.300 - 0.140, 0.830 - 0.620) = 0.160 V
+    print("Schmitt margin with points 0.620 and 0.300 V")
+    result = sizing.combine(SCHMITT, levels, 0.620, 0.300)
+    assert result.margin == pytest.approx(0.160, abs=1e-12)
+    assert result.hysteresis == pytest.approx(0.320, abs=1e-12)
+
+    # Go negative just past each point
+    print("Schmitt margin with the low level 1 mV over the lower point and the high level 1 mV under the upper one")
+    assert sizing.combine(SCHMITT, levels, 0.700, 0.139).margin == pytest.approx(-0.001, abs=1e-12)
+    assert sizing.combine(SCHMITT, levels, 0.831, 0.450).margin == pytest.approx(-0.001, abs=1e-12)
+
+
+def test_switching_points_must_match_the_cell():
+    qb = {"low_a": 0.1, "low_b": 0.1, "low_c": 0.1, "high_a": 0.9, "high_b": 0.9, "high_c": 0.9}
+    print("combining a Schmitt voter without its lower point, which must fail")
+    with pytest.raises(ValueError):
+        sizing.combine(SCHMITT, qb, 0.70)
+    print("combining an inverter voter with a lower point, which must fail")
+    with pytest.raises(ValueError):
+        sizing.combine(sizing.CELLS["esmaj_atmr_1"], qb, 0.60, 0.50)
+    print("asking an inverter voter for its hysteresis, which must fail")
+    with pytest.raises(ValueError):
+        _ = sizing.combine(sizing.CELLS["esmaj_atmr_1"], qb, 0.60).hysteresis
+
+
+def schmitt_rows(hysteresis: dict[sizing.Condition, float]):
+    # Give every condition 200 mV of hysteresis unless told otherwise
+    qb = {"low_a": 0.15, "low_b": 0.15, "low_c": 0.15, "high_a": 0.95, "high_b": 0.95, "high_c": 0.95}
+    lower = 0.45
+    return [(condition, sizing.combine(SCHMITT, qb, lower + hysteresis.get(condition, 0.200), lower))
+            for condition in sizing.CONDITIONS]
+
+
+def test_least_hysteresis_in_both_orders():
+    first, last = sizing.CONDITIONS[0], sizing.CONDITIONS[-1]
+    widths = {"input_nmos": 0.30}
+    for low, high in ((first, last), (last, first)):
+        print(f"least hysteresis with 49.9 mV at {low.label} and 50.1 mV at {high.label}")
+        candidate = sizing.rate(SCHMITT, widths, schmitt_rows({low: 0.0499, high: 0.0501}))
+        assert candidate.hysteresis == pytest.approx(0.0499, abs=1e-12)
+        assert candidate.hysteresis_condition == low
+        assert sizing.meets(candidate, 0.140, sizing.HYSTERESIS_FLOOR) is False
+    print("rating no conditions, which must fail")
+    with pytest.raises(ValueError):
+        sizing.rate(SCHMITT, widths, [])
+
+
+def test_roles_of_the_schmitt_voter():
+    print("reading the roles of esmaj_atmrst_1 and esmaj_cel2_1")
+    own = sizing.widths_of(SCHMITT, spice.read_subcircuit(schematic(SCHMITT.name), SCHMITT.name), "qb")
+    assert set(own) == set(sizing.ROLES + sizing.FEEDBACK_ROLES)
+    celement = sizing.CELLS["esmaj_cel2_1"]
+    stacks = sizing.widths_of(celement, spice.read_subcircuit(schematic(celement.name), celement.name), "qb")
+    assert set(stacks) == set(sizing.ROLES)
+
+    # Refuse a Schmitt voter without feedback devices
+    netlist = CASES / "sizing" / "atmrst_no_feedback.cdl"
+    print(f"reading the widths of {netlist.name}, which must fail")
+    with pytest.raises(ValueError, match="feedback"):
+        sizing.widths_of(SCHMITT, spice.read_subcircuit(netlist, SCHMITT.name), "qb")
+
+
+def test_feedback_grid_needs_feedback_devices(capsys):
+    print("exploring esmaj_atmr_1 with a feedback grid, which must fail")
+    assert sizing.main(["--cell", "esmaj_atmr_1", "--explore", "--feedback-nmos", "0.30"]) == 1
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert "has no feedback_nmos devices" in error
+
+
+def test_down_sweep_only_for_a_schmitt_output():
+    for cell, expected in ((SCHMITT, True), (sizing.CELLS["esmaj_atmr_1"], False)):
+        print(f"writing the switching deck of {cell.name}")
+        subcircuit = spice.read_subcircuit(schematic(cell.name), cell.name)
+        text, names = sizing.deck(cell, [TYPICAL], "", "qb", {}, {"0": subcircuit})
+        assert ("dc vramp 1.2 0 -0.01" in text) is expected
+        assert ("meas dc vsw_down_0_0 when v(sw_0)=0.6 rise=1" in text) is expected
+        assert ({"ramp_down_0", "vsw_down_0_0"} <= set(names)) is expected
+
+
+def test_stuck_schmitt_output_fails_the_sweep(tmp_path):
+    netlist = CASES / "sizing" / "atmrst_stuck.cdl"
+    print(f"sweeping {netlist.name}, whose output never rises, which must fail")
+    with pytest.raises(spice.SimulationError) as error:
+        sizing.evaluate(SCHMITT, netlist, "qb", [TYPICAL], tmp_path)
+    print(f"  raised: {error.value}")
+
+
 def test_cdl_to_ngspice():
     print("converting esmaj_atmr_1.cdl")
     text = spice.to_ngspice(schematic("esmaj_atmr_1").read_text())
@@ -86,6 +188,26 @@ def test_missing_or_garbled_output_raises(output):
         spice.parse(output, ["switch"])
 
 
+def test_measure_that_may_fail(tmp_path):
+    print("a failed measure named in may_fail leaves its figure out; any other failure still raises")
+    output = " meas tran dr_1 trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1 failed!\ner_1 = 0.59\n"
+    assert spice.parse(output, ["dr_1", "er_1"], may_fail={"dr_1"}) == {"er_1": 0.59}
+    with pytest.raises(spice.SimulationError):
+        spice.parse(output, ["dr_1", "er_1"], may_fail={"sr_1"})
+    with pytest.raises(spice.SimulationError):
+        spice.parse(output + "Error: no such vector out\n", ["dr_1", "er_1"], may_fail={"dr_1"})
+    with pytest.raises(spice.SimulationError):
+        spice.parse("dr_1 = 1e-10\n", ["dr_1", "er_1"], may_fail={"er_1"})
+    with pytest.raises(spice.SimulationError):
+        spice.run((CASES / "failed_measure.cir").read_text(), tmp_path, ["switch", "other"], may_fail={"switch"})
+
+    # ngspice words a measure that leaves its interval as an error
+    output = "Error: measure  sr_1  trig(TARG) : out of interval\ner_1 = 0.59\n"
+    assert spice.parse(output, ["sr_1", "er_1"], may_fail={"sr_1"}) == {"er_1": 0.59}
+    with pytest.raises(spice.SimulationError):
+        spice.parse(output, ["sr_1", "er_1"], may_fail={"dr_1"})
+
+
 def test_unknown_inner_node_raises(tmp_path):
     print("sweeping esmaj_atmr_1 on an inner node that it does not have")
     with pytest.raises(spice.SimulationError):
@@ -113,3 +235,27 @@ def test_agreement_with_hand_deck(cell, tmp_path):
     for name, value in (("qb_low", swept.low), ("qb_high", swept.high), ("switch", swept.switch)):
         print(f"  {name}: hand {hand[name] * 1e3:.1f} mV, sweep {value * 1e3:.1f} mV")
         assert value == pytest.approx(hand[name], abs=0.003)
+
+
+def test_schmitt_points_against_hand_deck(tmp_path):
+    deck = CASES / "sizing" / "atmrst_switch_tt_1p20V_25C.cir"
+
+    # Check that the hand deck still has the schematic's widths
+    print(f"{SCHMITT.name}: checking the schematic's widths against {deck.name}")
+    own = sizing.widths_of(SCHMITT, spice.read_subcircuit(schematic(SCHMITT.name), SCHMITT.name), "qb")
+    found = dict(re.findall(r"^\.param w_(\w+)=([0-9.]+)u", deck.read_text(), re.MULTILINE))
+    stage = {key: own[key] for key in ("output_nmos", "output_pmos", "feedback_nmos", "feedback_pmos")}
+    assert {key: float(value) for key, value in found.items()} == stage, f"update {deck.name} to the new widths"
+
+    # Run the hand deck and the sweep at one condition
+    print(f"{SCHMITT.name}: running {deck.name}")
+    hand = spice.run(deck.read_text(), tmp_path / "hand", ["upper", "lower", "upper_fine", "lower_fine"])
+    print(f"{SCHMITT.name}: running the sweep at {TYPICAL.label}")
+    swept, = sizing.evaluate(SCHMITT, schematic(SCHMITT.name), "qb", [TYPICAL], tmp_path / "sweep")
+
+    # Compare within 3 mV in the sweep's steps, and within one step of the 1 mV sweeps
+    for name, value in (("upper", swept.switch), ("lower", swept.lower)):
+        print(f"  {name}: hand {hand[name] * 1e3:.1f} mV, sweep {value * 1e3:.1f} mV,"
+              f" hand in 1 mV steps {hand[name + '_fine'] * 1e3:.1f} mV")
+        assert value == pytest.approx(hand[name], abs=0.003)
+        assert value == pytest.approx(hand[name + "_fine"], abs=sizing.DC_STEP + 0.001)

@@ -22,6 +22,7 @@ TYPICAL_LIB = "lib/esmaj_typ_1p20V_25C.lib"
 # Functions as the plan states them, apart from the table under test
 PLAN_FUNCTIONS = {
     "esmaj_atmr_1": lambda values, state: int(values["A"] + values["B"] + values["C"] >= 2),
+    "esmaj_atmrst_1": lambda values, state: int(values["A"] + values["B"] + values["C"] >= 2),
     "esmaj_cel2_1": lambda values, state: values["A"] if values["A"] == values["B"] else state,
 }
 
@@ -611,3 +612,53 @@ def test_lef_reader_skips_property_definitions(tmp_path):
     assert list(macros) == ["cell_1"]
     assert macros["cell_1"]["size"] == (Decimal("0.96"), Decimal("3.78"))
     assert list(macros["cell_1"]["pins"]) == ["A"]
+
+
+def schmitt_voter(tmp_path, edit=None):
+    # Copy the built esmaj_atmrst_1 layout, edited, and write its LEF
+    layout = db.Layout()
+    layout.read(str(BUILT_GDS / "esmaj_atmrst_1.gds"))
+    if edit:
+        edit(layout, layout.top_cell())
+    layout.write(str(tmp_path / "esmaj_atmrst_1.gds"))
+    out = tmp_path / "esmaj.lef"
+    return run("esmaj.views.lef", "--gds-dir", tmp_path, "--cells-dir", ROOT / "cells", "--out", out, "esmaj_atmrst_1"), out
+
+
+def probe_of(layout, cell):
+    texts = [shape for shape in cell.shapes(layout.layer(8, 25)).each() if shape.is_text() and shape.text.string == "QB"]
+    assert len(texts) == 1, "the built cell has %d QB labels, not one" % len(texts)
+    return texts[0]
+
+
+def test_lef_leaves_out_an_inner_label(tmp_path):
+    if not (BUILT_GDS / "esmaj_atmrst_1.gds").is_file():
+        pytest.fail("built layout of esmaj_atmrst_1 missing; build it with make layout")
+    print("esmaj_atmrst_1's QB label, on no pin shape, names an inner net and gives no pin", flush=True)
+    result, out = schmitt_voter(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert set(lef.read_lef(out)["esmaj_atmrst_1"]["pins"]) == {"X", "A", "B", "C", "VDD", "VSS"}
+
+
+def rename_probe(layout, cell):
+    shape = probe_of(layout, cell)
+    shape.text = db.Text("QC", shape.text.trans)
+
+
+def move_probe_onto_pin(layout, cell):
+    shape = probe_of(layout, cell)
+    pin = [box for box in db.Region(cell.shapes(layout.layer(8, 2))).each() if box.bbox().height() < 1000][0].bbox()
+    shape.text = db.Text("QB", db.Trans(pin.center().x, pin.center().y))
+
+
+@pytest.mark.parametrize("case, edit, message", [
+    ("no such net", rename_probe, "label QC at"),
+    ("on a pin", move_probe_onto_pin, "carries the labels"),
+], ids=["no such net", "on a pin"])
+def test_lef_refuses_a_label_that_is_no_inner_net(case, edit, message, tmp_path):
+    if not (BUILT_GDS / "esmaj_atmrst_1.gds").is_file():
+        pytest.fail("built layout of esmaj_atmrst_1 missing; build it with make layout")
+    print(f"{case}: expect '{message}'", flush=True)
+    result, out = schmitt_voter(tmp_path, edit)
+    assert result.returncode != 0
+    assert message in result.stderr

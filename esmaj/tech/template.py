@@ -38,8 +38,12 @@ class Template:
 
 
 def row_limits(rules, template):
-    """Highest nmos diffusion edge and lowest pmos diffusion edge that the template allows"""
-    return template.psd_body[0] - rules.nm("pSD_j"), template.nwell[0] + rules.nm("NW_c")
+    """Highest nmos diffusion edge and lowest pmos diffusion edge that the template allows
+
+    The nmos diffusion keeps pSD.j from the pmos row's pSD and NW.d from its NWell.
+    """
+    nmos_top = min(template.psd_body[0] - rules.nm("pSD_j"), template.nwell[0] - rules.nm("NW_d"))
+    return nmos_top, template.nwell[0] + rules.nm("NW_c")
 
 
 def read_site(lef_path, site="CoreSite"):

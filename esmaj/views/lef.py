@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from esmaj import kit
+from esmaj import kit, spice
 from esmaj.tech import template as cell_template
 from esmaj.tech.rules import LayerTable, RuleError
 from esmaj.views import readers
@@ -153,6 +153,15 @@ def measure_antenna(name, dbu, layers, islands):
     return areas
 
 
+def inner_nets(cdl_path, name, ports):
+    """The schematic's nets that are no ports, in lower case"""
+    try:
+        nodes = spice.read_subcircuit(cdl_path, name).nodes
+    except (OSError, spice.SimulationError) as error:
+        raise ViewError(f"{name}: schematic {cdl_path} cannot be read: {error}") from None
+    return nodes - {port.lower() for port in ports}
+
+
 def read_macro(name, gds_path, cdl_path, template):
     """Read one cell's layout and schematic into a Macro, or raise ViewError with every problem found."""
     gds_path = Path(gds_path)
@@ -214,6 +223,11 @@ def read_macro(name, gds_path, cdl_path, template):
     uncovered = region(template.pin) - metal
     for polygon in uncovered.each():
         problems.append(f"pin shape at {where(polygon.bbox(), dbu)} is not covered by {METAL}")
+
+    # Leave out the labels of inner nets, which name a net of the schematic on no pin shape
+    inner_names = inner_nets(cdl_path, name, {port for port, _ in ports})
+    labels = [(text, x, y) for text, x, y in labels
+              if not (text.lower() in inner_names and not any(shape.inside(db.Point(x, y)) for shape in pin_shapes))]
 
     # Match labels to pin shapes
     names_on_shape = [set() for _ in pin_shapes]

@@ -23,6 +23,8 @@ class CellFunction:
 # own output is a next-state function, and the cell holds that state.
 FUNCTIONS = {
     "esmaj_atmr_1": CellFunction("X", "(A&B) | (A&C) | (B&C)", "Majority of three inputs (ATMR voter)"),
+    "esmaj_atmrst_1": CellFunction("X", "(A&B) | (A&C) | (B&C)",
+                                   "Majority of three inputs with a Schmitt trigger output (ATMR voter)"),
     "esmaj_cel2_1": CellFunction("Q", "(A&B) | (Q&(A|B))", "Two-input C-element, holds Q while A and B differ"),
 }
 START_VALUE = 0

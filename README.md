@@ -9,6 +9,7 @@ Each cell is laid out on GatPoly and Metal1 alone by a klayout.db generator of i
 | Cell | Function | Width | State |
 |---|---|---|---|
 | esmaj_atmr_1 | X = maj(A, B, C), ATMR voter | 7 sites | drawn by its generator |
+| esmaj_atmrst_1 | X = maj(A, B, C), ATMR voter with a Schmitt trigger output | 11 sites | drawn by its generator |
 | esmaj_cel2_1 | Q+ = A·B + Q·(A + B), static C-element | 9 sites | drawn by its generator |
 
 The other cells of the plan are listed in signoff/pending until they are built.
@@ -46,11 +47,12 @@ and run the tests and the sign-off with
 
 A generator commits only the order of the devices in each row and the wiring between the rows by net name, and reads every device's nets, type and width from the schematic. A changed schematic is drawn through the same order and wiring, or the build stops with the names of the devices or nets that the committed order or wiring cannot hold (doc/layout.md).
 
-When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The row margin_atmr_1 is measured by benches/margin.py, which signoff runs on the extracted voter.
+When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The rows margin_atmr_1 and margin_atmrst_1 are measured by benches/margin.py, and the rows hysteresis_atmrst_1 and hysteresis_atmrst_1_stated by benches/hysteresis.py, which signoff runs on the extracted voters. The fault entry tests/faults/atmrst_feedback_cut.patch cuts the Schmitt trigger's feedback in a copy of the project, and signoff requires it to fail hysteresis_atmrst_1_stated.
 
 ## Documents
 
 - doc/layout.md describes the technology file, the template and the layout steps.
 - doc/sizing.md gives the chosen device sizes and the sweep that chose them.
+- doc/hysteresis.md describes the hysteresis bench and the stated least hysteresis of esmaj_atmrst_1.
 - doc/characterisation.md describes the Liberty files and how they are measured.
 - doc/design_review.rst is the review table of the architecture.

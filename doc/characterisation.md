@@ -23,7 +23,7 @@ Each arc is an input pin with the output. The characteriser lists, from the cell
 
 Two ngspice processes in turn, each with one thread and its own folder, handle one arc at one corner. The first runs every side state at the four corners of the grid. The second sweeps the side state that was slowest at most of those corners over all 49 grid points, in a control loop that alters the load capacitor and the input ramps between transients, so the models are loaded once. The sign-off requires each table to be the delay of the slowest side state, within 5% or 2 ps.
 
-Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps, and the maximum time step is 10 ps. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. A failed measure, an ngspice error or a missing figure fails the cell as well. The number of processes that run at once follows `nproc`.
+Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps, and the maximum time step is 10 ps. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. The delay and slew measures of such a point find no crossing, so ngspice reports them as failed, and only those two may fail. A delay or slew that was not measured although the output reached its rail, any other failed measure, an ngspice error or a missing figure fails the cell. The corner runs start from a window of the input ramp, 0.3 ns and 20 kOhm times the load and 5 fF, which is too short for the rising output of esmaj_atmrst_1 at the largest load at slow_1p08V_125C (its 50% crossing came at 5.8 ns against a window of 6.4 ns), so that point runs again with its window doubled. The number of processes that run at once follows `nproc`.
 
 The figures are defined as follows.
 
@@ -80,7 +80,7 @@ tests/test_char_hand.py compares each kind of figure that the sign-off does not 
 
 The energy case also checks each edge within 0.1 fJ, so that rise_power and fall_power cannot be exchanged, and shows that the sum would miss by far more than its tolerance with the load's C V2 left out or counted twice. The hand sum of the pin capacitance takes the gate length that the kit's model uses for capacitance, which is much shorter than the drawn 0.13 um. The drawn W times L would give about 1.8 times the simulated value.
 
-tests/test_char.py covers the characteriser's own logic: the pick of the slowest side state in both orders, points past the grid, missing and garbled ngspice output, a failed simulation, an output that does not settle, the energy and capacitance of one point against hand figures, and the Liberty reader, which refuses a file with any one group removed.
+tests/test_char.py covers the characteriser's own logic: the pick of the slowest side state in both orders, points past the grid, missing and garbled ngspice output, a failed simulation, an output that does not settle, a failed delay measure on an unsettled output (run again with its window doubled) and on a settled one (which fails), the energy and capacitance of one point against hand figures, and the Liberty reader, which refuses a file with any one group removed.
 
 ## Contention margin bench
 

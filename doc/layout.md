@@ -59,17 +59,19 @@ The widths below are from `make layout`. Before Metal2 was taken out of the cell
 | Cell | Width | Area | Devices in the layout | Drawn by | Metal2 |
 |---|---|---|---|---|---|
 | esmaj_atmr_1 | 3.36 um (7 sites) | 12.701 um2 (was 10.886) | 8, the output inverter in two fingers | cells/esmaj_atmr_1/layout.py | none |
+| esmaj_atmrst_1 | 5.28 um (11 sites) | 19.958 um2 | 12, each in one finger | cells/esmaj_atmrst_1/layout.py | none |
 | esmaj_cel2_1 | 4.32 um (9 sites) | 16.330 um2 (was 14.515) | 12, the output inverter in two fingers | cells/esmaj_cel2_1/layout.py | none |
 
 ## Generators
 
 A generator commits two things in cells/NAME/layout.py: the order of the devices in each row (NMOS and PMOS, by device name), and the wiring between the rows (draw(sketch), by net name). Everything else comes from the schematic at each build: every device's drain, gate, source and body, its type (sg13_lv_nmos or sg13_lv_pmos), width and length. A changed schematic is therefore drawn through the same order and wiring, or refused by name.
 
-Both generators share esmaj/generator.py. Every gate is one straight GatPoly line on the contacted pitch, and both rows share the gate lines. The rows are built as follows:
+All generators share esmaj/generator.py. Every gate is one straight GatPoly line on the contacted pitch, and both rows share the gate lines. The rows are built as follows:
 
 - Each device is turned so that it shares its diffusion with its left neighbour wherever a net allows, which gives the fewest diffusion breaks. Where both turns are equal, the device keeps its drain on the left, as the schematic writes it.
-- A device named twice is the output inverter, folded into two fingers of half the schematic's width with its output between them and its supply outside. The extraction merges the fingers back into the schematic's device.
-- Where two neighbours share no net, the diffusion breaks. The next gate moves one pitch to the right (two diffusion ends, each wide enough for its contact, with Act.b between them), so the cell widens. The other row keeps its diffusion across the gap, with a contact on both columns.
+- Each device's diffusion has the device's own width, with its bottom edge (nmos) or top edge (pmos) on the row's line. Where a wider device meets a narrower one, the wider diffusion ends Gat.d from the narrower device's gate. Every diffusion contact sits within the row's narrowest device, so a width is limited by the rows and the rule deck alone: at least one contact with its Cnt.c enclosure (0.30 um), at most 0.96 um (nmos, NW.d from the NWell) and 1.24 um (pmos). The generator refuses GatPoly wiring that comes within Gat.d of any diffusion and a contact on it within Cnt.e, and an output inverter whose input contacts find no room between its fingers and the inputs.
+- A device named twice is an output inverter, folded into two fingers of half the schematic's width with its output between them and its supply outside. The extraction merges the fingers back into the schematic's device.
+- Where two neighbours share no net, the diffusion breaks. The next gate moves one pitch to the right (two diffusion ends, each wide enough for its contact, with Act.b between them), so the cell widens. The other row keeps its diffusion across the gap, with a contact on both columns. layout.py may also ask for a gap of a given width before a device (GAPS), which breaks both rows there whatever the nets, to make room for wiring.
 - Where a gate's nmos and pmos devices have different gate nets, its GatPoly line is cut between the rows. Each piece runs to the furthest GatPoly of its own net on the line, such as a contact pad, and the two pieces must keep Gat.b.
 - A net that is no port, drives no gate and lies in one diffusion column, such as the inner node of a series stack, gets no contact. Every other column is contacted, and VSS and VDD columns are strapped to their rails.
 
@@ -79,12 +81,17 @@ The wiring finds every position by net. A track joins the diffusion columns of a
 |---|---|
 | a schematic device in no row, or a row device that the schematic does not have | the device |
 | a device whose type belongs to the other row, or whose body is not its row's supply | the device and the rows |
-| m or ng other than 1, a gate length other than Gat.a, input devices of unequal width, inverter fingers off the 5 nm grid, narrower than the inputs or too wide for the rows | the device or row and the limit |
+| m or ng other than 1, a gate length other than Gat.a, a device narrower than a contact, inverter fingers off the 5 nm grid, devices too wide for the rows, an output inverter whose input contacts find no room between the rows | the device or row and the limit |
+| GatPoly wiring within Gat.d of the diffusion, or a contact on it within Cnt.e | the net and the place |
+| a gap before a device that no row holds, or before a row's first device | the device |
+| a probe on a port, on a net that the schematic does not have, or on one net twice | the net |
 | a wiring step that names a net where no gate or diffusion carries it | the net |
 | shapes of two nets that touch on GatPoly, Cont or Metal1 | both nets and the place |
 | a net whose shapes leave a terminal (a contacted diffusion column, a gate piece or its pin) apart from the rest | the net and the terminals of each piece |
 | a cut gate line whose pieces come closer than Gat.b | both devices and their gate nets |
 | a signal port with no pin or two, or a pin that is no port | the port |
+
+A probe is a label on an inner net that a bench reads or strikes, such as QB of esmaj_atmrst_1. It lies on the net's Metal1 in the top cell, on Metal1.text with no pin shape under it, so that LVS and the LEF take it for a net name and not for a port, and a bench reaches the net in any build, a fault build too. esmaj.views.lef leaves out a label that names an inner net of the schematic on no pin shape, and refuses any other label that is no port.
 
 These are the generator's own checks on its drawing, made in well under a second. DRC and LVS of every layout are signoff's.
 
@@ -96,7 +103,7 @@ A schematic change that only moves nets among the committed terminals, or breaks
 | atmr_open_input | the gate of MN2 and MP2 of esmaj_atmr_1 on a new net NB that nothing drives | B's pin bar over the NB gate line, with no contact |
 | cel2_feedback_gate_qb | the gate of MP5 of esmaj_cel2_1 moved from Q to QB | a contact beside the cut gate's QB piece, under the pmos row, joined to QB's high track |
 
-The same test draws esmaj_atmr_1 with MN3's source on a net of its own from the committed wiring alone: the nmos diffusion breaks before the inverter, the cell widens from 7 to 8 sites, and LVS passes. With the schematic change alone, each of the three patches' cases is refused by name (net VSS drawn in two pieces, no gate carries B, net QB drawn in two pieces).
+The same test applies the fault patch tests/faults/atmrst_feedback_cut.patch, which moves MN6's terminal off N1 of esmaj_atmrst_1 onto a net of its own, and requires LVS of the rebuilt cell to pass. It changes the schematic alone: the generator draws MN6's side on the new net uncontacted, as an inner node, and N1's join keeps only the stacks' column. The test also draws esmaj_atmr_1 with MN3's source on a net of its own from the committed wiring alone: the nmos diffusion breaks before the inverter, the cell widens from 7 to 8 sites, and LVS passes. With the schematic change alone, each of the three patches' cases is refused by name (net VSS drawn in two pieces, no gate carries B, net QB drawn in two pieces).
 
 A random mutant of the wiring is drawn or refused in the same way. One mutant of each earlier unjudged class was run on each cell in a copy of the project (2026-12-20: `make -j3 lef lib verilog`, then `signoff run signoff/esmaj.toml` on the committed views), with the committed layout.py:
 
@@ -117,12 +124,23 @@ The rows of the two cells, as the generators build them from the schematics:
 |---|---|---|
 | esmaj_atmr_1 | QB -A- VSS -B- QB -C- VSS -QB- X -QB- VSS | a Metal1 bar 0.26 um wide over each input's contact, X widened beside its column, QB's two tracks strapped beside the inverter's gate |
 | esmaj_cel2_1 | N2 -B- VSS -A- N2 -Q- QB -B- N1 -A- VSS -QB- Q -QB- VSS | Q, A and B on tracks of their own, Q to its feedback gate, each input widened where no other track runs beside it |
+| esmaj_atmrst_1 | QB -A- VSS -B- QB -C- VSS, gap, VSS -QB- N1 -QB- X, gap, N1 -X- VDD | QB on the lowest and highest tracks and a strap in the first gap, on GatPoly to the Schmitt trigger's gates; X on a GatPoly line in the second gap; N1, P1 and MP6's VSS on tracks of their own; MN6's VDD past the last column to the rail |
 
-The pmos rows are the same with P2, P1 and VDD. The inverter's input reaches its gate on two Metal1 tracks, one beside each row, through contacts moved off the gate so that they keep M1.b from the output wire. The pitch before the inverter is widened to 0.53 um so that those contacts keep Gat.b from the gate on their left.
+The pmos rows are the same with P2, P1 and VDD (esmaj_atmrst_1: with VDD, P1 and VSS). The inverter's input reaches its gate on two Metal1 tracks, one beside each row, through contacts moved off the gate so that they keep M1.b from the output wire. The pitch before the inverter is widened to 0.53 um so that those contacts keep Gat.b from the gate on their left.
+
+### esmaj_atmrst_1
+
+The Schmitt trigger needs four connections across the band between the rows: QB (its nmos and pmos columns meet on Metal1, because QB is ratioed), X (the output's nmos and pmos drains), and the feedback devices' supplies, VDD at MN6 in the nmos row and VSS at MP6 in the pmos row. On Metal1 alone each of them is a wall across the band, and the inner nodes N1 and P1, each on three devices, must cross one of them. The generator therefore takes two of them partly on GatPoly:
+
+- QB's Metal1 strap stands in the first gap, and a GatPoly line runs from its contact under the VSS that comes back from MP6 to the gates of MN4, MP4, MN5 and MP5. The gates draw no current, so the contention current of QB stays on Metal1.
+- X's drains are joined by a GatPoly line in the second gap, contacted at both rows and in the middle, where the X pin lies between the VSS and P1 tracks. N1, P1 and MP6's VSS cross X over that line. The output current runs from each drain to the pin through about 1.1 um (nmos side) or 1.4 um (pmos side) of 0.13 um GatPoly and two contacts. At the kit's 7 ohm per square of silicided GatPoly (its rsil model) and 15 ohm per contact (its Magic extraction table), that is some 90 and 105 ohm, which adds about 1 ps on a 10 fF load. The extraction that signoff simulates keeps capacitance only and does not hold this resistance.
+- MN6 and MP6 share the X gate at the right end, so their VDD and VSS columns meet there. MP6's VSS runs left on its own track to the nmos stack's VSS column, and MN6's VDD leaves the last column to the right and rises to the rail, which widens the cell by one site.
+
+QB is probed in the first gap. The cell is 11 sites wide against the ATMR voter's 7.
 
 ## Pin access
 
-`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above, at the sizes of doc/sizing.md, every signal pin of both cells has three or more in all 112 placements (`make pin-access`, 108 s on four cores of this machine). The LEF before this change failed it, with no access point on A and B of esmaj_atmr_1 and on B of esmaj_cel2_1.
+`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above, at the sizes of doc/sizing.md, every signal pin of the three cells has three or more in all 112 placements, and A and B of esmaj_atmrst_1 have four (`make pin-access`, 226 s on one core while other runs shared the machine; with two cells it had taken 108 s on four cores). The LEF before this change failed it, with no access point on A and B of esmaj_atmr_1 and on B of esmaj_cel2_1.
 
 ## Antenna data
 

@@ -13,7 +13,7 @@ The sign-off re-simulates the tables at chosen points (the `arcs` check), so the
 This target runs `signoff extract` on the cells when their layout has changed, then characterises every cell at both corners into build/lib. The sign-off holds the committed files in lib/ equal to the rebuilt ones within 1%, so copy build/lib/*.lib to lib/ and run `make verilog` whenever a cell or its extraction changes. The characteriser can be called by hand:
 
     python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C \
-        --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_cel2_1
+        --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_atmrst_1 esmaj_cel2_1
 
 The cell's area comes from the LEF, and its function and ports from esmaj.views.verilog and the schematic. build/char/record.json lists the side state that each arc was swept with, the delays of every side state at the four grid corners, and the run time of each cell at each corner.
 
@@ -23,7 +23,7 @@ Each arc is an input pin with the output. The characteriser lists, from the cell
 
 Two ngspice processes in turn, each with one thread and its own folder, handle one arc at one corner. The first runs every side state at the four corners of the grid. The second sweeps the side state that was slowest at most of those corners over all 49 grid points, in a control loop that alters the load capacitor and the input ramps between transients, so the models are loaded once. The sign-off requires each table to be the delay of the slowest side state, within 5% or 2 ps.
 
-Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps, and the maximum time step is 10 ps. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. The delay and slew measures of such a point find no crossing, so ngspice reports them as failed, and only those two may fail. A delay or slew that was not measured although the output reached its rail, any other failed measure, an ngspice error or a missing figure fails the cell. The corner runs start from a window of the input ramp, 0.3 ns and 20 kOhm times the load and 5 fF, which is too short for the rising output of esmaj_atmrst_1 at the largest load at slow_1p08V_125C (its 50% crossing came at 5.8 ns against a window of 6.4 ns), so that point runs again with its window doubled. The number of processes that run at once follows `nproc`.
+Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps, and the maximum time step is 10 ps. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. The delay and slew measures of such a point find no crossing, so ngspice reports them as failed, and only those two may fail. A delay or slew that was not measured although the output reached its rail, any other failed measure, an ngspice error or a missing figure fails the cell. The corner runs start from a window of the input ramp, 0.3 ns and 20 kOhm times the load and 5 fF, which is too short for the rising output of esmaj_atmrst_1 at the largest load at slow_1p08V_125C: its 50% crossing came 4.3 ns after the input, but the output had not reached its rail when the 6.4 ns window ended, so that point ran again with its window doubled. The number of processes that run at once follows `nproc`.
 
 The figures are defined as follows.
 
@@ -46,6 +46,9 @@ The figures below are from `make lib` on the current layouts, read from the comm
 | esmaj_atmr_1 | A to X | typ_1p20V_25C | 177.0 | 201.4 | 148.8 | 162.0 |
 | esmaj_atmr_1 | C to X | typ_1p20V_25C | 178.8 | 203.2 | 148.8 | 162.0 |
 | esmaj_atmr_1 | A to X | slow_1p08V_125C | 290.2 | 294.5 | 251.2 | 256.6 |
+| esmaj_atmrst_1 | A to X | typ_1p20V_25C | 319.1 | 386.0 | 286.6 | 282.5 |
+| esmaj_atmrst_1 | C to X | typ_1p20V_25C | 320.2 | 387.1 | 286.6 | 282.5 |
+| esmaj_atmrst_1 | A to X | slow_1p08V_125C | 520.9 | 539.1 | 473.0 | 424.7 |
 | esmaj_cel2_1 | A to Q | typ_1p20V_25C | 226.2 | 235.3 | 117.7 | 104.9 |
 | esmaj_cel2_1 | B to Q | typ_1p20V_25C | 231.3 | 237.8 | 117.5 | 104.9 |
 | esmaj_cel2_1 | A to Q | slow_1p08V_125C | 352.5 | 364.8 | 184.8 | 173.0 |
@@ -54,16 +57,21 @@ The figures below are from `make lib` on the current layouts, read from the comm
 |---|---|---|---|---|---|
 | esmaj_atmr_1 | typ_1p20V_25C | A 1.83, B 1.95, C 2.22 | 124 to 146 | 138.0 to 141.8 | 7.17 (from A) |
 | esmaj_atmr_1 | slow_1p08V_125C | A 1.79, B 1.91, C 2.19 | 594 to 801 | 67.9 to 70.8 | 6.14 (from A) |
+| esmaj_atmrst_1 | typ_1p20V_25C | A 2.34, B 2.50, C 2.67 | 186 to 244 | 197.2 to 210.3 | 21.70 (from A) |
+| esmaj_atmrst_1 | slow_1p08V_125C | A 2.29, B 2.44, C 2.62 | 980 to 1279 | 101.6 to 101.7 | 17.13 (from A) |
 | esmaj_cel2_1 | typ_1p20V_25C | A 3.34, B 3.82 | 92 to 134 (every state) | none | 17.94 (from A) |
 | esmaj_cel2_1 | slow_1p08V_125C | A 3.23, B 3.71 | 375 to 646 (every state) | none | 14.33 (from A) |
 
 At the slowest input transition (2.5 ns) with the least load, the voter's rising delay (47 ps at typ) is shorter than at a fast one, while its falling delay grows to 439 ps. The two correct inputs already hold QB against the moving one, so QB turns when the moving input is still far from mid-rail on one edge and only late on the other. The tables keep what ngspice gives.
 
-The characteriser's command of `make lib`, run on two cores (`taskset -c 4,5` with `--jobs 2`), took 95.4 s for both cells at both corners. The summed run time of each cell's ngspice processes was:
+The Schmitt trigger output of esmaj_atmrst_1 is slower and weaker than the inverter of esmaj_atmr_1. Its series stacks drive the load, and while X rises the feedback device MP6 still pulls P1 down, so the rising output is slow at a large load: at slow_1p08V_125C with the grid's largest load it had not reached its rail by the end of the corner run's first window (see Method).
+
+The characteriser's command of `make lib`, run on two cores (`taskset -c 4,5` with `--jobs 2`), took 95.4 s for esmaj_atmr_1 and esmaj_cel2_1 at both corners. esmaj_atmrst_1 alone took 175.7 s with `--jobs 2` (no taskset, with one lclayout run sharing the eight-core machine) and 71.9 s with `--jobs 7`. The summed run time of each cell's ngspice processes was:
 
 | Cell | typ_1p20V_25C (s) | slow_1p08V_125C (s) |
 |---|---|---|
 | esmaj_atmr_1 | 49.3 | 66.1 |
+| esmaj_atmrst_1 | 138.7 | 196.0 |
 | esmaj_cel2_1 | 32.5 | 37.2 |
 
 ## Comparison with hand values

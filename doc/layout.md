@@ -6,7 +6,7 @@ Every Esmaj cell is wired on GatPoly and Metal1 alone, as the kit's cells are. N
 
 Every library cell is drawn by a klayout.db generator of its own (cells/NAME/layout.py on esmaj/generator.py), which takes every net from the cell's schematic (cells/NAME/NAME.cdl). `make layout` runs `python -m esmaj.layout draw NAME` for each cell, and esmaj.layout then finishes the cell on the template measured from the kit's cells, so that it abuts the kit's cells in a row. Pins are on Metal1 as in the kit. CI and the fault builds draw the cells this way and never run lclayout.
 
-lclayout 0.0.18 (LibreCell) is tried on every cell outside CI by `make lclayout-trial`, on the technology file below. It settled neither central cell on GatPoly and Metal1, so both are drawn by their generators.
+lclayout 0.0.18 (LibreCell) is tried on every cell outside CI by `make lclayout-trial`, on the technology file below. It settled none of the three drawn cells on GatPoly and Metal1, so each is drawn by its generator.
 
 ## Technology file
 
@@ -118,7 +118,7 @@ A random mutant of the wiring is drawn or refused in the same way. One mutant of
 
 Two other source moves of esmaj_cel2_1 were refused by name (MN3's drain moved to QB: Metal1 of N2 and QB would touch; MP4's source moved to P1: net P1 is drawn in 2 pieces). No case survived. Because esmaj.char stops on both drawn mutants, no library could be characterised again from them, so whether a library rebuilt from such a mutant would pass was not run.
 
-The rows of the two cells, as the generators build them from the schematics:
+The rows of the three cells, as the generators build them from the schematics:
 
 | Cell | nmos row | Between the rows |
 |---|---|---|
@@ -148,7 +148,7 @@ The LEF gives ANTENNAGATEAREA with ANTENNAMODEL OXIDE1 on each input and ANTENNA
 
 ## lclayout trial
 
-`make lclayout-trial` (python -m esmaj.trial) wrote this section on 2026-12-20 at 10:43 UTC. The target writes the section again on each run, and it is not part of CI.
+`make lclayout-trial` (python -m esmaj.trial) wrote this section on 2026-12-20 at 12:48 UTC. The target writes the section again on each run, and it is not part of CI.
 
 The trial lays out each library cell with lclayout 0.0.18 in a copy of the cell folder under build/lclayout_trial, without the generator. A cell with no committed positions is first placed by the lclayout placer, which routes up to 5 placement candidates with at most 120 iterations each. It keeps the first candidate that settles, and it stops early when the placer has no further candidate. The positions are then routed with at most 120 iterations. The voter positions committed in tests/cases/lclayout/esmaj_atmr_1 are tried as one more case, with the schematic that they were placed for and inputs A and B swapped on the gates.
 
@@ -156,8 +156,9 @@ Only the lclayout warning "reached maximum iterations" counts as lclayout not se
 
 | Case | Positions | Placement | Routing | Layout |
 |---|---|---|---|---|
-| esmaj_atmr_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 653 s) | not run | not judged, because lclayout did not settle it |
-| esmaj_cel2_1 | placed by lclayout | did not settle: reached maximum iterations with the only candidate that the placer gave (120 iterations, 248 s) | not run | not judged, because lclayout did not settle it |
-| esmaj_atmr_1 with inputs A and B swapped | committed (tests/cases/lclayout/esmaj_atmr_1/placement.json) | not run | did not settle: reached maximum iterations (120 iterations, 178 s) | not judged, because lclayout did not settle it |
+| esmaj_atmr_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 721 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_atmrst_1 | placed by lclayout | did not settle: reached maximum iterations with all 5 candidates (120 iterations each, 1471 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_cel2_1 | placed by lclayout | did not settle: reached maximum iterations with the only candidate that the placer gave (120 iterations, 264 s) | not run | not judged, because lclayout did not settle it |
+| esmaj_atmr_1 with inputs A and B swapped | committed (tests/cases/lclayout/esmaj_atmr_1/placement.json) | not run | did not settle: reached maximum iterations (120 iterations, 198 s) | not judged, because lclayout did not settle it |
 
 The times are wall-clock times of this run, with 3 cases at a time. Each case has a folder under build/lclayout_trial with the lclayout logs, and with the layout and the signoff report where the case settles.

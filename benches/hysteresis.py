@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from esmaj import delay, sizing, spice  # noqa: E402
 
-# Inputs and output of each Schmitt cell
-CELLS = {"esmaj_atmrst_1": (("A", "B", "C"), "X")}
+# The cells with a Schmitt trigger output, whose inputs and output the sizing sweep names
+CELLS = {name: cell for name, cell in sizing.CELLS.items() if cell.schmitt}
 COARSE_STEP = 1e-3
 WINDOW_MARGIN = 10e-3
 FINE_STEP = 20e-6
@@ -77,7 +77,7 @@ def checked_subcircuit(cell: str, netlist: Path, node: str) -> spice.Subcircuit:
     if not netlist.is_file():
         raise BenchError(f"no netlist {netlist}")
     subcircuit = spice.read_subcircuit(netlist, cell)
-    inputs, output = CELLS[cell]
+    inputs, output = CELLS[cell].inputs, CELLS[cell].output
     ports = {port.upper() for port in subcircuit.ports}
     missing = [pin for pin in (*inputs, output, "VDD", "VSS") if pin not in ports]
     if missing:
@@ -88,7 +88,7 @@ def checked_subcircuit(cell: str, netlist: Path, node: str) -> spice.Subcircuit:
 
 
 def deck(cell: str, subcircuit: spice.Subcircuit, definitions: str, header: Path, vdd: float, node: str) -> str:
-    inputs, output = CELLS[cell]
+    inputs, output = CELLS[cell].inputs, CELLS[cell].output
     nets = {**{pin: "in" for pin in inputs}, output: "x", "VDD": "vdd", "VSS": "vss"}
     half = f"{vdd / 2:.6g}"
     probe = f"v(xdut.{node})"

@@ -6,7 +6,7 @@ VENV := .venv
 LAYOUT_VENV := .venv-layout
 PY := $(VENV)/bin/python
 BUILD := build
-CELLS := esmaj_atmr_1 esmaj_atmrst_1 esmaj_cel2_1
+CELLS := esmaj_atmr_1 esmaj_atmrst_1 esmaj_atmrl_1 esmaj_cel2_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nand3_1
 EXTRACTED_KIT := $(KIT_CELLS:%=--kit-netlist $(BUILD)/extracted/%.spice)
 JOBS ?= $(shell nproc)

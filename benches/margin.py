@@ -16,8 +16,8 @@ def main(argv=None):
         print(f"usage: benches/margin.py CELL, with CELL one of {', '.join(sorted(sizing.CELLS))}", file=sys.stderr)
         return 2
     cell = sizing.CELLS[arguments[0]]
-    if cell.kind != "voter":
-        print(f"error: {cell.name} is no voter, and the contention margin is a voter's figure", file=sys.stderr)
+    if cell.kind not in ("voter", "latch"):
+        print(f"error: {cell.name} has no voter, and the contention margin is a voter's figure", file=sys.stderr)
         return 2
     missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:

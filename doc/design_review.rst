@@ -26,8 +26,8 @@ Findings on the architecture
      - A committed lclayout placement file records each transistor's nets, and lclayout refuses a netlist that differs ("Gate net mismatch in transistor N1"), so every planted fault would crash its build.
      - major
      - cells/NAME/placement.json holds column, row and a source-drain flip per device. esmaj.layout writes the current schematic's nets into a working copy before each run.
-     - tests/test_layout.py rebuilds a copy of the test cell and2_case with two nets swapped from its committed positions. The same swap on the voter's lclayout positions does not settle and is a listed miss (M1 below). The case on esmaj_atmrl_1 and signoff's faults check come with that cell.
-     - covered on the test cell; not yet for esmaj_atmrl_1
+     - tests/test_layout.py rebuilds a copy of the test cell and2_case with two nets swapped from its committed positions. The same swap on the voter's lclayout positions does not settle and is a listed miss (M1 below). tests/test_generator.py::test_net_swapped_latch_passes_lvs rebuilds esmaj_atmrl_1 from the committed layout.py with the drain and source nets of its six feedback supply devices exchanged, and signoff's lvs passes; the generator turns each device back by the diffusion it shares, so the drawing does not change. The same swap on the six transmission-gate devices is a listed miss (signoff/pending): a device between two breaks keeps the drain that the schematic writes on its left, so the swap turns it and the build stops on D's and N1's Metal1 touching. signoff's faults check rebuilds the latch alone with tests/faults/atmrl_d_gate_swap.patch.
+     - covered, with the transmission-gate swap as a listed miss
    * - R3
      - The injection formula as first written, I0 (exp(-t/0.1 ps) - exp(-t/3 ps)), is negative for every t > 0, so every strike would push its node towards the level it holds and every node would read as tolerant.
      - major
@@ -92,8 +92,8 @@ Findings on the architecture
      - The 400 uA pulse is an ideal source and drove a slave storage node, which is also a voter gate, to 1.90 V at ss. That one input inverter beat the other two, and Q of the flop rose to 1.09 V while it held 0.
      - major
      - The hold benches run on the extracted netlist and strike every voter-gate node. Where a storage node defeats the voter, the voter input is taken from the latch's loop-inverter output, which is then struck too.
-     - hold_atmrl_1, hold_atmrlst_1 and hold_tmrdff_1, with those cells
-     - not yet
+     - hold_atmrl_1, hold_atmrlst_1 and hold_tmrdff_1, with those cells. For esmaj_atmrl_1, benches/overdrive.py struck every voter-gate node of both forms on the schematic, and of the storage form on the extracted cell (doc/sizing.md, Voter input of the latch): either form lets Q cross VDD/2 for the pulse's length in 6 of 12 strikes, no strike leaves a wrong value, and no input sizing of the ratioed voter holds Q under strikes past both rails, so the voter stays on the storage nodes and the hold bench judges error retention, with the crossings reported as transients
+     - measured for esmaj_atmrl_1; not yet for the hold benches
    * - R14
      - The locked floor of 24 cases passes a flop whose three masters share one clock inverter, where one pulse in the high phase opens all three masters.
      - major
@@ -110,14 +110,14 @@ Findings on the architecture
      - A pulse on a storage node near the rising edge left Q right but late at ss (clock-to-Q 502 ps against 380 ps).
      - minor
      - Liberty keeps the fault-free arcs, and each datasheet states the delay with one chain wrong as a derate. Setup and hold are bisected on all three slave storage nodes.
-     - the characteriser and the datasheets, with the latches and the flop
-     - not yet
+     - the characteriser and the datasheets, with the latches and the flop. esmaj.char bisects the setup and hold of esmaj_atmrl_1 on N1, N2 and N3, and counts a split result as neither captured nor kept (doc/characterisation.md, Latches); tests/test_char_hand.py checks one setup at 110% and 70% on all three nodes with a deck of its own
+     - covered for the latch's constraints; the derate with the datasheets
    * - R17
      - A generator that draws each net's committed wiring cannot follow a fault that moves a net onto other terminals. With D and GATE swapped in the schematic of esmaj_atmrl_1 alone, D's committed wiring lands on transmission-gate sources that are now GATE's, or is dropped, so LVS of the fault copy fails and logic never runs. The flop's shared master clock inverter needs wiring that the clean cell does not have.
      - major
      - The generators read every device's nets, type and width from the schematic, and layout.py commits only the device order and the wiring by net name. A fault patch changes layout.py too where the fault needs a route that the committed wiring does not hold. LVS of every fault copy must pass, and the faults check runs at each faulted cell's first landing.
      - tests/test_generator.py: three patched copies (MN1's gate of esmaj_atmr_1 tied to VSS, an open input on esmaj_atmr_1, a feedback gate of esmaj_cel2_1 moved from Q to QB) and a diffusion break pass ``signoff run --only lvs`` after rebuilding the patched cell alone, and the schematic changes alone are refused by name; the same test rebuilds esmaj_atmrst_1 with tests/faults/atmrst_feedback_cut.patch and passes LVS; the [[fault]] entries of esmaj_atmrl_1 and esmaj_aqmr_1 come with those cells
-     - covered for the generator and esmaj_atmrst_1; not yet for the other faults
+     - covered for the generator, esmaj_atmrst_1 and esmaj_atmrl_1 (tests/faults/atmrl_d_gate_swap.patch swaps D and GATE in the schematic and in layout.py's INPUT and CLOCK, and its copy passes LVS in tests/test_generator.py); not yet for esmaj_aqmr_1
    * - R18
      - Cutting one inner node of the Schmitt feedback is not caught by the locked 50 mV hysteresis row. Read at QB, hysteresis was 205 to 352 mV intact and 83 to 194 mV with one side's feedback cut. Read at the tied inputs, the intact cell shows only 32 mV, so a row read there fails with no fault.
      - major
@@ -134,14 +134,14 @@ Findings on the architecture
      - At eleven cells CI would pass 60 minutes on 2 cores: pytest ran on one core (7 to 11 minutes with two cells), lclayout attempts cost about 2 minutes a cell, and the sequential cells' characterisation was estimated at 36 to 52 minutes.
      - major
      - pytest runs on every core with one run folder per worker, lclayout leaves CI (R19), and esmaj_atmrl_1's characterisation time is measured, with a projection for all eleven cells on 2 cores, before another sequential cell is drawn.
-     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); the latch's projection with esmaj_atmrl_1
-     - covered for pytest and lclayout; not yet for the latch
+     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); esmaj_atmrl_1's characterisation took 339.1 s on two cores, and CI with all eleven cells is projected at about 79 minutes on two cores (doc/characterisation.md, Time on two cores), so the characteriser's speed comes before the next sequential cell (signoff/pending)
+     - covered for pytest, lclayout and the latch's measurement; the characteriser's speed is open
    * - R21
      - A bench that reads an inner net (the hysteresis bench reads QB, the flop's hold bench strikes clock inverter outputs) reaches it in a fault build only if the net is labelled in the top cell, and the template labels pins only.
      - major
      - The generator labels every inner net that a bench reads or strikes, in the top cell, in a form that LVS and the LEF check do not take as a port. The first fault run of each cell confirms it.
-     - esmaj_atmrst_1 labels QB with the generator's probe (tests/test_generator.py refuses a probe on a port, on no net, twice or off its net's Metal1, and tests/test_views.py requires the LEF to leave the label out and to refuse it on a pin); the fault entry of esmaj_atmrst_1 runs the hysteresis bench on QB of the fault build; the latch's and the flop's inner nets come with those cells
-     - covered for esmaj_atmrst_1; not yet for the latch and the flop
+     - esmaj_atmrst_1 labels QB with the generator's probe, and esmaj_atmrl_1 its storage nodes, loop inverter outputs, GATEB nodes and QB (tests/test_generator.py refuses a probe on a port, on no net, twice or off its net's Metal1, and tests/test_views.py requires the LEF to leave the label out and to refuse it on a pin); the fault entry of esmaj_atmrst_1 runs the hysteresis bench on QB of the fault build; the latch's and the flop's inner nets come with those cells
+     - covered for esmaj_atmrst_1 and esmaj_atmrl_1 (N1 to N3, NB1 to NB3, GATEB1 to GATEB3 and QB, held by tests/test_generator.py); not yet for the flop
 
 Findings on the layout flow
 ---------------------------

@@ -5,6 +5,7 @@ import itertools
 import json
 import math
 import os
+import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -27,7 +28,11 @@ RETRIES = 3             # times a run is repeated with twice the windows where t
 GENEROUS_OHMS = 20e3    # window of the corner runs: ramp + 0.3 ns + 20 kOhm x (load + 5 fF)
 TEMPLATE_DELAY = "delay_7x7"
 TEMPLATE_POWER = "energy_7x7"
+TEMPLATE_CONSTRAINT = "constraint_4x4"
+TEMPLATE_WIDTH = "width_4"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
+KIT_CONSTRAINT = "CONSTRAINT_4x4"
+KIT_WIDTH = "mpw_CONSTRAINT_4x4"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 
@@ -58,6 +63,9 @@ class Grid:
     lower: float = 0.2
     upper: float = 0.8
     derate: float = 1.0
+    constrained: tuple[float, ...] = ()
+    related: tuple[float, ...] = ()
+    widths: tuple[float, ...] = ()
 
     def ramp(self, slew: float) -> float:
         """How long a straight rail-to-rail ramp of this table slew lasts"""
@@ -102,15 +110,38 @@ def kit_grid(corner: Corner, path: Path | None = None) -> Grid:
             shares[name] = rise / 100
         if shares["input_threshold_pct"] != shares["output_threshold_pct"]:
             raise CharError(f"{path}: input and output delay thresholds differ")
+        constraint = header.one("lu_table_template", KIT_CONSTRAINT)
+        if (constraint.get("variable_1"), constraint.get("variable_2")) != ("constrained_pin_transition",
+                                                                             "related_pin_transition"):
+            raise CharError(f"{path}: {KIT_CONSTRAINT} is not indexed by constrained and related pin transition")
+        width = header.one("lu_table_template", KIT_WIDTH)
+        if width.get("variable_1") != "constrained_pin_transition" or "variable_2" in width.attributes:
+            raise CharError(f"{path}: {KIT_WIDTH} is not indexed by constrained pin transition alone")
         return Grid(tuple(value * 1e-9 for value in template.floats("index_1")),
                     tuple(value * 1e-12 for value in template.floats("index_2")),
                     shares["input_threshold_pct"], shares["slew_lower_threshold_pct"],
-                    shares["slew_upper_threshold_pct"], header.number("slew_derate_from_library"))
+                    shares["slew_upper_threshold_pct"], header.number("slew_derate_from_library"),
+                    tuple(value * 1e-9 for value in constraint.floats("index_1")),
+                    tuple(value * 1e-9 for value in constraint.floats("index_2")),
+                    tuple(value * 1e-9 for value in width.floats("index_1")))
     except ViewError as error:
         raise CharError(str(error)) from None
 
 
 # The cell's logic
+
+# Storage nodes of each latch, by their names in the schematic and the extracted netlist. Each sits at
+# the output's level while the latch holds.
+STORAGE = {"esmaj_atmrl_1": ("N1", "N2", "N3")}
+
+
+@dataclass(frozen=True)
+class Latch:
+    """A cell whose output follows the data pin while the enable pin is high, and holds while it is low"""
+    enable: str
+    data: str
+    storage: tuple[str, ...]
+
 
 @dataclass(frozen=True)
 class Model:
@@ -120,6 +151,7 @@ class Model:
     ports: tuple[str, ...]
     function: str
     stateful: bool
+    latch: Latch | None = None
 
     def next(self, levels: dict[str, int], state: int) -> int:
         """The output after the inputs have settled at levels, from a stored output state"""
@@ -141,7 +173,25 @@ def model(cell: str, cells_dir: Path = ROOT / "cells") -> Model:
         stateful = output in verilog.variables(verilog.parse(function))
     except ViewError as error:
         raise CharError(str(error)) from None
-    return Model(cell, output, tuple(inputs), ports, function, stateful)
+    found = Model(cell, output, tuple(inputs), ports, function, stateful)
+    pins = latch_pins(found)
+    if pins is None:
+        return found
+    if cell not in STORAGE:
+        raise CharError(f"{cell} is a latch, but esmaj.char.STORAGE names none of its storage nodes")
+    return Model(cell, output, tuple(inputs), ports, function, stateful, Latch(*pins, STORAGE[cell]))
+
+
+def latch_pins(cell: Model) -> tuple[str, str] | None:
+    """The enable and data pins of a two-input cell that follows one pin while the other is high, else None"""
+    if not cell.stateful or len(cell.inputs) != 2:
+        return None
+    for enable, data in itertools.permutations(cell.inputs):
+        follows = all(cell.next({enable: 1, data: level}, state) == level for level in (0, 1) for state in (0, 1))
+        holds = all(cell.next({enable: 0, data: level}, state) == state for level in (0, 1) for state in (0, 1))
+        if follows and holds:
+            return enable, data
+    return None
 
 
 Side = tuple[tuple[str, int], ...]
@@ -149,15 +199,27 @@ Side = tuple[tuple[str, int], ...]
 
 @dataclass(frozen=True)
 class Arc:
-    """An input pin, the side states under which its edges move the output, and the sense"""
+    """An input pin, the side states under which its edges move the output, and the sense
+
+    positive tells that the pin rises where the output rises. An arc with an edge is a latch's enable,
+    whose one edge (1 rising, 0 falling) moves the output either way, as the side state says."""
     pin: str
     positive: bool
     rise_sides: tuple[Side, ...]
     fall_sides: tuple[Side, ...]
+    edge: int | None = None
 
     @property
     def sense(self) -> str:
+        if self.edge is not None:
+            return "non_unate"
         return "positive_unate" if self.positive else "negative_unate"
+
+    @property
+    def timing_type(self) -> str:
+        if self.edge is None:
+            return "combinational"
+        return "rising_edge" if self.edge else "falling_edge"
 
     @property
     def pairs(self) -> tuple[tuple[Side, Side], ...]:
@@ -184,11 +246,16 @@ def arcs(cell: Model) -> tuple[Arc, ...]:
         if not events:
             raise CharError(f"{cell.name}: input {pin} never moves {cell.output}")
         positive = {edge == moved for edge, _, moved in events}
-        if len(positive) != 1:
-            raise CharError(f"{cell.name}: {pin} moves {cell.output} both ways (non-unate), which is not characterised")
+        edges = {edge for edge, _, _ in events}
         rise = tuple(dict.fromkeys(side for _, side, moved in events if moved == 1))
         fall = tuple(dict.fromkeys(side for _, side, moved in events if moved == 0))
-        found.append(Arc(pin, positive.pop(), rise, fall))
+        if len(positive) == 1:
+            found.append(Arc(pin, positive.pop(), rise, fall))
+        elif cell.latch is not None and cell.latch.enable == pin and len(edges) == 1:
+            edge = edges.pop()
+            found.append(Arc(pin, edge == 1, rise, fall, edge))
+        else:
+            raise CharError(f"{cell.name}: {pin} moves {cell.output} both ways (non-unate), which is not characterised")
     return tuple(found)
 
 
@@ -226,6 +293,7 @@ class Transient:
     rise: Window
     fall: Window
     load: float
+    returns: tuple[Window, ...] = ()    # edges of the pin that leave the output where it is
 
 
 def plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vdd: float, slew: float,
@@ -260,6 +328,48 @@ def plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vd
     return Transient(now + windows[1] + MAX_STEP, points, rise, fall, load)
 
 
+def edge_plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vdd: float, slew: float,
+              load: float, windows: tuple[float, float]) -> Transient:
+    """Sources and windows of an enable: load a low output, then raise it and lower it with the same edge
+
+    The pin returns to its idle level after each measured edge, and the side pins move only while it
+    is idle, so the output holds. Each return edge is measured for its charge."""
+    active, idle = arc.edge, 1 - arc.edge
+    ramp, quick = grid.ramp(slew), grid.ramp(grid.slews[0])
+    levels = {**dict(fall_side), arc.pin: active}
+    if any(cell.next(levels, state) != 0 for state in (0, 1)):
+        raise CharError(f"{cell.name}: {arc.pin}={active} with {side_label(fall_side)} does not set {cell.output} low")
+    points = {name: [(0.0, levels[name] * vdd)] for name in cell.inputs}
+
+    def edge(name, level, at, length):
+        points[name] += [(at, levels[name] * vdd), (at + length, level * vdd)]
+        levels[name] = level
+
+    def reach(now, target, output):
+        # Move the side pins while the pin is idle, then check that its edge moves the output
+        order = moves(cell, {arc.pin: idle}, tuple((n, levels[n]) for n, _ in target), target, output)
+        for name, level in order:
+            edge(name, level, now, quick)
+            now += SIDE_GAP
+        if cell.next(dict(target, **{arc.pin: active}), output) == output:
+            raise CharError(f"{cell.name}: {arc.pin}={active} with {side_label(target)} leaves {cell.output}"
+                            f" at {output}, so that side state cannot be reached")
+        return now + SIDE_SETTLE if order else now
+
+    returns = [Window(LEAD, SIDE_SETTLE, quick, idle, 0)]
+    edge(arc.pin, idle, LEAD, quick)
+    now = reach(LEAD + SIDE_SETTLE, rise_side, 0)
+    rise = Window(now, windows[0], ramp, active, 1)
+    edge(arc.pin, active, now, ramp)
+    now += windows[0]
+    returns.append(Window(now, SIDE_SETTLE, quick, idle, 1))
+    edge(arc.pin, idle, now, quick)
+    now = reach(now + SIDE_SETTLE, fall_side, 1)
+    fall = Window(now, windows[1], ramp, active, 0)
+    edge(arc.pin, active, now, ramp)
+    return Transient(now + windows[1] + MAX_STEP, points, rise, fall, load, tuple(returns))
+
+
 def pwl(points: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
@@ -284,6 +394,9 @@ def measures(tag: str, transient: Transient, pin: str, vdd: float, grid: Grid) -
             f"meas tran i{name}_{tag} avg i(vdd_dut) from={end - 0.05 * window.length:.6g} to={end:.6g}",
             f"meas tran c{name}_{tag} integ i(v{pin.lower()}) from={window.start:.6g} to={end:.6g}",
         ]
+    for k, window in enumerate(transient.returns):
+        lines.append(f"meas tran u{k}_{tag} integ i(v{pin.lower()}) from={window.start:.6g}"
+                     f" to={window.start + window.length:.6g}")
     return lines
 
 
@@ -322,6 +435,11 @@ def judge(figures: dict[str, float], tag: str, transient: Transient, vdd: float)
             energy -= transient.load * vdd ** 2
         charge = -value["c"] if window.pin_edge else value["c"]
         found["rise" if window.out_edge else "fall"] = Edge(value["d"], value["s"], energy, charge / vdd)
+    for k, window in enumerate(transient.returns):
+        charge = figures.get(f"u{k}_{tag}", math.nan)
+        if math.isnan(charge):
+            raise CharError(f"point {tag}: the charge of the pin's return edge {k} was not measured")
+        found[f"return{k}"] = Edge(math.nan, math.nan, math.nan, (-charge if window.pin_edge else charge) / vdd)
     return found
 
 
@@ -352,6 +470,7 @@ def deck(cell: Model, corner: Corner, netlist: str, arc: Arc, transients: list[T
         lines += measures(str(tag), transient, arc.pin, corner.vdd, grid)
         lines.append("destroy all")
         names += [f"{key}{name}_{tag}" for name in "rf" for key in FIGURES]
+        names += [f"u{k}_{tag}" for k in range(len(transient.returns))]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -366,8 +485,9 @@ def run_transients(cell: Model, corner: Corner, netlist: str, arc: Arc, jobs: li
                    folder: Path) -> list[dict[str, Edge]]:
     """Run (rise side, fall side, i, j, windows) jobs in one process, doubling the windows of unsettled points"""
     windows = [job[4] for job in jobs]
+    planner = plan if arc.edge is None else edge_plan
     for attempt in range(RETRIES + 1):
-        transients = [plan(cell, arc, rise, fall, grid, corner.vdd, *grid.point(i, j), windows[k])
+        transients = [planner(cell, arc, rise, fall, grid, corner.vdd, *grid.point(i, j), windows[k])
                       for k, (rise, fall, i, j, _) in enumerate(jobs)]
         text, names = deck(cell, corner, netlist, arc, transients, grid)
 
@@ -449,9 +569,17 @@ def characterise_arc(cell: Model, corner: Corner, netlist: str, arc: Arc, grid: 
             total = max(result[edge].delay, 0.0) + 3 * result[edge].slew
             spans[edge][i, j] = max(spans[edge].get((i, j), 0.0), total)
             if (i, j) == (0, 0):
-                # The pin rises in the window where the output rises for a positive arc
-                key = "rise" if (edge == "rise") == arc.positive else "fall"
+                # The pin rises in the window where the output rises for a positive arc, and has the
+                # same edge in both windows for an enable
+                if arc.edge is None:
+                    key = "rise" if (edge == "rise") == arc.positive else "fall"
+                else:
+                    key = "rise" if arc.edge else "fall"
                 capacitance[key].append(result[edge].capacitance)
+        if (i, j) == (0, 0):
+            for name, value in result.items():
+                if name.startswith("return"):
+                    capacitance["fall" if arc.edge else "rise"].append(value.capacitance)
     rise_side, fall_side = slowest(delays["rise"]), slowest(delays["fall"])
 
     # The sweep: the whole grid with the chosen side states
@@ -520,9 +648,16 @@ def leakage(cell: Model, corner: Corner, netlist: str, folder: Path) -> list[tup
         lines.append(f"x{k} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
         if cell.stateful:
             lines.append(f".nodeset v(out_{k})={state.output * corner.vdd:g}")
+        if cell.latch is not None:
+            # Set the storage nodes too, since a latch's output feeds none of its loops
+            lines.append(".nodeset " + " ".join(f"v(x{k}.{node.lower()})={state.output * corner.vdd:g}"
+                                                for node in cell.latch.storage))
         power = " ".join(f"- {volts:g} * i({source})" for source, volts in sources)
         prints += [f"let p_{k} = {power}", f"print p_{k}", f"print v(out_{k})"]
         names += [f"p_{k}", f"v(out_{k})"]
+        for node in cell.latch.storage if cell.latch is not None else ():
+            prints.append(f"print v(x{k}.{node.lower()})")
+            names.append(f"v(x{k}.{node.lower()})")
     lines += [".control", f"option temp={corner.temp}", "op", *prints, ".endc", ".end"]
     try:
         figures = spice.run("\n".join(lines) + "\n", folder, names)
@@ -534,11 +669,435 @@ def leakage(cell: Model, corner: Corner, netlist: str, folder: Path) -> list[tup
         if abs(level - state.output * corner.vdd) > SETTLED * corner.vdd:
             raise CharError(f"{cell.name} leakage at {corner.name}: {state.when(cell)} settled with"
                             f" {cell.output} at {level:.3f} V")
+        for node in cell.latch.storage if cell.latch is not None else ():
+            volts = figures[f"v(x{k}.{node.lower()})"]
+            if abs(volts - state.output * corner.vdd) > SETTLED * corner.vdd:
+                raise CharError(f"{cell.name} leakage at {corner.name}: {state.when(cell)} settled with"
+                                f" storage node {node} at {volts:.3f} V")
         watts = figures[f"p_{k}"]
         if watts <= 0:
             raise CharError(f"{cell.name} leakage at {corner.name}: {state.when(cell)} draws {watts:.3g} W")
         result.append((state, watts))
     return result
+
+
+# Setup, hold and pulse width of a latch
+
+CAPTURED = 0.1          # share of VDD within which every storage node must sit at its rail when judged
+OUTPUT_DISTURBED = 0.5  # share of VDD that the output may not move from its start level while it must stand
+JUDGE_AFTER = 0.5e-9    # from the end of the last input edge to the judgement of the storage nodes
+RESOLUTION = 1e-12      # width of a converged bracket, or RESOLUTION_SHARE of its end if that is wider
+RESOLUTION_SHARE = 0.02
+SPARE_STEPS = 3         # runs beyond those the bracket needs: one move past an end, its halving, one more
+MOVE_STEPS = 2          # runs that a second or third move past an end adds: its own and one more halving
+PAID_MOVES = 3          # moves whose runs are added to the budget; any further move must fit in it
+FIRST_BRACKETS = {"setup": (-0.5e-9, 0.5e-9), "width": (5e-12, 0.5e-9)}
+
+
+class Session:
+    """One ngspice process in pipe mode, which keeps the models loaded over many transients"""
+
+    def __init__(self, circuit: str, folder: Path):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        title, _, rest = circuit.partition("\n")
+        (folder / "deck.cir").write_text(f"{title}\n{spice.ITERATION_LIMITS}\n{rest}")
+        (folder / ".spiceinit").write_text(spice.spiceinit())
+        self.folder = folder
+        self.log = open(folder / "deck.out", "w")
+        self.count = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=spice.KIT)
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True)
+
+    def command(self, lines: list[str], names: list[str]) -> dict[str, float]:
+        """Run control lines and read the named figures, failing on any error that ngspice prints"""
+        self.count += 1
+        marker = f"esmaj_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SimulationError(f"ngspice has exited in {self.folder}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                tail = " | ".join(text.strip() for text in output[-3:])
+                raise spice.SimulationError(f"ngspice ended before {marker} in {self.folder}: {tail}")
+            # Take the echoed marker, also behind a prompt, but not the echo command itself
+            words = line.split()
+            if words and words[-1] == marker and "echo" not in words:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        try:
+            return spice.parse(text, names)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{error} (in {self.folder})") from None
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
+def bisect(works, low: float, high: float, steps: int,
+           known: dict[float, bool] | None = None) -> tuple[float, list[tuple[float, bool]]]:
+    """The least value that works, from a bracket whose low end fails and whose high end works
+
+    An end on the wrong side moves the bracket past it, and each such move doubles the bracket's width.
+    The search ends when the bracket is no wider than converged() allows, and its value is the working
+    end. Values in known are taken as they are, and every other run counts against steps, which the
+    second and third moves raise by MOVE_STEPS each; a bracket still too wide when they are spent fails."""
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low or steps < 1:
+        raise CharError(f"bisection from [{low:.4g}, {high:.4g}] in {steps} steps cannot start")
+    known = dict(known or {})
+    tried = []
+    budget, moves = steps, 0
+
+    def run(value):
+        if value in known:
+            return known[value]
+        if len(tried) == budget:
+            raise CharError(f"bisection did not converge within {budget} steps: {trail(tried)}")
+        result = works(value)
+        if not isinstance(result, bool):
+            raise CharError(f"bisection: the run at {value:.4g} gave {result!r}, not a pass or a fail")
+        tried.append((value, result))
+        return result
+
+    def moved():
+        # Pay for the second and third moves, since each doubles the bracket that the halvings must narrow
+        nonlocal budget, moves
+        moves += 1
+        if 1 < moves <= PAID_MOVES:
+            budget += MOVE_STEPS
+
+    # Check both ends, moving the bracket past an end that is on the wrong side
+    width = high - low
+    if run(high):
+        while run(low):
+            width *= 2
+            low, high = low - width, low
+            moved()
+    else:
+        while True:
+            width *= 2
+            low, high = high, high + width
+            moved()
+            if run(high):
+                break
+
+    # Halve the bracket
+    while not converged(low, high):
+        middle = (low + high) / 2
+        if run(middle):
+            high = middle
+        else:
+            low = middle
+    return high, tried
+
+
+def converged(low: float, high: float) -> bool:
+    """Whether a bracket is within RESOLUTION, or within RESOLUTION_SHARE of its ends where both have one sign"""
+    limit = RESOLUTION
+    if low * high > 0:
+        limit = max(limit, RESOLUTION_SHARE * min(abs(low), abs(high)))
+    return high - low <= limit
+
+
+def step_of(value: float) -> float:
+    """The resolution that converged() gives near a value"""
+    return max(RESOLUTION, RESOLUTION_SHARE * abs(value))
+
+
+def allowed_steps(low: float, high: float) -> int:
+    """The runs that a bracket needs, both ends and the halvings down to its finest resolution, and
+    SPARE_STEPS more"""
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise CharError(f"[{low:.4g}, {high:.4g}] is no bracket")
+    finest = RESOLUTION if low * high <= 0 else step_of(min(abs(low), abs(high)))
+    halvings = max(0, math.ceil(math.log2((high - low) / finest) - 1e-9))
+    return 2 + halvings + SPARE_STEPS
+
+
+def trail(tried: list[tuple[float, bool]]) -> str:
+    return ", ".join(f"{value * 1e12:.1f} ps {'works' if ok else 'fails'}" for value, ok in tried)
+
+
+def neighbour_bracket(found: dict[tuple[int, int], float], i: int, j: int, first: tuple[float, float],
+                      index_1: tuple[float, ...], index_2: tuple[float, ...]) -> tuple[float, float]:
+    """The bracket of grid point (i, j), from the values already found at its neighbours
+
+    Inside the grid the guess is the plane through three neighbours. Along the first row or column it
+    is the nearest neighbour moved by half the slope of the last two, since the tables flatten as the
+    slews grow, and the second point of a row or column takes its one neighbour with a quarter of the
+    first bracket on each side. The bracket spans the guess by half the guess's distance from the
+    nearest neighbour, and by at least eight resolutions."""
+    if (i, j) == (0, 0):
+        return first
+    needed = [(i - 1, j - 1), (i - 1, j), (i, j - 1)] if i > 0 and j > 0 else \
+        [(i, j - k) if i == 0 else (i - k, j) for k in (1, 2) if (j if i == 0 else i) >= k]
+    missing = [point for point in needed if not math.isfinite(found.get(point, math.nan))]
+    if missing:
+        raise CharError(f"grid point ({i}, {j}) has no value at its neighbour {missing[0]}")
+    if i > 0 and j > 0:
+        corner, above, left = found[i - 1, j - 1], found[i - 1, j], found[i, j - 1]
+        guess = above + left - corner
+        half = max(abs(above - corner), abs(left - corner)) / 2
+    else:
+        index, k = (index_2, j) if i == 0 else (index_1, i)
+        near = found[(i, j - 1) if i == 0 else (i - 1, j)]
+        if k == 1:
+            guess, half = near, (first[1] - first[0]) / 4
+        else:
+            far = found[(i, j - 2) if i == 0 else (i - 2, j)]
+            guess = near + (near - far) / (index[k - 1] - index[k - 2]) * (index[k] - index[k - 1]) / 2
+            half = abs(guess - near) / 2
+    half = max(half, 8 * step_of(guess))
+    return guess - half, guess + half
+
+
+def hold_bracket(setup: float, outcomes: dict[float, str]) -> tuple[float, float, dict[float, bool]]:
+    """The hold search's bracket at a grid point, and the ends that are known, from the setup runs there
+
+    A hold probe with hold = -h is the very run of the setup probe with setup = h, judged against the
+    old level instead of the new one. The setup that captured the new level is therefore a hold that
+    fails, and the greatest setup whose storage nodes all kept the old level is a hold that works. A
+    split run fails both. Without such a run the bracket reaches three resolutions above -setup."""
+    known = {-setup: False}
+    missed = [value for value, result in outcomes.items() if result == "missed" and value < setup]
+    if missed:
+        known[-max(missed)] = True
+        return -setup, -max(missed), known
+    return -setup, -setup + 3 * step_of(setup), known
+
+
+def outcome(figures: dict[str, float], nodes: tuple[str, ...], key: str, level: int, vdd: float) -> str:
+    """captured when every storage node sits at the level's rail, missed when every one sits at the other,
+    else split (a node between the rails counts as neither)"""
+    at = []
+    for node in nodes:
+        volts = figures.get(f"{key}_{node.lower()}", math.nan)
+        if not math.isfinite(volts):
+            raise CharError(f"storage node {node} was not measured ({key})")
+        if abs(volts - level * vdd) <= CAPTURED * vdd:
+            at.append(True)
+        elif abs(volts - (1 - level) * vdd) <= CAPTURED * vdd:
+            at.append(False)
+        else:
+            at.append(None)
+    if all(value is True for value in at):
+        return "captured"
+    if all(value is False for value in at):
+        return "missed"
+    return "split"
+
+
+def ramp_points(level: int, middle: float, ramp: float, vdd: float) -> list[tuple[float, float]]:
+    """A straight rail-to-rail ramp to level whose 50% point is at middle"""
+    return [(middle - ramp / 2, (1 - level) * vdd), (middle + ramp / 2, level * vdd)]
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One run of a latch bench: sources, when the storage nodes must still hold the start level, when they
+    are judged, and the level they must then hold"""
+    sources: dict[str, list[tuple[float, float]]]
+    start: int
+    before: float
+    judged: float
+    level: int
+
+
+def setup_probe(latch: Latch, vdd: float, level: int, data_ramp: float, enable_ramp: float,
+                setup: float) -> Probe:
+    """Data moves to level setup before the enable falls (50% to 50%), and must be captured"""
+    enable_at = LEAD + max(enable_ramp / 2, setup + data_ramp / 2)
+    data_at = enable_at - setup
+    data = [(0.0, (1 - level) * vdd)] + ramp_points(level, data_at, data_ramp, vdd)
+    enable = [(0.0, vdd)] + ramp_points(0, enable_at, enable_ramp, vdd)
+    judged = max(enable_at + enable_ramp / 2, data_at + data_ramp / 2) + JUDGE_AFTER
+    return Probe({latch.data: data, latch.enable: enable}, 1 - level, min(data[1][0], enable[1][0]), judged,
+                  level)
+
+
+def hold_probe(latch: Latch, vdd: float, level: int, data_ramp: float, enable_ramp: float,
+               hold: float) -> Probe:
+    """Data moves to level hold after the enable falls (50% to 50%), and the earlier level must be kept"""
+    enable_at = LEAD + max(enable_ramp / 2, data_ramp / 2 - hold)
+    data_at = enable_at + hold
+    data = [(0.0, (1 - level) * vdd)] + ramp_points(level, data_at, data_ramp, vdd)
+    enable = [(0.0, vdd)] + ramp_points(0, enable_at, enable_ramp, vdd)
+    judged = max(enable_at + enable_ramp / 2, data_at + data_ramp / 2) + JUDGE_AFTER
+    return Probe({latch.data: data, latch.enable: enable}, 1 - level, min(data[1][0], enable[1][0]), judged,
+                 1 - level)
+
+
+def width_probe(latch: Latch, vdd: float, level: int, quick: float, enable_ramp: float, width: float) -> Probe:
+    """The latch holds the other level, data sits at level, and one enable pulse of this width (50% to
+    50%) must capture it. A pulse shorter than its ramp is a triangle that stops short of the rail."""
+    if width <= 0:
+        raise CharError(f"a pulse width of {width:.4g} s is no pulse")
+    data = [(0.0, (1 - level) * vdd), (LEAD + SIDE_SETTLE, (1 - level) * vdd),
+            (LEAD + SIDE_SETTLE + quick, level * vdd)]
+    rise_at = LEAD + 2 * SIDE_SETTLE + enable_ramp / 2
+    enable = [(0.0, vdd), (LEAD, vdd), (LEAD + quick, 0.0), (rise_at - enable_ramp / 2, 0.0)]
+    if width >= enable_ramp:
+        enable += [(rise_at + enable_ramp / 2, vdd), (rise_at + width - enable_ramp / 2, vdd)]
+    else:
+        enable.append((rise_at + width / 2, (0.5 + width / (2 * enable_ramp)) * vdd))
+    enable.append((rise_at + width + enable_ramp / 2, 0.0))
+    return Probe({latch.data: data, latch.enable: enable}, 1 - level, rise_at - enable_ramp / 2,
+                 rise_at + width + enable_ramp / 2 + JUDGE_AFTER, level)
+
+
+PROBES = {"setup": setup_probe, "hold": hold_probe, "width": width_probe}
+
+
+@dataclass(frozen=True)
+class Search:
+    """The searches of one latch at one corner for one data level: setup and then hold at each point of the
+    constraint grid, or the enable's pulse width at each point of the width grid"""
+    kind: str
+    level: int
+
+    @property
+    def tables(self) -> tuple[str, ...]:
+        return ("setup", "hold") if self.kind == "constraint" else ("width",)
+
+    @property
+    def label(self) -> str:
+        return f"{self.kind}_{'rise' if self.level else 'fall'}"
+
+
+@dataclass
+class SearchResult:
+    search: Search
+    values: dict[str, dict[tuple[int, int], float]]
+    tried: dict[str, dict[tuple[int, int], list[tuple[float, bool]]]]
+
+
+def latch_circuit(cell: Model, corner: Corner, netlist: str, load: float) -> str:
+    nets = {"VDD": "vdd", "VSS": "vss", cell.output: "out"}
+    lines = [f"{cell.name} latch bench at {corner.name}", spice.model_lines(corner.process).rstrip(),
+             netlist.rstrip(), f"vdd_dut vdd 0 {corner.vdd}", "vss vss 0 0"]
+    for pin in cell.inputs:
+        nets[pin] = f"in_{pin.lower()}"
+        lines.append(f"v{pin.lower()} in_{pin.lower()} 0 pwl(0 0 1n 0)")
+    lines += [f"xdut {' '.join(nets[port] for port in cell.ports)} {cell.name}", f"cl out 0 {load:.6g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def probe_lines(cell: Model, probe: Probe) -> tuple[list[str], list[str]]:
+    """Control lines of one run: the sources, the transient, the storage nodes before and when judged, and
+    the output's furthest excursion from the start level between the two"""
+    lines = [f"alter @v{pin.lower()}[pwl] = [ {pwl(points)} ]" for pin, points in probe.sources.items()]
+    lines.append(f"tran 1p {probe.judged + MAX_STEP:.6g} 0 {MAX_STEP:.6g}")
+    names = []
+    for key, at in (("before", probe.before), ("judged", probe.judged)):
+        for node in cell.latch.storage:
+            name = f"{key}_{node.lower()}"
+            lines.append(f"meas tran {name} find v(xdut.{node.lower()}) at={at:.6g}")
+            names.append(name)
+    extreme = "min" if probe.start else "max"
+    lines.append(f"meas tran excursion {extreme} v(out) from={probe.before:.6g} to={probe.judged:.6g}")
+    names.append("excursion")
+    lines.append("destroy all")
+    return lines, names
+
+
+def disturbed(excursion: float, start: int, vdd: float) -> bool:
+    """Whether the output moved at least half its swing away from the start level"""
+    if not math.isfinite(excursion):
+        raise CharError(f"the output's excursion was not measured ({excursion!r})")
+    return abs(excursion - start * vdd) >= OUTPUT_DISTURBED * vdd
+
+
+def works(cell: Model, corner: Corner, session: Session, probe: Probe) -> bool:
+    """Whether one run captured its level on every storage node"""
+    return run_probe(cell, corner, session, probe) == "captured"
+
+
+def run_probe(cell: Model, corner: Corner, session: Session, probe: Probe) -> str:
+    """The outcome of one run for the probe's level; a bench that did not start from the other level fails
+    the cell"""
+    lines, names = probe_lines(cell, probe)
+    try:
+        figures = session.command(lines, names)
+    except spice.SimulationError as error:
+        raise CharError(f"{cell.name} at {corner.name}: {error}") from None
+    start = outcome(figures, cell.latch.storage, "before", probe.start, corner.vdd)
+    if start != "captured":
+        raise CharError(f"{cell.name} at {corner.name}: the storage nodes did not hold {probe.start} before the"
+                        f" edges ({start}; {', '.join(f'{n}={v:.3f} V' for n, v in figures.items())}, in"
+                        f" {session.folder})")
+    found = outcome(figures, cell.latch.storage, "judged", probe.level, corner.vdd)
+
+    # Count a run whose storage nodes end at the start level but whose output moved half its swing on the way
+    # as disturbed, which neither keeps the level nor captures the new one
+    kept = "captured" if probe.level == probe.start else "missed"
+    if found == kept and disturbed(figures.get("excursion", math.nan), probe.start, corner.vdd):
+        return "disturbed"
+    return found
+
+
+def search_table(cell: Model, corner: Corner, netlist: str, grid: Grid, search: Search,
+                 folder: Path) -> SearchResult:
+    """Bisect every grid point of one search in one ngspice process: setup from its neighbours' bracket and
+    hold from the setup just found, or the pulse width from its neighbours' bracket"""
+    latch = cell.latch
+    quick = grid.ramp(grid.slews[0])
+    if search.kind == "width":
+        index_1, index_2 = grid.widths, (0.0,)
+    else:
+        index_1, index_2 = grid.constrained, grid.related
+    if not index_1 or not index_2:
+        raise CharError(f"{cell.name}: the grid has no index for the {search.kind} tables")
+    values = {table: {} for table in search.tables}
+    tried = {table: {} for table in search.tables}
+    circuit = latch_circuit(cell, corner, netlist, grid.loads[0])
+    with Session(circuit, Path(folder) / search.label) as session:
+        try:
+            session.command([f"option temp={corner.temp}", "option noinit",
+                             "save v(out) " + " ".join(f"v(xdut.{node.lower()})" for node in latch.storage)], [])
+        except spice.SimulationError as error:
+            raise CharError(f"{cell.name} at {corner.name}: {error}") from None
+        for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
+            if search.kind == "width":
+                ramps = (quick, grid.ramp(index_1[i]))
+            else:
+                ramps = (grid.ramp(index_1[i]), grid.ramp(index_2[j]))
+            outcomes = {}
+            for table in search.tables:
+                known = {}
+                if table == "hold":
+                    low, high, known = hold_bracket(values["setup"][i, j], outcomes)
+                else:
+                    low, high = neighbour_bracket(values[table], i, j, FIRST_BRACKETS[table], index_1, index_2)
+
+                def run(value):
+                    probe = PROBES[table](latch, corner.vdd, search.level, *ramps, value)
+                    outcomes[value] = run_probe(cell, corner, session, probe)
+                    return outcomes[value] == "captured"
+
+                try:
+                    values[table][i, j], tried[table][i, j] = bisect(run, low, high, allowed_steps(low, high), known)
+                except CharError as error:
+                    raise CharError(f"{cell.name} {table} of {cell.latch.data} {'rising' if search.level else 'falling'}"
+                                    f" at {corner.name}, grid point ({i}, {j}): {error} (in {session.folder})") from None
+    return SearchResult(search, values, tried)
 
 
 # One cell at one corner
@@ -552,6 +1111,15 @@ class CellResult:
     arcs: list[ArcResult]
     leakage: list[tuple[State, float]]
     seconds: float
+    searches: list[SearchResult] = field(default_factory=list)
+    task_seconds: dict[str, float] = field(default_factory=dict)
+
+
+def searches(cell: Model) -> list[Search]:
+    """The setup, hold and width tables of a latch, for data rising and falling; none for other cells"""
+    if cell.latch is None:
+        return []
+    return [Search(kind, level) for kind in ("constraint", "width") for level in (1, 0)]
 
 
 def lef_area(lef: Path, cell: str) -> float:
@@ -575,30 +1143,41 @@ def characterise(cells: list[str], corners: list[Corner], netlists: Path, lef: P
         texts[name] = netlist_text(path, name)
     areas = {name: lef_area(lef, name) for name in cells}
 
-    # Each task is one ngspice chain in its own folder
-    tasks = [(corner, name, arc) for corner in corners for name in cells for arc in arcs(models[name])]
+    # Each task is one ngspice chain in its own folder; the searches, which take longest, go first
+    tasks = [(corner, name, search) for corner in corners for name in cells for search in searches(models[name])]
+    tasks += [(corner, name, arc) for corner in corners for name in cells for arc in arcs(models[name])]
     tasks += [(corner, name, None) for corner in corners for name in cells]
 
     def task(item):
-        corner, name, arc = item
+        corner, name, job = item
         folder = Path(work) / corner.name / name
         begin = time.monotonic()
-        if arc is None:
+        if job is None:
             result = leakage(models[name], corner, texts[name], folder / "leakage")
+        elif isinstance(job, Search):
+            result = search_table(models[name], corner, texts[name], grids[corner.name], job, folder)
         else:
-            result = characterise_arc(models[name], corner, texts[name], arc, grids[corner.name], folder)
+            result = characterise_arc(models[name], corner, texts[name], job, grids[corner.name], folder)
         return result, time.monotonic() - begin
 
     outcomes = list(spice.parallel(jobs, task, tasks))
     results = []
     for corner in corners:
         for name in cells:
-            mine = [(arc, out) for (where, owner, arc), out in zip(tasks, outcomes) if (where, owner) == (corner, name)]
+            mine = [(job, out) for (where, owner, job), out in zip(tasks, outcomes) if (where, owner) == (corner, name)]
             results.append(CellResult(models[name], corner, grids[corner.name], areas[name],
-                                      [out[0] for arc, out in mine if arc is not None],
-                                      next(out[0] for arc, out in mine if arc is None),
-                                      sum(out[1] for _, out in mine)))
+                                      [out[0] for job, out in mine if isinstance(job, Arc)],
+                                      next(out[0] for job, out in mine if job is None),
+                                      sum(out[1] for _, out in mine),
+                                      [out[0] for job, out in mine if isinstance(job, Search)],
+                                      {task_label(job): round(out[1], 1) for job, out in mine}))
     return results
+
+
+def task_label(job) -> str:
+    if job is None:
+        return "leakage"
+    return job.label if isinstance(job, Search) else f"arc {job.pin}"
 
 
 # Liberty
@@ -615,7 +1194,16 @@ def library_text(results: list[CellResult], corner: Corner, grid: Grid, command:
         "   Energy is the supply energy of an edge less the standing current of the state before the",
         "   output's 50% crossing and of the state after it, and for a rising output less the load's",
         "   C V2. Leakage is the power from every source at the operating point of each state, which",
-        "   for a voter with one input against the others is its static contention current. */",
+        "   for a voter with one input against the others is its static contention current.",
+    ]
+    latches = any(result.searches for result in results)
+    if latches:
+        lines += [
+            "   A latch's setup, hold and pulse width are bisected on its storage nodes, and a run counts as",
+            "   captured only when every storage node holds the intended level, so a split result fails.",
+        ]
+    lines[-1] += " */"
+    lines += [
         f"library ({name}) {{",
         '  comment : "Esmaj radiation-hardened cells for IHP SG13G2";',
         "  delay_model : table_lookup;",
@@ -661,6 +1249,19 @@ def library_text(results: list[CellResult], corner: Corner, grid: Grid, command:
         f'    index_2 ("{liberty.format_numbers(loads)}");',
         "  }",
     ]
+    if latches:
+        lines += [
+            f"  lu_table_template ({TEMPLATE_CONSTRAINT}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{liberty.format_numbers(value * 1e9 for value in grid.constrained)}");',
+            f'    index_2 ("{liberty.format_numbers(value * 1e9 for value in grid.related)}");',
+            "  }",
+            f"  lu_table_template ({TEMPLATE_WIDTH}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f'    index_1 ("{liberty.format_numbers(value * 1e9 for value in grid.widths)}");',
+            "  }",
+        ]
     for result in results:
         lines += cell_lines(result, slews, loads)
     lines.append("}")
@@ -677,7 +1278,7 @@ def cell_lines(result: CellResult, slews: list[float], loads: list[float]) -> li
     ]
     for when, value in leaks:
         lines += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{when}";', "    }"]
-    if cell.stateful:
+    if cell.stateful and cell.latch is None:
         state = f"I{cell.output}"
         rows = []
         for values in itertools.product((0, 1), repeat=len(cell.inputs)):
@@ -688,7 +1289,9 @@ def cell_lines(result: CellResult, slews: list[float], loads: list[float]) -> li
         lines += [f'    statetable ("{" ".join(cell.inputs)}", "{state}") {{',
                   '      table : "' + ", \\\n               ".join(rows) + '";', "    }"]
     lines += [f"    pin ({cell.output}) {{", '      direction : "output";']
-    if cell.stateful:
+    if cell.latch is not None:
+        lines.append(f'      function : "I{cell.output}";')
+    elif cell.stateful:
         lines.append(f'      state_function : "I{cell.output}";')
     else:
         lines.append(f'      function : "{cell.function}";')
@@ -696,7 +1299,7 @@ def cell_lines(result: CellResult, slews: list[float], loads: list[float]) -> li
     for arc_result in result.arcs:
         arc = arc_result.arc
         lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
-                  f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                  f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
         for kind in liberty.TABLES:
             lines += liberty.table_lines(kind, TEMPLATE_DELAY, slews, loads, arc_result.tables[kind], "        ")
         lines.append("      }")
@@ -709,27 +1312,93 @@ def cell_lines(result: CellResult, slews: list[float], loads: list[float]) -> li
         rise, fall = arc_result.capacitance["rise"] * 1e12, arc_result.capacitance["fall"] * 1e12
         rise_range = tuple(value * 1e12 for value in arc_result.capacitance_range["rise"])
         fall_range = tuple(value * 1e12 for value in arc_result.capacitance_range["fall"])
-        lines += [f"    pin ({arc_result.arc.pin}) {{", '      direction : "input";',
+        pin = arc_result.arc.pin
+        lines.append(f"    pin ({pin}) {{")
+        if cell.latch is not None and pin == cell.latch.enable:
+            lines.append("      clock : true;")
+        lines += ['      direction : "input";',
                   f"      max_transition : {slews[-1]:g};",
                   f"      capacitance : {(rise + fall) / 2:.6g};",
                   f"      rise_capacitance : {rise:.6g};",
                   f"      rise_capacitance_range ({rise_range[0]:.6g}, {rise_range[1]:.6g});",
                   f"      fall_capacitance : {fall:.6g};",
-                  f"      fall_capacitance_range ({fall_range[0]:.6g}, {fall_range[1]:.6g});",
-                  "    }"]
+                  f"      fall_capacitance_range ({fall_range[0]:.6g}, {fall_range[1]:.6g});"]
+        if cell.latch is not None:
+            lines += constraint_lines(result, pin)
+        lines.append("    }")
+    if cell.latch is not None:
+        lines += [f"    latch (I{cell.output},I{cell.output}N) {{", f'      data_in : "{cell.latch.data}";',
+                  f'      enable : "{cell.latch.enable}";', "    }"]
     lines.append("  }")
     return lines
 
 
+def constraint_table(result: CellResult, table: str, level: int) -> list[list[float]]:
+    """One setup, hold or width table in ns, rows by the constrained pin's slew"""
+    found = [search for search in result.searches if table in search.search.tables and search.search.level == level]
+    if len(found) != 1:
+        raise CharError(f"{result.cell.name} at {result.corner.name}: {len(found)} {table} searches of level {level}")
+    values = found[0].values[table]
+    rows = 1 + max(i for i, _ in values)
+    columns = 1 + max(j for _, j in values)
+    if set(values) != set(itertools.product(range(rows), range(columns))):
+        raise CharError(f"{result.cell.name} at {result.corner.name}: the {table} table has holes")
+    return [[values[i, j] * 1e9 for j in range(columns)] for i in range(rows)]
+
+
+def widest(tables: list[list[list[float]]]) -> list[list[float]]:
+    """The larger of the pulse widths that capture each level, point by point"""
+    if not tables or any(len(table) != len(tables[0]) or any(len(row) != len(tables[0][0]) for row in table)
+                         for table in tables):
+        raise CharError("pulse width tables of unequal shapes")
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][0]))] for i in range(len(tables[0]))]
+
+
+def constraint_lines(result: CellResult, pin: str) -> list[str]:
+    """The data pin's setup and hold against the enable's closing edge, and the enable's pulse width"""
+    latch = result.cell.latch
+    grid = result.grid
+    constrained = [value * 1e9 for value in grid.constrained]
+    related = [value * 1e9 for value in grid.related]
+    lines = []
+    if pin == latch.data:
+        for table in ("setup", "hold"):
+            lines += ["      timing () {", f'        related_pin : "{latch.enable}";',
+                      f"        timing_type : {table}_falling;"]
+            for kind, level in (("rise_constraint", 1), ("fall_constraint", 0)):
+                lines += liberty.table_lines(kind, TEMPLATE_CONSTRAINT, constrained, related,
+                                             constraint_table(result, table, level), "        ")
+            lines.append("      }")
+    if pin == latch.enable:
+        widths = widest([constraint_table(result, "width", level) for level in (1, 0)])
+        lines += ["      timing () {", f'        related_pin : "{latch.enable}";',
+                  "        timing_type : min_pulse_width;",
+                  f"        rise_constraint ({TEMPLATE_WIDTH}) {{",
+                  f'          index_1 ("{liberty.format_numbers(value * 1e9 for value in grid.widths)}");',
+                  f'          values ("{liberty.format_numbers(row[0] for row in widths)}");',
+                  "        }", "      }"]
+    return lines
+
+
 def summary(results: list[CellResult]) -> dict:
-    """Side states, corner delays and run times, for the record beside the Liberty files"""
-    return {f"{result.cell.name}/{result.corner.name}": {
-        "run_seconds": round(result.seconds, 1),
-        "arcs": {arc.arc.pin: {"rise_side": side_label(arc.rise_side), "fall_side": side_label(arc.fall_side),
-                               "corner_delays_ps": {edge: {side: [round(value * 1e12, 2) for value in values]
-                                                           for side, values in sides.items()}
-                                                    for edge, sides in arc.side_delays.items()}}
-                 for arc in result.arcs}} for result in results}
+    """Side states, corner delays, search runs and run times, for the record beside the Liberty files"""
+    found = {}
+    for result in results:
+        record = {
+            "run_seconds": round(result.seconds, 1),
+            "task_seconds": result.task_seconds,
+            "arcs": {arc.arc.pin: {"rise_side": side_label(arc.rise_side), "fall_side": side_label(arc.fall_side),
+                                   "corner_delays_ps": {edge: {side: [round(value * 1e12, 2) for value in values]
+                                                               for side, values in sides.items()}
+                                                        for edge, sides in arc.side_delays.items()}}
+                     for arc in result.arcs}}
+        for search in result.searches:
+            for table, points in search.tried.items():
+                label = f"{table}_{'rise' if search.search.level else 'fall'}"
+                record.setdefault("searches", {})[label] = {
+                    f"{i},{j}": [[round(value * 1e12, 2), ok] for value, ok in runs] for (i, j), runs in points.items()}
+        found[f"{result.cell.name}/{result.corner.name}"] = record
+    return found
 
 
 def command_line(arguments) -> str:

@@ -119,15 +119,18 @@ def row_devices(order, devices, row):
     return [(devices[name], counts[name]) for name in names]
 
 
-def orient(entries, forced=frozenset()):
+def orient(entries, forced=frozenset(), flipped=frozenset()):
     """Choose source and drain sides for the fewest diffusion breaks, as written where free
 
-    forced holds the slots before which the diffusion breaks whatever the nets.
+    forced holds the slots before which the diffusion breaks whatever the nets, and
+    flipped the devices that take their source on the left where free.
     """
     sides = []
     for j, (device, count) in enumerate(entries):
         written = (device.drain, device.source)
         if count == 1:
+            if device.name in flipped:
+                written = written[::-1]
             sides.append((written, written[::-1]))
             continue
 
@@ -168,7 +171,7 @@ class Sketch:
     are in nm, in lclayout's frame.
     """
 
-    def __init__(self, name, ports, devices, order, rules, layers, template, offset, gaps=None):
+    def __init__(self, name, ports, devices, order, rules, layers, template, offset, gaps=None, flips=()):
         self.name, self.rules, self.layers, self.template = name, rules, layers, template
         self.ports = tuple(ports)
         self.nets = {net for device in devices.values() for net in (device.drain, device.gate, device.source)}
@@ -189,8 +192,11 @@ class Sketch:
             raise GeneratorError("the nmos row has %d gates and the pmos row %d; the rows share their gate lines"
                                  % (count, len(entries["pmos"])))
         self.gaps = self.gap_slots(entries, gaps or {})
+        unknown = sorted(set(flips) - placed)
+        if unknown:
+            raise GeneratorError("layout.py flips %s, which no row holds" % ", ".join(unknown))
         for row in ROWS:
-            self.slots[row] = orient(entries[row], frozenset(self.gaps))
+            self.slots[row] = orient(entries[row], frozenset(self.gaps), frozenset(flips))
         self.first_finger = self.check_fingers()
 
         self.gate, self.contact = nm("Gat_a"), nm("Cnt_a")
@@ -702,7 +708,10 @@ def draw(cell, schematic, generator, rules, layers, template, offset):
     gaps = getattr(module, "GAPS", {})
     if not isinstance(gaps, dict):
         raise GeneratorError("%s gives GAPS that is no table of device names and widths" % generator)
+    flips = getattr(module, "FLIPS", ())
+    if not isinstance(flips, tuple):
+        raise GeneratorError("%s gives FLIPS that is no tuple of device names" % generator)
     sketch = Sketch(cell, ports, devices, {"nmos": module.NMOS, "pmos": module.PMOS}, rules, layers, template, offset,
-                    gaps)
+                    gaps, flips)
     module.draw(sketch)
     return sketch.layout(), list(sketch.probes)

@@ -28,7 +28,8 @@ FEEDBACK_ROLES = ("feedback_nmos", "feedback_pmos")
 DELAY_CHUNK = 8
 HYSTERESIS_FLOOR = 0.050
 
-# Widths in um of a Schmitt voter's grid, the rows' own; its generator decides the rest
+# Widths in um that the rows allow, the bands of a Schmitt voter's grid and of a
+# latch's voter inputs; the cell's generator decides the rest
 SCHMITT_BANDS = {"nmos": (0.30, 0.96), "pmos": (0.30, 1.24)}
 
 
@@ -77,6 +78,7 @@ class Cell:
     inputs: tuple[str, ...]
     output: str
     schmitt: bool = False
+    storage: tuple[str, ...] = ()
 
     @property
     def roles(self) -> tuple[str, ...]:
@@ -85,15 +87,28 @@ class Cell:
     @property
     def states(self) -> tuple[State, ...]:
         if self.kind == "voter":
-            return self._voter_states()
+            return self._voter_states(self.inputs)
+        if self.kind == "latch":
+            return self._voter_states(self.storage)
         return self._celement_states()
 
-    def _voter_states(self) -> tuple[State, ...]:
-        # One wrong input against the others, each way
+    def pins(self, state: State) -> dict[str, str]:
+        if self.kind != "latch":
+            return state.nets()
+
+        # Hold the latch with D at the wrong latch's level, so that the
+        # transmission gates of the two others leak against their value
+        data, gate = self.inputs
+        values = list(state.levels.values())
+        wrong = min(set(values), key=values.count)
+        return {data: "vdd" if wrong else "vss", gate: "vss"}
+
+    def _voter_states(self, nodes: tuple[str, ...]) -> tuple[State, ...]:
+        # One wrong input or latch against the others, each way
         states = []
-        for wrong in self.inputs:
-            low = {pin: int(pin != wrong) for pin in self.inputs}
-            high = {pin: int(pin == wrong) for pin in self.inputs}
+        for wrong in nodes:
+            low = {pin: int(pin != wrong) for pin in nodes}
+            high = {pin: int(pin == wrong) for pin in nodes}
             states.append(State(f"low_{wrong.lower()}", low, "low"))
             states.append(State(f"high_{wrong.lower()}", high, "high"))
         return tuple(states)
@@ -118,6 +133,7 @@ CELLS = {
     "esmaj_atmr_1": Cell("esmaj_atmr_1", "voter", ("A", "B", "C"), "X"),
     "esmaj_cel2_1": Cell("esmaj_cel2_1", "celement", ("A", "B"), "Q"),
     "esmaj_atmrst_1": Cell("esmaj_atmrst_1", "voter", ("A", "B", "C"), "X", schmitt=True),
+    "esmaj_atmrl_1": Cell("esmaj_atmrl_1", "latch", ("D", "GATE"), "Q", storage=("N1", "N2", "N3")),
 }
 
 
@@ -198,6 +214,9 @@ def role(cell: Cell, device: spice.Device, node: str) -> str:
         stage = "feedback"
     elif gate == node:
         stage = "output"
+    elif cell.kind == "latch" and node not in (device.drain.lower(), device.source.lower()):
+        # Leave the latches' own devices, which do not drive the inner node, out of the sweep
+        stage = "latch"
     else:
         stage = "input"
     kind = "nmos" if "nmos" in device.model else "pmos"
@@ -246,7 +265,10 @@ def deck(cell: Cell, conditions: list[Condition], definitions: str, node: str,
     ]
     for tag, subcircuit in contention.items():
         for state in cell.states:
-            lines.append(instance(cell, subcircuit, f"x{state.name}_{tag}", state.nets(), f"out_{state.name}_{tag}"))
+            name = f"x{state.name}_{tag}"
+            lines.append(instance(cell, subcircuit, name, cell.pins(state), f"out_{state.name}_{tag}"))
+            if cell.storage:
+                lines += delay.clamps(name, state.levels, "up")
     for tag, subcircuit in switching.items():
         low = {pin: "vss" for pin in cell.inputs}
         lines.append(instance(cell, subcircuit, f"xswitch_{tag}", low, f"sw_{tag}"))
@@ -254,12 +276,14 @@ def deck(cell: Cell, conditions: list[Condition], definitions: str, node: str,
 
     # Keep only the measured vectors, because a large plot makes every let slow
     saved = ["v(up)"] + [f"v(x{state.name}_{tag}.{node})" for tag in contention for state in cell.states]
+    saved += [f"v(x{state.name}_{tag}.{stored.lower()})" for tag in contention for state in cell.states
+              for stored in cell.storage]
     saved += [f"v(sw_{tag})" for tag in switching]
     lines += [".control", "save " + " ".join(saved)]
 
     # Ramp once per condition, then read QB at the ramp's end and the switching points
     names = []
-    steps = RAMP_STEPS if any(state.start is not None for state in cell.states) else 1
+    steps = RAMP_STEPS if cell.storage or any(state.start is not None for state in cell.states) else 1
     for k, condition in enumerate(conditions):
         step = DC_STEP if switching else condition.vdd / steps
         lines += [
@@ -276,6 +300,10 @@ def deck(cell: Cell, conditions: list[Condition], definitions: str, node: str,
                 figure = f"qb_{state.name}_{tag}_{k}"
                 lines += [f"let {figure} = v(x{state.name}_{tag}.{node})[last]", f"print {figure}"]
                 names.append(figure)
+                for stored in cell.storage:
+                    figure = f"stored_{state.name}_{tag}_{stored.lower()}_{k}"
+                    lines += [f"let {figure} = v(x{state.name}_{tag}.{stored.lower()})[last]", f"print {figure}"]
+                    names.append(figure)
         for tag in switching:
             figure = f"vsw_{tag}_{k}"
             lines.append(f"meas dc {figure} when v(sw_{tag})={condition.vdd / 2:.6g} fall=1")
@@ -314,6 +342,13 @@ def simulate(cell: Cell, conditions: list[Condition], definitions: str, node: st
         results[condition] = {
             name[: -len(suffix)]: figures[name] for name in names if name.endswith(suffix)
         }
+
+        # Refuse a latch that lost its value, whose QB is no contention level
+        for tag in contention if cell.storage else ():
+            for state in cell.states:
+                stored = {node: results[condition][f"stored_{state.name}_{tag}_{node.lower()}"]
+                          for node in cell.storage}
+                delay.check_held(cell, f"{state.name} in {folder}", state.levels, stored, condition)
     return results
 
 
@@ -325,8 +360,9 @@ def definitions(path: Path) -> str:
 
 def checked_subcircuit(cell: Cell, netlist: Path, node: str) -> spice.Subcircuit:
     subcircuit = spice.read_subcircuit(netlist, cell.name)
-    if node not in subcircuit.nodes:
-        raise spice.SimulationError(f"node {node} is not in {cell.name} of {netlist}")
+    for name in (node, *(stored.lower() for stored in cell.storage)):
+        if name not in subcircuit.nodes:
+            raise spice.SimulationError(f"node {name} is not in {cell.name} of {netlist}")
     return subcircuit
 
 
@@ -385,7 +421,7 @@ def report_sweep(cell: Cell, netlist: Path, node: str, work: Path, jobs: int):
     if cell.schmitt:
         least, hysteresis = least_margin(hystereses)
         print(f"least hysteresis {hysteresis * 1e3:.1f} mV at {least.label}")
-    figure = "contention_mv" if cell.kind == "voter" else "margin_mv"
+    figure = "margin_mv" if cell.kind == "celement" else "contention_mv"
     print(f"{figure} = {margin * 1e3:.1f}")
     print(f"wall time {time.monotonic() - start:.1f} s")
 
@@ -427,7 +463,7 @@ def grid(text: str) -> list[float]:
 
 def check_band(cell: Cell, key: str, width: float):
     low, high = WIDTH_BANDS[key.split("_")[1]]
-    if cell.schmitt:
+    if cell.schmitt or (cell.kind == "latch" and key.startswith("input")):
         low, high = SCHMITT_BANDS[key.split("_")[1]]
     if not low - 1e-9 <= width <= high + 1e-9:
         raise ValueError(f"{key} width {width:.2f} um is outside {low:.2f} to {high:.2f} um")
@@ -527,8 +563,8 @@ def layout_draws(cell: Cell, widths: dict[str, float], cells_dir: Path = ROOT / 
 
 
 def drawable(cell: Cell, widths: dict[str, float]) -> bool:
-    # Draw a Schmitt voter with its generator, whose limits depend on several widths at once
-    if cell.schmitt:
+    # Draw a Schmitt voter or a latch with its generator, whose limits depend on several widths at once
+    if cell.schmitt or cell.kind == "latch":
         return layout_draws(cell, widths)
 
     # The generators draw each input device no wider than one finger of the
@@ -537,7 +573,7 @@ def drawable(cell: Cell, widths: dict[str, float]) -> bool:
 
 
 def undrawn(cell: Cell) -> str:
-    if cell.schmitt:
+    if cell.schmitt or cell.kind == "latch":
         return f"with widths at which cells/{cell.name}/layout.py does not draw the cell"
     return "with an input device wider than an output finger, which the generators do not draw"
 
@@ -589,7 +625,9 @@ def write_widths(netlist: Path, cell: Cell, node: str, widths: dict[str, float])
         elif keyword == ".ends":
             inside = False
         elif inside and spice.is_mos_line(line):
-            lines[index] = set_width(line, widths[role(cell, spice.parse_device(line), node)])
+            key = role(cell, spice.parse_device(line), node)
+            if key in cell.roles:
+                lines[index] = set_width(line, widths[key])
     netlist.write_text("".join(lines))
 
 

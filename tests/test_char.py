@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 TYPICAL = char.CORNERS["typ_1p20V_25C"]
 LIBS = {name: ROOT / "lib" / f"esmaj_{name}.lib" for name in char.CORNERS}
-CELLS = ["esmaj_atmr_1", "esmaj_atmrst_1", "esmaj_cel2_1"]
+CELLS = ["esmaj_atmr_1", "esmaj_atmrst_1", "esmaj_atmrl_1", "esmaj_cel2_1"]
 SMALL = char.Grid((20e-12, 200e-12), (1e-15, 50e-15))
 
 
@@ -325,6 +325,8 @@ def test_committed_liberty_reads_back(corner):
         states = [group.number("value") for group in cell.all("leakage_power")]
         assert cell.number("cell_leakage_power") == pytest.approx(sum(states) / len(states), rel=1e-5)
     assert cells["esmaj_cel2_1"].one("pin", "Q").get("state_function") == "IQ"
+    assert cells["esmaj_atmrl_1"].one("pin", "Q").get("function") == "IQ"
+    assert cells["esmaj_atmrl_1"].one("latch").get("enable") == "GATE"
 
 
 GROUP_REMOVALS = [
@@ -380,13 +382,19 @@ def test_specify_delays_are_the_stated_liberty_entry(cell):
     pin = library.one("cell", cell).one("pin", output)
     i, j = verilog.ENTRY
     assert f"index_1 entry {i} (input transition" in text and f"index_2 entry {j} (output load" in text
+    sources = {latch.get("enable"): latch.get("data_in") for latch in library.one("cell", cell).all("latch")}
     for timing in pin.all("timing"):
         related = timing.get("related_pin")
         rise = liberty.table(timing.one("cell_rise")).at(i - 1, j - 1)
         fall = liberty.table(timing.one("cell_fall")).at(i - 1, j - 1)
-        line = f"(posedge {related} => ({output} : {related})) = ({verilog.delay_text(rise)},{verilog.delay_text(fall)});"
-        print(line, flush=True)
-        assert line in text
+        delays = f"({verilog.delay_text(rise)},{verilog.delay_text(fall)})"
+
+        # An enable's arc has its opening edge alone, with the data pin as the source
+        source = sources[related] if timing.get("timing_type") == "rising_edge" else related
+        lines = [f"({edge} {related} => ({output} : {source})) = {delays};" for edge in ("posedge", "negedge")]
+        print(lines[0], flush=True)
+        assert lines[0] in text
+        assert (lines[1] in text) == (source == related)
 
 
 def test_specify_entry_past_the_table_fails():

@@ -269,3 +269,100 @@ def test_port_without_a_net_fails():
     subcircuit = spice.Subcircuit("odd_cell", ("X", "A", "EN", "VDD", "VSS"), ())
     with pytest.raises(spice.SimulationError, match="port EN of odd_cell has no net"):
         delay.connect(subcircuit, "xodd", {"X": "out", "A": "in", "VDD": "vdd", "VSS": "vss"})
+
+
+# ATMR latch
+
+LATCH = sizing.CELLS["esmaj_atmrl_1"]
+
+
+def test_latch_edges():
+    print("listing the latch's slots where Q moves")
+    assert delay.latch_levels() == [0, 1, 0, 0, 0, 1, 1, 1, 0]
+    assert delay.latch_edges() == [(1, 0, "rise", "rise"), (2, 0, "fall", "fall"), (5, 1, "rise", "rise"),
+                                   (8, 1, "rise", "fall")]
+
+
+def latch_figures(overrides):
+    # Figures of one settled latch and its two fault copies, with some replaced
+    figures = {f"v{k}_0": level * 1.2 for k, level in enumerate(delay.latch_levels())}
+    figures.update({"d1_0": 110e-12, "d2_0": 95e-12, "d5_0": 135e-12, "d8_0": 100e-12,
+                    "q1_0": -2.1e-14, "q5_0": -6.4e-15, "q8_0": -1.0e-14})
+    currents = {"i_0_0": -1.0e-4, "i_0_1": -1.2e-4, "out_0_0": 0.0, "out_0_1": 1.2}
+    for majority in (0, 1):
+        currents.update({f"stored_0_{majority}_n1": (1 - majority) * 1.2, f"stored_0_{majority}_n2": majority * 1.2,
+                         f"stored_0_{majority}_n3": majority * 1.2})
+    for key, value in overrides.items():
+        (currents if key in currents else figures)[key] = value
+    return figures, currents
+
+
+def test_latch_judge_takes_the_worst_in_both_orders():
+    for slow, arc in (("d1_0", "d rise"), ("d8_0", "gate fall")):
+        print(f"judging latch figures with {slow} the slowest")
+        figures, currents = latch_figures({slow: 150e-12})
+        result = delay.judge_latch(LATCH, TYPICAL, figures, currents, "0")
+        assert (result.worst, result.worst_arc) == (150e-12, arc)
+        assert result.capacitance == pytest.approx(2.1e-14 / 1.2, rel=1e-9, abs=0)
+        assert result.fault_current == pytest.approx(1.2e-4, rel=1e-9, abs=0)
+    figures, currents = latch_figures({"i_0_0": -1.3e-4})
+    assert delay.judge_latch(LATCH, TYPICAL, figures, currents, "0").fault_current == pytest.approx(1.3e-4, abs=0)
+
+
+@pytest.mark.parametrize("overrides, passes", [
+    ({"v3_0": 0.119}, True),
+    ({"v3_0": 0.121}, False),
+    ({"v6_0": 1.079}, False),
+    ({"d5_0": -1e-12}, False),
+    ({"q8_0": 1e-16}, False),
+    ({"stored_0_1_n2": 1.081}, True),
+    ({"stored_0_1_n2": 1.079}, False),
+    ({"out_0_0": 0.121}, False),
+])
+def test_latch_judge_just_past_each_limit(overrides, passes):
+    print(f"judging latch figures with {overrides}, which must {'pass' if passes else 'fail'}")
+    figures, currents = latch_figures(overrides)
+    if passes:
+        delay.judge_latch(LATCH, TYPICAL, figures, currents, "0")
+    else:
+        with pytest.raises(spice.SimulationError):
+            delay.judge_latch(LATCH, TYPICAL, figures, currents, "0")
+
+
+def test_latch_judge_refuses_a_missing_figure():
+    figures, currents = latch_figures({})
+    del currents["stored_0_0_n3"]
+    print("judging latch figures with one storage level missing, then one delay, which must fail")
+    with pytest.raises(KeyError):
+        delay.judge_latch(LATCH, TYPICAL, figures, currents, "0")
+    figures, currents = latch_figures({})
+    del figures["d2_0"]
+    with pytest.raises(KeyError):
+        delay.judge_latch(LATCH, TYPICAL, figures, currents, "0")
+
+
+def test_latch_fault_current_against_the_voter(tmp_path):
+    # Give esmaj_atmr_1 the latch's voter widths, so that both draw the same current with one input wrong
+    latch = spice.read_subcircuit(schematic(LATCH.name), LATCH.name)
+    own = sizing.widths_of(LATCH, latch, "qb")
+    voter = sizing.resize(VOTER, spice.read_subcircuit(schematic(VOTER.name), VOTER.name), VOTER.name, "qb", own)
+
+    print(f"measuring {LATCH.name} and {VOTER.name} at {TYPICAL.label} with {own}")
+    kit = [delay.kit_netlist()]
+    found = delay.measure(LATCH, TYPICAL, {"0": latch}, kit, tmp_path / "latch")["0"]
+    gates = delay.measure(VOTER, TYPICAL, {"0": voter}, kit, tmp_path / "voter")["0"]
+    print(f"  arcs {found.arcs}, static current with one latch wrong {found.fault_current * 1e6:.1f} uA,"
+          f" with one voter input wrong {gates.fault_current * 1e6:.1f} uA")
+    assert [label for label, _ in found.arcs] == ["d rise", "d fall", "gate rise", "gate fall"]
+    assert found.fault_current == pytest.approx(gates.fault_current, rel=0.02, abs=0)
+
+
+def test_latch_without_a_storage_node_fails(tmp_path):
+    text = re.sub(r"\bN2\b", "a_3_9#", schematic(LATCH.name).read_text())
+    netlist = tmp_path / f"{LATCH.name}.spice"
+    netlist.write_text(text)
+    print("measuring a latch netlist without the node n2, which must fail before ngspice runs")
+    with pytest.raises(spice.SimulationError, match="node n2 is not in"):
+        delay.measure(LATCH, TYPICAL, {"0": spice.read_subcircuit(netlist, LATCH.name)}, [delay.kit_netlist()],
+                      tmp_path / "run")
+    assert not (tmp_path / "run").exists()

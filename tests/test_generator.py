@@ -15,8 +15,10 @@ from esmaj.tech.rules import LayerTable, RuleTable
 from layout_files import ROOT, copy_cell, differs, geometry, labels
 
 VOTER = "esmaj_atmr_1"
-DRAWN = ("esmaj_atmr_1", "esmaj_atmrst_1", "esmaj_cel2_1")
-PROBES = {"esmaj_atmrst_1": {"QB"}}
+LATCH = "esmaj_atmrl_1"
+DRAWN = ("esmaj_atmr_1", "esmaj_atmrst_1", "esmaj_atmrl_1", "esmaj_cel2_1")
+PROBES = {"esmaj_atmrst_1": {"QB"},
+          LATCH: {"QB", "N1", "N2", "N3", "NB1", "NB2", "NB3", "GATEB1", "GATEB2", "GATEB3"}}
 METAL2, VIA1 = "10/0", "19/0"
 PATCHES = ROOT / "tests" / "cases" / "generator"
 
@@ -167,7 +169,8 @@ def sketch_of(cell, cells):
     exec((cells / cell / "layout.py").read_text(), module)
     offset = sg13g2_lclayout.build(rules, layers, template)["transistor_offset_y"]
     order = {"nmos": module["NMOS"], "pmos": module["PMOS"]}
-    return generator.Sketch(cell, ports, devices, order, rules, layers, template, offset, module.get("GAPS"))
+    return generator.Sketch(cell, ports, devices, order, rules, layers, template, offset, module.get("GAPS"),
+                            module.get("FLIPS", ()))
 
 
 def device(name, drain, source, gate="G", width=320):
@@ -306,6 +309,7 @@ LVS_CASES = [
     (PATCHES / "atmr_open_input.patch", VOTER),
     (PATCHES / "cel2_feedback_gate_qb.patch", "esmaj_cel2_1"),
     (ROOT / "tests" / "faults" / "atmrst_feedback_cut.patch", "esmaj_atmrst_1"),
+    (ROOT / "tests" / "faults" / "atmrl_d_gate_swap.patch", LATCH),
     (None, VOTER),
 ]
 
@@ -339,15 +343,58 @@ def test_patched_copy_passes_lvs(patch, cell, tmp_path):
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
     before = geometry(copy / "build" / "gds" / (cell + ".gds"))
+    before_labels = labels(copy / "build" / "gds" / (cell + ".gds"))
 
     # Rebuild the patched cell alone with the copy's own sources
     result = subprocess.run([sys.executable, "-m", "esmaj.layout", "draw", cell, "--build", "build"], cwd=copy,
                             capture_output=True, text=True)
     print(result.stdout + result.stderr, flush=True)
     assert result.returncode == 0
-    assert differs(before, geometry(copy / "build" / "gds" / (cell + ".gds"))), "the patch did not change the layout"
+    # A swap of two nets that share the committed wiring moves only the pin labels
+    after = copy / "build" / "gds" / (cell + ".gds")
+    assert differs(before, geometry(after)) or labels(after) != before_labels, "the patch did not change the layout"
 
     # Judge both cells' layouts against their schematics
+    result = subprocess.run(["signoff", "run", "signoff/esmaj.toml", "--only", "lvs"], cwd=copy,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
+    assert re.search(r"^PASS\s+lvs\b", result.stdout, flags=re.M), "signoff's lvs did not pass"
+
+
+# Terminal swaps of the latch: each device's drain and source nets exchanged
+# The generator turns a device that shares a diffusion by its nets, but one between two breaks keeps the
+# drain that the schematic writes on its left, unless layout.py flips it. A swap of the transmission
+# gates' terminals therefore turns them and puts D on N's wiring, a listed miss.
+NET_SWAPS = [
+    pytest.param([("MNK%d" % k, "FN%d" % k, "NB%d" % k, "VSS") for k in (1, 2, 3)]
+                 + [("MPK%d" % k, "FP%d" % k, "NB%d" % k, "VDD") for k in (1, 2, 3)], id="feedback_supply_devices"),
+    pytest.param([("MNT%d" % k, "N%d" % k, "GATE", "D") for k in (1, 2, 3)]
+                 + [("MPT%d" % k, "N%d" % k, "GATEB%d" % k, "D") for k in (1, 2, 3)], id="transmission_gates",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: a transmission gate between two breaks is"
+                                         " turned by its written drain, so the swap puts D on N's wiring")),
+]
+
+
+@pytest.mark.parametrize("swaps", NET_SWAPS)
+def test_net_swapped_latch_passes_lvs(swaps, tmp_path):
+    # Design review R2 on the latch: the nets come from the schematic at each build, the positions from layout.py
+    copy = project_copy(tmp_path)
+    print("%s with the drain and source nets of %s exchanged, rebuilt from the committed layout.py and judged by"
+          " signoff run --only lvs" % (LATCH, ", ".join(name for name, _, _, _ in swaps)))
+    schematic = copy / "cells" / LATCH / (LATCH + ".cdl")
+    text = schematic.read_text()
+    for name, drain, gate, source in swaps:
+        old = "%s %s %s %s " % (name, drain, gate, source)
+        assert old in text, "the schematic has no " + old
+        text = text.replace(old, "%s %s %s %s " % (name, source, gate, drain))
+    schematic.write_text(text)
+
+    # Rebuild the latch alone from the committed order and wiring
+    result = subprocess.run([sys.executable, "-m", "esmaj.layout", "draw", LATCH, "--build", "build"], cwd=copy,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
     result = subprocess.run(["signoff", "run", "signoff/esmaj.toml", "--only", "lvs"], cwd=copy,
                             capture_output=True, text=True)
     print(result.stdout + result.stderr, flush=True)
@@ -447,6 +494,25 @@ def test_forced_break_turns_no_device():
     assert [(slot.left, slot.right) for slot in slots] == [("VSS", "QB"), ("X", "QB")]
     slots = generator.orient(entries)
     assert [(slot.left, slot.right) for slot in slots] == [("VSS", "QB"), ("QB", "X")]
+
+
+def test_flip_turns_a_device_only_on_a_tie():
+    print("a flipped MN2 after a gap takes its source on the left, but still turns round to share QB")
+    entries = [(device("MN1", "VSS", "QB"), 1), (device("MN2", "X", "QB"), 1)]
+    slots = generator.orient(entries, frozenset({1}), frozenset({"MN2"}))
+    assert [(slot.left, slot.right) for slot in slots] == [("VSS", "QB"), ("QB", "X")]
+    entries = [(device("MN1", "VSS", "QB"), 1), (device("MN2", "QB", "X"), 1)]
+    slots = generator.orient(entries, frozenset(), frozenset({"MN2"}))
+    assert [(slot.left, slot.right) for slot in slots] == [("VSS", "QB"), ("QB", "X")]
+
+
+def test_flip_of_a_missing_device_is_refused(tmp_path):
+    print("a flip of MN9, which the voter does not have, is refused by name")
+    cells = copy_cell(tmp_path, VOTER)
+    path = cells / VOTER / "layout.py"
+    path.write_text(path.read_text() + '\nFLIPS = ("MN9",)\n')
+    with pytest.raises(generator.GeneratorError, match="layout.py flips MN9, which no row holds"):
+        sketch_of(VOTER, cells)
 
 
 @pytest.mark.parametrize("gap, columns", [(510, 510), (530, 530), (760, 760)])

@@ -1,11 +1,14 @@
 """Sizing sweep tests"""
 
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from esmaj import sizing, spice
+from esmaj import delay, sizing, spice
 
 CASES = Path(__file__).parent / "cases"
 TYPICAL = sizing.Condition("tt", 1.20, 25)
@@ -259,3 +262,109 @@ def test_schmitt_points_against_hand_deck(tmp_path):
               f" hand in 1 mV steps {hand[name + '_fine'] * 1e3:.1f} mV")
         assert value == pytest.approx(hand[name], abs=0.003)
         assert value == pytest.approx(hand[name + "_fine"], abs=sizing.DC_STEP + 0.001)
+
+
+# ATMR latch
+
+LATCH = sizing.CELLS["esmaj_atmrl_1"]
+
+
+def test_latch_states_hold_one_latch_against_two():
+    print("listing the states of esmaj_atmrl_1 and the levels of D and GATE in each")
+    assert [state.name for state in LATCH.states] == ["low_n1", "high_n1", "low_n2", "high_n2", "low_n3", "high_n3"]
+    for state in LATCH.states:
+        wrong = [node for node, level in state.levels.items() if level == (state.side == "high")]
+        assert len(wrong) == 1 and state.name.endswith(wrong[0].lower())
+        assert LATCH.pins(state) == {"D": "vdd" if state.side == "high" else "vss", "GATE": "vss"}
+
+
+def test_latch_worst_levels_in_both_orders():
+    levels = {"low_n1": 0.10, "low_n2": 0.16, "low_n3": 0.12, "high_n1": 0.90, "high_n2": 0.95, "high_n3": 0.84}
+    swapped = {"low_n1": 0.16, "low_n2": 0.10, "low_n3": 0.12, "high_n1": 0.84, "high_n2": 0.95, "high_n3": 0.90}
+    for qb, low_state, high_state in ((levels, "low_n2", "high_n3"), (swapped, "low_n1", "high_n1")):
+        print(f"worst latch levels of {qb}")
+        result = sizing.combine(LATCH, qb, 0.60)
+        assert (result.low, result.low_state, result.high, result.high_state) == (0.16, low_state, 0.84, high_state)
+        assert result.margin == pytest.approx(0.24, abs=1e-12)
+
+
+def test_latch_roles_leave_the_latches_alone(tmp_path):
+    print("reading the swept widths of esmaj_atmrl_1")
+    subcircuit = spice.read_subcircuit(schematic(LATCH.name), LATCH.name)
+    own = sizing.widths_of(LATCH, subcircuit, "qb")
+    swept = {"MNO": "input_nmos", "MPO": "input_pmos", "MNQ": "output_nmos", "MPQ": "output_pmos"}
+    expected = {}
+    for device in subcircuit.devices:
+        key = swept.get(device.name[:3], f"latch_{device.model[-4:]}")
+        assert sizing.role(LATCH, device, "qb") == key
+        if key in swept.values():
+            expected[key] = sizing.parse_width(device.parameters["w"])
+    assert own == expected
+
+    # Write new widths into a copy and find only the voter's devices changed
+    copy = tmp_path / f"{LATCH.name}.cdl"
+    copy.write_text(schematic(LATCH.name).read_text())
+    sizing.write_widths(copy, LATCH, "qb", {"input_nmos": 0.41, "input_pmos": 0.77, "output_nmos": 0.63,
+                                            "output_pmos": 1.01})
+    changed = [(old, new) for old, new in zip(schematic(LATCH.name).read_text().splitlines(),
+                                               copy.read_text().splitlines()) if old != new]
+    print(f"  {len(changed)} lines changed")
+    assert sorted(new.split()[0] for _, new in changed) == sorted(
+        ["MNO1", "MNO2", "MNO3", "MPO1", "MPO2", "MPO3", "MNQ", "MPQ"])
+
+
+def test_held_just_past_the_limit():
+    condition = sizing.Condition("tt", 1.20, 25)
+    levels = {"N1": 0, "N2": 1, "N3": 1}
+    print("storage nodes 1 mV inside 10% of their rails hold, 1 mV outside do not")
+    delay.check_held(LATCH, "low_n1", levels, {"N1": 0.119, "N2": 1.081, "N3": 1.2}, condition)
+    for stored in ({"N1": 0.121, "N2": 1.2, "N3": 1.2}, {"N1": 0.0, "N2": 1.2, "N3": 1.079}):
+        with pytest.raises(spice.SimulationError, match="did not hold"):
+            delay.check_held(LATCH, "low_n1", levels, stored, condition)
+    print("a storage node missing from the figures, which must fail")
+    with pytest.raises(spice.SimulationError):
+        delay.check_held(LATCH, "low_n1", levels, {"N1": 0.0, "N2": 1.2}, condition)
+
+
+def test_latch_that_does_not_hold_fails_the_sweep(tmp_path):
+    netlist = CASES / "sizing" / "atmrl_no_hold.cdl"
+    print(f"sweeping {netlist.name}, whose latches cannot hold, which must fail")
+    with pytest.raises(spice.SimulationError, match="did not hold") as error:
+        sizing.evaluate(LATCH, netlist, "qb", [TYPICAL], tmp_path)
+    print(f"  raised: {error.value}")
+
+
+def test_latch_without_a_storage_node_fails(tmp_path):
+    netlist = tmp_path / f"{LATCH.name}.spice"
+    netlist.write_text(re.sub(r"\bN3\b", "a_12_34#", schematic(LATCH.name).read_text()))
+    print("sweeping a latch netlist without the node n3, which must fail before ngspice runs")
+    with pytest.raises(spice.SimulationError, match="node n3 is not in"):
+        sizing.evaluate(LATCH, netlist, "qb", [TYPICAL], tmp_path / "run")
+
+
+def test_latch_sweep_agrees_with_the_voter(tmp_path):
+    # Give esmaj_atmr_1 the latch's voter widths, whose inputs then sit where the storage nodes do
+    own = sizing.widths_of(LATCH, spice.read_subcircuit(schematic(LATCH.name), LATCH.name), "qb")
+    voter = sizing.CELLS["esmaj_atmr_1"]
+    netlist = tmp_path / f"{voter.name}.cdl"
+    netlist.write_text(schematic(voter.name).read_text())
+    sizing.write_widths(netlist, voter, "qb", own)
+
+    # Compare both sweeps at one condition within 3 mV
+    print(f"sweeping {LATCH.name} and {voter.name} at {TYPICAL.label} with {own}")
+    latch, = sizing.evaluate(LATCH, schematic(LATCH.name), "qb", [TYPICAL], tmp_path / "latch")
+    gates, = sizing.evaluate(voter, netlist, "qb", [TYPICAL], tmp_path / "voter")
+    for name in ("low", "high", "switch"):
+        print(f"  {name}: latch {getattr(latch, name) * 1e3:.1f} mV, voter {getattr(gates, name) * 1e3:.1f} mV")
+        assert getattr(latch, name) == pytest.approx(getattr(gates, name), abs=0.003)
+
+
+def test_margin_bench_takes_the_latch(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    command = [sys.executable, "benches/margin.py", LATCH.name]
+    print("running benches/margin.py esmaj_atmrl_1 without SIGNOFF_NETLIST and with a missing one")
+    result = subprocess.run(command, cwd=sizing.ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 2 and "SIGNOFF_NETLIST" in result.stderr
+    environment.update(SIGNOFF_NETLIST=str(tmp_path / "nokit.spice"), SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run(command, cwd=sizing.ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 1 and "no netlist" in result.stderr

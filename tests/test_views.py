@@ -23,6 +23,7 @@ TYPICAL_LIB = "lib/esmaj_typ_1p20V_25C.lib"
 PLAN_FUNCTIONS = {
     "esmaj_atmr_1": lambda values, state: int(values["A"] + values["B"] + values["C"] >= 2),
     "esmaj_atmrst_1": lambda values, state: int(values["A"] + values["B"] + values["C"] >= 2),
+    "esmaj_atmrl_1": lambda values, state: values["D"] if values["GATE"] else state,
     "esmaj_cel2_1": lambda values, state: values["A"] if values["A"] == values["B"] else state,
 }
 
@@ -314,6 +315,7 @@ TINY_CASES = [
     ("output feeds back", {"Y": "O"}, "0.74", "1.12", "0.33", "Y", {"Y": "diffusion"}),
     ("inout feeds back", {"Y": "B"}, "0.74", "1.12", "0.33", "Y", {"Y": "both"}),
     ("inout feeds back, short drains", {"Y": "B"}, "1.12", "0.74", "0.1", "Y", {"Y": "both"}),
+    ("input on diffusion only", {"A": "I", "Y": "I"}, "0.74", "1.12", "0.33", "A", {"A": "gate", "Y": "diffusion"}),
 ]
 
 
@@ -345,10 +347,10 @@ def test_antenna_of_drawn_cell(tmp_path, case, pininfo, nmos_width, pmos_width, 
 
 
 TINY_FAULTS = [
-    ("input reaches no gate", {"A": "I", "Y": "O"}, ("Metal2",), "tiny_inv_1: input A reaches no gate"),
+    ("input reaches nothing", {"A": "I", "Y": "O"}, ("Metal2",), "tiny_inv_1: input A reaches no gate and no diffusion"),
     ("output reaches no diffusion", {"A": "I", "Y": "O"}, ("drains",), "tiny_inv_1: output Y reaches no diffusion"),
     ("inout reaches nothing", {"A": "B", "Y": "O"}, ("gate contact",), "tiny_inv_1: inout A reaches no gate and no diffusion"),
-    ("no GatPoly", {"A": "I", "Y": "O"}, ("GatPoly",), "tiny_inv_1: input A reaches no gate"),
+    ("no GatPoly", {"A": "I", "Y": "O"}, ("GatPoly",), "tiny_inv_1: input A reaches no gate and no diffusion"),
 ]
 
 
@@ -497,13 +499,31 @@ def bench_source(cell, output, inputs, stateful):
         hold = [values for values in vectors(inputs) if all(next_state(cell, values, state) == state for state in (0, 1))]
         lines += apply(hold[0]) + [check(hold[0], "start")]
 
-        # Load each state, then apply every vector
+        # Load each state, then apply every vector one input at a time
         for state in (0, 1):
             load = [values for values in vectors(inputs) if {next_state(cell, values, before) for before in (0, 1)} == {state}]
             for values in vectors(inputs):
-                lines += apply(load[0]) + apply(values) + [check(values, state)]
+                lines += apply(load[0])
+                for port in keeping_order(cell, load[0], values, state):
+                    lines += [f"\t\t{port} = 1'b{values[port]};", "\t\t#1;"]
+                lines.append(check(values, state))
     lines += ["\t\t$finish;", "\tend", "endmodule"]
     return "\n".join(lines) + "\n"
+
+
+def keeping_order(cell, start, end, state):
+    """The inputs that differ between two vectors, in an order whose every step before the last keeps the
+    state where one exists, since inputs that move at once race (a latch's data against its closing enable)"""
+    changing = [port for port in end if end[port] != start[port]]
+    for order in itertools.permutations(changing):
+        levels = dict(start)
+        kept = True
+        for port in order[:-1]:
+            levels[port] = end[port]
+            kept &= next_state(cell, levels, state) == state
+        if kept:
+            return list(order)
+    return changing
 
 
 def next_state(cell, values, state):
@@ -568,6 +588,8 @@ BROKEN_MODELS = [
     ("esmaj_cel2_1", "1 1 : ? : 1;", "1 1 : ? : 0;"),
     ("esmaj_cel2_1", "0 1 : ? : -;", "0 1 : ? : 0;"),
     ("esmaj_cel2_1", "initial Q = 1'b0;", "initial Q = 1'b1;"),
+    ("esmaj_atmrl_1", "1 0 : ? : -;", "1 0 : ? : 1;"),
+    ("esmaj_atmrl_1", "0 1 : ? : 0;", "0 1 : ? : 1;"),
 ]
 
 

@@ -291,9 +291,10 @@ def read_macro(name, gds_path, cdl_path, template):
     for port, (gate_area, diffusion_area) in antenna.items():
         direction = DIRECTIONS[directions[port]]
         if direction == "INPUT":
-            antenna[port] = (gate_area, 0)
-            if not gate_area:
-                problems.append(f"input {port} reaches no gate")
+            # Give an input that drives only a transmission gate its diffusion area
+            antenna[port] = (gate_area, 0 if gate_area else diffusion_area)
+            if not (gate_area or diffusion_area):
+                problems.append(f"input {port} reaches no gate and no diffusion")
         elif direction == "OUTPUT":
             antenna[port] = (0, diffusion_area)
             if not diffusion_area:

@@ -197,6 +197,55 @@ def table(group: Group) -> Table:
     return Table(tuple(index_1), tuple(index_2), tuple(tuple(row) for row in rows))
 
 
+def width_table(group: Group) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """index_1 and the one row of values of a table over one index, such as a pulse width's"""
+    if "index_2" in group.complex:
+        raise ViewError(f"{group.place}: a table over one index has index_2")
+    index_1 = group.floats("index_1")
+    if "values" not in group.complex or len(group.complex["values"]) != 1:
+        raise ViewError(f"{group.place}: no single values")
+    rows = [numbers([word], f"{group.place} values") for word in group.complex["values"][0]]
+    if len(rows) != 1 or len(rows[0]) != len(index_1):
+        raise ViewError(f"{group.place}: values are not one row of {len(index_1)}")
+    return tuple(index_1), tuple(rows[0])
+
+
+def check_latch(cell: Group, inputs: list[Group], outputs: list[Group]):
+    """Refuse a latch whose enable, data, setup, hold or pulse width is missing or does not fit"""
+    latch = cell.one("latch")
+    pins = {pin.names[0]: pin for pin in inputs}
+    data, enable = latch.get("data_in"), latch.get("enable")
+    enable_pin = enable.lstrip("!")
+    for name in (data, enable_pin):
+        if name not in pins:
+            raise ViewError(f"{latch.place}: {name} is no input pin")
+    if pins[enable_pin].attributes.get("clock") != "true":
+        raise ViewError(f"{pins[enable_pin].place}: the latch's enable is not marked clock : true")
+    closing, opening = ("rising", "falling") if enable.startswith("!") else ("falling", "rising")
+
+    # The output's arc from the enable is its opening edge
+    for pin in outputs:
+        for timing in pin.all("timing"):
+            if timing.attributes.get("related_pin") == enable_pin and timing.get("timing_type") != f"{opening}_edge":
+                raise ViewError(f"{timing.place}: the arc from {enable_pin} is not {opening}_edge")
+
+    # Setup and hold of the data against the closing edge, for data rising and falling
+    for kind in ("setup", "hold"):
+        found = [timing for timing in pins[data].all("timing") if timing.attributes.get("related_pin") == enable_pin
+                 and timing.attributes.get("timing_type") == f"{kind}_{closing}"]
+        if len(found) != 1:
+            raise ViewError(f"{pins[data].place}: {len(found)} {kind}_{closing} groups against {enable_pin}")
+        for table_kind in ("rise_constraint", "fall_constraint"):
+            table(found[0].one(table_kind))
+
+    # The enable's pulse width while it is open
+    found = [timing for timing in pins[enable_pin].all("timing") if timing.attributes.get("related_pin") == enable_pin
+             and timing.attributes.get("timing_type") == "min_pulse_width"]
+    if len(found) != 1:
+        raise ViewError(f"{pins[enable_pin].place}: {len(found)} min_pulse_width groups")
+    width_table(found[0].one("fall_constraint" if enable.startswith("!") else "rise_constraint"))
+
+
 def check_library(library: Group, cells: list[str]) -> dict[str, Group]:
     """Refuse a library that lacks a group or attribute of the project's views; return the cells by name."""
     for key in ("nom_voltage", "nom_temperature", "time_unit", "capacitive_load_unit"):
@@ -229,11 +278,20 @@ def check_library(library: Group, cells: list[str]) -> dict[str, Group]:
         mean = sum(values) / len(values)
         if abs(cell.number("cell_leakage_power") - mean) > 1e-4 * abs(mean):
             raise ViewError(f"{cell.place}: cell_leakage_power is not the mean of its {len(values)} states")
+        if cell.all("latch"):
+            check_latch(cell, inputs, outputs)
         for pin in outputs:
             if "function" not in pin.attributes and "state_function" not in pin.attributes:
                 raise ViewError(f"{pin.place}: no function")
             if "state_function" in pin.attributes:
                 cell.one("statetable")
+
+            # A function that reads no input pin reads a state, which a latch group must hold
+            words = set(re.findall(r"[A-Za-z_]\w*", pin.attributes.get("function", "")))
+            states = {name for group in cell.all("latch") for name in group.names}
+            if words - set(names) - states:
+                raise ViewError(f"{pin.place}: function reads {', '.join(sorted(words - set(names) - states))},"
+                                f" which is neither an input pin nor a latch state")
             related = {group.attributes.get("related_pin") for group in pin.all("timing") + pin.all("internal_power")}
             if related - set(names):
                 raise ViewError(f"{pin.place}: arcs from {', '.join(sorted(related - set(names)))}, which is no input pin")

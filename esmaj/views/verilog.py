@@ -25,6 +25,8 @@ FUNCTIONS = {
     "esmaj_atmr_1": CellFunction("X", "(A&B) | (A&C) | (B&C)", "Majority of three inputs (ATMR voter)"),
     "esmaj_atmrst_1": CellFunction("X", "(A&B) | (A&C) | (B&C)",
                                    "Majority of three inputs with a Schmitt trigger output (ATMR voter)"),
+    "esmaj_atmrl_1": CellFunction("Q", "(GATE&D) | (!GATE&Q)",
+                                  "ATMR latch, Q follows D while GATE is high and holds while GATE is low"),
     "esmaj_cel2_1": CellFunction("Q", "(A&B) | (Q&(A|B))", "Two-input C-element, holds Q while A and B differ"),
 }
 START_VALUE = 0
@@ -33,13 +35,35 @@ START_VALUE = 0
 # (output load), counted from 1
 ENTRY = (2, 2)
 
+# The entry that a latch's setup, hold and pulse width take: index_1 (the data's or the enable's
+# transition) and index_2 (the enable's transition), counted from 1. It holds the least transitions,
+# the nearest to the delays' entry.
+CONSTRAINT_ENTRY = (1, 1)
+
 
 @dataclass(frozen=True)
 class Arc:
+    """A delay path; an edge arc (an enable's) has the one edge that moves the output, and the data pin
+    as the source of the output's value"""
     input: str
     output: str
     rise: float = 0.0
     fall: float = 0.0
+    edge: str | None = None
+    source: str | None = None
+
+
+@dataclass(frozen=True)
+class Check:
+    """A latch's timing checks in ns: setup and hold of the data's rising and falling edges against the
+    enable's closing edge, and the enable's least open pulse"""
+    enable: str
+    data: str
+    setup_rise: float
+    hold_rise: float
+    setup_fall: float
+    hold_fall: float
+    width: float
 
 
 def parse(function):
@@ -208,15 +232,24 @@ def delay_text(value):
     return text + "0" if text.endswith(".") else text
 
 
-def specify_lines(arcs, note=None):
-    """Return a specify block with one rise and fall delay pair (ns) for each arc."""
+def specify_lines(arcs, note=None, check=None, check_note=None):
+    """Return a specify block with one rise and fall delay pair (ns) for each arc, and a latch's checks."""
     lines = ["\tspecify"]
     if note:
         lines += [f"\t\t// {line}" for line in note]
     for arc in arcs:
         delays = f"({delay_text(arc.rise)},{delay_text(arc.fall)})"
-        for edge in ("posedge", "negedge"):
-            lines.append(f"\t\t({edge} {arc.input} => ({arc.output} : {arc.input})) = {delays};")
+        edges = (arc.edge,) if arc.edge else ("posedge", "negedge")
+        for edge in edges:
+            lines.append(f"\t\t({edge} {arc.input} => ({arc.output} : {arc.source or arc.input})) = {delays};")
+    if check is not None:
+        if check_note:
+            lines += [f"\t\t// {line}" for line in check_note]
+        for edge, setup, hold in (("posedge", check.setup_rise, check.hold_rise),
+                                  ("negedge", check.setup_fall, check.hold_fall)):
+            lines.append(f"\t\t$setuphold (negedge {check.enable}, {edge} {check.data},"
+                         f" {delay_text(setup)}, {delay_text(hold)});")
+        lines.append(f"\t\t$width (posedge {check.enable}, {delay_text(check.width)});")
     lines.append("\tendspecify")
     return lines
 
@@ -224,21 +257,60 @@ def specify_lines(arcs, note=None):
 def liberty_arcs(path, cell, output, inputs, entry=ENTRY):
     """Return the arcs with the cell_rise and cell_fall of each input's timing group at entry, and a note saying so."""
     library = liberty.read(path)
-    pin = liberty.check_library(library, [cell])[cell].one("pin", output)
+    group = liberty.check_library(library, [cell])[cell]
+    pin = group.one("pin", output)
+    sources = {latch.get("enable"): latch.get("data_in") for latch in group.all("latch")}
     arcs = []
     for name in inputs:
         timing = [group for group in pin.all("timing") if group.attributes.get("related_pin") == name][0]
         rise, fall = (liberty.table(timing.one(kind)) for kind in ("cell_rise", "cell_fall"))
-        arcs.append(Arc(name, output, rise.at(entry[0] - 1, entry[1] - 1), fall.at(entry[0] - 1, entry[1] - 1)))
+        kind = timing.get("timing_type")
+        if kind not in ("combinational", "rising_edge"):
+            raise ViewError(f"{timing.place}: no specify path is written for timing_type {kind}")
+        edge = "posedge" if kind == "rising_edge" else None
+        if edge and name not in sources:
+            raise ViewError(f"{timing.place}: a rising_edge arc from {name}, which enables no latch")
+        arcs.append(Arc(name, output, rise.at(entry[0] - 1, entry[1] - 1), fall.at(entry[0] - 1, entry[1] - 1),
+                        edge, sources[name] if edge else None))
     note = [f"Delays (rise, fall) in ns are cell_rise and cell_fall of {library.names[0]} ({Path(path).name}),",
             f"at index_1 entry {entry[0]} (input transition {rise.index_1[entry[0] - 1]:g} ns)"
             f" and index_2 entry {entry[1]} (output load {rise.index_2[entry[1] - 1]:g} pF)."]
     return arcs, note
 
 
+def liberty_checks(path, cell, entry=CONSTRAINT_ENTRY):
+    """Return a latch's setup, hold and pulse width at entry and a note saying so, or two Nones for another cell."""
+    library = liberty.read(path)
+    group = liberty.check_library(library, [cell])[cell]
+    if not group.all("latch"):
+        return None, None
+    latch = group.one("latch")
+    enable, data = latch.get("enable"), latch.get("data_in")
+    if enable.startswith("!"):
+        raise ViewError(f"{latch.place}: checks of a latch open while {enable} are not written")
+    values = {}
+    for kind in ("setup", "hold"):
+        timing = [timing for timing in group.one("pin", data).all("timing")
+                  if timing.attributes.get("timing_type") == f"{kind}_falling"][0]
+        for edge in ("rise", "fall"):
+            table = liberty.table(timing.one(f"{edge}_constraint"))
+            values[f"{kind}_{edge}"] = table.at(entry[0] - 1, entry[1] - 1)
+    timing = [timing for timing in group.one("pin", enable).all("timing")
+              if timing.attributes.get("timing_type") == "min_pulse_width"][0]
+    index, widths = liberty.width_table(timing.one("rise_constraint"))
+    if not 0 < entry[0] <= len(widths):
+        raise ViewError(f"entry {entry[0]} lies outside a pulse width table of {len(widths)}")
+    note = [f"Setup and hold of {data} against {enable} falling are entry ({entry[0]}, {entry[1]}) of their tables"
+            f" ({data} and {enable} transition {table.index_1[entry[0] - 1]:g} and {table.index_2[entry[1] - 1]:g} ns),",
+            f"and the width of a high pulse of {enable} is entry {entry[0]} ({index[entry[0] - 1]:g} ns)."]
+    return Check(enable, data, values["setup_rise"], values["hold_rise"], values["setup_fall"], values["hold_fall"],
+                 widths[entry[0] - 1]), note
+
+
 def format_model(cell, cdl_path, command, liberty_path):
     output, inputs, port_order = model_ports(cell, cdl_path)
     arcs, note = liberty_arcs(liberty_path, cell, output, inputs)
+    check, check_note = liberty_checks(liberty_path, cell)
     function = cell_function(cell)
     tree = parse(function.function)
     stateful = output in variables(tree)
@@ -283,7 +355,7 @@ def format_model(cell, cdl_path, command, liberty_path):
         lines += [f"\t{gate}" for gate in gates]
 
     # Write the timing
-    lines += ["", "\t// Timing"] + specify_lines(arcs, note)
+    lines += ["", "\t// Timing"] + specify_lines(arcs, note, check, check_note)
     lines += ["", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,42 @@
+* esmaj_atmrl_1 whose feedback inverters read the storage node they drive, so no latch holds
+.SUBCKT esmaj_atmrl_1 Q D GATE VDD VSS
+*.PININFO D:I GATE:I Q:O VDD:B VSS:B
+MNG1 GATEB1 GATE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPG1 GATEB1 GATE VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNT1 N1 GATE D VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPT1 N1 GATEB1 D VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
+MNL1 NB1 N1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPL1 NB1 N1 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNF1 N1 GATEB1 FN1 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MNK1 FN1 N1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPF1 N1 GATE FP1 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPK1 FP1 N1 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MNO1 QB N1 VSS VSS sg13_lv_nmos m=1 w=0.32u l=0.13u ng=1
+MPO1 QB N1 VDD VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
+MNG2 GATEB2 GATE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPG2 GATEB2 GATE VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNT2 N2 GATE D VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPT2 N2 GATEB2 D VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
+MNL2 NB2 N2 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPL2 NB2 N2 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNF2 N2 GATEB2 FN2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MNK2 FN2 N2 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPF2 N2 GATE FP2 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPK2 FP2 N2 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MNO2 QB N2 VSS VSS sg13_lv_nmos m=1 w=0.32u l=0.13u ng=1
+MPO2 QB N2 VDD VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
+MNG3 GATEB3 GATE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPG3 GATEB3 GATE VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNT3 N3 GATE D VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MPT3 N3 GATEB3 D VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
+MNL3 NB3 N3 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPL3 NB3 N3 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MNF3 N3 GATEB3 FN3 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MNK3 FN3 N3 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPF3 N3 GATE FP3 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPK3 FP3 N3 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MNO3 QB N3 VSS VSS sg13_lv_nmos m=1 w=0.32u l=0.13u ng=1
+MPO3 QB N3 VDD VDD sg13_lv_pmos m=1 w=0.56u l=0.13u ng=1
+MNQ Q QB VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPQ Q QB VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS

@@ -10,6 +10,7 @@ Each cell is laid out on GatPoly and Metal1 alone by a klayout.db generator of i
 |---|---|---|---|
 | esmaj_atmr_1 | X = maj(A, B, C), ATMR voter | 7 sites | drawn by its generator |
 | esmaj_atmrst_1 | X = maj(A, B, C), ATMR voter with a Schmitt trigger output | 11 sites | drawn by its generator |
+| esmaj_atmrl_1 | Q = D while GATE is high, ATMR latch of three transmission-gate latches | 42 sites | drawn by its generator |
 | esmaj_cel2_1 | Q+ = A·B + Q·(A + B), static C-element | 9 sites | drawn by its generator |
 
 The other cells of the plan are listed in signoff/pending until they are built.
@@ -47,7 +48,7 @@ and run the tests and the sign-off with
 
 A generator commits only the order of the devices in each row and the wiring between the rows by net name, and reads every device's nets, type and width from the schematic. A changed schematic is drawn through the same order and wiring, or the build stops with the names of the devices or nets that the committed order or wiring cannot hold (doc/layout.md).
 
-When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The rows margin_atmr_1 and margin_atmrst_1 are measured by benches/margin.py, and the rows hysteresis_atmrst_1 and hysteresis_atmrst_1_stated by benches/hysteresis.py, which signoff runs on the extracted voters. The fault entry tests/faults/atmrst_feedback_cut.patch cuts the Schmitt trigger's feedback in a copy of the project, and signoff requires it to fail hysteresis_atmrst_1_stated.
+When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The rows margin_atmr_1, margin_atmrst_1 and margin_atmrl_1 are measured by benches/margin.py, and the rows hysteresis_atmrst_1 and hysteresis_atmrst_1_stated by benches/hysteresis.py, which signoff runs on the extracted cells. The fault entry tests/faults/atmrst_feedback_cut.patch cuts the Schmitt trigger's feedback in a copy of the project, and signoff requires it to fail hysteresis_atmrst_1_stated. The fault entry tests/faults/atmrl_d_gate_swap.patch swaps D and GATE of esmaj_atmrl_1 in its schematic and its layout's wiring, and signoff requires it to fail logic on that cell.
 
 ## Documents
 

@@ -13,7 +13,7 @@ The sign-off re-simulates the tables at chosen points (the `arcs` check), so the
 This target runs `signoff extract` on the cells when their layout has changed, then characterises every cell at both corners into build/lib. The sign-off holds the committed files in lib/ equal to the rebuilt ones within 1%, so copy build/lib/*.lib to lib/ and run `make verilog` whenever a cell or its extraction changes. The characteriser can be called by hand:
 
     python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C \
-        --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_atmrst_1 esmaj_cel2_1
+        --netlists build/extracted --lef build/lef/esmaj.lef --out-dir build/lib esmaj_atmr_1 esmaj_atmrst_1 esmaj_atmrl_1 esmaj_cel2_1
 
 The cell's area comes from the LEF, and its function and ports from esmaj.views.verilog and the schematic. build/char/record.json lists the side state that each arc was swept with, the delays of every side state at the four grid corners, and the run time of each cell at each corner.
 
@@ -73,6 +73,123 @@ The characteriser's command of `make lib`, run on two cores (`taskset -c 4,5` wi
 | esmaj_atmr_1 | 49.3 | 66.1 |
 | esmaj_atmrst_1 | 138.7 | 196.0 |
 | esmaj_cel2_1 | 32.5 | 37.2 |
+
+## Latches
+
+esmaj_atmrl_1 is written in the form that the kit uses for sg13g2_dlhq_1. Q has the function IQ, a latch group (IQ, IQN) names D as data_in and GATE as enable, and GATE is marked `clock : true`. No statetable is written for a latch. The groups are listed below.
+
+| Group | Pin | Timing type | Tables | Template |
+|---|---|---|---|---|
+| D to Q | Q | combinational, positive_unate | delay, slew and energy | delay_7x7, energy_7x7 |
+| GATE to Q | Q | rising_edge, non_unate | delay, slew and energy | delay_7x7, energy_7x7 |
+| setup | D, related to GATE | setup_falling | rise_constraint (D rising), fall_constraint (D falling) | constraint_4x4 |
+| hold | D, related to GATE | hold_falling | rise_constraint, fall_constraint | constraint_4x4 |
+| pulse width | GATE, related to GATE | min_pulse_width | rise_constraint (a high pulse) | width_4 |
+
+The templates constraint_4x4 (constrained and related pin transition) and width_4 (constrained pin transition) take the index values of the kit's CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4 of the same corner (0.0186, 0.51636, 1.263 and 2.5074 ns). They are written only into a library that holds a latch, so a library without one is unchanged. `check_library` refuses a latch whose setup, hold or pulse width group, one of their tables, the latch group, its data or enable pin, the clock attribute or the rising_edge type of the GATE arc is missing (tests/test_char_latch.py).
+
+esmaj.char finds a latch from its function in esmaj.views.verilog: a two-input cell whose output follows one pin while the other is high and holds while it is low. Its storage nodes must be listed in esmaj.char.STORAGE (N1, N2 and N3 for esmaj_atmrl_1), and a latch with none listed fails. The leakage runs set every storage node to the stored level and check it, as well as Q, because Q feeds none of the latch loops.
+
+### Arcs
+
+D to Q runs with GATE high, as any combinational arc does. For GATE to Q, one GATE edge moves Q either way, so both measured windows have GATE rising. Each transient starts with GATE high and D low, which sets Q low. GATE then falls, D rises while GATE is low, and the first window opens GATE, which raises Q. GATE falls again, D falls, and the second window opens GATE, which lowers Q. D moves only while GATE is low, so Q holds between the windows. The side state of each edge is D high for a rising Q and D low for a falling one. A side state that this bench cannot reach, where the opening edge would leave Q as it is, fails the characterisation with the side state named.
+
+GATE's rise capacitance comes from its opening edges. Its fall capacitance comes from the charge of each closing edge over 300 ps, at the least slew and load, with Q held low and held high.
+
+### Setup and hold
+
+Setup and hold are taken against the 50% point of GATE falling, with D's 50% point as the data time. Both ramps are straight rail-to-rail ramps of the table's transition over 0.6, as for the delay tables. Each run starts with GATE high and D at the old level, and the three storage nodes must hold the old level before the first edge, otherwise the cell fails. The nodes are judged 0.5 ns after the later of the two ramps has ended, and each counts at a rail within 10% of VDD.
+
+| Storage nodes when judged, and Q on the way | Outcome | Setup run | Hold run |
+|---|---|---|---|
+| N1, N2 and N3 all at the new level | captured | works | fails |
+| all three at the old level, and Q never half its swing from the old level | missed | fails | works |
+| all three at the old level, but Q moved half its swing or more on the way | disturbed | fails | fails |
+| any other mix, or a node between the rails | split | fails | fails |
+
+Q alone is not enough, because it shows only the voted result, so a split with two nodes right would pass on Q. A split therefore counts as a failure to capture for setup and as a failure to keep the old level for hold. Q is also watched from the first edge to the judgement, because a data edge that arrives while GATE is still high moves Q through the open latches even where all three storage nodes fall back to the old level once GATE has closed. signoff's arcs check counts such a run as a hold that fails ("an output that should stand moves"), and so does the characteriser. A first characterisation that judged the storage nodes alone gave a hold of D rising of -356 ps at D transition 1.263 ns and GATE transition 18.6 ps at typ_1p20V_25C, where Q rose all the way, and signoff's arcs check failed it at both corners. Setup is the least D-to-GATE time at which the latch captures, and hold is the least GATE-to-D time at which it keeps the old level. Hold is negative where D may change before GATE has fallen.
+
+A hold run with hold -h is the same transient as the setup run with setup h, judged against the other level. The setup search at a grid point therefore brackets its hold. The setup that captured is a hold that fails, and the greatest setup whose storage nodes all missed is a hold that works. Only where no such run exists is the hold bracket simulated, from -setup to three resolutions above it.
+
+### Bisection
+
+Every search is a bisection on one value of one grid point. It converges when its bracket is no wider than 1 ps, or than 2% of both ends where they have one sign. The first grid point of a table starts from a wide bracket (-0.5 to 0.5 ns for setup, 5 ps to 0.5 ns for the pulse width). Every later point takes its bracket from the points already found:
+
+| Grid point | Guess | Bracket on each side of the guess |
+|---|---|---|
+| inside the grid | the plane through its three lower neighbours | half the larger step between those neighbours |
+| third or fourth along the first row or column | the last neighbour moved by half the slope of the last two | half the distance from the last neighbour |
+| second along the first row or column | its one neighbour | a quarter of the first bracket |
+
+Every bracket spans at least eight resolutions on each side. Both ends are run first. An end on the wrong side moves the bracket past it and doubles its width. A search may take two runs for the ends, the halvings down to the finest resolution inside its bracket, and three runs more. The second and third moves past an end add two runs each, one for the move and one for the halving of the doubled bracket. A hold of D rising on the extracted latch needed two moves, because its bracket of three resolutions above -setup lay below a split region of some 20 ps, and it ran out of runs before this was added. A search that has not converged when its runs are spent fails the cell, with its runs listed. The reported value is the working end of the last bracket, so it errs towards the safe side by at most one resolution.
+
+Each table of one data level (setup and hold, or the pulse width) is searched in one ngspice process that runs in pipe mode (`ngspice -p`). The models load once, and each run alters the two sources, runs one transient and measures the storage nodes. The transient of each run ends 0.5 ns after its last edge, so its length follows the grid point and the value tried. The record beside the Liberty files (build/char/record.json) lists every run of every search, with the value tried and whether it worked, and the time of each task.
+
+### Pulse width
+
+The pulse width is the least width of a GATE high pulse, from its rising 50% point to its falling 50% point, that loads a new level into all three storage nodes. The latch first holds the other level (GATE high, then closed), D moves to the new level while GATE is low, and one pulse follows with both edges at the table's transition. A pulse shorter than its ramp is a triangle that stops short of the rail (at 0.51636 ns a 194 ps pulse peaks at 0.75 V). The width is searched for loading a 1 and for loading a 0, and Liberty takes the larger at each transition.
+
+### Results
+
+The figures below are from `make lib` on the extracted netlist of esmaj_atmrl_1 (with `--jobs 6` on the eight-core machine, shared with other runs). The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (2, 2) of delay_7x7 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
+
+| Figure | esmaj_atmrl_1 typ_1p20V_25C | esmaj_atmrl_1 slow_1p08V_125C | sg13g2_dlhq_1 typ_1p20V_25C | sg13g2_dlhq_1 slow_1p08V_125C |
+|---|---|---|---|---|
+| setup, D rising (ps) | 204.6 | 241.5 | 191.0 | 280.1 |
+| setup, D falling (ps) | 421.1 | 484.9 | 33.1 | 63.7 |
+| hold, D rising (ps) | -190.6 | -218.8 | -173.2 | -252.1 |
+| hold, D falling (ps) | -416.1 | -469.0 | -25.5 | -50.9 |
+| GATE high pulse width (ps) | 281.5 | 409.1 | 852.1 | 852.1 |
+| D to Q, rise and fall (ps) | 221.0, 253.5 | 337.5, 396.4 | 276.8, 246.2 | 417.1, 373.1 |
+| GATE to Q, rise and fall (ps) | 261.4, 265.3 | 401.4, 417.6 | 250.9, 251.6 | 377.3, 384.5 |
+| D capacitance (fF) | 37.68 | 37.57 | 2.28 | 2.13 |
+| GATE capacitance (fF) | 17.50 | 17.32 | 2.28 | 2.13 |
+| cell_leakage_power (pW) | 335.9 | 1834.8 | 368.5 | 1700.6 |
+
+The setup of D falling grows steeply with the transitions (1495 ps at 2.5074 ns for both D and GATE at typ, against 645 ps for D rising), so at slow edges a new 0 must reach D well before GATE's 50% point. Why the falling data edge needs so much more time was not studied. The kit's pulse widths of sg13g2_dlhq_1 at the three slower transitions are 99% of the ramp (0.852 ns against 0.861 ns at 0.51636 ns), where esmaj_atmrl_1 loads with a pulse that stops short of the rail. D drives the three transmission gates and the storage nodes behind them with no buffer, and it runs the length of the 42-site cell, which gives its 37.7 fF while GATE is high (17.5 fF on the schematic).
+
+The same run of the characteriser on all four cells took 299.8 s on six jobs, and esmaj_atmrl_1 took 445.5 s (typ_1p20V_25C) and 422.9 s (slow_1p08V_125C) of ngspice runs, against 100.3 and 138.2 s for esmaj_atmr_1 and 202.6 and 213.8 s for esmaj_atmrst_1. On the schematic, before the layout existed, the latch alone took 250.9 s on two cores (`taskset -c 0,1 ... --jobs 2 esmaj_atmrl_1`), and each ngspice process took, at typ_1p20V_25C and slow_1p08V_125C:
+
+| Task | typ_1p20V_25C (s) | slow_1p08V_125C (s) |
+|---|---|---|
+| setup and hold, D rising | 48 | 47 |
+| setup and hold, D falling | 47 | 48 |
+| pulse width, loading 1 and loading 0 | 14 and 15 | 12 and 12 |
+| D to Q, corners and sweep | 4 and 39 | 4 and 54 |
+| GATE to Q, corners and sweep | 6 and 43 | 5 and 74 |
+| leakage | 2 | 1 |
+
+A setup search took 7.6 runs a grid point on average on the schematic (12 at the first point, about 10 at the second of each row and column), and the holds took 0 to 3 runs in all. The pulse width searches took 33 to 39 runs over their four points.
+
+A run of the characteriser on all four cells wrote esmaj_atmr_1, esmaj_atmrst_1 and esmaj_cel2_1 equal, cell by cell, to the Liberty files that were committed before the latch, at both corners, and their Verilog models are unchanged.
+
+### Time on two cores
+
+On two cores (`taskset -c 0,1 python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --jobs 2 esmaj_atmrl_1`, with the other work of the machine kept off those cores), the latch alone took 339.1 s, of which 282.0 s (typ_1p20V_25C) and 383.9 s (slow_1p08V_125C) were ngspice runs. The three combinational cells took 330.6 s together in the last CI run before the latch, on two cores. From these, the characterisation of all eleven cells of the plan on two cores is projected as below. The figures of the cells not drawn yet are estimates, scaled by their arcs, side states and devices from the measured cells.
+
+| Cells | Basis | Time on two cores (s) |
+|---|---|---|
+| esmaj_atmr_1, esmaj_atmrst_1, esmaj_cel2_1 | measured in CI | 331 |
+| esmaj_atmrl_1 | measured alone | 339 |
+| esmaj_atmr_2, esmaj_setflt_1 | as esmaj_atmr_1, and one arc | 150 |
+| esmaj_aqmr_1, esmaj_aqmrst_1 | five inputs with more side states, 2.5 times their ATMR cells | 645 |
+| esmaj_atmrlst_1 | the latch with a Schmitt trigger output, 1.15 times the latch | 390 |
+| esmaj_aqmrl_1 | five latches, 62 devices against 38 | 555 |
+| esmaj_tmrdff_1 | 62 devices, and constraints against both clock edges | 720 |
+| All eleven cells | | about 3,130 (52 min) |
+
+The rest of CI (installation, layout, extraction, pytest and signoff) took 479 s with three cells. At some 80 s more for each cell it would reach about 19 minutes with eleven, and the block flow and the fault builds add about 8 minutes, which brings the projection to about 79 minutes on two cores. That passes 50 minutes, so the characteriser's speed comes before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about 45% of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
+
+### Comparison with own decks
+
+tests/test_char_hand.py checks one setup and the pulse width of esmaj_atmrl_1 at typ_1p20V_25C against two decks of its own (tests/cases/char/atmrl_setup_tt_1p20V_25C.cir and atmrl_width_tt_1p20V_25C.cir). They draw every edge with a behavioural source, step at most 2 ps, and read N1, N2 and N3 1 ns after the last edge. On the extracted netlist (`pytest tests/test_char_hand.py -k latch -s`) they gave:
+
+| Figure | Liberty | At 110% | At 70% |
+|---|---|---|---|
+| setup of D rising at D and GATE transition 0.51636 ns | 204.59 ps | all three storage nodes at 1.200 V (captured) | all three at 0.000 V (missed) |
+| GATE pulse width at 0.51636 ns, two copies loading 1 and 0 | 281.50 ps | both copies loaded, GATE peak 0.815 V | neither copy loaded, GATE peak 0.737 V |
+
+tests/test_char_latch.py covers the bisection (a boundary inside the bracket, just past each end, a search that runs out of steps, a bracket far from the boundary, reversed or garbled brackets and answers), the bracket of each kind of grid point and a missing neighbour, the hold bracket from the setup runs, the judgement of the three storage nodes (every split in both orders, a node between the rails, a missing or garbled node), a hold bracket that moves twice and converges and one that moves four times and fails, the output's excursion just short of and at half its swing from either level and a hold or setup run whose output moved (disturbed), a bench that did not start from the old level, an ngspice session whose model is missing, the probes' edge times, the larger pulse width in both orders, the latch's arcs, the GATE bench's order of edges, an unreachable GATE side state, and the Liberty and Verilog writers.
 
 ## Comparison with hand values
 

@@ -61,6 +61,7 @@ The widths below are from `make layout`. Before Metal2 was taken out of the cell
 | esmaj_atmr_1 | 3.36 um (7 sites) | 12.701 um2 (was 10.886) | 8, the output inverter in two fingers | cells/esmaj_atmr_1/layout.py | none |
 | esmaj_atmrst_1 | 5.28 um (11 sites) | 19.958 um2 | 12, each in one finger | cells/esmaj_atmrst_1/layout.py | none |
 | esmaj_cel2_1 | 4.32 um (9 sites) | 16.330 um2 (was 14.515) | 12, the output inverter in two fingers | cells/esmaj_cel2_1/layout.py | none |
+| esmaj_atmrl_1 | 20.16 um (42 sites) | 76.205 um2 | 38, each in one finger | cells/esmaj_atmrl_1/layout.py | none |
 
 ## Generators
 
@@ -68,7 +69,7 @@ A generator commits two things in cells/NAME/layout.py: the order of the devices
 
 All generators share esmaj/generator.py. Every gate is one straight GatPoly line on the contacted pitch, and both rows share the gate lines. The rows are built as follows:
 
-- Each device is turned so that it shares its diffusion with its left neighbour wherever a net allows, which gives the fewest diffusion breaks. Where both turns are equal, the device keeps its drain on the left, as the schematic writes it.
+- Each device is turned so that it shares its diffusion with its left neighbour wherever a net allows, which gives the fewest diffusion breaks. Where both turns are equal, the device keeps its drain on the left, as the schematic writes it, unless layout.py names it in FLIPS, which puts its source on the left. A flip never adds a break, and a flip of a device that no row holds is refused.
 - Each device's diffusion has the device's own width, with its bottom edge (nmos) or top edge (pmos) on the row's line. Where a wider device meets a narrower one, the wider diffusion ends Gat.d from the narrower device's gate. Every diffusion contact sits within the row's narrowest device, so a width is limited by the rows and the rule deck alone: at least one contact with its Cnt.c enclosure (0.30 um), at most 0.96 um (nmos, NW.d from the NWell) and 1.24 um (pmos). The generator refuses GatPoly wiring that comes within Gat.d of any diffusion and a contact on it within Cnt.e, and an output inverter whose input contacts find no room between its fingers and the inputs.
 - A device named twice is an output inverter, folded into two fingers of half the schematic's width with its output between them and its supply outside. The extraction merges the fingers back into the schematic's device.
 - Where two neighbours share no net, the diffusion breaks. The next gate moves one pitch to the right (two diffusion ends, each wide enough for its contact, with Act.b between them), so the cell widens. The other row keeps its diffusion across the gap, with a contact on both columns. layout.py may also ask for a gap of a given width before a device (GAPS), which breaks both rows there whatever the nets, to make room for wiring.
@@ -126,6 +127,8 @@ The rows of the three cells, as the generators build them from the schematics:
 | esmaj_cel2_1 | N2 -B- VSS -A- N2 -Q- QB -B- N1 -A- VSS -QB- Q -QB- VSS | Q, A and B on tracks of their own, Q to its feedback gate, each input widened where no other track runs beside it |
 | esmaj_atmrst_1 | QB -A- VSS -B- QB -C- VSS, gap, VSS -QB- N1 -QB- X, gap, N1 -X- VDD | QB on the lowest and highest tracks and a strap in the first gap, on GatPoly to the Schmitt trigger's gates; X on a GatPoly line in the second gap; N1, P1 and MP6's VSS on tracks of their own; MN6's VDD past the last column to the rail |
 
+| esmaj_atmrl_1 | Q -QB- VSS -GATE- GATEB1, gap, N1 -GATEB1- FN1 -NB1- VSS, N1 -GATE- D, gap, NB1 -N1- VSS -N1- QB for the final inverter and latch 1, then latch 2 mirrored and latch 3 as latch 1 | see below |
+
 The pmos rows are the same with P2, P1 and VDD (esmaj_atmrst_1: with VDD, P1 and VSS). The inverter's input reaches its gate on two Metal1 tracks, one beside each row, through contacts moved off the gate so that they keep M1.b from the output wire. The pitch before the inverter is widened to 0.53 um so that those contacts keep Gat.b from the gate on their left.
 
 ### esmaj_atmrst_1
@@ -137,6 +140,22 @@ The Schmitt trigger needs four connections across the band between the rows: QB 
 - MN6 and MP6 share the X gate at the right end, so their VDD and VSS columns meet there. MP6's VSS runs left on its own track to the nmos stack's VSS column, and MN6's VDD leaves the last column to the right and rises to the rail, which widens the cell by one site.
 
 QB is probed in the first gap. The cell is 11 sites wide against the ATMR voter's 7.
+
+### esmaj_atmrl_1
+
+The latch has 38 devices in 19 columns. The output inverter stands at the left end, then the three latches, the second drawn mirrored, so that it shares a QB jumper with the first and a VSS column with the third. Each latch pairs its devices so that both rows of a column have one gate net: the GATEB inverter (MNGk, MPGk) and the pair MNTk and MPFk on GATE, the pair MNFk and MPTk on GATEBk, the feedback inverter's MNKk and MPKk on NBk, and the loop and output inverters on Nk. No gate line is cut. Three devices (MPT1, MNT2, MPT3) are named in FLIPS, so that each latch's D columns face its gaps. The pmos row of latch 1 reads VDD -GATE- GATEB1, gap, D -GATEB1- N1, VDD -NB1- FP1 -GATE- N1, gap, NB1 -N1- VDD -N1- QB.
+
+Every latch has four nets with contacts in both rows (D, Nk, NBk and GATEBk), and D, GATE and QB run along the cell. A Metal1 strap from row to row would block every track, so most nets cross the band on GatPoly:
+
+- GATEBk, NBk and D go from row to row on GatPoly jumpers in the gaps (GAPS), 760 nm wide for one jumper and 1220 nm for a pair. The jumpers cost most of the width.
+- Nk crosses on its own gate lines (the loop and output inverters').
+- QB of the first two latches crosses on a shared jumper, and QB of the third on a Metal1 strap at the right end, past which nothing runs. The final inverter's gate contact sits beside the Q strap at the first column.
+
+The tracks between the rows are, from the bottom: Nk on the nmos side (1.06 um), QB (1.40 um), GATE (1.74 um), GATEBk and D (2.08 um), NBk and D (2.42 um) and Nk on the pmos side (2.76 um). D steps between its two tracks past each latch. A via needs more Metal1 than a 0.16 um track, so GATE runs on past the last latch to a pad 0.95 um by 0.50 um over the GATEBk and D track, which is free there. The pad runs beside QB's track for less than 1 um, because a longer run beside a line wider than 0.15 um needs the 0.22 um space of M1.e. Without the pad `make pin-access` found no access point on GATE. D and GATE are named once each in layout.py (INPUT and CLOCK), so that the fault patch tests/faults/atmrl_d_gate_swap.patch, which swaps D and GATE in the schematic, exchanges the two names there too. N1 to N3, NB1 to NB3, GATEB1 to GATEB3 and QB are probed for the benches.
+
+Two signal paths run partly on GatPoly, which the capacitance-only extraction that signoff simulates does not hold. D reaches each MNTk through about 1.45 um of GatPoly and two contacts, some 110 ohm at the kit's 7 ohm per square and 15 ohm per contact, in series with the transmission gate. QB's contention current between the first two latches and the final inverter's gate crosses the shared jumper. The pmos side's current runs through about 1.75 um of GatPoly and two contacts (some 125 ohm), which at the 130 uA that a latch draws with one latch wrong (doc/sizing.md) is about 16 mV, against a contention margin of 141.8 mV.
+
+The cell is 42 sites wide (20.16 um), against 17 sites (8.16 um) for the kit's sg13g2_dlhq_1 and the 27 sites that the plan estimated. Three kit latches with the NAND voter of three sg13g2_nand2_1 and one sg13g2_nand3_1, the TMR baseline of the comparison study, take 68 sites. With every other device at the schematic's width, the layout draws the voter input nmos (MNO1 to MNO3) from 0.30 to 0.36 um, because N's contact on the lowest track must keep Gat.d and Cnt.e from their diffusion, the voter input pmos from 0.30 to 0.78 um, the output nmos (MNQ) from 0.30 to 0.86 um and the output pmos (MPQ) from 0.30 to 1.24 um (esmaj.sizing.drawable(), 10 nm steps). The chosen input nmos of 0.36 um lies at its limit. Drawing the cell takes 0.1 s.
 
 ## Pin access
 

@@ -1,4 +1,4 @@
-# Sizing of the voters and the C-element
+# Sizing of the voters, the latch and the C-element
 
 ## Overview
 
@@ -124,6 +124,141 @@ The figures come from these commands on the schematics, each with `--jobs 3`:
 The slowest arc of esmaj_atmrst_1 is X falling at both corners, and on the schematic every input gives the same delay. The Schmitt trigger costs speed. On the schematic the cell is 2.2 times slower than esmaj_atmr_1 at tt and 2.1 times at ss, and 1.6 times slower than the NAND TMR voter at tt and 1.4 times at ss. The exploration's own delay run, a transient shared with up to seven other candidates, gave the same 261.3 ps at tt and 356.0 ps at ss for the pick. The extracted cell is faster than its schematic, by 10% at tt and 8% at ss.
 
 The hysteresis figures above are the sweep's, in 10 mV steps (see How the sweep measures). benches/hysteresis.py, which resolves the switching points to about 1 mV, gives 185.5 mV at tt and 163.7 mV at ss on both the schematic and the extracted netlist (doc/hysteresis.md).
+
+## The ATMR latch esmaj_atmrl_1
+
+The latch esmaj_atmrl_1 votes by the same contention as esmaj_atmr_1. Each of its three latches has an output inverter (MNO1 to MNO3 and MPO1 to MPO3) that reads the storage node N1 to N3 and drives the shared node QB, and the output inverter MNQ and MPQ reads QB and drives Q. When one latch holds the other value than the two others, QB settles at a ratioed level that MNQ and MPQ must read on the correct side of their switching point. The contention margin is defined as for the voters, and benches/margin.py prints it as `contention_mv` (figure margin_atmrl_1.contention_mv, at least 50 mV at every one of the 45 conditions).
+
+### How the latch is swept
+
+The sweep holds the latch closed (GATE low) in six states, one latch against the two others, each way. D is held at the level of the wrong latch, so that the transmission gates of the two other latches leak against their stored value. D and GATE are shared by the three latches, so the stored values cannot be written through the pins. Each storage node of a state's copy is instead tied to its level by a behavioural source, a conductance of 0.1 S (esmaj.delay.CLAMP) whose value falls to nothing as the sweep's ramp rises to VDD. The DC sweep therefore reaches each state by continuation and reads QB at the ramp's end, where no source acts on the cell. A .nodeset alone is not enough, because ngspice drops it when it falls back to gmin stepping, and the latches then settle in any state.
+
+At the ramp's end the sweep also reads N1 to N3 of every copy. A storage node more than 10% of VDD from its level stops the sweep with the state, the condition and the run folder in the message, because the QB of a latch that did not hold is no contention level. The switching point is measured as for the voters, on a copy whose QB is tied to the ramp.
+
+Only the voter is swept. A device whose drain or source is QB belongs to the input stage, MNQ and MPQ form the output stage, and every other device keeps its schematic width. The three input nmos share one width, and so do the three input pmos. The input widths may span the rows (0.30 to 0.96 um for an nmos and 0.30 to 1.24 um for a pmos). The output inverter stays within the widths of sg13g2_inv_1, as in the other _1 cells. The exploration draws every candidate with cells/esmaj_atmrl_1/layout.py through esmaj.sizing.drawable() and leaves out those that the generator refuses. With every other device at the schematic's width, the layout draws an input nmos of at most 0.36 um (doc/layout.md), so the pick's input nmos lies at that limit.
+
+The delay bench runs one transient per corner, with nine slots of 1 ns at tt and 2 ns at ss. Each candidate has four sg13g2_inv_1 loads on Q, and each edge of D and GATE is a 75 ps ramp (60 ps from 10 to 90%).
+
+| Slot | D | GATE | Q | Arc measured at the slot's start |
+|---|---|---|---|---|
+| 0 | 0 | 1 | 0 | none |
+| 1 | 1 | 1 | 1 | D to Q rising (`d rise`) |
+| 2 | 0 | 1 | 0 | D to Q falling (`d fall`) |
+| 3 | 0 | 0 | 0 | none |
+| 4 | 1 | 0 | 0 | none (D changes while the latch holds) |
+| 5 | 1 | 1 | 1 | GATE to Q rising (`gate rise`) |
+| 6 | 1 | 0 | 1 | none |
+| 7 | 0 | 0 | 1 | none (D changes while the latch holds) |
+| 8 | 0 | 1 | 0 | GATE to Q falling (`gate fall`) |
+
+Q must be within 10% of its level at the end of every slot, so the run fails when the latch does not hold while D changes. The input capacitance is the larger of the charges that D and GATE draw over their rising slots, divided by VDD. The static current under a fault comes from a separate DC run of each candidate holding with N1 wrong, each way, with the same release of the clamps. Its latches must hold and Q must be right, and the larger supply current is printed.
+
+### Chosen sizes
+
+| Devices | Stage | nmos W (um) | pmos W (um) |
+|---|---|---|---|
+| MNO1 to MNO3, MPO1 to MPO3 | voter input inverters | 0.36 | 0.50 |
+| MNQ, MPQ | output inverter | 0.42 | 1.12 |
+
+The other 28 devices keep the widths of the schematic. The pick follows the rule of the other cells, the least worst delay at ss, 1.08 V and 125 C among the candidates that reach 140 mV at every condition. The target of 140 mV was met, so the rule stands. The worst arc is GATE to Q rising at both corners. The rows below are from the last exploration run named under Usage, and each changes one width of the pick. Delays are measured only for candidates that reach the target.
+
+| Input nmos | Input pmos | Output nmos | Output pmos | Worst margin (mV) | Worst delay at tt (ps) | Worst delay at ss (ps) |
+|---|---|---|---|---|---|---|
+| 0.36 | 0.50 | 0.42 | 1.12 | 141.8 | 131.0 | 196.9 |
+| 0.33 | 0.50 | 0.42 | 1.12 | 192.8 | 131.8 | 198.5 |
+| 0.39 | 0.50 | 0.42 | 1.12 | 83.6 | not drawn | not drawn |
+| 0.36 | 0.46 | 0.42 | 1.12 | 79.4 | not measured | not measured |
+| 0.36 | 0.54 | 0.42 | 1.12 | 190.0 | 131.9 | 198.4 |
+| 0.36 | 0.50 | 0.36 | 1.12 | 136.1 | not measured | not measured |
+| 0.36 | 0.50 | 0.50 | 1.12 | 148.9 | 131.9 | 198.5 |
+| 0.36 | 0.50 | 0.42 | 1.00 | 146.6 | 134.6 | 201.6 |
+
+The widths are in um. The delays are flat over the grid, while the margin changes steeply with the p to n ratio of the input inverters. Every margin in the table is least at fs, 1.08 V and 25 C. For the pick the high side limits it there, with QB at 680.4 mV against a switching point of 538.5 mV. The pick lies at the edge of the target, and an input pmos of 0.54 um gives 190.0 mV for 1.5 ps more at ss. Candidates along the same ratio (0.33 and 0.46 um, 0.39 and 0.54 um) give the same 196.9 ps at ss with 140.8 and 141.0 mV. The output nmos of 0.42 um is the narrowest that reaches the target, because a narrower one moves the switching point up towards the high level of QB.
+
+### Results
+
+The figures below are from the schematic with the kit's CDL of sg13g2_inv_1 as the load.
+
+| Figure | esmaj_atmrl_1 |
+|---|---|
+| Least margin over 45 conditions (mV) | 141.8 (fs, 1.08 V, 25 C) |
+| Worst delay at tt (ps) | 131.0 (GATE to Q rising) |
+| Worst delay at ss (ps) | 196.9 (GATE to Q rising) |
+| D to Q at tt, rising and falling (ps) | 106.2, 121.3 |
+| D to Q at ss, rising and falling (ps) | 157.2, 183.7 |
+| GATE to Q falling at tt and ss (ps) | 128.7, 195.0 |
+| Input capacitance at tt (fF) | 17.45 (D, which reaches three storage nodes) |
+| Static current with one latch wrong at tt and ss (uA) | 129.6, 69.3 |
+
+| Figures | Command |
+|---|---|
+| margin | `python -m esmaj.sizing --cell esmaj_atmrl_1 --jobs 3`, and `benches/margin.py esmaj_atmrl_1` with SIGNOFF_NETLIST=cells/esmaj_atmrl_1/esmaj_atmrl_1.cdl, which printed `contention_mv = 141.8` |
+| delays, input capacitance and static current | `python -m esmaj.sizing --cell esmaj_atmrl_1 --delay --jobs 2` |
+
+On the extracted netlist (build/extracted/esmaj_atmrl_1.spice) benches/margin.py printed `contention_mv = 141.8` in 18.0 s, the same least margin at the same condition, because the extraction adds only capacitance, which a DC sweep does not see. The layout labels QB and N1 to N3 with probes, and the bench stops before ngspice runs on a netlist without them. QB's contention current between the first two latches crosses a GatPoly jumper of some 125 ohm (doc/layout.md), which the extraction does not hold. At the 130 uA of one latch against two, that moves QB by about 16 mV, well inside the margin.
+
+### Voter input of the latch
+
+The 400 uA single-node pulse (7 ps rise, 200 ps plateau and 200 ps fall, Stepchenkov et al., Section IV) is an ideal source, so it drives a struck node well past a rail. When that node is a voter gate, one overdriven input inverter can beat the two correct ones. The voter can read either the storage node Nk, as drawn, or the loop inverter's output NBk, which needs one more inverter for Q = D. benches/overdrive.py strikes every node of both forms in both stored values, at tt, 1.20 V and 25 C and at ss, 1.08 V and 125 C, while the latch holds. The latch is written with GATE high, GATE falls at 0.4 ns, D turns to the other level at 0.9 ns and the strike starts at 1.5 ns. The bench makes the loop form from the schematic. It moves the gates of MNO1 to MNO3 and MPO1 to MPO3 to NB1 to NB3, lets MNQ and MPQ drive a new node QN, and adds MNR and MPR, of the widths of MNQ and MPQ, from QN to Q. Each run must find the pulse's charge (121.4 fC) within 1%, and all three latches and Q at the written value before the strike. A strike retains the error when an unstruck latch or Q is wrong at 4.5 ns.
+
+The results on the schematic at the chosen sizes are below. A voter-gate node holds 0 in the storage form when the latch holds 0, and in the loop form when the latch holds 1.
+
+| Form | Struck voter gate | Corner | Peak of the node (V) | Q past VDD/2 | Time past VDD/2 (ps) | Error retained |
+|---|---|---|---|---|---|---|
+| storage node | Nk holding 0 | tt | 2.145 | by 614.9 mV | 459.8 | no |
+| storage node | Nk holding 0 | ss | 1.915 | by 559.1 mV | 522.0 | no |
+| storage node | Nk holding 1 | tt | -0.901 | no, 567.2 mV short | 0 | no |
+| storage node | Nk holding 1 | ss | -0.780 | no, 187.6 mV short | 0 | no |
+| loop output | NBk holding 0 | tt | 2.165 | by 635.6 mV | 417.8 | no |
+| loop output | NBk holding 0 | ss | 1.941 | by 580.6 mV | 464.2 | no |
+| loop output | NBk holding 1 | tt | -0.951 | no, 595.1 mV short | 0 | no |
+| loop output | NBk holding 1 | ss | -0.817 | no, 521.5 mV short | 0 | no |
+
+Each row holds for all three latches. A voter gate pushed above VDD makes Q cross VDD/2 for about the length of the pulse in both forms, 6 of the 12 voter-gate strikes in each. No strike of either form retained an error, and the struck latch flipped in every case. A strike on a node that is no voter gate (NBk in the storage form, Nk in the loop form) left Q at least 537 mV from VDD/2.
+
+The loop form only moves the failing node, because a loop output that holds 0 is overdriven in the same way as a storage node that holds 0. It also costs two devices and a stage. With the widths above it has a worst delay of 194.9 ps at tt and 300.6 ps at ss, against 131.0 and 196.9 ps (`python benches/overdrive.py --delay`, on the delay bench of esmaj.delay). The voter input therefore stays on the storage node.
+
+No input sizing of the storage form holds Q under both strikes. With the output inverter at 0.42 and 1.12 um, a strike above VDD leaves Q right only from an input pmos to nmos ratio of about 2.9 (0.86 and 0.30 um, 419.3 mV short of VDD/2 at tt and 193.6 mV at ss), and a strike below VSS only up to a ratio of about 1.4 (the chosen 0.50 and 0.36 um). At 0.50 and 0.30 um Q already passes VDD/2 at ss. These figures come from `python benches/overdrive.py --form storage --voter-gates-only --input-nmos 0.30 --input-pmos P` with P at 0.50, 0.80 and 0.86 (0.80 um still passes VDD/2 by 160.9 mV at tt). The contention voter is ratioed, so one gate driven past a rail wins against the two others. The hold benches therefore keep the strikes on the voter gates, and a case that fails stays as a listed miss.
+
+The figures come from
+
+```
+python benches/overdrive.py --jobs 3
+```
+
+which printed `overdrive_storage_crossings = 6` and `overdrive_loop_crossings = 6` and took 65.4 s in its last run. On the extracted cell, `python benches/overdrive.py --netlist build/extracted/esmaj_atmrl_1.spice --form storage --jobs 2` (55 s) gave the same count: Q crossed VDD/2 in 6 of the 12 voter-gate strikes, for at most 636.0 ps at ss, with the struck node at 2.145 V (tt) and 1.915 V (ss), and no strike left a wrong value. The bench needs the nodes n1 to n3 and nb1 to nb3 by name (or n1 to n3 alone with `--voter-gates-only`), which the layout's probes give.
+
+### Usage
+
+The sizes were chosen and written into the schematic by the last of these runs, before the layout existed. The first two ran without `--write`, and each narrowed the grid around its pick. The last run was repeated without `--write` once cells/esmaj_atmrl_1/layout.py had been drawn. It left out 18 of the 54 candidates, which the layout does not draw, and picked the same sizes (196.2 s on two jobs).
+
+```
+python -m esmaj.sizing --cell esmaj_atmrl_1 --explore --jobs 3 --input-nmos 0.30,0.36,0.42,0.48,0.56,0.64 --input-pmos 0.42,0.50,0.58,0.66,0.74,0.84,0.96 --output-nmos 0.50,0.62,0.74 --output-pmos 0.80,0.96,1.12 --target 140
+python -m esmaj.sizing --cell esmaj_atmrl_1 --explore --jobs 3 --input-nmos 0.30,0.33,0.36,0.39,0.42 --input-pmos 0.42,0.46,0.50,0.54,0.58 --output-nmos 0.30,0.36,0.42,0.50 --output-pmos 1.00,1.12 --target 140
+python -m esmaj.sizing --cell esmaj_atmrl_1 --explore --jobs 3 --input-nmos 0.33,0.36,0.39 --input-pmos 0.46,0.50,0.54 --output-nmos 0.36,0.42,0.50 --output-pmos 1.00,1.12 --target 140 --write
+```
+
+With `--jobs 3` on the eight-core machine, shared with other work, the three runs took 625.7 s (378 candidates in 25 margin runs and 48 delay runs), 402.9 s (200 candidates in 20 and 26 runs) and 137.5 s (54 candidates in 10 and 8 runs), as the sweep reports them. Of those candidates, 191, 100 and 32 reached the target and were measured for delay. A margin run of the latch with twelve candidates holds 72 copies of the cell (2,736 devices) and took 48 s in the first run. The margin sweep of the schematic took 25.0 s and its delay measurement 2.2 s. benches/margin.py took 31.8 s on three cores (`taskset -c 0,1,2`).
+
+| Option of benches/overdrive.py | Meaning |
+|---|---|
+| `--netlist` | CDL or SPICE file that holds the cell (default: its schematic) |
+| `--form` | storage, loop or both (default); the loop form needs a schematic's device names |
+| `--voter-gates-only` | strike only the voter-gate nodes of each form |
+| `--delay` | measure the delays of each form on the delay bench of the sizing sweep instead of striking it |
+| `--input-nmos`, `--input-pmos`, `--output-nmos`, `--output-pmos` | voter widths in um in place of the schematic's, each within the sweep's band |
+| `--jobs` | parallel ngspice runs, one per form and corner (default: 3) |
+| `--work` | run folder (default: build/overdrive) |
+
+### Tests
+
+tests/test_sizing.py checks the six latch states and the levels of D and GATE in each, the worst levels with unequal values in both orders, that only the voter's devices are swept and written, and the hold check 1 mV inside and outside 10% of each rail. A latch whose feedback inverters read the node that they drive (tests/cases/sizing/atmrl_no_hold.cdl) must fail the sweep, and so must a netlist without the node n3. The sweep of the latch at tt, 1.20 V and 25 C must agree within 3 mV with the sweep of esmaj_atmr_1 at the latch's voter widths, and benches/margin.py must refuse the latch without SIGNOFF_NETLIST or with a missing netlist.
+
+tests/test_delay.py checks the latch's slots and arcs, the worst arc in both orders, the fault current taken from the larger side, each settle and hold limit 1 mV either side, a missing figure, and a netlist without the node n2, which must fail before ngspice runs. It also requires the latch and esmaj_atmr_1 at the same voter widths to draw the same static current within 2%.
+
+tests/test_overdrive.py checks the loop form that the bench makes, the reading of Q 1 mV either side of VDD/2 in both stored values, the retention rule, the charge 0.01% either side of the 1% limit, a latch that was not written before the strike, a netlist without a struck node or a missing one, voter widths on a netlist without M devices or past a band, a delay run on a missing netlist, and one strike on the schematic, whose node must pass VDD while the latch retains its value.
+
+`.venv/bin/python -m pytest -n 3 tests/test_sizing.py tests/test_delay.py tests/test_overdrive.py` runs the three files in about 15 s.
 
 ## Usage
 

@@ -116,7 +116,7 @@ Findings on the architecture
      - A generator that draws each net's committed wiring cannot follow a fault that moves a net onto other terminals. With D and GATE swapped in the schematic of esmaj_atmrl_1 alone, D's committed wiring lands on transmission-gate sources that are now GATE's, or is dropped, so LVS of the fault copy fails and logic never runs. The flop's shared master clock inverter needs wiring that the clean cell does not have.
      - major
      - The generators read every device's nets, type and width from the schematic, and layout.py commits only the device order and the wiring by net name. A fault patch changes layout.py too where the fault needs a route that the committed wiring does not hold. LVS of every fault copy must pass, and the faults check runs at each faulted cell's first landing.
-     - tests/test_generator.py: three patched copies (MN1's gate of esmaj_atmr_1 tied to VSS, an open input on esmaj_atmr_1, a feedback gate of esmaj_cel2_1 moved from Q to QB) and a diffusion break pass ``signoff run --only lvs`` after rebuilding the patched cell alone, and the schematic changes alone are refused by name; the same test rebuilds esmaj_atmrst_1 with tests/faults/atmrst_feedback_cut.patch and passes LVS; the [[fault]] entries of esmaj_atmrl_1 and esmaj_aqmr_1 come with those cells
+     - tests/test_generator.py: three patched copies (MN1's gate of esmaj_atmr_1 tied to VSS, an open input on esmaj_atmr_1, a feedback gate of esmaj_cel2_1 moved from Q to QB) and a diffusion break pass ``signoff run --only lvs`` after rebuilding the patched cell alone, and the schematic changes alone are refused by name; the same test rebuilds esmaj_atmrst_1 with tests/faults/atmrst_feedback_cut.patch and passes LVS; the same test rebuilds esmaj_atmrl_1 with tests/faults/atmrl_d_gate_swap.patch and passes LVS, and signoff's faults check finds that fault caught by logic on the latch's item; the [[fault]] entry of esmaj_aqmr_1 comes with that cell
      - covered for the generator, esmaj_atmrst_1 and esmaj_atmrl_1 (tests/faults/atmrl_d_gate_swap.patch swaps D and GATE in the schematic and in layout.py's INPUT and CLOCK, and its copy passes LVS in tests/test_generator.py); not yet for esmaj_aqmr_1
    * - R18
      - Cutting one inner node of the Schmitt feedback is not caught by the locked 50 mV hysteresis row. Read at QB, hysteresis was 205 to 352 mV intact and 83 to 194 mV with one side's feedback cut. Read at the tied inputs, the intact cell shows only 32 mV, so a row read there fails with no fault.
@@ -134,7 +134,7 @@ Findings on the architecture
      - At eleven cells CI would pass 60 minutes on 2 cores: pytest ran on one core (7 to 11 minutes with two cells), lclayout attempts cost about 2 minutes a cell, and the sequential cells' characterisation was estimated at 36 to 52 minutes.
      - major
      - pytest runs on every core with one run folder per worker, lclayout leaves CI (R19), and esmaj_atmrl_1's characterisation time is measured, with a projection for all eleven cells on 2 cores, before another sequential cell is drawn.
-     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); esmaj_atmrl_1's characterisation took 339.1 s on two cores, and CI with all eleven cells is projected at about 79 minutes on two cores (doc/characterisation.md, Time on two cores), so the characteriser's speed comes before the next sequential cell (signoff/pending)
+     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); with esmaj_atmrl_1 the whole run took 1260 s under ``taskset -c 0,1`` (commit 35cb27e), of which characterisation took 615.9 s; esmaj_atmrl_1's characterisation alone took 339.1 s on two cores, and CI with all eleven cells is projected at about 90 minutes on two cores (doc/characterisation.md, Time on two cores), so the characteriser's speed comes before the next sequential cell (signoff/pending)
      - covered for pytest, lclayout and the latch's measurement; the characteriser's speed is open
    * - R21
      - A bench that reads an inner net (the hysteresis bench reads QB, the flop's hold bench strikes clock inverter outputs) reaches it in a fault build only if the net is labelled in the top cell, and the template labels pins only.

@@ -131,7 +131,7 @@ The pulse width is the least width of a GATE high pulse, from its rising 50% poi
 
 ### Results
 
-The figures below are from `make lib` on the extracted netlist of esmaj_atmrl_1 (with `--jobs 6` on the eight-core machine, shared with other runs). The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (2, 2) of delay_7x7 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
+The figures below are from the characteriser's command of `make lib`, run by hand with `--jobs 6` on the eight-core machine while other runs shared it, on the extracted netlist of esmaj_atmrl_1. The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (2, 2) of delay_7x7 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
 
 | Figure | esmaj_atmrl_1 typ_1p20V_25C | esmaj_atmrl_1 slow_1p08V_125C | sg13g2_dlhq_1 typ_1p20V_25C | sg13g2_dlhq_1 slow_1p08V_125C |
 |---|---|---|---|---|
@@ -178,7 +178,7 @@ On two cores (`taskset -c 0,1 python -m esmaj.char --corner typ_1p20V_25C --corn
 | esmaj_tmrdff_1 | 62 devices, and constraints against both clock edges | 720 |
 | All eleven cells | | about 3,130 (52 min) |
 
-The rest of CI (installation, layout, extraction, pytest and signoff) took 479 s with three cells. At some 80 s more for each cell it would reach about 19 minutes with eleven, and the block flow and the fault builds add about 8 minutes, which brings the projection to about 79 minutes on two cores. That passes 50 minutes, so the characteriser's speed comes before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about 45% of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
+The rest of CI (installation, layout, extraction, pytest and signoff) took 479 s with three cells and 644 s with four, in the CI run of commit 35cb27e on two cores, whose characterisation of the four cells took 615.9 s and whose whole run took 1260 s. At some 165 s more for each cell, as the latch added, the rest would reach about 30 minutes with eleven cells, and the block flow and the fault builds add about 8 minutes, which brings the projection to about 90 minutes on two cores. That passes 50 minutes, so the characteriser's speed comes before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about 45% of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
 
 ### Comparison with own decks
 

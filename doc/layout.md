@@ -159,7 +159,7 @@ The cell is 42 sites wide (20.16 um), against 17 sites (8.16 um) for the kit's s
 
 ## Pin access
 
-`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above, at the sizes of doc/sizing.md, every signal pin of the three cells has three or more in all 112 placements, and A and B of esmaj_atmrst_1 have four (`make pin-access`, 226 s on one core while other runs shared the machine; with two cells it had taken 108 s on four cores). The LEF before this change failed it, with no access point on A and B of esmaj_atmr_1 and on B of esmaj_cel2_1.
+`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above, at the sizes of doc/sizing.md, every signal pin of the four cells has three or more in all 112 placements, and A and B of esmaj_atmrst_1 have four (`python -m esmaj.pin_access`, the command of `make pin-access`, 573 s on one core while other runs shared the machine; with three cells it had taken 226 s, and with two 108 s on four cores). Before its pad, GATE of esmaj_atmrl_1 had no access point. The LEF before this change failed it, with no access point on A and B of esmaj_atmr_1 and on B of esmaj_cel2_1.
 
 ## Antenna data
 

@@ -181,15 +181,7 @@ def deck(form: Form, subcircuit: spice.Subcircuit, definitions: str, corner: siz
             measures += [f"meas tran before{k}_{copy} find v({net}) at={STRIKE:.6g}",
                          f"meas tran after{k}_{copy} find v({net}) at={END:.6g}"]
             names += [f"before{k}_{copy}", f"after{k}_{copy}"]
-    lines += [
-        ".control",
-        "save " + " ".join(saved),
-        f"option temp={corner.temp}",
-        f"tran 1p {END + 50e-12:.6g} 0 {MAX_STEP:.6g}",
-        *measures,
-        ".endc",
-        ".end",
-    ]
+    lines += delay.transient_control(saved, corner.temp, END + 50e-12, measures, MAX_STEP)
     return "\n".join(lines) + "\n", names
 
 

@@ -200,16 +200,15 @@ def deck(cell, condition, definitions: str, candidates: dict[str, spice.Subcircu
             names += [f"{figure}_{copy}" for figure in
                       ("drise", "dfall", "vstart", "vlow", "vhigh", "vend", "ilow", "ihigh", "q")]
 
-    lines += [
-        ".control",
-        "save " + " ".join(saved),
-        f"option temp={condition.temp}",
-        f"tran 1p {5.05 * slot:.6g} 0 {MAX_STEP:.6g}",
-        *measures,
-        ".endc",
-        ".end",
-    ]
+    lines += transient_control(saved, condition.temp, 5.05 * slot, measures)
     return "\n".join(lines) + "\n", names
+
+
+def transient_control(saved: list[str], temp: float, stop: float, measures: list[str],
+                      step: float = MAX_STEP) -> list[str]:
+    """The control block of a deck: the saved vectors, one transient to stop and its measures"""
+    return [".control", "save " + " ".join(saved), f"option temp={temp}", f"tran 1p {stop:.6g} 0 {step:.6g}",
+            *measures, ".endc", ".end"]
 
 
 def latch_deck(cell, condition, definitions: str, candidates: dict[str, spice.Subcircuit],
@@ -255,15 +254,7 @@ def latch_deck(cell, condition, definitions: str, candidates: dict[str, spice.Su
             measures.append(f"meas tran v{k}_{tag} find v({out}) at={(k + 1) * slot:.6g}")
             names.append(f"v{k}_{tag}")
 
-    lines += [
-        ".control",
-        "save " + " ".join(saved),
-        f"option temp={condition.temp}",
-        f"tran 1p {(len(LATCH_SLOTS) + 0.05) * slot:.6g} 0 {MAX_STEP:.6g}",
-        *measures,
-        ".endc",
-        ".end",
-    ]
+    lines += transient_control(saved, condition.temp, (len(LATCH_SLOTS) + 0.05) * slot, measures)
     return "\n".join(lines) + "\n", names
 
 

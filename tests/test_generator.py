@@ -314,6 +314,10 @@ LVS_CASES = [
 ]
 
 
+# Patches that exchange the names of two nets on the committed wiring
+LABEL_SWAPS = {"atmrl_d_gate_swap.patch"}
+
+
 def project_copy(tmp_path):
     # Copy the project with the layouts that make built, as a fault build does
     copy = tmp_path / "project"
@@ -350,9 +354,13 @@ def test_patched_copy_passes_lvs(patch, cell, tmp_path):
                             capture_output=True, text=True)
     print(result.stdout + result.stderr, flush=True)
     assert result.returncode == 0
-    # A swap of two nets that share the committed wiring moves only the pin labels
+    # A swap of two nets on the committed wiring moves only the pin labels, every other patch the shapes
     after = copy / "build" / "gds" / (cell + ".gds")
-    assert differs(before, geometry(after)) or labels(after) != before_labels, "the patch did not change the layout"
+    if patch is not None and patch.name in LABEL_SWAPS:
+        assert not differs(before, geometry(after)), "the swap of two names changed the shapes"
+        assert labels(after) != before_labels, "the patch did not move the pin labels"
+    else:
+        assert differs(before, geometry(after)), "the patch did not change the layout"
 
     # Judge both cells' layouts against their schematics
     result = subprocess.run(["signoff", "run", "signoff/esmaj.toml", "--only", "lvs"], cwd=copy,

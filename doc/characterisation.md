@@ -131,7 +131,7 @@ The pulse width is the least width of a GATE high pulse, from its rising 50% poi
 
 ### Results
 
-The figures below are from the characteriser's command of `make lib`, run by hand with `--jobs 6` on the eight-core machine while other runs shared it, on the extracted netlist of esmaj_atmrl_1. The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (2, 2) of delay_7x7 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
+The figures below are from the characteriser's command of `make lib` with `--jobs 6`, on the eight-core machine while other runs shared it, on the extracted netlist of esmaj_atmrl_1. The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (2, 2) of delay_7x7 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
 
 | Figure | esmaj_atmrl_1 typ_1p20V_25C | esmaj_atmrl_1 slow_1p08V_125C | sg13g2_dlhq_1 typ_1p20V_25C | sg13g2_dlhq_1 slow_1p08V_125C |
 |---|---|---|---|---|

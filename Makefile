@@ -8,20 +8,22 @@ PY := $(VENV)/bin/python
 BUILD := build
 CELLS := esmaj_atmr_1 esmaj_atmrst_1 esmaj_atmrl_1 esmaj_cel2_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nand3_1
+DRIVER_CELLS := sg13g2_buf_1 sg13g2_buf_4 sg13g2_inv_1
 EXTRACTED_KIT := $(KIT_CELLS:%=--kit-netlist $(BUILD)/extracted/%.spice)
 JOBS ?= $(shell nproc)
 
 LAYOUT_SOURCES := esmaj/layout.py esmaj/generator.py esmaj/tech/rules.py esmaj/tech/template.py esmaj/tech/sg13g2_lclayout.py
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+DRIVERS := $(DRIVER_CELLS:%=$(BUILD)/extracted/%.spice)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS := $(CORNERS:%=$(BUILD)/lib/esmaj_%.lib)
 VERILOG_LIB := lib/esmaj_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all venv layout lef extract lib verilog place lclayout-trial pin-access sizing delay test signoff check clean
+.PHONY: all venv layout lef extract drivers lib verilog place lclayout-trial pin-access sizing delay test signoff check clean
 
-all: lef lib verilog
+all: lef lib verilog drivers
 
 # Python environment of the project, with the pinned lclayout and klayout
 $(VENV)/installed: pyproject.toml constraints.txt
@@ -69,6 +71,13 @@ $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract signoff/esmaj.toml $(CELLS)
 
 extract: $(EXTRACTED)
+
+# The kit cells that drive and load the latch in benches/driven.py, extracted after the cells,
+# so that the two signoff extract runs never share their run folder
+$(DRIVERS) &: $(EXTRACTED)
+	signoff extract signoff/esmaj.toml $(DRIVER_CELLS)
+
+drivers: $(DRIVERS)
 
 # Liberty at both corners from ngspice runs on the extracted netlists, in one pool of nproc runs;
 # commit lib/ as rebuilt

@@ -1,0 +1,465 @@
+"""Latch timing with kit drivers bench"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from esmaj import char, spice  # noqa: E402
+from esmaj.views import liberty  # noqa: E402
+from esmaj.views.readers import ViewError  # noqa: E402
+
+DATA_DRIVER = "sg13g2_buf_1"
+ENABLE_DRIVER = "sg13g2_buf_4"
+OUTPUT_LOAD = "sg13g2_inv_1"
+KIT_CELLS = (DATA_DRIVER, ENABLE_DRIVER, OUTPUT_LOAD)
+SHARE = 0.05            # allowed error as a share of the Liberty's or the latch's figure
+FLOOR = 2e-12           # allowed error where that share is smaller
+SETTLE = 1e-9           # after each move of a side pin, and before each measured window
+SETTLED = 0.02          # share of VDD within which the output must sit at its rail
+HOLD_RESOLUTION = 0.5e-12
+HOLD_BRACKET = 100e-12  # on each side of the offset that OpenSTA accepts
+HOLD_MOVES = 4          # moves of the bracket past a wrong end, each doubling its width
+LEAD = 1e-9             # before the first source edge of a hold run
+JUDGE_AFTER = 1e-9      # from the later source edge to the judgement of the storage nodes
+SLACK = re.compile(r"^hold (rise|fall) slack (\S+)$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    """A setting, file or run that the bench cannot use"""
+
+
+@dataclass(frozen=True)
+class Setting:
+    cell: char.Model
+    corner: char.Corner
+    netlist: Path
+    liberty: Path
+    kit_netlists: Path
+    work: Path
+    jobs: int
+
+
+@dataclass(frozen=True)
+class Comparison:
+    """One figure of the latch against the figure that the timing views give"""
+    label: str
+    measured: float
+    expected: float
+    reference: float
+
+    @property
+    def error(self) -> float:
+        return self.expected - self.measured
+
+    @property
+    def allowed(self) -> float:
+        return max(SHARE * abs(self.reference), FLOOR)
+
+    @property
+    def share(self) -> float:
+        return abs(self.error) / self.allowed
+
+
+def worst(comparisons: list[Comparison]) -> Comparison:
+    """The comparison that uses the most of its allowance"""
+    if not comparisons:
+        raise BenchError("nothing was compared")
+    for comparison in comparisons:
+        if not all(math.isfinite(value) for value in (comparison.measured, comparison.expected)):
+            raise BenchError(f"{comparison.label}: {comparison.measured!r} against {comparison.expected!r}")
+    return max(comparisons, key=lambda comparison: comparison.share)
+
+
+# Files
+
+def kit_subcircuit(setting: Setting, name: str) -> spice.Subcircuit:
+    path = setting.kit_netlists / f"{name}.spice"
+    if not path.is_file():
+        raise BenchError(f"no extracted {name} at {path}; run signoff extract signoff/esmaj.toml {name}")
+    return spice.read_subcircuit(path, name)
+
+
+def arc_tables(setting: Setting) -> dict[str, liberty.Table]:
+    """The enable-to-output delay tables of the cell in the Liberty file under test"""
+    try:
+        library = liberty.read(setting.liberty)
+        cells = [group for group in library.all("cell") if group.names[:1] == [setting.cell.name]]
+        if len(cells) != 1:
+            raise BenchError(f"{setting.liberty} holds {len(cells)} cells {setting.cell.name}")
+        pin = cells[0].one("pin", setting.cell.output)
+        enable = setting.cell.latch.enable
+        timings = [group for group in pin.all("timing") if liberty.unquote(group.get("related_pin")) == enable]
+        if len(timings) != 1:
+            raise BenchError(f"{setting.liberty}: {len(timings)} timing groups of {setting.cell.output} from {enable}")
+        return {edge: liberty.table(timings[0].one(f"cell_{edge}")) for edge in ("rise", "fall")}
+    except ViewError as error:
+        raise BenchError(str(error)) from None
+
+
+def instance(name: str, subcircuit: spice.Subcircuit, nets: dict[str, str]) -> str:
+    missing = [port for port in subcircuit.ports if port not in nets]
+    if missing:
+        raise BenchError(f"{subcircuit.name} has ports {', '.join(missing)} that the bench does not drive")
+    return f"{name} {' '.join(nets[port] for port in subcircuit.ports)} {subcircuit.name}"
+
+
+def circuit(setting: Setting, title: str, load: str, data: int, enable: int) -> str:
+    """The latch with its data pin held by the kit's buffer and the given load on its output, and the sources'
+    levels at the operating point"""
+    cell = setting.cell
+    subcircuit = spice.read_subcircuit(setting.netlist, cell.name)
+    lines = [title, spice.model_lines(setting.corner.process).rstrip(), spice.to_ngspice(subcircuit.text()).rstrip()]
+    names = {DATA_DRIVER} | ({ENABLE_DRIVER, OUTPUT_LOAD} if load == "kit" else set())
+    for name in sorted(names):
+        lines.append(spice.to_ngspice(kit_subcircuit(setting, name).text()).rstrip())
+    vdd = setting.corner.vdd
+    lines += [f"vdd_dut vdd 0 {vdd}", "vss vss 0 0", f"vdata data_in 0 dc {data * vdd} pwl(0 {data * vdd} 1 {data * vdd})",
+              f"venable enable_in 0 dc {enable * vdd} pwl(0 {enable * vdd} 1 {enable * vdd})"]
+    supply = {"VDD": "vdd", "VSS": "vss"}
+    driver = kit_subcircuit(setting, DATA_DRIVER)
+    lines.append(instance("xdata", driver, {**supply, "A": "data_in", "X": "data"}))
+    pins = {**supply, cell.latch.data: "data", cell.output: "out"}
+    if load == "kit":
+        lines.append(instance("xenable", kit_subcircuit(setting, ENABLE_DRIVER), {**supply, "A": "enable_in", "X": "enable"}))
+        lines.append(instance("xload", kit_subcircuit(setting, OUTPUT_LOAD), {**supply, "A": "out", "Y": "load_out"}))
+        pins[cell.latch.enable] = "enable"
+    else:
+        pins[cell.latch.enable] = "enable_in"
+        lines.append(f"cl out 0 {load}")
+    lines.append(instance("xdut", subcircuit, pins))
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+# Enable to output with the data pin held by the kit's buffer
+
+def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Table], k: int,
+               folder: Path) -> list[Comparison]:
+    """One transient at the table's entry (k, k): the enable raises the output, then lowers it, each time
+    on a data level that the buffer has held since the enable closed"""
+    cell, vdd = setting.cell, setting.corner.vdd
+    slew, load = grid.point(k, k)
+    ramp, quick = grid.ramp(slew), grid.ramp(grid.constrained[0])
+    window = ramp + 3 * max(tables[edge].at(k, k) for edge in tables) * 1e-9 + SETTLE
+    enable, data = [(0.0, vdd)], [(0.0, 0.0)]
+    now, starts = SETTLE, []
+    for level in (1, 0):
+        enable += [(now, vdd), (now + ramp, 0.0)]
+        now += ramp + SETTLE
+        data += [(now, (1 - level) * vdd), (now + quick, level * vdd)]
+        now += quick + SETTLE
+        enable += [(now, 0.0), (now + ramp, vdd)]
+        starts.append(now)
+        now += window
+    text = circuit(setting, f"{cell.name} enable to output with {DATA_DRIVER} on {cell.latch.data} at"
+                   f" {setting.corner.name}, entry ({k + 1}, {k + 1})", f"{load:.6g}", 0, 1)
+    half = grid.delay * vdd
+    lines = [".control", "save v(out) v(enable_in) v(data)", f"option temp={setting.corner.temp}",
+             f"alter @venable[pwl] = [ {char.pwl(enable)} ]", f"alter @vdata[pwl] = [ {char.pwl(data)} ]",
+             f"tran 1p {now + char.MAX_STEP:.6g} 0 {char.MAX_STEP:.6g}"]
+    names = []
+    for edge, start, cross in (("rise", starts[0], 1), ("fall", starts[1], 1)):
+        td = f"td={start:.6g}"
+        lines += [f"meas tran delay_{edge} trig v(enable_in) val={half:.6g} rise={cross} {td}"
+                  f" targ v(out) val={half:.6g} {edge}=1 {td}",
+                  f"meas tran before_{edge} find v(out) at={start:.6g}",
+                  f"meas tran after_{edge} find v(out) at={start + window:.6g}"]
+        names += [f"delay_{edge}", f"before_{edge}", f"after_{edge}"]
+    text = text.replace(".end\n", "\n".join(lines + [".endc", ".end"]) + "\n")
+    try:
+        figures = spice.run(text, folder, names)
+    except spice.SimulationError as error:
+        raise BenchError(f"{cell.name} at {setting.corner.name}, entry ({k + 1}, {k + 1}): {error}") from None
+
+    # Check that the output started and ended at its rails
+    found = []
+    for edge, level in (("rise", 1), ("fall", 0)):
+        before, after = figures[f"before_{edge}"], figures[f"after_{edge}"]
+        if abs(before - (1 - level) * vdd) > SETTLED * vdd or abs(after - level * vdd) > SETTLED * vdd:
+            raise BenchError(f"{cell.name} at {setting.corner.name}, entry ({k + 1}, {k + 1}): the output went from"
+                             f" {before:.3f} V to {after:.3f} V on its {edge} window (in {folder})")
+        expected = tables[edge].at(k, k) * 1e-9
+        found.append(Comparison(f"{cell.latch.enable} to {cell.output} {edge}, entry ({k + 1}, {k + 1})",
+                                figures[f"delay_{edge}"], expected, expected))
+    return found
+
+
+# Hold that the latch needs with kit drivers on both pins
+
+def hold_bisect(works, guess: float, resolution: float = HOLD_RESOLUTION, bracket: float = HOLD_BRACKET,
+                moves: int = HOLD_MOVES) -> tuple[float, list[tuple[float, bool]]]:
+    """The least offset that works, to the resolution, from a bracket around the guess
+
+    An end on the wrong side moves the bracket past it, doubling its width, at most moves times. The
+    value returned is the working end of the last bracket."""
+    if not (math.isfinite(guess) and resolution > 0 and bracket > resolution):
+        raise BenchError(f"a hold search from {guess!r} with bracket {bracket!r} cannot start")
+    tried = []
+
+    def run(value):
+        result = works(value)
+        if not isinstance(result, bool):
+            raise BenchError(f"the hold run at {value:.4g} gave {result!r}, not a pass or a fail")
+        tried.append((value, result))
+        return result
+
+    low, high, width, moved = guess - bracket, guess + bracket, 2 * bracket, 0
+
+    def move():
+        nonlocal width, moved
+        if moved == moves:
+            raise BenchError(f"the hold search found no bracket in {moves} moves: {char.trail(tried)}")
+        moved += 1
+        width *= 2
+
+    # Check both ends, moving the bracket past an end that is on the wrong side
+    if run(high):
+        while run(low):
+            move()
+            low, high = low - width, low
+    else:
+        while True:
+            move()
+            low, high = high, high + width
+            if run(high):
+                break
+
+    # Halve the bracket
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if run(middle):
+            high = middle
+        else:
+            low = middle
+    return high, tried
+
+
+def hold_need(setting: Setting, grid: char.Grid, level: int, guess: float, folder: Path) -> float:
+    """The least offset of the data source's edge to level after the enable source's falling edge, both at
+    the grid's quickest transition, at which every storage node keeps the old level and the output stays"""
+    cell, vdd = setting.cell, setting.corner.vdd
+    quick = grid.ramp(grid.constrained[0])
+    text = circuit(setting, f"{cell.name} hold with {DATA_DRIVER} on {cell.latch.data} and {ENABLE_DRIVER} on"
+                   f" {cell.latch.enable} at {setting.corner.name}", "kit", 1 - level, 1)
+    with char.Session(text, folder) as session:
+        try:
+            session.command([f"option temp={setting.corner.temp}", "option noinit",
+                             "save v(out) " + " ".join(f"v(xdut.{node.lower()})" for node in cell.latch.storage)], [])
+        except spice.SimulationError as error:
+            raise BenchError(f"{cell.name} at {setting.corner.name}: {error}") from None
+
+        def works(offset):
+            # Move the data source's edge offset after the enable source's falling edge, from 50% to 50%
+            enable_at = LEAD + max(quick / 2, quick / 2 - offset)
+            data_at = enable_at + offset
+            sources = {"enable": [(0.0, vdd)] + char.ramp_points(0, enable_at, quick, vdd),
+                       "data": [(0.0, (1 - level) * vdd)] + char.ramp_points(level, data_at, quick, vdd)}
+            probe = char.Probe(sources, 1 - level, min(enable_at, data_at) - quick / 2,
+                               max(enable_at, data_at) + quick / 2 + JUDGE_AFTER, 1 - level)
+            lines, names = char.probe_lines(cell, probe)
+            try:
+                figures = session.command(lines, names)
+            except spice.SimulationError as error:
+                raise BenchError(f"{cell.name} at {setting.corner.name}: {error}") from None
+            start = char.outcome(figures, cell.latch.storage, "before", probe.start, vdd)
+            if start != "captured":
+                raise BenchError(f"{cell.name} at {setting.corner.name}: the storage nodes did not hold {probe.start}"
+                                 f" before the edges ({start}, in {folder})")
+            kept = char.outcome(figures, cell.latch.storage, "judged", probe.level, vdd) == "captured"
+            return kept and not char.disturbed(figures.get("excursion", math.nan), probe.start, vdd)
+
+        try:
+            need, tried = hold_bisect(works, guess)
+        except char.CharError as error:
+            raise BenchError(f"{cell.name} at {setting.corner.name}: {error}") from None
+    print(f"  hold of {cell.latch.data} {'rising' if level else 'falling'}: {char.trail(tried)}", flush=True)
+    return need
+
+
+# Hold that OpenSTA accepts
+
+def sta_script(setting: Setting, grid: char.Grid) -> tuple[str, str]:
+    """A netlist of the bench's drivers and load around the latch, and the script that reports its hold slacks"""
+    cell = setting.cell
+    verilog = "\n".join([
+        "module driven (data_in, enable_in, out);",
+        "  input data_in, enable_in;",
+        "  output out;",
+        "  wire data, enable, q;",
+        f"  {DATA_DRIVER} xdata (.A(data_in), .X(data));",
+        f"  {ENABLE_DRIVER} xenable (.A(enable_in), .X(enable));",
+        f"  {cell.name} xdut (.{cell.latch.data}(data), .{cell.latch.enable}(enable), .{cell.output}(q));",
+        f"  {OUTPUT_LOAD} xload (.A(q), .Y(out));",
+        "endmodule",
+        ""])
+    pin = f"xdut/{cell.latch.data}"
+    script = "\n".join([
+        f"read_liberty {char.kit_liberty(setting.corner)}",
+        f"read_liberty {setting.liberty.resolve()}",
+        "read_verilog driven.v",
+        "link_design driven",
+        "create_clock -name enable -period 100 [get_ports enable_in]",
+        "set_propagated_clock [all_clocks]",
+        f"set_input_transition {grid.constrained[0] * 1e9:.6g} [get_ports {{data_in enable_in}}]",
+        "set_input_delay -clock enable -clock_fall 0 [get_ports data_in]",
+        "foreach edge {rise fall} {",
+        f"  set paths [find_timing_paths -path_delay min -${{edge}}_to [get_pins {pin}]]",
+        "  if {[llength $paths] != 1} { error \"[llength $paths] hold paths of $edge\" }",
+        "  puts \"hold $edge slack [get_property [lindex $paths 0] slack]\"",
+        "}",
+        ""])
+    return verilog, script
+
+
+def sta_accepts(setting: Setting, grid: char.Grid, folder: Path) -> dict[int, float]:
+    """The least offset of the data edge after the enable's falling edge that OpenSTA accepts, by data level"""
+    if shutil.which("sta") is None:
+        raise BenchError("OpenSTA (sta) is not on the PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog, script = sta_script(setting, grid)
+    (folder / "driven.v").write_text(verilog)
+    (folder / "hold.tcl").write_text(script)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "hold.tcl"], cwd=folder, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    (folder / "sta.out").write_text(result.stdout + result.stderr)
+    return parse_slacks(result.returncode, result.stdout + result.stderr, folder)
+
+
+def parse_slacks(status: int, text: str, folder: Path) -> dict[int, float]:
+    """Offsets from OpenSTA's hold slacks, which it reports for an input delay of zero"""
+    if status != 0 or re.search(r"^(Error|Warning):", text, re.MULTILINE):
+        lines = [line for line in text.splitlines() if line.strip()]
+        raise BenchError(f"OpenSTA failed in {folder}: {' | '.join(lines[-3:])}")
+    found = {}
+    for edge, value in SLACK.findall(text):
+        try:
+            slack = float(value) * 1e-9
+        except ValueError:
+            raise BenchError(f"OpenSTA gave the hold slack {value!r} of {edge}, not a number (in {folder})") from None
+        level = 1 if edge == "rise" else 0
+        if level in found or not math.isfinite(slack):
+            raise BenchError(f"OpenSTA gave the hold slack of {edge} twice or as {value} (in {folder})")
+        found[level] = -slack
+    if set(found) != {0, 1}:
+        raise BenchError(f"OpenSTA gave no hold slack of {' and '.join(e for e, l in (('rise', 1), ('fall', 0)) if l not in found)}"
+                         f" (in {folder})")
+    return found
+
+
+# The bench
+
+def cell_name(setting: Setting) -> str:
+    return f"{setting.cell.latch.enable} to {setting.cell.output}"
+
+
+def measure(setting: Setting) -> tuple[list[Comparison], list[Comparison]]:
+    grid = char.kit_grid(setting.corner)
+    if not grid.constrained:
+        raise BenchError("the kit's grid has no constraint index")
+    tables = arc_tables(setting)
+    entries = min(len(grid.slews), len(grid.loads))
+    for table in tables.values():
+        for index, values, scale in ((table.index_1, grid.slews, 1e9), (table.index_2, grid.loads, 1e12)):
+            if len(index) != len(values) or any(abs(a - b * scale) > 1e-6 * abs(a) for a, b in zip(index, values)):
+                raise BenchError(f"{setting.liberty}: the {cell_name(setting)} delay table's index is not the kit's")
+
+    # Run the enable's entries and the sta in parallel, then each hold search
+    print(f"{setting.cell.name} at {setting.corner.name}: {entries} entries of {setting.cell.latch.enable} to"
+          f" {setting.cell.output} with {DATA_DRIVER} on {setting.cell.latch.data}", flush=True)
+    delays = []
+    for found in spice.parallel(setting.jobs, lambda k: enable_run(setting, grid, tables, k,
+                                                                   setting.work / f"enable_{k + 1}"), range(entries)):
+        delays += found
+    accepted = sta_accepts(setting, grid, setting.work / "sta")
+    print(f"{setting.cell.name} at {setting.corner.name}: hold with {DATA_DRIVER} on {setting.cell.latch.data} and"
+          f" {ENABLE_DRIVER} on {setting.cell.latch.enable}", flush=True)
+    holds = []
+    for level, need in zip((1, 0), spice.parallel(setting.jobs, lambda level: hold_need(
+            setting, grid, level, accepted[level], setting.work / f"hold_{'rise' if level else 'fall'}"), (1, 0))):
+        edge = "rising" if level else "falling"
+        holds.append(Comparison(f"hold of {setting.cell.latch.data} {edge}", need, accepted[level], need))
+    return delays, holds
+
+
+def report(delays: list[Comparison], holds: list[Comparison]) -> str:
+    lines = ["| Figure | Latch (ps) | Timing views (ps) | Error (ps) | Share of allowance |", "|---|---|---|---|---|"]
+    for comparison in delays + holds:
+        lines.append(f"| {comparison.label} | {comparison.measured * 1e12:.1f} | {comparison.expected * 1e12:.1f} |"
+                     f" {comparison.error * 1e12:+.1f} | {comparison.share:.3f} |")
+    delay, hold = worst(delays), worst(holds)
+    optimism = max(comparison.measured - comparison.expected for comparison in holds)
+    lines += [f"gate_q_share = {delay.share:.4f}",
+              f"gate_q_error_pct = {100 * abs(delay.error) / abs(delay.reference):.2f}",
+              f"hold_share = {hold.share:.4f}",
+              f"hold_optimism_ps = {max(optimism, 0.0) * 1e12:.2f}"]
+    return "\n".join(lines)
+
+
+def settings(arguments) -> Setting:
+    # Take each option, or else its signoff variable
+    environment = os.environ
+    name = arguments.corner or environment.get("SIGNOFF_CORNER")
+    if name not in char.CORNERS:
+        raise BenchError(f"corner {name!r} is none of {', '.join(char.CORNERS)}; give --corner or set SIGNOFF_CORNER")
+    corner = char.CORNERS[name]
+    if environment.get("SIGNOFF_VDD") and not arguments.corner and \
+            abs(float(environment["SIGNOFF_VDD"]) - corner.vdd) > 1e-9:
+        raise BenchError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']} is not the {corner.vdd} V of {name}")
+    netlist = arguments.netlist or environment.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise BenchError("no netlist; give --netlist or set SIGNOFF_NETLIST")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"no netlist {netlist}")
+    try:
+        cell = char.model(arguments.cell)
+    except char.CharError as error:
+        raise BenchError(str(error)) from None
+    if cell.latch is None:
+        raise BenchError(f"{arguments.cell} is no latch")
+    library = arguments.liberty or ROOT / "lib" / f"esmaj_{name}.lib"
+    if arguments.work:
+        work = arguments.work
+    elif environment.get("SIGNOFF_DIR"):
+        work = Path(environment["SIGNOFF_DIR"]) / "driven"
+    else:
+        work = ROOT / "build" / "driven" / arguments.cell / name
+    return Setting(cell, corner, netlist, Path(library), Path(arguments.kit_netlists), Path(work),
+                   max(1, arguments.jobs or len(os.sched_getaffinity(0))))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        description="Times a latch's enable-to-output arc with the kit's sg13g2_buf_1 on its data pin, and the hold"
+                    " that it needs with sg13g2_buf_1 on data and sg13g2_buf_4 on the enable, against its Liberty"
+                    " and OpenSTA. signoff runs it with its SIGNOFF_ variables; the options stand in for them.")
+    parser.add_argument("cell", help="latch, such as esmaj_atmrl_1")
+    parser.add_argument("--corner", help="Liberty corner, typ_1p20V_25C or slow_1p08V_125C (SIGNOFF_CORNER)")
+    parser.add_argument("--netlist", help="extracted netlist that holds the cell (SIGNOFF_NETLIST)")
+    parser.add_argument("--liberty", type=Path, help="Liberty file (default: lib/esmaj_CORNER.lib)")
+    parser.add_argument("--kit-netlists", default=ROOT / "build" / "extracted",
+                        help="folder of the extracted kit cells sg13g2_buf_1, sg13g2_buf_4 and sg13g2_inv_1"
+                             " (default: build/extracted)")
+    parser.add_argument("--work", type=Path, help="run folder (default: SIGNOFF_DIR/driven)")
+    parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores that nproc reports)")
+    arguments = parser.parse_args(argv)
+    try:
+        setting = settings(arguments)
+        delays, holds = measure(setting)
+        print(report(delays, holds), flush=True)
+    except (BenchError, char.CharError, spice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -39,6 +39,7 @@ and run the tests and the sign-off with
 | `make lef` | writes build/lef/esmaj.lef from the layouts, with antenna areas measured from them |
 | `make pin-access` | places every cell between kit cells in OpenROAD and requires two access points on every signal pin |
 | `make extract` | writes build/extracted/NAME.spice with `signoff extract`, the netlists that the characteriser and the sign-off simulate |
+| `make drivers` | extracts the kit cells sg13g2_buf_1, sg13g2_buf_4 and sg13g2_inv_1, which drive and load the latch in benches/driven.py |
 | `make lib` | characterises every cell with ngspice at typ_1p20V_25C and slow_1p08V_125C into build/lib/esmaj_CORNER.lib (doc/characterisation.md) |
 | `make verilog` | writes the models build/verilog/NAME.v, with specify delays from lib/esmaj_typ_1p20V_25C.lib |
 | `make sizing` | runs the schematic sizing sweep over 45 process, voltage and temperature conditions, and the schematics' delays |
@@ -48,7 +49,7 @@ and run the tests and the sign-off with
 
 A generator commits only the order of the devices in each row and the wiring between the rows by net name, and reads every device's nets, type and width from the schematic. A changed schematic is drawn through the same order and wiring, or the build stops with the names of the devices or nets that the committed order or wiring cannot hold (doc/layout.md).
 
-When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The rows margin_atmr_1, margin_atmrst_1 and margin_atmrl_1 are measured by benches/margin.py, and the rows hysteresis_atmrst_1 and hysteresis_atmrst_1_stated by benches/hysteresis.py, which signoff runs on the extracted cells. The fault entry tests/faults/atmrst_feedback_cut.patch cuts the Schmitt trigger's feedback in a copy of the project, and signoff requires it to fail hysteresis_atmrst_1_stated. The fault entry tests/faults/atmrl_d_gate_swap.patch swaps D and GATE of esmaj_atmrl_1 in its schematic and its layout's wiring, and signoff requires it to fail logic on that cell.
+When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The rows margin_atmr_1, margin_atmrst_1 and margin_atmrl_1 are measured by benches/margin.py, the rows hysteresis_atmrst_1 and hysteresis_atmrst_1_stated by benches/hysteresis.py, and the rows driven_atmrl_1_gate_q and driven_atmrl_1_hold by benches/driven.py, which signoff runs on the extracted cells. The fault entry tests/faults/atmrst_feedback_cut.patch cuts the Schmitt trigger's feedback in a copy of the project, and signoff requires it to fail hysteresis_atmrst_1_stated. The fault entry tests/faults/atmrl_d_gate_swap.patch swaps D and GATE of esmaj_atmrl_1 in its schematic and its layout's wiring, and signoff requires it to fail logic on that cell.
 
 ## Documents
 

@@ -191,6 +191,31 @@ tests/test_char_hand.py checks one setup and the pulse width of esmaj_atmrl_1 at
 
 tests/test_char_latch.py covers the bisection (a boundary inside the bracket, just past each end, a search that runs out of steps, a bracket far from the boundary, reversed or garbled brackets and answers), the bracket of each kind of grid point and a missing neighbour, the hold bracket from the setup runs, the judgement of the three storage nodes (every split in both orders, a node between the rails, a missing or garbled node), a hold bracket that moves twice and converges and one that moves four times and fails, the output's excursion just short of and at half its swing from either level and a hold or setup run whose output moved (disturbed), a bench that did not start from the old level, an ngspice session whose model is missing, the probes' edge times, the larger pulse width in both orders, the latch's arcs, the GATE bench's order of edges, an unreachable GATE side state, and the Liberty and Verilog writers.
 
+### With kit cells on the pins
+
+The Liberty tables hold the side pin with an ideal source and drive the related pin with a ramp, so they assume that the latch's timing does not depend on what drives its pins. benches/driven.py checks this with the kit's own cells, on the extracted latch and the extracted kit cells that `make drivers` writes (build/extracted/sg13g2_buf_1.spice, sg13g2_buf_4.spice and sg13g2_inv_1.spice). signoff runs it at both Liberty corners as the bench driven_atmrl_1.
+
+| Figure | How it is measured | Compared with |
+|---|---|---|
+| GATE to Q, rising and falling | at the entries (1, 1) to (7, 7) of the delay tables, with GATE as the table's ramp, Q on the table's ideal load, and D moved while GATE is low and then held by sg13g2_buf_1 | the Liberty's value at that entry |
+| hold of D rising and falling | the least offset of D's source edge after GATE's falling source edge at which all three storage nodes keep the old level and Q does not move half its swing, bisected to 0.5 ps, with sg13g2_buf_1 on D, sg13g2_buf_4 on GATE, both sources at 18.6 ps (20 to 80%), and one sg13g2_inv_1 on Q | the least offset that OpenSTA accepts, from its hold slack with these Liberty files, the kit's and the same netlist |
+
+Each comparison may miss by 5% of the Liberty's delay or of the latch's hold, or by 2 ps where that is larger. The bench prints `gate_q_share` and `hold_share`, the largest miss of each kind as a share of its allowance, and the rows driven_atmrl_1_gate_q and driven_atmrl_1_hold hold each to at most 1. It also prints the largest delay error in percent (`gate_q_error_pct`) and how much earlier than the latch's need OpenSTA accepts a hold (`hold_optimism_ps`, 0 where it never does).
+
+On the current layout (`signoff run signoff/esmaj.toml --only spec`) the bench gives:
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| GATE to Q at entry (2, 2), rise and fall (ps) | 352.2 and 331.8, against 261.4 and 265.3 | 554.3 and 534.3, against 401.4 and 417.6 |
+| gate_q_share | 10.89 | 11.02 |
+| hold of D rising, latch and OpenSTA (ps) | -141.7 and -157.3 | -231.7 and -271.1 |
+| hold of D falling, latch and OpenSTA (ps) | -119.8 and -149.5 | -200.9 and -259.5 |
+| hold_share | 4.96 | 5.83 |
+
+Both rows fail and stand in signoff/pending. D reaches the three storage nodes through the transmission gates with no gate between the pin and them, so D carries 37.7 fF while GATE is high. When GATE opens on a latch that holds the other level, the storage nodes share their charge with D, and D's driver must restore D before Q can move, so GATE to Q depends on the driver. The transmission gates also shield much of that capacitance from the pin, so sg13g2_buf_1 brings D to 50% earlier than OpenSTA computes from the lumped pin capacitance, which makes OpenSTA's hold optimistic.
+
+tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (2, 2) must agree within 1% or 1 ps (352.1 and 331.7 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-157.3 and -149.5 ps). The file also checks the allowance just inside and just past 5% and 2 ps, the worst share in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
+
 ## Comparison with hand values
 
 tests/test_char_hand.py compares each kind of figure that the sign-off does not re-simulate once with a hand calculation or a second, independently written ngspice deck (tests/cases/char/), on esmaj_atmr_1 at typ_1p20V_25C unless another cell is named. The values below are from that file's run on the committed Liberty file.

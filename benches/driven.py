@@ -27,7 +27,6 @@ SETTLE = 1e-9           # after each move of a side pin, and before each measure
 SETTLED = 0.02          # share of VDD within which the output must sit at its rail
 HOLD_RESOLUTION = 0.5e-12
 HOLD_BRACKET = 100e-12  # on each side of the offset that OpenSTA accepts
-HOLD_MOVES = 4          # moves of the bracket past a wrong end, each doubling its width
 LEAD = 1e-9             # before the first source edge of a hold run
 JUDGE_AFTER = 1e-9      # from the later source edge to the judgement of the storage nodes
 SLACK = re.compile(r"^hold (rise|fall) slack (\S+)$", re.MULTILINE)
@@ -194,52 +193,18 @@ def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Tabl
 
 # Hold that the latch needs with kit drivers on both pins
 
-def hold_bisect(works, guess: float, resolution: float = HOLD_RESOLUTION, bracket: float = HOLD_BRACKET,
-                moves: int = HOLD_MOVES) -> tuple[float, list[tuple[float, bool]]]:
-    """The least offset that works, to the resolution, from a bracket around the guess
-
-    An end on the wrong side moves the bracket past it, doubling its width, at most moves times. The
-    value returned is the working end of the last bracket."""
+def hold_bisect(works, guess: float, resolution: float = HOLD_RESOLUTION,
+                bracket: float = HOLD_BRACKET) -> tuple[float, list[tuple[float, bool]]]:
+    """The least offset that works, to the resolution, from a bracket around the guess, by the
+    characteriser's bisection with its runs for moves past a wrong end"""
     if not (math.isfinite(guess) and resolution > 0 and bracket > resolution):
         raise BenchError(f"a hold search from {guess!r} with bracket {bracket!r} cannot start")
-    tried = []
-
-    def run(value):
-        result = works(value)
-        if not isinstance(result, bool):
-            raise BenchError(f"the hold run at {value:.4g} gave {result!r}, not a pass or a fail")
-        tried.append((value, result))
-        return result
-
-    low, high, width, moved = guess - bracket, guess + bracket, 2 * bracket, 0
-
-    def move():
-        nonlocal width, moved
-        if moved == moves:
-            raise BenchError(f"the hold search found no bracket in {moves} moves: {char.trail(tried)}")
-        moved += 1
-        width *= 2
-
-    # Check both ends, moving the bracket past an end that is on the wrong side
-    if run(high):
-        while run(low):
-            move()
-            low, high = low - width, low
-    else:
-        while True:
-            move()
-            low, high = high, high + width
-            if run(high):
-                break
-
-    # Halve the bracket
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if run(middle):
-            high = middle
-        else:
-            low = middle
-    return high, tried
+    low, high = guess - bracket, guess + bracket
+    steps = 2 + math.ceil(math.log2((high - low) / resolution)) + char.SPARE_STEPS
+    try:
+        return char.bisect(works, low, high, steps, settled=lambda low, high: high - low <= resolution)
+    except char.CharError as error:
+        raise BenchError(f"the hold search failed: {error}") from None
 
 
 def hold_need(setting: Setting, grid: char.Grid, level: int, guess: float, folder: Path) -> float:
@@ -278,8 +243,8 @@ def hold_need(setting: Setting, grid: char.Grid, level: int, guess: float, folde
 
         try:
             need, tried = hold_bisect(works, guess)
-        except char.CharError as error:
-            raise BenchError(f"{cell.name} at {setting.corner.name}: {error}") from None
+        except BenchError as error:
+            raise BenchError(f"{cell.name} at {setting.corner.name}: {error} (in {folder})") from None
     print(f"  hold of {cell.latch.data} {'rising' if level else 'falling'}: {char.trail(tried)}", flush=True)
     return need
 
@@ -395,11 +360,15 @@ def report(delays: list[Comparison], holds: list[Comparison]) -> str:
         lines.append(f"| {comparison.label} | {comparison.measured * 1e12:.1f} | {comparison.expected * 1e12:.1f} |"
                      f" {comparison.error * 1e12:+.1f} | {comparison.share:.3f} |")
     delay, hold = worst(delays), worst(holds)
-    optimism = max(comparison.measured - comparison.expected for comparison in holds)
+
+    # Count only holds that OpenSTA accepts earlier than the latch needs, which can fail on silicon
+    optimism = max(max(comparison.measured - comparison.expected, 0.0) for comparison in holds)
+    optimism_share = max(max(-comparison.error, 0.0) / comparison.allowed for comparison in holds)
     lines += [f"gate_q_share = {delay.share:.4f}",
               f"gate_q_error_pct = {100 * abs(delay.error) / abs(delay.reference):.2f}",
               f"hold_share = {hold.share:.4f}",
-              f"hold_optimism_ps = {max(optimism, 0.0) * 1e12:.2f}"]
+              f"hold_optimism_share = {optimism_share:.4f}",
+              f"hold_optimism_ps = {optimism * 1e12:.2f}"]
     return "\n".join(lines)
 
 

@@ -26,8 +26,8 @@ Findings on the architecture
      - A committed lclayout placement file records each transistor's nets, and lclayout refuses a netlist that differs ("Gate net mismatch in transistor N1"), so every planted fault would crash its build.
      - major
      - cells/NAME/placement.json holds column, row and a source-drain flip per device. esmaj.layout writes the current schematic's nets into a working copy before each run.
-     - tests/test_layout.py rebuilds a copy of the test cell and2_case with two nets swapped from its committed positions. The same swap on the voter's lclayout positions does not settle and is a listed miss (M1 below). tests/test_generator.py::test_net_swapped_latch_passes_lvs rebuilds esmaj_atmrl_1 from the committed layout.py with the drain and source nets of its six feedback supply devices exchanged, and signoff's lvs passes; the generator turns each device back by the diffusion it shares, so the drawing does not change. The same swap on the six transmission-gate devices is a listed miss (signoff/pending): a device between two breaks keeps the drain that the schematic writes on its left, so the swap turns it and the build stops on D's and N1's Metal1 touching. signoff's faults check rebuilds the latch alone with tests/faults/atmrl_d_gate_swap.patch.
-     - covered, with the transmission-gate swap as a listed miss
+     - tests/test_layout.py rebuilds a copy of the test cell and2_case with two nets swapped from its committed positions. The same swap on the voter's lclayout positions does not settle and is a listed miss (M1 below). tests/test_generator.py::test_net_swapped_latch_passes_lvs rebuilds esmaj_atmrl_1 from the committed layout.py with the drain and source nets of its six feedback supply devices exchanged, and signoff's lvs passes; the generator turns each device back by the diffusion it shares, so the drawing does not change. The same swap on the six transmission-gate devices passes too, because each shares its storage node with a clocked feedback device in one diffusion. signoff's faults check rebuilds the latch alone with tests/faults/atmrl_d_gate_swap.patch.
+     - covered
    * - R3
      - The injection formula as first written, I0 (exp(-t/0.1 ps) - exp(-t/3 ps)), is negative for every t > 0, so every strike would push its node towards the level it holds and every node would read as tolerant.
      - major
@@ -134,14 +134,14 @@ Findings on the architecture
      - At eleven cells CI would pass 60 minutes on 2 cores: pytest ran on one core (7 to 11 minutes with two cells), lclayout attempts cost about 2 minutes a cell, and the sequential cells' characterisation was estimated at 36 to 52 minutes.
      - major
      - pytest runs on every core with one run folder per worker, lclayout leaves CI (R19), and esmaj_atmrl_1's characterisation time is measured, with a projection for all eleven cells on 2 cores, before another sequential cell is drawn.
-     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); with esmaj_atmrl_1 the whole run took 1260 s under ``taskset -c 0,1`` (commit 35cb27e), of which characterisation took 615.9 s; esmaj_atmrl_1's characterisation alone took 339.1 s on two cores, and CI with all eleven cells is projected at about 90 minutes on two cores (doc/characterisation.md, Time on two cores), so the characteriser's speed comes before the next sequential cell (signoff/pending)
+     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); with esmaj_atmrl_1 the whole run took 1260 s under ``taskset -c 0,1`` (commit 35cb27e), of which characterisation took 615.9 s; esmaj_atmrl_1's characterisation alone took 363.7 s on two cores with its input buffers, and CI with all eleven cells is projected at about 93 minutes on two cores (doc/characterisation.md, Time on two cores), so the characteriser's speed comes before the next sequential cell (signoff/pending)
      - covered for pytest, lclayout and the latch's measurement; the characteriser's speed is open
    * - R21
      - A bench that reads an inner net (the hysteresis bench reads QB, the flop's hold bench strikes clock inverter outputs) reaches it in a fault build only if the net is labelled in the top cell, and the template labels pins only.
      - major
      - The generator labels every inner net that a bench reads or strikes, in the top cell, in a form that LVS and the LEF check do not take as a port. The first fault run of each cell confirms it.
-     - esmaj_atmrst_1 labels QB with the generator's probe, and esmaj_atmrl_1 its storage nodes, loop inverter outputs, GATEB nodes and QB (tests/test_generator.py refuses a probe on a port, on no net, twice or off its net's Metal1, and tests/test_views.py requires the LEF to leave the label out and to refuse it on a pin); the fault entry of esmaj_atmrst_1 runs the hysteresis bench on QB of the fault build; the latch's and the flop's inner nets come with those cells
-     - covered for esmaj_atmrst_1 and esmaj_atmrl_1 (N1 to N3, NB1 to NB3, GATEB1 to GATEB3 and QB, held by tests/test_generator.py); not yet for the flop
+     - esmaj_atmrst_1 labels QB with the generator's probe, and esmaj_atmrl_1 its storage nodes, loop inverter outputs, GATEB nodes, input buffer nodes and QB (tests/test_generator.py refuses a probe on a port, on no net, twice or off its net's Metal1, and tests/test_views.py requires the LEF to leave the label out and to refuse it on a pin); the fault entry of esmaj_atmrst_1 runs the hysteresis bench on QB of the fault build; the latch's and the flop's inner nets come with those cells
+     - covered for esmaj_atmrst_1 and esmaj_atmrl_1 (N1 to N3, NB1 to NB3, GATEB1 to GATEB3, DB1 to DB3, DD1 to DD3 and QB, held by tests/test_generator.py); not yet for the flop
 
 Findings on the layout flow
 ---------------------------
@@ -288,3 +288,56 @@ Both central cells had inner Metal2 that blocked pins and tracks in a routed blo
      - No cell of this release is routed by lclayout. The GatPoly space is to be made to cover two pads before lclayout routes a library cell again.
      - the kit's deck on the test cell's layout, and signoff's drc on any cell routed by lclayout
      - not yet
+
+Findings on the latch's input buffer
+------------------------------------
+
+esmaj_atmrl_1 takes D into each of its three latches through a two-inverter buffer of its own (MNIk and MPIk into DBk, MNJk and MPJk into DDk), so that D drives gates alone and the latch's timing does not depend on what drives D. The plan was given, with the locked limits, the architecture and the issue, to a reviewer who had no part in it, who ran short decks on the schematic and on the extracted latch with the buffers added and estimated wiring on DBk and DDk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 25 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - B1
+     - The plan gave GATE to Q on the schematic alone (+14% at tt). On the reviewer's extracted stand-in GATE to Q grew by 14% to 24% at both corners, D to Q from 221 and 254 ps to 386 and 395 ps at tt, setup at ss entry (2, 2) by 217 ps (D rising) and 157 ps (D falling), and the GATE pulse width by 30 to 45 ps. No locked limit was broken, but the plan named none of these.
+     - major
+     - The characterisation of the drawn and extracted cell gives every arc, constraint and pulse width at both corners beside sg13g2_dlhq_1's (doc/characterisation.md, Latches).
+     - ``make lib`` on the extracted cell, and signoff's arcs check
+     - covered
+   * - B2
+     - The second inverter's 0.42 and 0.56 um followed the transmission gate's widths. At 0.74 and 1.12 um the stand-in's GATE to Q was 28 and 17 ps faster at tt and 48 and 32 ps faster at ss.
+     - major
+     - Both buffer inverters are sized by the voter's rule, the least worst delay at ss among the widths that the layout draws: 0.42 and 0.66 um, and 0.96 and 1.24 um (doc/sizing.md, Input buffer of the latch).
+     - the runs named in doc/sizing.md; tests/test_generator.py draws the buffer widths at each layout limit and refuses them 10 nm past it
+     - covered
+   * - B3
+     - The 400 uA pulse drives DD1 to 1.90 V or -0.78 V at ss, past the rail, which turns on the transmission gate that GATE holds off, so latch 1 flips when struck 1 ns after GATE closed, in both states at tt and ss. Q stays right, but DBk and DDk were unlabelled, so no bench could strike them.
+     - major
+     - The generator labels DB1 to DB3 and DD1 to DD3 as probes, and each buffer stands inside its own latch. The hold bench strikes them with the other nodes that have a drain in the cell.
+     - tests/test_generator.py (the latch's probes); hold_atmrl_1, with the hold bench
+     - covered for the labels; not yet for the hold bench
+   * - B4
+     - esmaj_atmrlst_1, esmaj_aqmrl_1 and the masters of esmaj_tmrdff_1 have the same input. The same buffer adds 12 devices to the flop's 62, which cannot meet its goal of 43 sites.
+     - major
+     - esmaj_atmrlst_1 and esmaj_aqmrl_1 take this buffer in each latch. The flop's slaves are driven by their own masters. Each master needs an input stage that keeps D off its transmission gate at fewer devices, such as a clocked inverter from D with the polarity taken up in the slave, with its area checked against 43 sites before it is drawn.
+     - benches/driven.py on each latch cell as it lands, and the flop's LEF width against 43 sites (signoff/pending, rows of those cells)
+     - not yet
+   * - B5
+     - At 48 to 52 sites the latch saves 23.5% to 29.4% of the area of three sg13g2_dlhq_1 with the NAND voter (68 sites), below the 32.2% that the comparison study prints beside it, and its mean D to Q rises from 237 to 391 ps at tt on the stand-in.
+     - minor
+     - The comparison study reports the drawn cell's figures beside the TMR baselines. The drawn cell is 48 sites, a saving of 29.4%.
+     - doc/comparison.md, with the comparison study (signoff/pending)
+     - not yet
+   * - B6
+     - A transient of the buffered cell took 1.32 times as long as one of the current cell, which would put the latch's characterisation at about 448 s on two cores instead of 339 s, and the new bench was not costed.
+     - minor
+     - The latch's characterisation and benches/driven.py are timed on two cores and the projection for eleven cells is given again (doc/characterisation.md, Time on two cores).
+     - the step times that .ci/run prints
+     - covered
+

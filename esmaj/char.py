@@ -689,8 +689,8 @@ JUDGE_AFTER = 0.5e-9    # from the end of the last input edge to the judgement o
 RESOLUTION = 1e-12      # width of a converged bracket, or RESOLUTION_SHARE of its end if that is wider
 RESOLUTION_SHARE = 0.02
 SPARE_STEPS = 3         # runs beyond those the bracket needs: one move past an end, its halving, one more
-MOVE_STEPS = 2          # runs that a second or third move past an end adds: its own and one more halving
-PAID_MOVES = 3          # moves whose runs are added to the budget; any further move must fit in it
+MOVE_STEPS = 2          # runs that each paid move past an end adds: its own and one more halving
+PAID_MOVES = 6          # moves whose runs are added to the budget; any further move must fit in it
 FIRST_BRACKETS = {"setup": (-0.5e-9, 0.5e-9), "width": (5e-12, 0.5e-9)}
 
 
@@ -752,14 +752,15 @@ class Session:
         self.close()
 
 
-def bisect(works, low: float, high: float, steps: int,
-           known: dict[float, bool] | None = None) -> tuple[float, list[tuple[float, bool]]]:
+def bisect(works, low: float, high: float, steps: int, known: dict[float, bool] | None = None,
+           settled=None) -> tuple[float, list[tuple[float, bool]]]:
     """The least value that works, from a bracket whose low end fails and whose high end works
 
     An end on the wrong side moves the bracket past it, and each such move doubles the bracket's width.
     The search ends when the bracket is no wider than converged() allows, and its value is the working
-    end. Values in known are taken as they are, and every other run counts against steps, which the
-    second and third moves raise by MOVE_STEPS each; a bracket still too wide when they are spent fails."""
+    end, or ends when settled(low, high) holds where that is given. Values in known are taken as they
+    are, and every other run counts against steps, which the second and later moves, up to PAID_MOVES,
+    raise by MOVE_STEPS each; a bracket still too wide when they are spent fails."""
     if not (math.isfinite(low) and math.isfinite(high)) or high <= low or steps < 1:
         raise CharError(f"bisection from [{low:.4g}, {high:.4g}] in {steps} steps cannot start")
     known = dict(known or {})
@@ -778,7 +779,7 @@ def bisect(works, low: float, high: float, steps: int,
         return result
 
     def moved():
-        # Pay for the second and third moves, since each doubles the bracket that the halvings must narrow
+        # Pay for the second and later moves, since each doubles the bracket that the halvings must narrow
         nonlocal budget, moves
         moves += 1
         if 1 < moves <= PAID_MOVES:
@@ -800,7 +801,8 @@ def bisect(works, low: float, high: float, steps: int,
                 break
 
     # Halve the bracket
-    while not converged(low, high):
+    settled = settled or converged
+    while not settled(low, high):
         middle = (low + high) / 2
         if run(middle):
             high = middle

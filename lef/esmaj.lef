@@ -93,7 +93,7 @@ MACRO esmaj_atmrl_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN esmaj_atmrl_1 0 0 ;
-  SIZE 20.16 BY 3.78 ;
+  SIZE 23.04 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
@@ -102,25 +102,18 @@ MACRO esmaj_atmrl_1
     ANTENNADIFFAREA 0.5236 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.25 0.5 0.41 3.28 ;
+        RECT 0.195 0.5 0.355 3.28 ;
     END
   END Q
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.9996 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4212 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.03 2.34 2.955 2.5 ;
-        RECT 2.03 2.5 2.19 3.28 ;
-        RECT 2.795 2 11.765 2.16 ;
-        RECT 2.795 2.16 2.955 2.34 ;
-        RECT 11.605 2.16 11.765 2.34 ;
-        RECT 11.605 2.34 15.835 2.5 ;
-        RECT 12.37 2.5 12.53 3.28 ;
-        RECT 14.91 2.5 15.07 3.28 ;
-        RECT 15.675 2 18.04 2.16 ;
-        RECT 15.675 2.16 15.835 2.34 ;
+        RECT 6.725 2.34 17.125 2.5 ;
+        RECT 14.85 2.5 15.8 2.84 ;
     END
   END D
   PIN GATE
@@ -130,8 +123,8 @@ MACRO esmaj_atmrl_1
       ANTENNAGATEAREA 0.5616 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.965 1.66 19.655 1.82 ;
-        RECT 18.705 1.82 19.655 2.16 ;
+        RECT 3.25 2 20.6 2.16 ;
+        RECT 5.17 2.16 6.12 2.5 ;
     END
   END GATE
   PIN VDD
@@ -140,15 +133,19 @@ MACRO esmaj_atmrl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 20.16 4 ;
-        RECT 0.76 3.02 0.92 3.56 ;
-        RECT 3.05 3.02 3.21 3.56 ;
-        RECT 6.31 3.02 6.47 3.56 ;
-        RECT 8.09 3.02 8.25 3.56 ;
-        RECT 11.35 3.02 11.51 3.56 ;
-        RECT 13.64 3.02 13.8 3.56 ;
-        RECT 15.93 3.02 16.09 3.56 ;
-        RECT 19.19 3.02 19.35 3.56 ;
+        RECT 0 3.56 23.04 4 ;
+        RECT 0.705 3.02 0.865 3.56 ;
+        RECT 2.535 3.02 2.695 3.56 ;
+        RECT 5.71 3.02 5.87 3.56 ;
+        RECT 7.03 3.02 7.19 3.56 ;
+        RECT 8.56 3.02 8.72 3.56 ;
+        RECT 9.88 3.02 10.04 3.56 ;
+        RECT 13.12 3.02 13.28 3.56 ;
+        RECT 14.83 3.02 14.99 3.56 ;
+        RECT 16.66 3.02 16.82 3.56 ;
+        RECT 17.98 3.02 18.14 3.56 ;
+        RECT 21.155 3.02 21.315 3.56 ;
+        RECT 22.175 3.02 22.335 3.56 ;
     END
   END VDD
   PIN VSS
@@ -157,110 +154,137 @@ MACRO esmaj_atmrl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 20.16 0.22 ;
-        RECT 0.76 0.22 0.92 0.76 ;
-        RECT 3.56 0.22 3.72 0.76 ;
-        RECT 6.31 0.22 6.47 0.76 ;
-        RECT 8.09 0.22 8.25 0.76 ;
-        RECT 10.84 0.22 11 0.76 ;
-        RECT 13.64 0.22 13.8 0.76 ;
-        RECT 16.44 0.22 16.6 0.76 ;
-        RECT 19.19 0.22 19.35 0.76 ;
+        RECT 0 -0.22 23.04 0.22 ;
+        RECT 0.705 0.22 0.865 0.76 ;
+        RECT 2.535 0.22 2.695 0.76 ;
+        RECT 5.71 0.22 5.87 0.76 ;
+        RECT 7.03 0.22 7.19 0.76 ;
+        RECT 8.56 0.22 8.72 0.76 ;
+        RECT 9.88 0.22 10.04 0.76 ;
+        RECT 13.12 0.22 13.28 0.76 ;
+        RECT 14.83 0.22 14.99 0.76 ;
+        RECT 16.66 0.22 16.82 0.76 ;
+        RECT 17.98 0.22 18.14 0.76 ;
+        RECT 21.155 0.22 21.315 0.76 ;
+        RECT 22.175 0.22 22.335 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.59 0.99 0.75 1.32 ;
-      RECT 0.59 1.32 19.995 1.48 ;
-      RECT 1.27 0.5 1.43 0.55 ;
-      RECT 1.27 0.55 1.85 0.71 ;
-      RECT 1.27 0.71 1.43 0.76 ;
-      RECT 1.27 3.02 1.43 3.07 ;
-      RECT 1.27 3.07 1.85 3.23 ;
-      RECT 1.27 3.23 1.43 3.28 ;
-      RECT 1.59 2 2.495 2.16 ;
-      RECT 2.03 0.5 2.19 0.98 ;
-      RECT 2.03 0.98 6.775 1.14 ;
-      RECT 2.54 2.68 6.725 2.84 ;
-      RECT 2.54 2.84 2.7 3.28 ;
-      RECT 3.255 2.34 5.64 2.5 ;
-      RECT 4.07 0.5 4.23 0.98 ;
-      RECT 4.58 0.5 4.74 0.55 ;
-      RECT 4.58 0.55 5.16 0.71 ;
-      RECT 4.58 0.71 4.74 0.76 ;
-      RECT 4.58 2.84 4.74 3.28 ;
-      RECT 5.38 0.55 5.96 0.71 ;
-      RECT 5.38 3.07 5.96 3.23 ;
-      RECT 5.8 0.5 5.96 0.55 ;
-      RECT 5.8 0.71 5.96 0.76 ;
-      RECT 5.8 3.02 5.96 3.07 ;
-      RECT 5.8 3.23 5.96 3.28 ;
-      RECT 6.055 2.45 6.215 2.68 ;
-      RECT 6.565 2.45 6.725 2.68 ;
-      RECT 6.82 0.5 6.98 0.55 ;
-      RECT 6.82 0.55 7.74 0.71 ;
-      RECT 6.82 0.71 6.98 0.76 ;
-      RECT 6.82 3.02 6.98 3.07 ;
-      RECT 6.82 3.07 7.74 3.23 ;
-      RECT 6.82 3.23 6.98 3.28 ;
-      RECT 7.58 0.5 7.74 0.55 ;
-      RECT 7.58 0.71 7.74 0.76 ;
-      RECT 7.58 3.02 7.74 3.07 ;
-      RECT 7.58 3.23 7.74 3.28 ;
-      RECT 7.785 0.98 12.53 1.14 ;
-      RECT 7.835 2.45 7.995 2.68 ;
-      RECT 7.835 2.68 12.02 2.84 ;
-      RECT 8.345 2.45 8.505 2.68 ;
-      RECT 8.6 0.5 8.76 0.55 ;
-      RECT 8.6 0.55 9.18 0.71 ;
-      RECT 8.6 0.71 8.76 0.76 ;
-      RECT 8.6 3.02 8.76 3.07 ;
-      RECT 8.6 3.07 9.18 3.23 ;
-      RECT 8.6 3.23 8.76 3.28 ;
-      RECT 8.92 2.34 11.305 2.5 ;
-      RECT 9.4 0.55 9.98 0.71 ;
-      RECT 9.82 0.5 9.98 0.55 ;
-      RECT 9.82 0.71 9.98 0.76 ;
-      RECT 9.82 2.84 9.98 3.28 ;
-      RECT 10.33 0.5 10.49 0.98 ;
-      RECT 11.86 2.84 12.02 3.28 ;
-      RECT 12.065 2 12.97 2.16 ;
-      RECT 12.37 0.5 12.53 0.98 ;
-      RECT 12.71 0.55 13.29 0.71 ;
-      RECT 12.71 3.07 13.29 3.23 ;
-      RECT 13.13 0.5 13.29 0.55 ;
-      RECT 13.13 0.71 13.29 0.76 ;
-      RECT 13.13 3.02 13.29 3.07 ;
-      RECT 13.13 3.23 13.29 3.28 ;
-      RECT 14.15 0.5 14.31 0.55 ;
-      RECT 14.15 0.55 14.73 0.71 ;
-      RECT 14.15 0.71 14.31 0.76 ;
-      RECT 14.15 3.02 14.31 3.07 ;
-      RECT 14.15 3.07 14.73 3.23 ;
-      RECT 14.15 3.23 14.31 3.28 ;
-      RECT 14.47 2 15.375 2.16 ;
-      RECT 14.91 0.5 15.07 0.98 ;
-      RECT 14.91 0.98 19.655 1.14 ;
-      RECT 15.42 2.68 19.605 2.84 ;
-      RECT 15.42 2.84 15.58 3.28 ;
-      RECT 16.135 2.34 18.52 2.5 ;
-      RECT 16.95 0.5 17.11 0.98 ;
-      RECT 17.46 0.5 17.62 0.55 ;
-      RECT 17.46 0.55 18.04 0.71 ;
-      RECT 17.46 0.71 17.62 0.76 ;
-      RECT 17.46 2.84 17.62 3.28 ;
-      RECT 18.26 0.55 18.84 0.71 ;
-      RECT 18.26 3.07 18.84 3.23 ;
-      RECT 18.68 0.5 18.84 0.55 ;
-      RECT 18.68 0.71 18.84 0.76 ;
-      RECT 18.68 3.02 18.84 3.07 ;
-      RECT 18.68 3.23 18.84 3.28 ;
-      RECT 18.935 2.45 19.095 2.68 ;
-      RECT 19.445 2.45 19.605 2.68 ;
-      RECT 19.7 0.5 19.995 0.76 ;
-      RECT 19.7 3.02 19.995 3.28 ;
-      RECT 19.835 0.76 19.995 1.32 ;
-      RECT 19.835 1.48 19.995 3.02 ;
+      RECT 0.535 1.61 0.695 1.66 ;
+      RECT 0.535 1.66 22.845 1.82 ;
+      RECT 0.535 1.82 0.695 1.87 ;
+      RECT 1.045 2.29 1.205 2.34 ;
+      RECT 1.045 2.34 3.715 2.5 ;
+      RECT 1.045 2.5 1.205 2.55 ;
+      RECT 1.215 0.5 1.375 0.55 ;
+      RECT 1.215 0.55 1.795 0.71 ;
+      RECT 1.215 0.71 1.375 0.76 ;
+      RECT 1.215 3.02 1.375 3.07 ;
+      RECT 1.215 3.07 1.795 3.23 ;
+      RECT 1.215 3.23 1.375 3.28 ;
+      RECT 1.99 0.5 2.185 0.76 ;
+      RECT 1.99 0.76 2.15 1.32 ;
+      RECT 1.99 1.32 3.07 1.48 ;
+      RECT 2.025 2.68 3.085 2.84 ;
+      RECT 2.025 2.84 2.185 3.28 ;
+      RECT 2.33 0.98 3.715 1.14 ;
+      RECT 3.29 1.32 7.7 1.48 ;
+      RECT 3.555 0.5 3.715 0.98 ;
+      RECT 3.555 2.5 3.715 3.28 ;
+      RECT 4.065 0.5 4.225 0.55 ;
+      RECT 4.065 0.55 5.36 0.71 ;
+      RECT 4.065 0.71 4.225 0.76 ;
+      RECT 4.065 3.02 4.225 3.07 ;
+      RECT 4.065 3.07 5.36 3.23 ;
+      RECT 4.065 3.23 4.225 3.28 ;
+      RECT 4.385 2.34 4.99 2.5 ;
+      RECT 4.83 2.5 4.99 2.68 ;
+      RECT 4.83 2.68 7.7 2.84 ;
+      RECT 5.2 0.5 5.36 0.55 ;
+      RECT 5.2 0.71 5.36 0.76 ;
+      RECT 5.2 3.02 5.36 3.07 ;
+      RECT 5.2 3.23 5.36 3.28 ;
+      RECT 6.1 0.55 6.68 0.71 ;
+      RECT 6.1 3.07 6.68 3.23 ;
+      RECT 6.52 0.5 6.68 0.55 ;
+      RECT 6.52 0.71 6.68 0.76 ;
+      RECT 6.52 3.02 6.68 3.07 ;
+      RECT 6.52 3.23 6.68 3.28 ;
+      RECT 7.54 0.5 7.7 1.32 ;
+      RECT 7.54 2.84 7.7 3.28 ;
+      RECT 8.05 0.5 8.21 1.32 ;
+      RECT 8.05 1.32 12.525 1.48 ;
+      RECT 8.05 2.68 11.43 2.84 ;
+      RECT 8.05 2.84 8.21 3.28 ;
+      RECT 9.07 0.5 9.23 0.55 ;
+      RECT 9.07 0.55 9.65 0.71 ;
+      RECT 9.07 0.71 9.23 0.76 ;
+      RECT 9.07 3.02 9.23 3.07 ;
+      RECT 9.07 3.07 9.65 3.23 ;
+      RECT 9.07 3.23 9.23 3.28 ;
+      RECT 10.39 0.5 10.55 0.55 ;
+      RECT 10.39 0.55 11.75 0.71 ;
+      RECT 10.39 0.71 10.55 0.76 ;
+      RECT 10.39 3.02 10.55 3.07 ;
+      RECT 10.39 3.07 11.75 3.23 ;
+      RECT 10.39 3.23 10.55 3.28 ;
+      RECT 11.59 0.5 11.75 0.55 ;
+      RECT 11.59 0.71 11.75 0.76 ;
+      RECT 11.59 3.02 11.75 3.07 ;
+      RECT 11.59 3.23 11.75 3.28 ;
+      RECT 12.1 0.5 12.26 0.98 ;
+      RECT 12.1 0.98 15.295 1.14 ;
+      RECT 12.1 2.68 14.67 2.84 ;
+      RECT 12.1 2.84 12.26 3.28 ;
+      RECT 12.815 1.32 14.21 1.48 ;
+      RECT 13.63 0.5 13.79 0.55 ;
+      RECT 13.63 0.55 14.21 0.71 ;
+      RECT 13.63 0.71 13.79 0.76 ;
+      RECT 13.63 3.02 13.79 3.07 ;
+      RECT 13.63 3.07 14.21 3.23 ;
+      RECT 13.63 3.23 13.79 3.28 ;
+      RECT 15.34 0.5 15.5 0.55 ;
+      RECT 15.34 0.55 15.92 0.71 ;
+      RECT 15.34 0.71 15.5 0.76 ;
+      RECT 15.34 3.02 15.5 3.07 ;
+      RECT 15.34 3.07 15.92 3.23 ;
+      RECT 15.34 3.23 15.5 3.28 ;
+      RECT 16.15 0.5 16.31 1.32 ;
+      RECT 16.15 1.32 20.56 1.48 ;
+      RECT 16.15 2.68 19.02 2.84 ;
+      RECT 16.15 2.84 16.31 3.28 ;
+      RECT 17.17 0.5 17.33 0.55 ;
+      RECT 17.17 0.55 17.75 0.71 ;
+      RECT 17.17 0.71 17.33 0.76 ;
+      RECT 17.17 3.02 17.33 3.07 ;
+      RECT 17.17 3.07 17.75 3.23 ;
+      RECT 17.17 3.23 17.33 3.28 ;
+      RECT 18.49 0.5 18.65 0.55 ;
+      RECT 18.49 0.55 19.785 0.71 ;
+      RECT 18.49 0.71 18.65 0.76 ;
+      RECT 18.49 3.02 18.65 3.07 ;
+      RECT 18.49 3.07 19.785 3.23 ;
+      RECT 18.49 3.23 18.65 3.28 ;
+      RECT 18.86 2.34 19.465 2.5 ;
+      RECT 18.86 2.5 19.02 2.68 ;
+      RECT 19.625 0.5 19.785 0.55 ;
+      RECT 19.625 0.71 19.785 0.76 ;
+      RECT 19.625 3.02 19.785 3.07 ;
+      RECT 19.625 3.23 19.785 3.28 ;
+      RECT 20.135 0.5 20.295 0.98 ;
+      RECT 20.135 0.98 21.52 1.14 ;
+      RECT 20.135 2.34 22.505 2.5 ;
+      RECT 20.135 2.5 20.295 3.28 ;
+      RECT 20.765 2.68 21.825 2.84 ;
+      RECT 20.78 1.32 21.86 1.48 ;
+      RECT 21.665 0.5 21.86 0.76 ;
+      RECT 21.665 2.84 21.825 3.28 ;
+      RECT 21.7 0.76 21.86 1.32 ;
+      RECT 22.345 2.29 22.505 2.34 ;
+      RECT 22.345 2.5 22.505 2.55 ;
+      RECT 22.685 0.5 22.845 1.66 ;
+      RECT 22.685 1.82 22.845 3.28 ;
   END
 END esmaj_atmrl_1
 

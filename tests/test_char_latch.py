@@ -50,8 +50,8 @@ def test_bisection_boundary_just_past_each_end(place, value):
     assert moved[0] == pytest.approx((100 - 128) * PS if value < 100 else (164 + 128) * PS, abs=1e-3 * PS)
 
 
-# The boundary at 5000 ps moves the bracket six times, and only the second and third raise the budget
-@pytest.mark.parametrize("steps, value, budget", [(5, 123.4, 5), (5, 5000.0, 5 + 2 * char.MOVE_STEPS)],
+# The boundary at 40000 ps moves the bracket nine times, and only the second to the sixth raise the budget
+@pytest.mark.parametrize("steps, value, budget", [(5, 123.4, 5), (5, 40000.0, 5 + 5 * char.MOVE_STEPS)],
                          ids=["too few steps", "boundary far outside"])
 def test_bisection_that_does_not_converge_fails(steps, value, budget):
     works, runs = boundary(value * PS)
@@ -61,9 +61,9 @@ def test_bisection_that_does_not_converge_fails(steps, value, budget):
     assert len(runs) == budget
 
 
-@pytest.mark.parametrize("value, converges", [(-45.5, True), (-20.0, False)],
-                         ids=["two moves", "four moves"])
-def test_bisection_pays_for_two_moves(value, converges):
+@pytest.mark.parametrize("value, converges", [(-45.5, True), (78.0, True), (5000.0, False)],
+                         ids=["two moves", "five moves", "eleven moves"])
+def test_bisection_pays_for_up_to_six_moves(value, converges):
     # A hold bracket of three resolutions above -setup, with the boundary past a split region
     low, high = -67.8 * PS, -65.63 * PS
     works, runs = boundary(value * PS)

@@ -20,7 +20,8 @@ CELL = "esmaj_atmrl_1"
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1")
 TYPICAL = "typ_1p20V_25C"
 ROW = re.compile(r"^\| (.+?) \| (\S+) \| (\S+) \| (\S+) \| (\S+) \|$", re.MULTILINE)
-FIGURE = re.compile(r"^(gate_q_share|gate_q_error_pct|hold_share|hold_optimism_ps) = (\S+)$", re.MULTILINE)
+FIGURE = re.compile(r"^(gate_q_share|gate_q_error_pct|hold_share|hold_optimism_share|hold_optimism_ps) = (\S+)$",
+                    re.MULTILINE)
 
 
 def load_bench():
@@ -82,6 +83,21 @@ def test_worst_refuses_nothing_and_a_missing_figure():
         driven.worst([comparison(100.0, 100.0), driven.Comparison("lost", math.nan, 1e-10, 1e-10)])
 
 
+def test_hold_optimism_counts_only_the_unsafe_side_in_both_orders():
+    # OpenSTA accepting a hold earlier than the latch needs is optimism, a later one is not
+    safe = driven.Comparison("safe", -100e-12, -80e-12, -100e-12)
+    unsafe = driven.Comparison("unsafe", -100e-12, -106e-12, -100e-12)
+    for holds in ([safe, unsafe], [unsafe, safe]):
+        figures = dict(line.split(" = ") for line in driven.report([comparison(100.0, 100.0)], holds).splitlines()
+                       if " = " in line)
+        assert float(figures["hold_optimism_share"]) == pytest.approx(6.0 / 5.0, abs=1e-4)
+        assert float(figures["hold_optimism_ps"]) == pytest.approx(6.0, abs=0.01)
+        assert float(figures["hold_share"]) == pytest.approx(20.0 / 5.0, abs=1e-4)
+    figures = dict(line.split(" = ") for line in driven.report([comparison(100.0, 100.0)], [safe]).splitlines()
+                   if " = " in line)
+    assert float(figures["hold_optimism_share"]) == 0.0 and float(figures["hold_optimism_ps"]) == 0.0
+
+
 # The hold search
 
 def test_hold_bisect_finds_a_boundary_inside_the_bracket():
@@ -96,10 +112,10 @@ def test_hold_bisect_moves_past_a_wrong_end(boundary):
     assert boundary <= value <= boundary + driven.HOLD_RESOLUTION
 
 
-def test_hold_bisect_fails_when_its_moves_are_spent():
-    with pytest.raises(driven.BenchError, match="no bracket"):
+def test_hold_bisect_fails_when_its_runs_are_spent():
+    with pytest.raises(driven.BenchError, match="did not converge"):
         driven.hold_bisect(lambda offset: offset >= 1e-6, 0.0)
-    with pytest.raises(driven.BenchError, match="no bracket"):
+    with pytest.raises(driven.BenchError, match="did not converge"):
         driven.hold_bisect(lambda offset: True, 0.0)
 
 
@@ -178,7 +194,7 @@ def typical(tmp_path_factory, extract):
     rows = {label: tuple(float(value) for value in values[:3]) for label, *values in ROW.findall(stdout)
             if label != "Figure"}
     figures = {name: float(value) for name, value in FIGURE.findall(stdout)}
-    assert set(figures) == {"gate_q_share", "gate_q_error_pct", "hold_share", "hold_optimism_ps"}
+    assert set(figures) == {"gate_q_share", "gate_q_error_pct", "hold_share", "hold_optimism_share", "hold_optimism_ps"}
     return rows, figures, netlists
 
 

@@ -18,7 +18,8 @@ VOTER = "esmaj_atmr_1"
 LATCH = "esmaj_atmrl_1"
 DRAWN = ("esmaj_atmr_1", "esmaj_atmrst_1", "esmaj_atmrl_1", "esmaj_cel2_1")
 PROBES = {"esmaj_atmrst_1": {"QB"},
-          LATCH: {"QB", "N1", "N2", "N3", "NB1", "NB2", "NB3", "GATEB1", "GATEB2", "GATEB3"}}
+          LATCH: {"QB", "N1", "N2", "N3", "NB1", "NB2", "NB3", "GATEB1", "GATEB2", "GATEB3",
+                  "DB1", "DB2", "DB3", "DD1", "DD2", "DD3"}}
 METAL2, VIA1 = "10/0", "19/0"
 PATCHES = ROOT / "tests" / "cases" / "generator"
 
@@ -120,6 +121,31 @@ def test_generator_draws_widths_at_its_limits(device, width, tmp_path):
         return
     with pytest.raises(layout.LayoutError, match="no room for an input contact"):
         draw(tmp_path, VOTER, resize)
+
+
+# Widths of the latch's input buffers at each limit that doc/layout.md gives, and 10 nm past it
+@pytest.mark.parametrize("devices, width, message", [
+    (("MPI1", "MPI2", "MPI3"), "0.66u", None),
+    (("MPI1", "MPI2", "MPI3"), "0.67u", "GatPoly of D comes within Gat.d of the diffusion"),
+    (("MNI1", "MNI2", "MNI3"), "0.96u", None),
+    (("MNI1", "MNI2", "MNI3"), "0.97u", "do not fit the rows"),
+    (("MNJ1", "MNJ2", "MNJ3"), "0.97u", "do not fit the rows"),
+    (("MPJ1", "MPJ2", "MPJ3"), "1.25u", "do not fit the rows"),
+])
+def test_latch_buffer_widths_at_and_past_their_limits(devices, width, message, tmp_path):
+    print("%s at %s must be %s" % (", ".join(devices), width, "drawn" if message is None else "refused: " + message))
+
+    def resize(text):
+        for name in devices:
+            assert re.search(r"^%s .* w=\S+" % name, text, flags=re.M), "the schematic has no " + name
+            text = re.sub(r"^(%s .*) w=\S+" % name, r"\1 w=%s" % width, text, flags=re.M)
+        return text
+
+    if message is None:
+        draw(tmp_path, LATCH, resize)
+        return
+    with pytest.raises(layout.LayoutError, match=message):
+        draw(tmp_path, LATCH, resize)
 
 
 def test_long_gate_is_refused(tmp_path):
@@ -371,16 +397,13 @@ def test_patched_copy_passes_lvs(patch, cell, tmp_path):
 
 
 # Terminal swaps of the latch: each device's drain and source nets exchanged
-# The generator turns a device that shares a diffusion by its nets, but one between two breaks keeps the
-# drain that the schematic writes on its left, unless layout.py flips it. A swap of the transmission
-# gates' terminals therefore turns them and puts D on N's wiring, a listed miss.
+# The generator turns a device that shares a diffusion by its nets, so each swapped device shares N with
+# MNF or MPF as before and keeps DD at its gap.
 NET_SWAPS = [
     pytest.param([("MNK%d" % k, "FN%d" % k, "NB%d" % k, "VSS") for k in (1, 2, 3)]
                  + [("MPK%d" % k, "FP%d" % k, "NB%d" % k, "VDD") for k in (1, 2, 3)], id="feedback_supply_devices"),
-    pytest.param([("MNT%d" % k, "N%d" % k, "GATE", "D") for k in (1, 2, 3)]
-                 + [("MPT%d" % k, "N%d" % k, "GATEB%d" % k, "D") for k in (1, 2, 3)], id="transmission_gates",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: a transmission gate between two breaks is"
-                                         " turned by its written drain, so the swap puts D on N's wiring")),
+    pytest.param([("MNT%d" % k, "N%d" % k, "GATE", "DD%d" % k) for k in (1, 2, 3)]
+                 + [("MPT%d" % k, "N%d" % k, "GATEB%d" % k, "DD%d" % k) for k in (1, 2, 3)], id="transmission_gates"),
 ]
 
 

@@ -36,7 +36,7 @@ def test_loop_variant_moves_the_voter_to_the_loop_outputs():
         assert devices[f"MNO{k}"].gate.upper() == devices[f"MPO{k}"].gate.upper() == f"NB{k}"
     assert (devices["MNQ"].drain.upper(), devices["MNR"].gate.upper(), devices["MNR"].drain.upper()) == ("QN", "QN", "Q")
     assert devices["MPR"].parameters["w"] == devices["MPQ"].parameters["w"]
-    assert len(devices) == 40
+    assert len(devices) == 52
 
     # Refuse a netlist whose output inverter is missing
     print("making the loop form of a latch without MNQ, which must fail")

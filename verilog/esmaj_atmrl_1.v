@@ -43,14 +43,14 @@ module esmaj_atmrl_1 (Q, D, GATE);
 	specify
 		// Delays (rise, fall) in ns are cell_rise and cell_fall of esmaj_typ_1p20V_25C (esmaj_typ_1p20V_25C.lib),
 		// at index_1 entry 2 (input transition 0.0966 ns) and index_2 entry 2 (output load 0.0234 pF).
-		(posedge D => (Q : D)) = (0.221,0.2535);
-		(negedge D => (Q : D)) = (0.221,0.2535);
-		(posedge GATE => (Q : D)) = (0.2614,0.2653);
+		(posedge D => (Q : D)) = (0.2825,0.3049);
+		(negedge D => (Q : D)) = (0.2825,0.3049);
+		(posedge GATE => (Q : D)) = (0.2681,0.2624);
 		// Setup and hold of D against GATE falling are entry (1, 1) of their tables (D and GATE transition 0.0186 and 0.0186 ns),
 		// and the width of a high pulse of GATE is entry 1 (0.0186 ns).
-		$setuphold (negedge GATE, posedge D, 0.0439, -0.0328);
-		$setuphold (negedge GATE, negedge D, 0.0498, -0.0476);
-		$width (posedge GATE, 0.0756);
+		$setuphold (negedge GATE, posedge D, 0.0898, -0.0796);
+		$setuphold (negedge GATE, negedge D, 0.1094, -0.0996);
+		$width (posedge GATE, 0.0794);
 	endspecify
 
 endmodule

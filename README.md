@@ -10,7 +10,7 @@ Each cell is laid out on GatPoly and Metal1 alone by a klayout.db generator of i
 |---|---|---|---|
 | esmaj_atmr_1 | X = maj(A, B, C), ATMR voter | 7 sites | drawn by its generator |
 | esmaj_atmrst_1 | X = maj(A, B, C), ATMR voter with a Schmitt trigger output | 11 sites | drawn by its generator |
-| esmaj_atmrl_1 | Q = D while GATE is high, ATMR latch of three transmission-gate latches | 42 sites | drawn by its generator |
+| esmaj_atmrl_1 | Q = D while GATE is high, ATMR latch of three transmission-gate latches, each with its own input buffer | 48 sites | drawn by its generator |
 | esmaj_cel2_1 | Q+ = A·B + Q·(A + B), static C-element | 9 sites | drawn by its generator |
 
 The other cells of the plan are listed in signoff/pending until they are built.

@@ -121,7 +121,7 @@ Every search is a bisection on one value of one grid point. It converges when it
 | third or fourth along the first row or column | the last neighbour moved by half the slope of the last two | half the distance from the last neighbour |
 | second along the first row or column | its one neighbour | a quarter of the first bracket |
 
-Every bracket spans at least eight resolutions on each side. Both ends are run first. An end on the wrong side moves the bracket past it and doubles its width. A search may take two runs for the ends, the halvings down to the finest resolution inside its bracket, and three runs more. The second and third moves past an end add two runs each, one for the move and one for the halving of the doubled bracket. A hold of D rising on the extracted latch needed two moves, because its bracket of three resolutions above -setup lay below a split region of some 20 ps, and it ran out of runs before this was added. A search that has not converged when its runs are spent fails the cell, with its runs listed. The reported value is the working end of the last bracket, so it errs towards the safe side by at most one resolution.
+Every bracket spans at least eight resolutions on each side. Both ends are run first. An end on the wrong side moves the bracket past it and doubles its width. A search may take two runs for the ends, the halvings down to the finest resolution inside its bracket, and three runs more. The second to sixth moves past an end add two runs each, one for the move and one for the halving of the doubled bracket. A hold search can need several moves, because its bracket of three resolutions above -setup can lie below a split region where the three latches disagree. On the extracted latch the hold of D rising at slow_1p08V_125C with D at 0.0186 ns and GATE at 2.5074 ns needed four moves past a split region of some 85 ps. A search that has not converged when its runs are spent fails the cell, with its runs listed. The reported value is the working end of the last bracket, so it errs towards the safe side by at most one resolution.
 
 Each table of one data level (setup and hold, or the pulse width) is searched in one ngspice process that runs in pipe mode (`ngspice -p`). The models load once, and each run alters the two sources, runs one transient and measures the storage nodes. The transient of each run ends 0.5 ns after its last edge, so its length follows the grid point and the value tried. The record beside the Liberty files (build/char/record.json) lists every run of every search, with the value tried and whether it worked, and the time of each task.
 
@@ -135,50 +135,50 @@ The figures below are from the characteriser's command of `make lib` with `--job
 
 | Figure | esmaj_atmrl_1 typ_1p20V_25C | esmaj_atmrl_1 slow_1p08V_125C | sg13g2_dlhq_1 typ_1p20V_25C | sg13g2_dlhq_1 slow_1p08V_125C |
 |---|---|---|---|---|
-| setup, D rising (ps) | 204.6 | 241.5 | 191.0 | 280.1 |
-| setup, D falling (ps) | 421.1 | 484.9 | 33.1 | 63.7 |
-| hold, D rising (ps) | -190.6 | -218.8 | -173.2 | -252.1 |
-| hold, D falling (ps) | -416.1 | -469.0 | -25.5 | -50.9 |
-| GATE high pulse width (ps) | 281.5 | 409.1 | 852.1 | 852.1 |
-| D to Q, rise and fall (ps) | 221.0, 253.5 | 337.5, 396.4 | 276.8, 246.2 | 417.1, 373.1 |
-| GATE to Q, rise and fall (ps) | 261.4, 265.3 | 401.4, 417.6 | 250.9, 251.6 | 377.3, 384.5 |
-| D capacitance (fF) | 37.68 | 37.57 | 2.28 | 2.13 |
-| GATE capacitance (fF) | 17.50 | 17.32 | 2.28 | 2.13 |
-| cell_leakage_power (pW) | 335.9 | 1834.8 | 368.5 | 1700.6 |
+| setup, D rising (ps) | 193.8 | 291.7 | 191.0 | 280.1 |
+| setup, D falling (ps) | 331.8 | 481.0 | 33.1 | 63.7 |
+| hold, D rising (ps) | -176.8 | -255.2 | -173.2 | -252.1 |
+| hold, D falling (ps) | -319.7 | -457.5 | -25.5 | -50.9 |
+| GATE high pulse width (ps) | 296.0 | 428.5 | 852.1 | 852.1 |
+| D to Q, rise and fall (ps) | 282.5, 304.9 | 436.6, 479.1 | 276.8, 246.2 | 417.1, 373.1 |
+| GATE to Q, rise and fall (ps) | 268.1, 262.4 | 411.4, 413.0 | 250.9, 251.6 | 377.3, 384.5 |
+| D capacitance (fF) | 9.80 | 9.61 | 2.28 | 2.13 |
+| GATE capacitance (fF) | 17.24 | 17.06 | 2.28 | 2.13 |
+| cell_leakage_power (pW) | 643.9 | 3411.0 | 368.5 | 1700.6 |
 
-The setup of D falling grows steeply with the transitions (1495 ps at 2.5074 ns for both D and GATE at typ, against 645 ps for D rising), so at slow edges a new 0 must reach D well before GATE's 50% point. Why the falling data edge needs so much more time was not studied. The kit's pulse widths of sg13g2_dlhq_1 at the three slower transitions are 99% of the ramp (0.852 ns against 0.861 ns at 0.51636 ns), where esmaj_atmrl_1 loads with a pulse that stops short of the rail. D drives the three transmission gates and the storage nodes behind them with no buffer, and it runs the length of the 42-site cell, which gives its 37.7 fF while GATE is high (17.5 fF on the schematic).
+The setup of D falling grows with the transitions faster than that of D rising (525.7 against 336.0 ps at 2.5074 ns for both D and GATE at typ), so at slow edges a new 0 must reach D well before GATE's 50% point. Why the falling data edge needs more time was not studied. The kit's pulse widths of sg13g2_dlhq_1 at the three slower transitions are 99% of the ramp (0.852 ns against 0.861 ns at 0.51636 ns), where esmaj_atmrl_1 loads with a pulse that stops short of the rail. D drives the six gates of the three input buffers and runs the length of the 48-site cell, which gives its 9.8 fF. GATE drives the three GATEB inverters, the transmission gates and the clocked feedback devices.
 
-The same run of the characteriser on all four cells took 299.8 s on six jobs, and esmaj_atmrl_1 took 445.5 s (typ_1p20V_25C) and 422.9 s (slow_1p08V_125C) of ngspice runs, against 100.3 and 138.2 s for esmaj_atmr_1 and 202.6 and 213.8 s for esmaj_atmrst_1. On the schematic, before the layout existed, the latch alone took 250.9 s on two cores (`taskset -c 0,1 ... --jobs 2 esmaj_atmrl_1`), and each ngspice process took, at typ_1p20V_25C and slow_1p08V_125C:
+The same run of the characteriser on all four cells took 219.7 s on eight jobs, while other runs shared the machine, and esmaj_atmrl_1 took 397.1 s (typ_1p20V_25C) and 413.1 s (slow_1p08V_125C) of ngspice runs, against 64.9 and 99.8 s for esmaj_atmr_1 and 140.3 and 179.2 s for esmaj_atmrst_1. On two cores (see Time on two cores) each ngspice process of the latch took, at typ_1p20V_25C and slow_1p08V_125C:
 
 | Task | typ_1p20V_25C (s) | slow_1p08V_125C (s) |
 |---|---|---|
-| setup and hold, D rising | 48 | 47 |
-| setup and hold, D falling | 47 | 48 |
-| pulse width, loading 1 and loading 0 | 14 and 15 | 12 and 12 |
-| D to Q, corners and sweep | 4 and 39 | 4 and 54 |
-| GATE to Q, corners and sweep | 6 and 43 | 5 and 74 |
-| leakage | 2 | 1 |
+| setup and hold, D rising | 89.0 | 79.9 |
+| setup and hold, D falling | 84.0 | 71.1 |
+| pulse width, loading 1 and loading 0 | 17.0 and 17.1 | 15.3 and 14.9 |
+| D to Q, corners and sweep | 64.2 | 82.4 |
+| GATE to Q, corners and sweep | 79.6 | 88.2 |
+| leakage | 0.9 | 0.9 |
 
-A setup search took 7.6 runs a grid point on average on the schematic (12 at the first point, about 10 at the second of each row and column), and the holds took 0 to 3 runs in all. The pulse width searches took 33 to 39 runs over their four points.
+A setup search took 7.4 to 7.8 runs a grid point on average (at most 12), and a hold search 2.4 to 4.4 runs (at most 12, where it moved past a split region, see Bisection). The pulse width searches took 31 to 34 runs over their four points.
 
-A run of the characteriser on all four cells wrote esmaj_atmr_1, esmaj_atmrst_1 and esmaj_cel2_1 equal, cell by cell, to the Liberty files that were committed before the latch, at both corners, and their Verilog models are unchanged.
+A run of the characteriser on all four cells wrote esmaj_atmr_1, esmaj_atmrst_1 and esmaj_cel2_1 equal, cell by cell, to the Liberty files that were committed before the latch's input buffers, at both corners, and their Verilog models are unchanged.
 
 ### Time on two cores
 
-On two cores (`taskset -c 0,1 python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --jobs 2 esmaj_atmrl_1`, with the other work of the machine kept off those cores), the latch alone took 339.1 s, of which 282.0 s (typ_1p20V_25C) and 383.9 s (slow_1p08V_125C) were ngspice runs. The three combinational cells took 330.6 s together in the last CI run before the latch, on two cores. From these, the characterisation of all eleven cells of the plan on two cores is projected as below. The figures of the cells not drawn yet are estimates, scaled by their arcs, side states and devices from the measured cells.
+On two cores (`taskset -c 0,1 python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --jobs 2 esmaj_atmrl_1`, with the other work of the machine kept off those cores), the latch alone took 363.7 s, of which 351.9 s (typ_1p20V_25C) and 352.6 s (slow_1p08V_125C) were ngspice runs. The three combinational cells took 330.6 s together in the last CI run before the latch, on two cores. From these, the characterisation of all eleven cells of the plan on two cores is projected as below. The figures of the cells not drawn yet are estimates, scaled by their arcs, side states and devices from the measured cells.
 
 | Cells | Basis | Time on two cores (s) |
 |---|---|---|
 | esmaj_atmr_1, esmaj_atmrst_1, esmaj_cel2_1 | measured in CI | 331 |
-| esmaj_atmrl_1 | measured alone | 339 |
+| esmaj_atmrl_1 | measured alone | 364 |
 | esmaj_atmr_2, esmaj_setflt_1 | as esmaj_atmr_1, and one arc | 150 |
 | esmaj_aqmr_1, esmaj_aqmrst_1 | five inputs with more side states, 2.5 times their ATMR cells | 645 |
-| esmaj_atmrlst_1 | the latch with a Schmitt trigger output, 1.15 times the latch | 390 |
-| esmaj_aqmrl_1 | five latches, 62 devices against 38 | 555 |
-| esmaj_tmrdff_1 | 62 devices, and constraints against both clock edges | 720 |
-| All eleven cells | | about 3,130 (52 min) |
+| esmaj_atmrlst_1 | the latch with a Schmitt trigger output, 1.15 times the latch | 420 |
+| esmaj_aqmrl_1 | five latches with their input buffers, 82 devices against 50 | 595 |
+| esmaj_tmrdff_1 | about 68 devices with an input stage in each master, and constraints against both clock edges | 790 |
+| All eleven cells | | about 3,300 (55 min) |
 
-The rest of CI (installation, layout, extraction, pytest and signoff) took 479 s with three cells and 644 s with four, in the CI run of commit 35cb27e on two cores, whose characterisation of the four cells took 615.9 s and whose whole run took 1260 s. At some 165 s more for each cell, as the latch added, the rest would reach about 30 minutes with eleven cells, and the block flow and the fault builds add about 8 minutes, which brings the projection to about 90 minutes on two cores. That passes 50 minutes, so the characteriser's speed comes before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about 45% of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
+The rest of CI (installation, layout, extraction, pytest and signoff) took 479 s with three cells and 644 s with four, in the CI run of commit 35cb27e on two cores, whose characterisation of the four cells took 615.9 s and whose whole run took 1260 s. At some 165 s more for each cell, as the latch added, the rest would reach about 30 minutes with eleven cells, and the block flow and the fault builds add about 8 minutes, which brings the projection to about 93 minutes on two cores. That passes 50 minutes, so the characteriser's speed comes before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about 45% of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
 
 ### Comparison with own decks
 
@@ -186,35 +186,36 @@ tests/test_char_hand.py checks one setup and the pulse width of esmaj_atmrl_1 at
 
 | Figure | Liberty | At 110% | At 70% |
 |---|---|---|---|
-| setup of D rising at D and GATE transition 0.51636 ns | 204.59 ps | all three storage nodes at 1.200 V (captured) | all three at 0.000 V (missed) |
-| GATE pulse width at 0.51636 ns, two copies loading 1 and 0 | 281.50 ps | both copies loaded, GATE peak 0.815 V | neither copy loaded, GATE peak 0.737 V |
+| setup of D rising at D and GATE transition 0.51636 ns | 193.85 ps | all three storage nodes at 1.200 V (captured) | all three at 0.000 V (missed) |
+| GATE pulse width at 0.51636 ns, two copies loading 1 and 0 | 296.01 ps | both copies loaded, GATE peak 0.826 V | neither copy loaded, GATE peak 0.744 V |
 
-tests/test_char_latch.py covers the bisection (a boundary inside the bracket, just past each end, a search that runs out of steps, a bracket far from the boundary, reversed or garbled brackets and answers), the bracket of each kind of grid point and a missing neighbour, the hold bracket from the setup runs, the judgement of the three storage nodes (every split in both orders, a node between the rails, a missing or garbled node), a hold bracket that moves twice and converges and one that moves four times and fails, the output's excursion just short of and at half its swing from either level and a hold or setup run whose output moved (disturbed), a bench that did not start from the old level, an ngspice session whose model is missing, the probes' edge times, the larger pulse width in both orders, the latch's arcs, the GATE bench's order of edges, an unreachable GATE side state, and the Liberty and Verilog writers.
+tests/test_char_latch.py covers the bisection (a boundary inside the bracket, just past each end, a search that runs out of steps, a bracket far from the boundary, reversed or garbled brackets and answers), the bracket of each kind of grid point and a missing neighbour, the hold bracket from the setup runs, the judgement of the three storage nodes (every split in both orders, a node between the rails, a missing or garbled node), hold brackets that move twice and five times and converge and one that moves eleven times and fails, the output's excursion just short of and at half its swing from either level and a hold or setup run whose output moved (disturbed), a bench that did not start from the old level, an ngspice session whose model is missing, the probes' edge times, the larger pulse width in both orders, the latch's arcs, the GATE bench's order of edges, an unreachable GATE side state, and the Liberty and Verilog writers.
 
 ### With kit cells on the pins
 
-The Liberty tables hold the side pin with an ideal source and drive the related pin with a ramp, so they assume that the latch's timing does not depend on what drives its pins. benches/driven.py checks this with the kit's own cells, on the extracted latch and the extracted kit cells that `make drivers` writes (build/extracted/sg13g2_buf_1.spice, sg13g2_buf_4.spice and sg13g2_inv_1.spice). signoff runs it at both Liberty corners as the bench driven_atmrl_1.
+The Liberty tables hold the side pin with an ideal source and drive the related pin with a ramp, so they assume that the latch's timing does not depend on what drives its pins. benches/driven.py checks this with the kit's own cells, on the extracted latch and the extracted kit cells that `make drivers` writes (build/extracted/sg13g2_buf_1.spice, sg13g2_buf_4.spice and sg13g2_inv_1.spice). signoff runs it at both Liberty corners as the bench driven_atmrl_1. On two cores (`taskset -c 0,1 python benches/driven.py esmaj_atmrl_1 --corner CORNER --netlist build/extracted/esmaj_atmrl_1.spice --jobs 2`) it took 19.0 s at typ_1p20V_25C and 19.4 s at slow_1p08V_125C.
 
 | Figure | How it is measured | Compared with |
 |---|---|---|
 | GATE to Q, rising and falling | at the entries (1, 1) to (7, 7) of the delay tables, with GATE as the table's ramp, Q on the table's ideal load, and D moved while GATE is low and then held by sg13g2_buf_1 | the Liberty's value at that entry |
 | hold of D rising and falling | the least offset of D's source edge after GATE's falling source edge at which all three storage nodes keep the old level and Q does not move half its swing, bisected to 0.5 ps, with sg13g2_buf_1 on D, sg13g2_buf_4 on GATE, both sources at 18.6 ps (20 to 80%), and one sg13g2_inv_1 on Q | the least offset that OpenSTA accepts, from its hold slack with these Liberty files, the kit's and the same netlist |
 
-Each comparison may miss by 5% of the Liberty's delay or of the latch's hold, or by 2 ps where that is larger. The bench prints `gate_q_share` and `hold_share`, the largest miss of each kind as a share of its allowance, and the rows driven_atmrl_1_gate_q and driven_atmrl_1_hold hold each to at most 1. It also prints the largest delay error in percent (`gate_q_error_pct`) and how much earlier than the latch's need OpenSTA accepts a hold (`hold_optimism_ps`, 0 where it never does).
+Each comparison may miss by 5% of the Liberty's delay or of the latch's hold, or by 2 ps where that is larger. The bench prints `gate_q_share` and `hold_share`, the largest miss of each kind as a share of its allowance, and the rows driven_atmrl_1_gate_q and driven_atmrl_1_hold hold each to at most 1. It also prints `hold_optimism_share`, the largest amount by which OpenSTA accepts D's edge earlier than the latch needs, as a share of the same allowance and 0 where it never does, which the row driven_atmrl_1_hold_optimism holds to at most 1. An optimistic hold can fail on silicon whatever the clock, and a pessimistic one costs only margin. The bench also prints the largest delay error in percent (`gate_q_error_pct`) and the optimism in ps (`hold_optimism_ps`).
 
 On the current layout (`signoff run signoff/esmaj.toml --only spec`) the bench gives:
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| GATE to Q at entry (2, 2), rise and fall (ps) | 352.2 and 331.8, against 261.4 and 265.3 | 554.3 and 534.3, against 401.4 and 417.6 |
-| gate_q_share | 10.89 | 11.02 |
-| hold of D rising, latch and OpenSTA (ps) | -141.7 and -157.3 | -231.7 and -271.1 |
-| hold of D falling, latch and OpenSTA (ps) | -119.8 and -149.5 | -200.9 and -259.5 |
-| hold_share | 4.96 | 5.83 |
+| GATE to Q at entry (2, 2), rise and fall (ps) | 268.0 and 262.4, against 268.1 and 262.4 | 411.1 and 413.0, against 411.4 and 413.0 |
+| gate_q_share | 0.018 | 0.015 |
+| hold of D rising, latch and OpenSTA (ps) | -103.5 and -90.3 | -170.5 and -150.6 |
+| hold of D falling, latch and OpenSTA (ps) | -125.1 and -108.3 | -205.4 and -180.4 |
+| hold_share | 2.69 | 2.43 |
+| hold_optimism_share | 0 | 0 |
 
-Both rows fail and stand in signoff/pending. D reaches the three storage nodes through the transmission gates with no gate between the pin and them, so D carries 37.7 fF while GATE is high. When GATE opens on a latch that holds the other level, the storage nodes share their charge with D, and D's driver must restore D before Q can move, so GATE to Q depends on the driver. The transmission gates also shield much of that capacitance from the pin, so sg13g2_buf_1 brings D to 50% earlier than OpenSTA computes from the lumped pin capacitance, which makes OpenSTA's hold optimistic.
+GATE to Q follows the Liberty within 0.3 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 13.3 to 25.0 ps (11.7% to 13.4%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 13.3 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read between its index points 0.0186 and 0.51636 ns at the 0.0497 ns that OpenSTA gives D, gives -87.6 ps, where esmaj.char.search_table at exactly those transitions gives -93.75 ps, 6.1 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.7 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
 
-tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (2, 2) must agree within 1% or 1 ps (352.1 and 331.7 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-157.3 and -149.5 ps). The file also checks the allowance just inside and just past 5% and 2 ps, the worst share in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
+tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (2, 2) must agree within 1% or 1 ps (267.8 and 262.4 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-90.3 and -108.3 ps). The file also checks the allowance just inside and just past 5% and 2 ps, the worst share in both orders, the optimism counted on the unsafe side only in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
 
 ## Comparison with hand values
 

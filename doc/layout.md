@@ -61,7 +61,7 @@ The widths below are from `make layout`. Before Metal2 was taken out of the cell
 | esmaj_atmr_1 | 3.36 um (7 sites) | 12.701 um2 (was 10.886) | 8, the output inverter in two fingers | cells/esmaj_atmr_1/layout.py | none |
 | esmaj_atmrst_1 | 5.28 um (11 sites) | 19.958 um2 | 12, each in one finger | cells/esmaj_atmrst_1/layout.py | none |
 | esmaj_cel2_1 | 4.32 um (9 sites) | 16.330 um2 (was 14.515) | 12, the output inverter in two fingers | cells/esmaj_cel2_1/layout.py | none |
-| esmaj_atmrl_1 | 20.16 um (42 sites) | 76.205 um2 | 38, each in one finger | cells/esmaj_atmrl_1/layout.py | none |
+| esmaj_atmrl_1 | 23.04 um (48 sites) | 87.091 um2 | 50, each in one finger | cells/esmaj_atmrl_1/layout.py | none |
 
 ## Generators
 
@@ -127,7 +127,7 @@ The rows of the three cells, as the generators build them from the schematics:
 | esmaj_cel2_1 | N2 -B- VSS -A- N2 -Q- QB -B- N1 -A- VSS -QB- Q -QB- VSS | Q, A and B on tracks of their own, Q to its feedback gate, each input widened where no other track runs beside it |
 | esmaj_atmrst_1 | QB -A- VSS -B- QB -C- VSS, gap, VSS -QB- N1 -QB- X, gap, N1 -X- VDD | QB on the lowest and highest tracks and a strap in the first gap, on GatPoly to the Schmitt trigger's gates; X on a GatPoly line in the second gap; N1, P1 and MP6's VSS on tracks of their own; MN6's VDD past the last column to the rail |
 
-| esmaj_atmrl_1 | Q -QB- VSS -GATE- GATEB1, gap, N1 -GATEB1- FN1 -NB1- VSS, N1 -GATE- D, gap, NB1 -N1- VSS -N1- QB for the final inverter and latch 1, then latch 2 mirrored and latch 3 as latch 1 | see below |
+| esmaj_atmrl_1 | Q -QB- VSS -N1- QB, gap, NB1 -N1- VSS -NB1- FN1 -GATEB1- N1 -GATE- DD1, gap, DD1 -DB1- VSS, gap, DB1 -D- VSS -GATE- GATEB1 for the final inverter and latch 1, then latches 2 and 3 mirrored | see below |
 
 The pmos rows are the same with P2, P1 and VDD (esmaj_atmrst_1: with VDD, P1 and VSS). The inverter's input reaches its gate on two Metal1 tracks, one beside each row, through contacts moved off the gate so that they keep M1.b from the output wire. The pitch before the inverter is widened to 0.53 um so that those contacts keep Gat.b from the gate on their left.
 
@@ -143,23 +143,39 @@ QB is probed in the first gap. The cell is 11 sites wide against the ATMR voter'
 
 ### esmaj_atmrl_1
 
-The latch has 38 devices in 19 columns. The output inverter stands at the left end, then the three latches, the second drawn mirrored, so that it shares a QB jumper with the first and a VSS column with the third. Each latch pairs its devices so that both rows of a column have one gate net: the GATEB inverter (MNGk, MPGk) and the pair MNTk and MPFk on GATE, the pair MNFk and MPTk on GATEBk, the feedback inverter's MNKk and MPKk on NBk, and the loop and output inverters on Nk. No gate line is cut. Three devices (MPT1, MNT2, MPT3) are named in FLIPS, so that each latch's D columns face its gaps. The pmos row of latch 1 reads VDD -GATE- GATEB1, gap, D -GATEB1- N1, VDD -NB1- FP1 -GATE- N1, gap, NB1 -N1- VDD -N1- QB.
+The latch has 50 devices in 25 columns. The final inverter stands at the left end and shares its VSS and VDD columns with the first latch's output inverter. The first latch reads, from the left, its output inverter, loop inverter, clocked stack, input buffer and GATEB inverter, and the second and third latches are mirrored, so that the second latch's output inverter meets the third latch's GATEB inverter across a gap.
 
-Every latch has four nets with contacts in both rows (D, Nk, NBk and GATEBk), and D, GATE and QB run along the cell. A Metal1 strap from row to row would block every track, so most nets cross the band on GatPoly:
+Each latch keeps its clocked stack in one piece of diffusion in each row, MNK -FN- MNF -N- MNT and MPK -FP- MPF -N- MPT. MNF and MPF therefore share a gate line that is cut between the rows, with GATEB below and GATE above, and MNT and MPT share another, with GATE below and GATEB above. These two lines in each latch are the cell's only cut gate lines. Every other column pairs an nmos and a pmos device on one gate net, and the input buffer pairs MNIk with MPIk on D and MNJk with MPJk on DBk. FLIPS turns MNJ and MPJ of the mirrored latches so that DD faces the clocked stack, and MNO2, MPO2, MNL3, MPL3, MNO3 and MPO3 so that QB and NB face away from the clocked stack. The pmos row of the first latch reads QB, gap, NB1 -N1- VDD -NB1- FP1 -GATE- N1 -GATEB1- DD1, gap, DD1 -DB1- VDD, gap, DB1 -D- VDD -GATE- GATEB1.
 
-- GATEBk, NBk and D go from row to row on GatPoly jumpers in the gaps (GAPS), 760 nm wide for one jumper and 1220 nm for a pair. The jumpers cost most of the width.
-- Nk crosses on its own gate lines (the loop and output inverters').
-- QB of the first two latches crosses on a shared jumper, and QB of the third on a Metal1 strap at the right end, past which nothing runs. The final inverter's gate contact sits beside the Q strap at the first column.
+The tracks between the rows are at 1.06, 1.40, 1.74, 2.08, 2.42 and 2.76 um. QB runs on 1.74 um and GATE on 2.08 um along the cell, and D on 2.42 um from the first I gate to the last. Most nets cross from row to row on GatPoly:
 
-The tracks between the rows are, from the bottom: Nk on the nmos side (1.06 um), QB (1.40 um), GATE (1.74 um), GATEBk and D (2.08 um), NBk and D (2.42 um) and Nk on the pmos side (2.76 um). D steps between its two tracks past each latch. A via needs more Metal1 than a 0.16 um track, so GATE runs on past the last latch to a pad 0.95 um by 0.50 um over the GATEBk and D track, which is free there. The pad runs beside QB's track for less than 1 um, because a longer run beside a line wider than 0.15 um needs the 0.22 um space of M1.e. Without the pad `make pin-access` found no access point on GATE. D and GATE are named once each in layout.py (INPUT and CLOCK), so that the fault patch tests/faults/atmrl_d_gate_swap.patch, which swaps D and GATE in the schematic, exchanges the two names there too. N1 to N3, NB1 to NB3, GATEB1 to GATEB3 and QB are probed for the benches.
+- DDk crosses its gap on both contact rows, from MNTk and MPTk to MNJk and MPJk, and from row to row on a jumper in the gap. It has no Metal1 between the rows.
+- DBk runs on both contact rows to a jumper in the gap beside MNIk and MPIk, and from the jumper on a GatPoly bar into the J gate, midway between MNJk's and MPJk's diffusion. The J gate has no contact.
+- GATEBk leaves its inverter on 1.40 um to a contact on MNF's gate piece, and on 2.76 um to a jumper in the DD gap, whose bar reaches MPT's gate piece just clear of MPT's diffusion. In the first and third latches GATEB steps down to the D track at the DD jumper, because D does not run there.
+- QB of the first two latches crosses on a jumper in the gap beside each output inverter, and QB of the third on a Metal1 strap at the right end, past which nothing runs. The final inverter's contact stands right of its gate, clear of the Q strap.
 
-Two signal paths run partly on GatPoly, which the capacitance-only extraction that signoff simulates does not hold. D reaches each MNTk through about 1.45 um of GatPoly and two contacts, some 110 ohm at the kit's 7 ohm per square and 15 ohm per contact, in series with the transmission gate. QB's contention current between the first two latches and the final inverter's gate crosses the shared jumper. The pmos side's current runs through about 1.75 um of GatPoly and two contacts (some 125 ohm), which at the 130 uA that a latch draws with one latch wrong (doc/sizing.md) is about 16 mV, against a contention margin of 141.8 mV.
+D and GATE run past the second latch's clocked stack only. There N takes the tracks at 1.06 and 2.76 um, NB crosses on a jumper in the gap before MNO2 and reaches the K gate on 1.40 um, and N reaches O2's gate from the highest track through a contact in the same gap and a bar below MPO2's diffusion, because MPO2 is too wide for a contact on that track. In the first and third latches N takes 1.06 and 2.42 um and crosses on the L gate, and NB crosses on the K gate from its stubs to 1.40 and 2.76 um. A jumper needs a gap of 0.81 um beside a contact of another net. The GATEB and DD jumpers need 1.135 um, and 1.20 um in the second latch, where a pad on the highest track faces a pad on the pmos contact row. The NB jumper and N's contact need 1.20 um for the same reason.
 
-The cell is 42 sites wide (20.16 um), against 17 sites (8.16 um) for the kit's sg13g2_dlhq_1 and the 27 sites that the plan estimated. Three kit latches with the NAND voter of three sg13g2_nand2_1 and one sg13g2_nand3_1, the TMR baseline of the comparison study, take 68 sites. With every other device at the schematic's width, the layout draws the voter input nmos (MNO1 to MNO3) from 0.30 to 0.36 um, because N's contact on the lowest track must keep Gat.d and Cnt.e from their diffusion, the voter input pmos from 0.30 to 0.78 um, the output nmos (MNQ) from 0.30 to 0.86 um and the output pmos (MPQ) from 0.30 to 1.24 um (esmaj.sizing.drawable(), 10 nm steps). The chosen input nmos of 0.36 um lies at its limit. Drawing the cell takes 0.1 s.
+A via needs more Metal1 than a 0.16 um track, so GATE and D each have a pad 0.95 um by 0.50 um over a free track. GATE's pad lies over the D track beside the first latch's J gate, where D has not begun, and D's pad over the N track beyond the second latch's N contact. Each pad runs beside another track for less than 1 um, because a longer run beside a line wider than 0.15 um needs the 0.22 um space of M1.e. D and GATE are named once each in layout.py (INPUT and CLOCK), so that the fault patch tests/faults/atmrl_d_gate_swap.patch, which swaps D and GATE on the devices' gates, exchanges the two names there too. N1 to N3, NB1 to NB3, GATEB1 to GATEB3, DB1 to DB3, DD1 to DD3 and QB are probed for the benches, DB and DD on their wires along the nmos contact row.
+
+These signal paths run on GatPoly, which the capacitance-only extraction that signoff simulates does not hold. Each estimate takes 7 ohm per square of 0.13 um GatPoly (the kit's rsil model) and 15 ohm per contact (its Magic extraction table).
+
+| Net | GatPoly between | Length | Estimate |
+|---|---|---|---|
+| QB | the QB track and the nmos and pmos sides of MNO1 and MPO1, and of MNO2 and MPO2 | 1.11 and 1.41 um | 90 and 105 ohm |
+| DDk | the nmos side (MNJk, MNTk) and the pmos side (MPJk, MPTk) | 2.52 um | 165 ohm |
+| Nk | the nmos and pmos sides of the clocked stack, on the L gate of the first and third latches and through O2's gate in the second | 1.36 and 2.3 um | 105 and 155 ohm |
+| NB2 | the outputs of MNL2 and MPL2 | 2.52 um | 165 ohm |
+| DBk | the outputs of MNIk and MPIk and the J gate | 1.77 and 2.15 um | 110 and 130 ohm |
+| GATEBk | the jumper's high contact and MPT's gate piece | about 0.8 um | 60 ohm |
+
+Only QB carries a steady current. The 130 uA of one latch against two (doc/sizing.md) crosses at most some 105 ohm of jumper, which moves QB by at most 14 mV, well inside the contention margin. The other paths carry only the current that charges a gate or evens out a node's two sides while it switches, a few femtofarads through at most 165 ohm, which adds about 1 ps at most.
+
+The cell is 48 sites wide (23.04 um), against 17 sites (8.16 um) for the kit's sg13g2_dlhq_1. Three kit latches with the NAND voter of three sg13g2_nand2_1 and one sg13g2_nand3_1, the TMR baseline of the comparison study, take 68 sites. With every other device at the schematic's width, the layout draws the voter input nmos (MNO1 to MNO3) from 0.30 to 0.36 um, because O2's contact on the lowest track must keep Gat.d and Cnt.e from MNO2's diffusion, and the voter input pmos from 0.30 to 0.66 um, because the contacts of O1 and O3 on the 2.42 um track must do the same from MPO's diffusion. It draws the output nmos (MNQ) from 0.30 to 0.96 um and the output pmos (MPQ) from 0.30 to 1.24 um, the limits of the rows (esmaj.sizing.drawable(), 10 nm steps). The chosen input nmos of 0.36 um lies at its limit. MNJk and MPJk stand between two gaps and have no contact on their gate, so the layout draws them at any width up to the rows' 0.96 and 1.24 um, which the schematic takes. It draws MNIk from 0.30 to 0.96 um and MPIk from 0.30 to 0.66 um, because D's GatPoly must keep Gat.d from a wider MPIk. The chosen MPIk of 0.66 um lies at that limit (tests/test_generator.py draws each buffer device at its limit and refuses it 10 nm past). Drawing the cell takes 0.1 s.
 
 ## Pin access
 
-`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above, at the sizes of doc/sizing.md, every signal pin of the four cells has three or more in all 112 placements, and A and B of esmaj_atmrst_1 have four (`python -m esmaj.pin_access`, the command of `make pin-access`, 573 s on one core while other runs shared the machine; with three cells it had taken 226 s, and with two 108 s on four cores). Before its pad, GATE of esmaj_atmrl_1 had no access point. The LEF before this change failed it, with no access point on A and B of esmaj_atmr_1 and on B of esmaj_cel2_1.
+`make pin-access` (python -m esmaj.pin_access) places every cell between sg13g2_inv_1 and sg13g2_nand2_1 in OpenROAD, on the ihp-sg13g2 platform's technology LEF and tracks, in both orientations of both row flips and at all seven site offsets against the 0.42 um Metal2 pitch, and counts the access points that `pin_access` finds on each signal pin. Every pin must have at least two in every placement. OpenROAD stops looking once a pin has three, so three means three or more. On the layouts above, at the sizes of doc/sizing.md, every signal pin of the four cells has three or more in all 112 placements, A and B of esmaj_atmrst_1 have four, and D and GATE of esmaj_atmrl_1 have six and four (`python -m esmaj.pin_access`, the command of `make pin-access`, 844 s on one core while other runs shared the machine).
 
 ## Antenna data
 

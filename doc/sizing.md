@@ -159,21 +159,44 @@ Q must be within 10% of its level at the end of every slot, so the run fails whe
 |---|---|---|---|
 | MNO1 to MNO3, MPO1 to MPO3 | voter input inverters | 0.36 | 0.50 |
 | MNQ, MPQ | output inverter | 0.42 | 1.12 |
+| MNI1 to MNI3, MPI1 to MPI3 | first inverter of each input buffer | 0.42 | 0.66 |
+| MNJ1 to MNJ3, MPJ1 to MPJ3 | second inverter of each input buffer | 0.96 | 1.24 |
 
-The other 28 devices keep the widths of the schematic. The pick follows the rule of the other cells, the least worst delay at ss, 1.08 V and 125 C among the candidates that reach 140 mV at every condition. The target of 140 mV was met, so the rule stands. The worst arc is GATE to Q rising at both corners. The rows below are from the last exploration run named under Usage, and each changes one width of the pick. Delays are measured only for candidates that reach the target.
+The other 32 devices keep the widths of the schematic. The voter widths follow the rule of the other cells, the least worst delay at ss, 1.08 V and 125 C among the candidates that reach 140 mV at every condition, as the exploration found it before the latches had input buffers. The rows below are from the last exploration run named under Usage, repeated on the schematic with its input buffers at their chosen widths, and each changes one width of the voter. Delays are measured only for candidates that reach the target.
 
 | Input nmos | Input pmos | Output nmos | Output pmos | Worst margin (mV) | Worst delay at tt (ps) | Worst delay at ss (ps) |
 |---|---|---|---|---|---|---|
-| 0.36 | 0.50 | 0.42 | 1.12 | 141.8 | 131.0 | 196.9 |
-| 0.33 | 0.50 | 0.42 | 1.12 | 192.8 | 131.8 | 198.5 |
+| 0.36 | 0.50 | 0.42 | 1.12 | 141.8 | 190.3 | 292.1 |
+| 0.33 | 0.50 | 0.42 | 1.12 | 192.8 | 189.4 | 290.6 |
 | 0.39 | 0.50 | 0.42 | 1.12 | 83.6 | not drawn | not drawn |
 | 0.36 | 0.46 | 0.42 | 1.12 | 79.4 | not measured | not measured |
-| 0.36 | 0.54 | 0.42 | 1.12 | 190.0 | 131.9 | 198.4 |
+| 0.36 | 0.54 | 0.42 | 1.12 | 190.0 | 189.5 | 290.7 |
 | 0.36 | 0.50 | 0.36 | 1.12 | 136.1 | not measured | not measured |
-| 0.36 | 0.50 | 0.50 | 1.12 | 148.9 | 131.9 | 198.5 |
-| 0.36 | 0.50 | 0.42 | 1.00 | 146.6 | 134.6 | 201.6 |
+| 0.36 | 0.50 | 0.50 | 1.12 | 148.9 | 182.0 | 278.8 |
+| 0.36 | 0.50 | 0.42 | 1.00 | 146.6 | 188.7 | 289.5 |
 
-The widths are in um. The delays are flat over the grid, while the margin changes steeply with the p to n ratio of the input inverters. Every margin in the table is least at fs, 1.08 V and 25 C. For the pick the high side limits it there, with QB at 680.4 mV against a switching point of 538.5 mV. The pick lies at the edge of the target, and an input pmos of 0.54 um gives 190.0 mV for 1.5 ps more at ss. Candidates along the same ratio (0.33 and 0.46 um, 0.39 and 0.54 um) give the same 196.9 ps at ss with 140.8 and 141.0 mV. The output nmos of 0.42 um is the narrowest that reaches the target, because a narrower one moves the switching point up towards the high level of QB.
+The widths are in um. The margin changes steeply with the p to n ratio of the input inverters, and the input buffers leave it as it was. Every margin in the table is least at fs, 1.08 V and 25 C. For the voter's widths the high side limits it there, with QB at 680.4 mV against a switching point of 538.5 mV. The output nmos of 0.42 um is the narrowest that reaches the target, because a narrower one moves the switching point up towards the high level of QB.
+
+With the input buffers the worst arc is D to Q falling, where Q falls through MNQ. The run therefore picks an output nmos of 0.50 um, the widest of its grid, with 278.8 ps at ss against 292.1 ps and 148.9 mV. The voter keeps the widths that the exploration picked before the latches had input buffers, so the pick rule above no longer gives them, and a wider output nmos was not explored.
+
+### Input buffer of the latch
+
+Each latch takes D through its own two-inverter buffer, MNIk and MPIk into DBk and MNJk and MPJk into DDk, and the transmission gate passes DDk into the storage node. D therefore drives gates alone. Without the buffers D drove the transmission gates and the storage nodes behind them, so the time from GATE to Q depended on what drove D, and OpenSTA's hold was optimistic (doc/characterisation.md, With kit cells on the pins). One buffer for each latch keeps every node with a drain in one latch. A single buffer for all three would be a node that, struck as GATE closes, loads the wrong value into all three latches. The two inversions keep Q = D with the voter on the storage node, where one inverter would need the voter on NBk and one stage more from GATE to Q (the loop form of Voter input of the latch).
+
+The buffer widths follow the voter's rule, the least worst delay at ss, from `python -m esmaj.sizing --cell esmaj_atmrl_1 --delay --netlist COPY` on copies of the schematic with only the buffer widths changed. The layout draws MNIk from 0.30 to 0.96 um, MPIk from 0.30 to 0.66 um and MNJk and MPJk at any width up to the rows' 0.96 and 1.24 um (doc/layout.md).
+
+| MNI, MPI (um) | MNJ, MPJ (um) | D to Q at tt, rising and falling (ps) | GATE to Q at tt, rising and falling (ps) | D to Q at ss, rising and falling (ps) | Worst delay at ss (ps) |
+|---|---|---|---|---|---|
+| 0.42, 0.66 | 0.96, 1.24 | 180.6, 190.3 | 143.8, 136.0 | 276.5, 292.1 | 292.1 |
+| 0.42, 0.66 | 0.86, 1.24 | 178.9, 191.3 | 143.8, 137.0 | 273.3, 294.2 | 294.2 |
+| 0.42, 0.66 | 0.74, 1.12 | 178.0, 191.2 | 145.4, 138.5 | 271.8, 294.5 | 294.5 |
+| 0.52, 0.66 | 0.96, 1.24 | 174.6, 191.2 | 143.9, 136.0 | 266.1, 293.8 | 293.8 |
+| 0.62, 0.66 | 0.96, 1.24 | 170.2, 192.1 | 143.9, 136.0 | 259.0, 295.5 | 295.5 |
+| 0.42, 0.56 | 0.96, 1.24 | 179.9, 196.7 | 143.8, 136.0 | 275.2, 301.9 | 301.9 |
+| 0.30, 0.42 | 0.74, 1.12 | 185.2, 207.0 | 145.3, 138.4 | 284.6, 319.4 | 319.4 |
+| 0.30, 0.42 | 0.42, 0.56 | 192.6, 201.7 | 159.6, 146.9 | 297.4, 314.5 | 314.5 |
+
+The worst arc is D to Q falling in every row, where DB rises through MPIk, so the pick's MPIk lies at its layout limit. A wider second inverter restores DDk faster when GATE opens on a latch that holds the other level, and the storage node shares its charge with DDk. The pick is 2.4 ps faster at ss than MNJ and MPJ of 0.74 and 1.12 um, and 22.4 ps faster than the first inverter at 0.30 and 0.42 um.
 
 ### Results
 
@@ -182,20 +205,21 @@ The figures below are from the schematic with the kit's CDL of sg13g2_inv_1 as t
 | Figure | esmaj_atmrl_1 |
 |---|---|
 | Least margin over 45 conditions (mV) | 141.8 (fs, 1.08 V, 25 C) |
-| Worst delay at tt (ps) | 131.0 (GATE to Q rising) |
-| Worst delay at ss (ps) | 196.9 (GATE to Q rising) |
-| D to Q at tt, rising and falling (ps) | 106.2, 121.3 |
-| D to Q at ss, rising and falling (ps) | 157.2, 183.7 |
-| GATE to Q falling at tt and ss (ps) | 128.7, 195.0 |
-| Input capacitance at tt (fF) | 17.45 (D, which reaches three storage nodes) |
+| Worst delay at tt (ps) | 190.3 (D to Q falling) |
+| Worst delay at ss (ps) | 292.1 (D to Q falling) |
+| D to Q at tt, rising and falling (ps) | 180.6, 190.3 |
+| D to Q at ss, rising and falling (ps) | 276.5, 292.1 |
+| GATE to Q at tt, rising and falling (ps) | 143.8, 136.0 |
+| GATE to Q at ss, rising and falling (ps) | 217.4, 207.4 |
+| Input capacitance at tt (fF) | 8.68 (GATE, the larger of D and GATE) |
 | Static current with one latch wrong at tt and ss (uA) | 129.6, 69.3 |
 
 | Figures | Command |
 |---|---|
-| margin | `python -m esmaj.sizing --cell esmaj_atmrl_1 --jobs 3`, and `benches/margin.py esmaj_atmrl_1` with SIGNOFF_NETLIST=cells/esmaj_atmrl_1/esmaj_atmrl_1.cdl, which printed `contention_mv = 141.8` |
+| margin | `python -m esmaj.sizing --cell esmaj_atmrl_1 --jobs 2`, and `benches/margin.py esmaj_atmrl_1` with SIGNOFF_NETLIST=cells/esmaj_atmrl_1/esmaj_atmrl_1.cdl, which printed `contention_mv = 141.8` |
 | delays, input capacitance and static current | `python -m esmaj.sizing --cell esmaj_atmrl_1 --delay --jobs 2` |
 
-On the extracted netlist (build/extracted/esmaj_atmrl_1.spice) benches/margin.py printed `contention_mv = 141.8` in 18.0 s, the same least margin at the same condition, because the extraction adds only capacitance, which a DC sweep does not see. The layout labels QB and N1 to N3 with probes, and the bench stops before ngspice runs on a netlist without them. QB's contention current between the first two latches crosses a GatPoly jumper of some 125 ohm (doc/layout.md), which the extraction does not hold. At the 130 uA of one latch against two, that moves QB by about 16 mV, well inside the margin.
+On the extracted netlist (build/extracted/esmaj_atmrl_1.spice) benches/margin.py printed `contention_mv = 141.8` in 18.0 s, the same least margin at the same condition, because the extraction adds only capacitance, which a DC sweep does not see. The layout labels QB and N1 to N3 with probes, and the bench stops before ngspice runs on a netlist without them. QB's contention current crosses GatPoly jumpers of at most some 105 ohm (doc/layout.md), which the extraction does not hold. At the 130 uA of one latch against two, that moves QB by at most 14 mV, well inside the margin.
 
 ### Voter input of the latch
 
@@ -207,8 +231,8 @@ The results on the schematic at the chosen sizes are below. A voter-gate node ho
 |---|---|---|---|---|---|---|
 | storage node | Nk holding 0 | tt | 2.145 | by 614.9 mV | 459.8 | no |
 | storage node | Nk holding 0 | ss | 1.915 | by 559.1 mV | 522.0 | no |
-| storage node | Nk holding 1 | tt | -0.901 | no, 567.2 mV short | 0 | no |
-| storage node | Nk holding 1 | ss | -0.780 | no, 187.6 mV short | 0 | no |
+| storage node | Nk holding 1 | tt | -0.902 | no, 567.1 mV short | 0 | no |
+| storage node | Nk holding 1 | ss | -0.780 | no, 187.1 mV short | 0 | no |
 | loop output | NBk holding 0 | tt | 2.165 | by 635.6 mV | 417.8 | no |
 | loop output | NBk holding 0 | ss | 1.941 | by 580.6 mV | 464.2 | no |
 | loop output | NBk holding 1 | tt | -0.951 | no, 595.1 mV short | 0 | no |
@@ -216,9 +240,9 @@ The results on the schematic at the chosen sizes are below. A voter-gate node ho
 
 Each row holds for all three latches. A voter gate pushed above VDD makes Q cross VDD/2 for about the length of the pulse in both forms, 6 of the 12 voter-gate strikes in each. No strike of either form retained an error, and the struck latch flipped in every case. A strike on a node that is no voter gate (NBk in the storage form, Nk in the loop form) left Q at least 537 mV from VDD/2.
 
-The loop form only moves the failing node, because a loop output that holds 0 is overdriven in the same way as a storage node that holds 0. It also costs two devices and a stage. With the widths above it has a worst delay of 194.9 ps at tt and 300.6 ps at ss, against 131.0 and 196.9 ps (`python benches/overdrive.py --delay`, on the delay bench of esmaj.delay). The voter input therefore stays on the storage node.
+The loop form only moves the failing node, because a loop output that holds 0 is overdriven in the same way as a storage node that holds 0. It also costs two devices and a stage. With the widths above it has a worst delay of 242.2 ps at tt and 374.3 ps at ss, against 190.3 and 292.1 ps (`python benches/overdrive.py --delay`, on the delay bench of esmaj.delay). The voter input therefore stays on the storage node.
 
-No input sizing of the storage form holds Q under both strikes. With the output inverter at 0.42 and 1.12 um, a strike above VDD leaves Q right only from an input pmos to nmos ratio of about 2.9 (0.86 and 0.30 um, 419.3 mV short of VDD/2 at tt and 193.6 mV at ss), and a strike below VSS only up to a ratio of about 1.4 (the chosen 0.50 and 0.36 um). At 0.50 and 0.30 um Q already passes VDD/2 at ss. These figures come from `python benches/overdrive.py --form storage --voter-gates-only --input-nmos 0.30 --input-pmos P` with P at 0.50, 0.80 and 0.86 (0.80 um still passes VDD/2 by 160.9 mV at tt). The contention voter is ratioed, so one gate driven past a rail wins against the two others. The hold benches therefore keep the strikes on the voter gates, and a case that fails stays as a listed miss.
+No input sizing of the storage form holds Q under both strikes. With the output inverter at 0.42 and 1.12 um, a strike above VDD leaves Q right only from an input pmos to nmos ratio of about 2.9 (0.86 and 0.30 um, 418.3 mV short of VDD/2 at tt and 192.7 mV at ss), and a strike below VSS only up to a ratio of about 1.4 (the chosen 0.50 and 0.36 um). At 0.50 and 0.30 um Q already passes VDD/2 at ss. These figures come from `python benches/overdrive.py --form storage --voter-gates-only --input-nmos 0.30 --input-pmos P` with P at 0.50, 0.80 and 0.86 (0.80 um still passes VDD/2 by 163.7 mV at tt). The contention voter is ratioed, so one gate driven past a rail wins against the two others. The hold benches therefore keep the strikes on the voter gates, and a case that fails stays as a listed miss.
 
 The figures come from
 
@@ -226,11 +250,11 @@ The figures come from
 python benches/overdrive.py --jobs 3
 ```
 
-which printed `overdrive_storage_crossings = 6` and `overdrive_loop_crossings = 6` and took 65.4 s in its last run. On the extracted cell, `python benches/overdrive.py --netlist build/extracted/esmaj_atmrl_1.spice --form storage --jobs 2` (55 s) gave the same count: Q crossed VDD/2 in 6 of the 12 voter-gate strikes, for at most 636.0 ps at ss, with the struck node at 2.145 V (tt) and 1.915 V (ss), and no strike left a wrong value. The bench needs the nodes n1 to n3 and nb1 to nb3 by name (or n1 to n3 alone with `--voter-gates-only`), which the layout's probes give.
+which printed `overdrive_storage_crossings = 6` and `overdrive_loop_crossings = 6` and took 96.1 s in its last run with `--jobs 2`. On the extracted cell, `python benches/overdrive.py --netlist build/extracted/esmaj_atmrl_1.spice --form storage --jobs 2` (47.2 s) gave the same count: Q crossed VDD/2 in 6 of the 12 voter-gate strikes, for at most 590.2 ps, with the struck node at 2.157 V (tt) and 1.928 V (ss), and no strike left a wrong value. The bench needs the nodes n1 to n3 and nb1 to nb3 by name (or n1 to n3 alone with `--voter-gates-only`), which the layout's probes give.
 
 ### Usage
 
-The sizes were chosen and written into the schematic by the last of these runs, before the layout existed. The first two ran without `--write`, and each narrowed the grid around its pick. The last run was repeated without `--write` once cells/esmaj_atmrl_1/layout.py had been drawn. It left out 18 of the 54 candidates, which the layout does not draw, and picked the same sizes (196.2 s on two jobs).
+The sizes were chosen and written into the schematic by the last of these runs, before the layout existed. The first two ran without `--write`, and each narrowed the grid around its pick. The last run was repeated without `--write` once cells/esmaj_atmrl_1/layout.py had been drawn. It left out 18 of the 54 candidates, which the layout does not draw, and picked the same sizes (196.2 s on two jobs). It was repeated again without `--write` on the schematic with its input buffers at their chosen widths (262.5 s on two jobs), which gave the table under Chosen sizes.
 
 ```
 python -m esmaj.sizing --cell esmaj_atmrl_1 --explore --jobs 3 --input-nmos 0.30,0.36,0.42,0.48,0.56,0.64 --input-pmos 0.42,0.50,0.58,0.66,0.74,0.84,0.96 --output-nmos 0.50,0.62,0.74 --output-pmos 0.80,0.96,1.12 --target 140
@@ -238,7 +262,7 @@ python -m esmaj.sizing --cell esmaj_atmrl_1 --explore --jobs 3 --input-nmos 0.30
 python -m esmaj.sizing --cell esmaj_atmrl_1 --explore --jobs 3 --input-nmos 0.33,0.36,0.39 --input-pmos 0.46,0.50,0.54 --output-nmos 0.36,0.42,0.50 --output-pmos 1.00,1.12 --target 140 --write
 ```
 
-With `--jobs 3` on the eight-core machine, shared with other work, the three runs took 625.7 s (378 candidates in 25 margin runs and 48 delay runs), 402.9 s (200 candidates in 20 and 26 runs) and 137.5 s (54 candidates in 10 and 8 runs), as the sweep reports them. Of those candidates, 191, 100 and 32 reached the target and were measured for delay. A margin run of the latch with twelve candidates holds 72 copies of the cell (2,736 devices) and took 48 s in the first run. The margin sweep of the schematic took 25.0 s and its delay measurement 2.2 s. benches/margin.py took 31.8 s on three cores (`taskset -c 0,1,2`).
+With `--jobs 3` on the eight-core machine, shared with other work, the three runs took 625.7 s (378 candidates in 25 margin runs and 48 delay runs), 402.9 s (200 candidates in 20 and 26 runs) and 137.5 s (54 candidates in 10 and 8 runs), as the sweep reports them. Of those candidates, 191, 100 and 32 reached the target and were measured for delay. A margin run of the latch with twelve candidates holds 72 copies of the cell (2,736 devices) and took 48 s in the first run. The margin sweep of the schematic took 44.8 s on two jobs and its delay measurement 3.3 s. benches/margin.py took 31.8 s on three cores (`taskset -c 0,1,2`).
 
 | Option of benches/overdrive.py | Meaning |
 |---|---|

@@ -20,7 +20,6 @@ from esmaj.views.readers import ViewError  # noqa: E402
 DATA_DRIVER = "sg13g2_buf_1"
 ENABLE_DRIVER = "sg13g2_buf_4"
 OUTPUT_LOAD = "sg13g2_inv_1"
-KIT_CELLS = (DATA_DRIVER, ENABLE_DRIVER, OUTPUT_LOAD)
 SHARE = 0.05            # allowed error as a share of the Liberty's or the latch's figure
 FLOOR = 2e-12           # allowed error where that share is smaller
 SETTLE = 1e-9           # after each move of a side pin, and before each measured window
@@ -165,9 +164,9 @@ def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Tabl
              f"alter @venable[pwl] = [ {char.pwl(enable)} ]", f"alter @vdata[pwl] = [ {char.pwl(data)} ]",
              f"tran 1p {now + char.MAX_STEP:.6g} 0 {char.MAX_STEP:.6g}"]
     names = []
-    for edge, start, cross in (("rise", starts[0], 1), ("fall", starts[1], 1)):
+    for edge, start in zip(("rise", "fall"), starts):
         td = f"td={start:.6g}"
-        lines += [f"meas tran delay_{edge} trig v(enable_in) val={half:.6g} rise={cross} {td}"
+        lines += [f"meas tran delay_{edge} trig v(enable_in) val={half:.6g} rise=1 {td}"
                   f" targ v(out) val={half:.6g} {edge}=1 {td}",
                   f"meas tran before_{edge} find v(out) at={start:.6g}",
                   f"meas tran after_{edge} find v(out) at={start + window:.6g}"]
@@ -321,10 +320,6 @@ def parse_slacks(status: int, text: str, folder: Path) -> dict[int, float]:
 
 # The bench
 
-def cell_name(setting: Setting) -> str:
-    return f"{setting.cell.latch.enable} to {setting.cell.output}"
-
-
 def measure(setting: Setting) -> tuple[list[Comparison], list[Comparison]]:
     grid = char.kit_grid(setting.corner)
     if not grid.constrained:
@@ -334,7 +329,7 @@ def measure(setting: Setting) -> tuple[list[Comparison], list[Comparison]]:
     for table in tables.values():
         for index, values, scale in ((table.index_1, grid.slews, 1e9), (table.index_2, grid.loads, 1e12)):
             if len(index) != len(values) or any(abs(a - b * scale) > 1e-6 * abs(a) for a, b in zip(index, values)):
-                raise BenchError(f"{setting.liberty}: the {cell_name(setting)} delay table's index is not the kit's")
+                raise BenchError(f"{setting.liberty}: the {setting.cell.latch.enable} to {setting.cell.output} delay table's index is not the kit's")
 
     # Run the enable's entries and the sta in parallel, then each hold search
     print(f"{setting.cell.name} at {setting.corner.name}: {entries} entries of {setting.cell.latch.enable} to"

@@ -325,7 +325,7 @@ def plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vd
     now = side_moves(now + windows[0], fall_side, rise_edge, 1)
     fall = Window(now, windows[1], ramp, 1 - rise_edge, 0)
     edge(arc.pin, 1 - rise_edge, now, ramp)
-    return Transient(now + windows[1] + MAX_STEP, points, rise, fall, load)
+    return Transient(stop_time(now + windows[1]), points, rise, fall, load)
 
 
 def edge_plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vdd: float, slew: float,
@@ -367,7 +367,15 @@ def edge_plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Gri
     now = reach(now + SIDE_SETTLE, fall_side, 1)
     fall = Window(now, windows[1], ramp, active, 0)
     edge(arc.pin, active, now, ramp)
-    return Transient(now + windows[1] + MAX_STEP, points, rise, fall, load, tuple(returns))
+    return Transient(stop_time(now + windows[1]), points, rise, fall, load, tuple(returns))
+
+
+def stop_time(end: float) -> float:
+    """A whole number of maximum steps, at least one step past the end of the last window
+
+    ngspice has stopped with a time step too small at the last step before a stop time of no round value,
+    as at 64.3301 ns, while 64.34 ns ran."""
+    return (math.ceil(end / MAX_STEP - 1e-6) + 1) * MAX_STEP
 
 
 def pwl(points: list[tuple[float, float]]) -> str:

@@ -110,6 +110,14 @@ def test_kit_grid_refuses_a_missing_kit_liberty(tmp_path):
         char.kit_grid(TYPICAL, tmp_path / "nokit.lib")
 
 
+def test_stop_time_is_a_whole_step_at_least_one_step_past_the_end():
+    for end, stop in ((64.3201e-9, 64.34e-9), (1e-9, 1.01e-9), (1.00001e-9, 1.02e-9), (0.999999e-9, 1.01e-9)):
+        print(f"end {end:.7g} s: stop {char.stop_time(end):.7g} s", flush=True)
+        assert char.stop_time(end) == pytest.approx(stop, rel=1e-9, abs=0)
+        assert char.stop_time(end) - end >= char.MAX_STEP * (1 - 1e-6)
+        assert f"{char.stop_time(end):.6g}" == f"{stop:.6g}"
+
+
 def test_interpolation_meets_the_corner_values():
     grid = char.kit_grid(TYPICAL)
     corners = {(0, 0): 1.0, (0, 6): 3.0, (6, 0): 5.0, (6, 6): 11.0}

@@ -233,6 +233,23 @@ The energy case also checks each edge within 0.1 fJ, so that rise_power and fall
 
 tests/test_char.py covers the characteriser's own logic: the pick of the slowest side state in both orders, points past the grid, missing and garbled ngspice output, a failed simulation, an output that does not settle, a failed delay measure on an unsettled output (run again with its window doubled) and on a settled one (which fails), the energy and capacitance of one point against hand figures, and the Liberty reader, which refuses a file with any one group removed.
 
+## Between the index points
+
+OpenSTA reads a table by bilinear interpolation at whatever input transition and load a block gives an arc, so each table must hold between its index points as well as on them. benches/between.py simulates every delay and transition table of a cell at the points midway (geometric mean) between each two neighbouring index values, in both directions at once, on the extracted cell under the Liberty's own conditions: straight rail-to-rail input ramps of the table's slew over 0.6, an ideal capacitor as the load, and the library's thresholds. At each point it runs every side state that lets the pin move the output, with the characteriser's plan of edges and windows, takes the slowest delay of each edge with that side state's own transition, and compares both with the table read at that point by bilinear interpolation, as OpenSTA reads a table inside its index. Each comparison may miss by 5% of ngspice's figure, or by 2 ps where that is larger. The bench prints the worst point of each table, `share` (the largest miss as a share of its allowance), `error_pct` (that miss in percent of ngspice's figure) and `points`. signoff runs it at both Liberty corners as the benches between_atmr_1, between_atmrst_1, between_atmrl_1 and between_cel2_1, and the rows of the same names hold `share` to at most 1.
+
+On the Liberty files with the kit's 7 by 7 index values (`python benches/between.py CELL --corner CORNER --netlist build/extracted/CELL.spice --jobs 8`, commit 5acef1f) the bench gave:
+
+| Cell | Worst point at typ_1p20V_25C | share | Worst point at slow_1p08V_125C | share |
+|---|---|---|---|---|
+| esmaj_atmr_1 | A to X cell_rise at 1.78 ns, 4.84 fF: 159.7 ps against 131.0 ps | 3.60 | B to X cell_fall at 1.78 ns, 4.84 fF: 419.6 ps against 371.8 ps | 2.28 |
+| esmaj_atmrst_1 | B to X cell_rise at 1.78 ns, 4.84 fF: 422.6 ps against 385.8 ps | 1.74 | B to X rise_transition at 1.78 ns, 4.84 fF: 271.7 ps against 255.4 ps | 1.20 |
+| esmaj_atmrl_1 | D to Q rise_transition at 0.8996 ns, 4.84 fF: 33.6 ps against 35.5 ps | 0.96 | D to Q rise_transition at 0.1296 ns, 4.84 fF: 51.2 ps against 53.7 ps | 0.97 |
+| esmaj_cel2_1 | B to Q rise_transition at 0.2394 ns, 4.84 fF: 51.4 ps against 53.4 ps | 0.78 | B to Q rise_transition at 0.4594 ns, 4.84 fF: 83.3 ps against 86.2 ps | 0.71 |
+
+Every point past its allowance lies at 4.84 fF, between the kit's loads 1 and 23.4 fF. With that column of points left out, the largest share of esmaj_atmr_1 at typ_1p20V_25C was 0.57. At slow input transitions the voter's output follows its input ramp, so its delay grows with the load roughly as a square root, and a straight line over a step of 23.4 times misses its middle. The rows between_atmr_1 and between_atmrst_1 fail and stand in signoff/pending.
+
+tests/test_between.py compares the bench once with a second simulation: its own deck (tests/cases/between/atmr_between_tt_1p20V_25C.cir) draws A with a behavioural source, steps at most 2 ps, and runs each side state of esmaj_atmr_1 at typ_1p20V_25C at the bench's point of the slowest input transition and a load between two index values; each of the four figures must agree within 1% or 1 ps (at 1.78 ns and 4.84 fF: 159.7, 262.6, 433.6 and 253.9 ps in the bench, and 159.7, 262.7, 433.6 and 254.0 ps in the deck). A hand sum checks the bilinear reading of a table of made-up values and of the voter's own cell_rise at its first point between index values. The file also checks the allowance just inside and just past 5% of ngspice's figure and 2 ps, the worst share and the slowest side state in both orders, the midpoints of an index that is not positive and rising, a point outside a table, and a Liberty file that is missing, lacks the cell, a timing group, a table or a threshold, has two timing groups from one pin, a garbled value, unequal thresholds or tables that differ in index.
+
 ## Contention margin bench
 
 benches/margin.py is the sign-off's command bench for the row margin_atmr_1. It runs the sizing sweep of doc/sizing.md on the extracted netlist that the sign-off gives it, over the same 45 conditions, and prints `contention_mv`. It sweeps its own process corners, so the bench is marked `no_corners`. On the current layout it gives 286.4 mV (`signoff run signoff/esmaj.toml --only spec`). A copy of the extracted voter with the nmos of input C removed gives -139.7 mV (tests/test_char.py).

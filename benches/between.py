@@ -2,66 +2,25 @@
 
 import argparse
 import math
-import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from esmaj import char, spice  # noqa: E402
+from esmaj import bench, char, spice  # noqa: E402
+from esmaj.bench import BenchError, Comparison, worst  # noqa: E402
 from esmaj.views import liberty  # noqa: E402
 from esmaj.views.readers import ViewError  # noqa: E402
 
-SHARE = 0.05            # allowed error as a share of the ngspice figure
-FLOOR = 2e-12           # allowed error where that share is smaller
 MARGIN = 50e-12         # added to each window after the table's delay and three transitions, twice over
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+Setting = bench.Setting
 
 
-class BenchError(RuntimeError):
-    """A setting, file or run that the bench cannot use"""
-
-
-@dataclass(frozen=True)
-class Setting:
-    cell: char.Model
-    corner: char.Corner
-    netlist: Path
-    liberty: Path
-    work: Path
-    jobs: int
-
-
-@dataclass(frozen=True)
-class Comparison:
-    """One table of one arc at one point between its index values, against ngspice"""
-    label: str
-    measured: float
-    expected: float
-
-    @property
-    def error(self) -> float:
-        return self.expected - self.measured
-
-    @property
-    def allowed(self) -> float:
-        return max(SHARE * abs(self.measured), FLOOR)
-
-    @property
-    def share(self) -> float:
-        return abs(self.error) / self.allowed
-
-
-def worst(comparisons: list[Comparison]) -> Comparison:
-    """The comparison that uses the most of its allowance"""
-    if not comparisons:
-        raise BenchError("nothing was compared")
-    for comparison in comparisons:
-        if not all(math.isfinite(value) for value in (comparison.measured, comparison.expected)):
-            raise BenchError(f"{comparison.label}: {comparison.measured!r} against {comparison.expected!r}")
-    return max(comparisons, key=lambda comparison: comparison.share)
+def against_ngspice(label: str, measured: float, expected: float) -> Comparison:
+    """A table's figure against ngspice's, allowed 5% of ngspice's figure or 2 ps"""
+    return Comparison(label, measured, expected, measured)
 
 
 # The points between the index values, and the table read there as OpenSTA reads it
@@ -94,31 +53,6 @@ def bilinear(table: liberty.Table, x: float, y: float) -> float:
 
 # Files
 
-def conditions(library: liberty.Group) -> char.Grid:
-    """The library's delay and slew thresholds and slew derate, on an empty grid"""
-    shares = {}
-    try:
-        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
-                     "slew_upper_threshold_pct"):
-            rise, fall = library.number(f"{name}_rise"), library.number(f"{name}_fall")
-            if rise != fall:
-                raise BenchError(f"{name} differs between rise ({rise}) and fall ({fall})")
-            shares[name] = rise / 100
-        derate = library.number("slew_derate_from_library")
-        if liberty.unquote(library.get("time_unit")) != "1ns" or \
-                library.complex.get("capacitive_load_unit") != [["1", "pf"]]:
-            raise BenchError("units are not 1ns and 1pf")
-    except ViewError as error:
-        raise BenchError(str(error)) from None
-    if shares["input_threshold_pct"] != shares["output_threshold_pct"]:
-        raise BenchError("input and output delay thresholds differ")
-    if not 0 < shares["slew_lower_threshold_pct"] < shares["slew_upper_threshold_pct"] < 1 or derate <= 0:
-        raise BenchError(f"slew thresholds {shares['slew_lower_threshold_pct']} and"
-                         f" {shares['slew_upper_threshold_pct']} or derate {derate} cannot be used")
-    return char.Grid((), (), shares["input_threshold_pct"], shares["slew_lower_threshold_pct"],
-                     shares["slew_upper_threshold_pct"], derate)
-
-
 def arc_tables(setting: Setting) -> tuple[char.Grid, dict[str, dict[str, liberty.Table]]]:
     """The thresholds and, by input pin, the delay and transition tables of each arc to the output"""
     try:
@@ -138,8 +72,8 @@ def arc_tables(setting: Setting) -> tuple[char.Grid, dict[str, dict[str, liberty
             if arc is None or kind != arc.timing_type:
                 raise BenchError(f"{timing.place}: timing_type {kind} from {related}, which the cell's function"
                                  f" does not give")
-        grid = conditions(library)
-    except ViewError as error:
+        grid = char.conditions(library)
+    except (ViewError, char.CharError) as error:
         raise BenchError(f"{setting.liberty}: {error}") from None
     missing = [arc.pin for arc in char.arcs(setting.cell) if arc.pin not in found]
     if missing:
@@ -162,16 +96,17 @@ def arc_grid(thresholds: char.Grid, tables: dict[str, liberty.Table]) -> char.Gr
 
 
 def row_jobs(arc: char.Arc, grid: char.Grid, tables: dict[str, liberty.Table], i: int) -> list[tuple]:
-    """Every side state pairing at each point of one row, each with windows from the tables"""
+    """Every side state pairing at each point of one row, each with windows and a time step from the tables"""
     jobs = []
     for j in range(len(grid.loads)):
         slew, load = grid.point(i, j)
-        windows = []
+        windows, transitions = [], []
         for edge in ("rise", "fall"):
             delay = bilinear(tables[f"cell_{edge}"], slew * 1e9, load * 1e12) * 1e-9
-            transition = bilinear(tables[f"{edge}_transition"], slew * 1e9, load * 1e12) * 1e-9
-            windows.append(grid.ramp(slew) + 2 * (max(delay, 0.0) + 3 * transition) + MARGIN)
-        jobs += [(rise, fall, i, j, tuple(windows)) for rise, fall in arc.pairs]
+            transitions.append(bilinear(tables[f"{edge}_transition"], slew * 1e9, load * 1e12) * 1e-9)
+            windows.append(grid.ramp(slew) + 2 * (max(delay, 0.0) + 3 * transitions[-1]) + MARGIN)
+        step = char.time_step(min(transitions))
+        jobs += [(rise, fall, i, j, tuple(windows), step) for rise, fall in arc.pairs]
     return jobs
 
 
@@ -179,7 +114,7 @@ def compare(setting: Setting, arc: char.Arc, grid: char.Grid, tables: dict[str, 
             found: list[dict[str, char.Edge]]) -> list[Comparison]:
     """The slowest side state's delay and transition of each edge at each point against the tables"""
     slowest = {}
-    for (_, _, i, j, _), result in zip(jobs, found, strict=True):
+    for (_, _, i, j, *_), result in zip(jobs, found, strict=True):
         for edge in ("rise", "fall"):
             if (i, j, edge) not in slowest or result[edge].delay > slowest[i, j, edge].delay:
                 slowest[i, j, edge] = result[edge]
@@ -188,7 +123,7 @@ def compare(setting: Setting, arc: char.Arc, grid: char.Grid, tables: dict[str, 
         slew, load = grid.point(i, j)
         for name, value in ((f"cell_{edge}", measured.delay), (f"{edge}_transition", measured.slew)):
             expected = bilinear(tables[name], slew * 1e9, load * 1e12) * 1e-9
-            comparisons.append(Comparison(f"{arc.pin} to {setting.cell.output} {name} at {slew * 1e9:.4g} ns,"
+            comparisons.append(against_ngspice(f"{arc.pin} to {setting.cell.output} {name} at {slew * 1e9:.4g} ns,"
                                           f" {load * 1e15:.3g} fF", value, expected))
     return comparisons
 
@@ -237,37 +172,6 @@ def report(found: dict[str, list[Comparison]]) -> str:
     return "\n".join(lines)
 
 
-def settings(arguments) -> Setting:
-    # Take each option, or else its signoff variable
-    environment = os.environ
-    name = arguments.corner or environment.get("SIGNOFF_CORNER")
-    if name not in char.CORNERS:
-        raise BenchError(f"corner {name!r} is none of {', '.join(char.CORNERS)}; give --corner or set SIGNOFF_CORNER")
-    corner = char.CORNERS[name]
-    if environment.get("SIGNOFF_VDD") and not arguments.corner and \
-            abs(float(environment["SIGNOFF_VDD"]) - corner.vdd) > 1e-9:
-        raise BenchError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']} is not the {corner.vdd} V of {name}")
-    netlist = arguments.netlist or environment.get("SIGNOFF_NETLIST")
-    if not netlist:
-        raise BenchError("no netlist; give --netlist or set SIGNOFF_NETLIST")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"no netlist {netlist}")
-    try:
-        cell = char.model(arguments.cell)
-    except char.CharError as error:
-        raise BenchError(str(error)) from None
-    library = arguments.liberty or ROOT / "lib" / f"esmaj_{name}.lib"
-    if arguments.work:
-        work = arguments.work
-    elif environment.get("SIGNOFF_DIR"):
-        work = Path(environment["SIGNOFF_DIR"]) / "between"
-    else:
-        work = ROOT / "build" / "between" / arguments.cell / name
-    return Setting(cell, corner, netlist, Path(library), Path(work),
-                   max(1, arguments.jobs or len(os.sched_getaffinity(0))))
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         description="Simulates every delay and transition table of a cell's arcs at the points midway (geometric"
@@ -276,14 +180,10 @@ def main(argv=None) -> int:
                     " the table read there by bilinear interpolation. signoff runs it with its SIGNOFF_ variables;"
                     " the options stand in for them.")
     parser.add_argument("cell", help="cell, such as esmaj_atmr_1")
-    parser.add_argument("--corner", help="Liberty corner, typ_1p20V_25C or slow_1p08V_125C (SIGNOFF_CORNER)")
-    parser.add_argument("--netlist", help="extracted netlist that holds the cell (SIGNOFF_NETLIST)")
-    parser.add_argument("--liberty", type=Path, help="Liberty file (default: lib/esmaj_CORNER.lib)")
-    parser.add_argument("--work", type=Path, help="run folder (default: SIGNOFF_DIR/between)")
-    parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores that nproc reports)")
+    bench.add_arguments(parser, "between")
     arguments = parser.parse_args(argv)
     try:
-        setting = settings(arguments)
+        setting = bench.setting(arguments, "between")
         print(report(measure(setting)), flush=True)
     except (BenchError, char.CharError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -13,15 +12,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from esmaj import char, spice  # noqa: E402
+from esmaj import bench, char, spice  # noqa: E402
+from esmaj.bench import BenchError, Comparison, worst  # noqa: E402
 from esmaj.views import liberty  # noqa: E402
 from esmaj.views.readers import ViewError  # noqa: E402
 
 DATA_DRIVER = "sg13g2_buf_1"
 ENABLE_DRIVER = "sg13g2_buf_4"
 OUTPUT_LOAD = "sg13g2_inv_1"
-SHARE = 0.05            # allowed error as a share of the Liberty's or the latch's figure
-FLOOR = 2e-12           # allowed error where that share is smaller
 SETTLE = 1e-9           # after each move of a side pin, and before each measured window
 SETTLED = 0.02          # share of VDD within which the output must sit at its rail
 HOLD_RESOLUTION = 0.5e-12
@@ -29,10 +27,6 @@ HOLD_BRACKET = 100e-12  # on each side of the offset that OpenSTA accepts
 LEAD = 1e-9             # before the first source edge of a hold run
 JUDGE_AFTER = 1e-9      # from the later source edge to the judgement of the storage nodes
 SLACK = re.compile(r"^hold (rise|fall) slack (\S+)$", re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    """A setting, file or run that the bench cannot use"""
 
 
 @dataclass(frozen=True)
@@ -44,37 +38,6 @@ class Setting:
     kit_netlists: Path
     work: Path
     jobs: int
-
-
-@dataclass(frozen=True)
-class Comparison:
-    """One figure of the latch against the figure that the timing views give"""
-    label: str
-    measured: float
-    expected: float
-    reference: float
-
-    @property
-    def error(self) -> float:
-        return self.expected - self.measured
-
-    @property
-    def allowed(self) -> float:
-        return max(SHARE * abs(self.reference), FLOOR)
-
-    @property
-    def share(self) -> float:
-        return abs(self.error) / self.allowed
-
-
-def worst(comparisons: list[Comparison]) -> Comparison:
-    """The comparison that uses the most of its allowance"""
-    if not comparisons:
-        raise BenchError("nothing was compared")
-    for comparison in comparisons:
-        if not all(math.isfinite(value) for value in (comparison.measured, comparison.expected)):
-            raise BenchError(f"{comparison.label}: {comparison.measured!r} against {comparison.expected!r}")
-    return max(comparisons, key=lambda comparison: comparison.share)
 
 
 # Files
@@ -139,14 +102,30 @@ def circuit(setting: Setting, title: str, load: str, data: int, enable: int) -> 
 
 # Enable to output with the data pin held by the kit's buffer
 
+def entry(tables: dict[str, liberty.Table], slew: float, load: float) -> tuple[int, int]:
+    """The entry of the tables, counted from 0, whose index values are this input transition and load"""
+    found = set()
+    for table in tables.values():
+        rows = [i for i, value in enumerate(table.index_1) if abs(value - slew * 1e9) <= 1e-6 * value]
+        columns = [j for j, value in enumerate(table.index_2) if abs(value - load * 1e12) <= 1e-6 * value]
+        if len(rows) != 1 or len(columns) != 1:
+            raise BenchError(f"the enable's tables do not hold the kit's index point {slew * 1e9:g} ns, {load * 1e12:g} pF")
+        found.add((rows[0], columns[0]))
+    if len(found) != 1:
+        raise BenchError("the enable's rise and fall tables differ in index")
+    return found.pop()
+
+
 def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Table], k: int,
                folder: Path) -> list[Comparison]:
-    """One transient at the table's entry (k, k): the enable raises the output, then lowers it, each time
-    on a data level that the buffer has held since the enable closed"""
+    """One transient at the kit's index point (k, k), which the table holds at its entry (i, j): the enable raises
+    the output, then lowers it, each time on a data level that the buffer has held since the enable closed"""
     cell, vdd = setting.cell, setting.corner.vdd
     slew, load = grid.point(k, k)
+    i, j = entry(tables, slew, load)
+    where = f"entry ({i + 1}, {j + 1})"
     ramp, quick = grid.ramp(slew), grid.ramp(grid.constrained[0])
-    window = ramp + 3 * max(tables[edge].at(k, k) for edge in tables) * 1e-9 + SETTLE
+    window = ramp + 3 * max(tables[edge].at(i, j) for edge in tables) * 1e-9 + SETTLE
     enable, data = [(0.0, vdd)], [(0.0, 0.0)]
     now, starts = SETTLE, []
     for level in (1, 0):
@@ -158,7 +137,7 @@ def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Tabl
         starts.append(now)
         now += window
     text = circuit(setting, f"{cell.name} enable to output with {DATA_DRIVER} on {cell.latch.data} at"
-                   f" {setting.corner.name}, entry ({k + 1}, {k + 1})", f"{load:.6g}", 0, 1)
+                   f" {setting.corner.name}, {where}", f"{load:.6g}", 0, 1)
     half = grid.delay * vdd
     lines = [".control", "save v(out) v(enable_in) v(data)", f"option temp={setting.corner.temp}",
              f"alter @venable[pwl] = [ {char.pwl(enable)} ]", f"alter @vdata[pwl] = [ {char.pwl(data)} ]",
@@ -175,17 +154,17 @@ def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Tabl
     try:
         figures = spice.run(text, folder, names)
     except spice.SimulationError as error:
-        raise BenchError(f"{cell.name} at {setting.corner.name}, entry ({k + 1}, {k + 1}): {error}") from None
+        raise BenchError(f"{cell.name} at {setting.corner.name}, {where}: {error}") from None
 
     # Check that the output started and ended at its rails
     found = []
     for edge, level in (("rise", 1), ("fall", 0)):
         before, after = figures[f"before_{edge}"], figures[f"after_{edge}"]
         if abs(before - (1 - level) * vdd) > SETTLED * vdd or abs(after - level * vdd) > SETTLED * vdd:
-            raise BenchError(f"{cell.name} at {setting.corner.name}, entry ({k + 1}, {k + 1}): the output went from"
+            raise BenchError(f"{cell.name} at {setting.corner.name}, {where}: the output went from"
                              f" {before:.3f} V to {after:.3f} V on its {edge} window (in {folder})")
-        expected = tables[edge].at(k, k) * 1e-9
-        found.append(Comparison(f"{cell.latch.enable} to {cell.output} {edge}, entry ({k + 1}, {k + 1})",
+        expected = tables[edge].at(i, j) * 1e-9
+        found.append(Comparison(f"{cell.latch.enable} to {cell.output} {edge}, {where}",
                                 figures[f"delay_{edge}"], expected, expected))
     return found
 
@@ -326,13 +305,14 @@ def measure(setting: Setting) -> tuple[list[Comparison], list[Comparison]]:
         raise BenchError("the kit's grid has no constraint index")
     tables = arc_tables(setting)
     entries = min(len(grid.slews), len(grid.loads))
-    for table in tables.values():
-        for index, values, scale in ((table.index_1, grid.slews, 1e9), (table.index_2, grid.loads, 1e12)):
-            if len(index) != len(values) or any(abs(a - b * scale) > 1e-6 * abs(a) for a, b in zip(index, values)):
-                raise BenchError(f"{setting.liberty}: the {setting.cell.latch.enable} to {setting.cell.output} delay table's index is not the kit's")
+    for k in range(entries):
+        try:
+            entry(tables, *grid.point(k, k))
+        except BenchError as error:
+            raise BenchError(f"{setting.liberty}: {error}") from None
 
     # Run the enable's entries and the sta in parallel, then each hold search
-    print(f"{setting.cell.name} at {setting.corner.name}: {entries} entries of {setting.cell.latch.enable} to"
+    print(f"{setting.cell.name} at {setting.corner.name}: {entries} kit index points of {setting.cell.latch.enable} to"
           f" {setting.cell.output} with {DATA_DRIVER} on {setting.cell.latch.data}", flush=True)
     delays = []
     for found in spice.parallel(setting.jobs, lambda k: enable_run(setting, grid, tables, k,
@@ -368,36 +348,11 @@ def report(delays: list[Comparison], holds: list[Comparison]) -> str:
 
 
 def settings(arguments) -> Setting:
-    # Take each option, or else its signoff variable
-    environment = os.environ
-    name = arguments.corner or environment.get("SIGNOFF_CORNER")
-    if name not in char.CORNERS:
-        raise BenchError(f"corner {name!r} is none of {', '.join(char.CORNERS)}; give --corner or set SIGNOFF_CORNER")
-    corner = char.CORNERS[name]
-    if environment.get("SIGNOFF_VDD") and not arguments.corner and \
-            abs(float(environment["SIGNOFF_VDD"]) - corner.vdd) > 1e-9:
-        raise BenchError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']} is not the {corner.vdd} V of {name}")
-    netlist = arguments.netlist or environment.get("SIGNOFF_NETLIST")
-    if not netlist:
-        raise BenchError("no netlist; give --netlist or set SIGNOFF_NETLIST")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"no netlist {netlist}")
-    try:
-        cell = char.model(arguments.cell)
-    except char.CharError as error:
-        raise BenchError(str(error)) from None
-    if cell.latch is None:
+    common = bench.setting(arguments, "driven")
+    if common.cell.latch is None:
         raise BenchError(f"{arguments.cell} is no latch")
-    library = arguments.liberty or ROOT / "lib" / f"esmaj_{name}.lib"
-    if arguments.work:
-        work = arguments.work
-    elif environment.get("SIGNOFF_DIR"):
-        work = Path(environment["SIGNOFF_DIR"]) / "driven"
-    else:
-        work = ROOT / "build" / "driven" / arguments.cell / name
-    return Setting(cell, corner, netlist, Path(library), Path(arguments.kit_netlists), Path(work),
-                   max(1, arguments.jobs or len(os.sched_getaffinity(0))))
+    return Setting(common.cell, common.corner, common.netlist, common.liberty, Path(arguments.kit_netlists),
+                   common.work, common.jobs)
 
 
 def main(argv=None) -> int:
@@ -406,14 +361,10 @@ def main(argv=None) -> int:
                     " that it needs with sg13g2_buf_1 on data and sg13g2_buf_4 on the enable, against its Liberty"
                     " and OpenSTA. signoff runs it with its SIGNOFF_ variables; the options stand in for them.")
     parser.add_argument("cell", help="latch, such as esmaj_atmrl_1")
-    parser.add_argument("--corner", help="Liberty corner, typ_1p20V_25C or slow_1p08V_125C (SIGNOFF_CORNER)")
-    parser.add_argument("--netlist", help="extracted netlist that holds the cell (SIGNOFF_NETLIST)")
-    parser.add_argument("--liberty", type=Path, help="Liberty file (default: lib/esmaj_CORNER.lib)")
+    bench.add_arguments(parser, "driven")
     parser.add_argument("--kit-netlists", default=ROOT / "build" / "extracted",
                         help="folder of the extracted kit cells sg13g2_buf_1, sg13g2_buf_4 and sg13g2_inv_1"
                              " (default: build/extracted)")
-    parser.add_argument("--work", type=Path, help="run folder (default: SIGNOFF_DIR/driven)")
-    parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores that nproc reports)")
     arguments = parser.parse_args(argv)
     try:
         setting = settings(arguments)

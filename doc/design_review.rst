@@ -134,7 +134,7 @@ Findings on the architecture
      - At eleven cells CI would pass 60 minutes on 2 cores: pytest ran on one core (7 to 11 minutes with two cells), lclayout attempts cost about 2 minutes a cell, and the sequential cells' characterisation was estimated at 36 to 52 minutes.
      - major
      - pytest runs on every core with one run folder per worker, lclayout leaves CI (R19), and esmaj_atmrl_1's characterisation time is measured, with a projection for all eleven cells on 2 cores, before another sequential cell is drawn.
-     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); with esmaj_atmrl_1 the whole run took 1260 s under ``taskset -c 0,1`` (commit 35cb27e), of which characterisation took 615.9 s; esmaj_atmrl_1's characterisation alone took 363.7 s on two cores with its input buffers, and CI with all eleven cells is projected at about 93 minutes on two cores (doc/characterisation.md, Time on two cores), so the characteriser's speed comes before the next sequential cell (signoff/pending)
+     - the step times and the ten slowest tests that .ci/run prints: on clean clones with an empty HOME on 2026-12-20, pytest took 101.6 s and the whole run 426 s under ``taskset -c 0,1`` (nproc 2, commit 8ef9a9f), and 57.4 s and 236 s on 8 cores (nproc 8, commit 2bbe756, which differs from 8ef9a9f only by an unused attribute of the generator); with esmaj_atmrl_1 the whole run took 1260 s under ``taskset -c 0,1`` (commit 35cb27e), of which characterisation took 615.9 s; esmaj_atmrl_1's characterisation alone took 454.4 s on two cores with its input buffers and 8 by 10 tables, and CI with all eleven cells is projected at about 160 minutes on two cores with benches/between.py (doc/characterisation.md, Time on two cores), so the characteriser's speed and the bench's cost come before the next sequential cell (signoff/pending)
      - covered for pytest, lclayout and the latch's measurement; the characteriser's speed is open
    * - R21
      - A bench that reads an inner net (the hysteresis bench reads QB, the flop's hold bench strikes clock inverter outputs) reaches it in a fault build only if the net is labelled in the top cell, and the template labels pins only.
@@ -142,6 +142,12 @@ Findings on the architecture
      - The generator labels every inner net that a bench reads or strikes, in the top cell, in a form that LVS and the LEF check do not take as a port. The first fault run of each cell confirms it.
      - esmaj_atmrst_1 labels QB with the generator's probe, and esmaj_atmrl_1 its storage nodes, loop inverter outputs, GATEB nodes, input buffer nodes and QB (tests/test_generator.py refuses a probe on a port, on no net, twice or off its net's Metal1, and tests/test_views.py requires the LEF to leave the label out and to refuse it on a pin); the fault entry of esmaj_atmrst_1 runs the hysteresis bench on QB of the fault build; the latch's and the flop's inner nets come with those cells
      - covered for esmaj_atmrst_1 and esmaj_atmrl_1 (N1 to N3, NB1 to NB3, GATEB1 to GATEB3, DB1 to DB3, DD1 to DD3 and QB, held by tests/test_generator.py); not yet for the flop
+   * - R22
+     - Kit index misses 18% between 1 and 23.4 fF; 10 ps steps lengthen fast edges 1 ps.
+     - major
+     - Index steps over 2.5 split (8 by 10); sweep steps a tenth of output transition.
+     - benches/between.py, rows between_CELL
+     - covered
 
 Findings on the layout flow
 ---------------------------

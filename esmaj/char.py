@@ -1,6 +1,7 @@
 """Characterisation of the cells on their extracted netlists"""
 
 import argparse
+import dataclasses
 import itertools
 import json
 import math
@@ -19,15 +20,18 @@ from esmaj.views.readers import ViewError
 from esmaj.views.schematic import read_ports
 
 ROOT = Path(__file__).resolve().parents[1]
-MAX_STEP = 10e-12
+MAX_STEP = 10e-12       # largest time step of a transient
+LEAST_STEP = 1e-12      # least time step that a fast output edge takes
+STEP_SHARE = 0.1        # time step of a sweep point as a share of its quickest expected output transition
 LEAD = 20e-12           # time before the first edge
 SIDE_GAP = 100e-12      # between two side pins that move in turn
 SIDE_SETTLE = 300e-12   # after the last side pin has moved
 SETTLED = 0.02          # share of VDD within which the output must be at its rail
 RETRIES = 3             # times a run is repeated with twice the windows where the output had not settled
 GENEROUS_OHMS = 20e3    # window of the corner runs: ramp + 0.3 ns + 20 kOhm x (load + 5 fF)
-TEMPLATE_DELAY = "delay_7x7"
-TEMPLATE_POWER = "energy_7x7"
+WIDEST_STEP = 2.5       # largest ratio of neighbouring index values in the delay, transition and energy tables
+SLEW_ROUNDING = 0.1e-12  # added input transitions are whole tenths of a picosecond
+LOAD_ROUNDING = 0.1e-15  # added loads are whole tenths of a femtofarad
 TEMPLATE_CONSTRAINT = "constraint_4x4"
 TEMPLATE_WIDTH = "width_4"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -56,7 +60,7 @@ CORNERS = {
 
 @dataclass(frozen=True)
 class Grid:
-    """The kit's index values in seconds and farads, and its thresholds as shares of VDD"""
+    """Index values in seconds and farads, and the kit's thresholds as shares of VDD"""
     slews: tuple[float, ...]
     loads: tuple[float, ...]
     delay: float = 0.5
@@ -90,6 +94,31 @@ def kit_liberty(corner: Corner) -> Path:
     return spice.kit_root() / KIT_LIBERTY.format(corner=corner.name)
 
 
+def conditions(header: liberty.Group) -> Grid:
+    """A library's units, delay and slew thresholds and slew derate, on a grid with no index values"""
+    try:
+        if liberty.unquote(header.get("time_unit")) != "1ns" or \
+                header.complex.get("capacitive_load_unit") != [["1", "pf"]]:
+            raise CharError("units are not 1ns and 1pf")
+        shares = {}
+        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                     "slew_upper_threshold_pct"):
+            rise, fall = header.number(f"{name}_rise"), header.number(f"{name}_fall")
+            if rise != fall:
+                raise CharError(f"{name} differs between rise ({rise}) and fall ({fall})")
+            shares[name] = rise / 100
+        derate = header.number("slew_derate_from_library")
+    except ViewError as error:
+        raise CharError(str(error)) from None
+    if shares["input_threshold_pct"] != shares["output_threshold_pct"]:
+        raise CharError("input and output delay thresholds differ")
+    if not 0 < shares["slew_lower_threshold_pct"] < shares["slew_upper_threshold_pct"] < 1 or derate <= 0:
+        raise CharError(f"slew thresholds {shares['slew_lower_threshold_pct']} and"
+                        f" {shares['slew_upper_threshold_pct']} or derate {derate} cannot be used")
+    return Grid((), (), shares["input_threshold_pct"], shares["slew_lower_threshold_pct"],
+                shares["slew_upper_threshold_pct"], derate)
+
+
 def kit_grid(corner: Corner, path: Path | None = None) -> Grid:
     """The kit's thresholds, slew derate and 7 by 7 index values of this corner"""
     path = path or kit_liberty(corner)
@@ -99,17 +128,10 @@ def kit_grid(corner: Corner, path: Path | None = None) -> Grid:
         if (template.get("variable_1"), template.get("variable_2")) != ("input_net_transition",
                                                                          "total_output_net_capacitance"):
             raise CharError(f"{path}: {KIT_TEMPLATE} is not indexed by input transition and output load")
-        if header.get("time_unit") != "1ns" or header.complex.get("capacitive_load_unit") != [["1", "pf"]]:
-            raise CharError(f"{path}: units are not 1ns and 1pf")
-        shares = {}
-        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
-                     "slew_upper_threshold_pct"):
-            rise, fall = header.number(f"{name}_rise"), header.number(f"{name}_fall")
-            if rise != fall:
-                raise CharError(f"{path}: {name} differs between rise ({rise}) and fall ({fall})")
-            shares[name] = rise / 100
-        if shares["input_threshold_pct"] != shares["output_threshold_pct"]:
-            raise CharError(f"{path}: input and output delay thresholds differ")
+        try:
+            grid = conditions(header)
+        except CharError as error:
+            raise CharError(f"{path}: {error}") from None
         constraint = header.one("lu_table_template", KIT_CONSTRAINT)
         if (constraint.get("variable_1"), constraint.get("variable_2")) != ("constrained_pin_transition",
                                                                              "related_pin_transition"):
@@ -117,15 +139,38 @@ def kit_grid(corner: Corner, path: Path | None = None) -> Grid:
         width = header.one("lu_table_template", KIT_WIDTH)
         if width.get("variable_1") != "constrained_pin_transition" or "variable_2" in width.attributes:
             raise CharError(f"{path}: {KIT_WIDTH} is not indexed by constrained pin transition alone")
-        return Grid(tuple(value * 1e-9 for value in template.floats("index_1")),
-                    tuple(value * 1e-12 for value in template.floats("index_2")),
-                    shares["input_threshold_pct"], shares["slew_lower_threshold_pct"],
-                    shares["slew_upper_threshold_pct"], header.number("slew_derate_from_library"),
-                    tuple(value * 1e-9 for value in constraint.floats("index_1")),
-                    tuple(value * 1e-9 for value in constraint.floats("index_2")),
-                    tuple(value * 1e-9 for value in width.floats("index_1")))
+        return dataclasses.replace(grid, slews=tuple(value * 1e-9 for value in template.floats("index_1")),
+                                   loads=tuple(value * 1e-12 for value in template.floats("index_2")),
+                                   constrained=tuple(value * 1e-9 for value in constraint.floats("index_1")),
+                                   related=tuple(value * 1e-9 for value in constraint.floats("index_2")),
+                                   widths=tuple(value * 1e-9 for value in width.floats("index_1")))
     except ViewError as error:
         raise CharError(str(error)) from None
+
+
+def split_steps(values: tuple[float, ...], rounding: float) -> tuple[float, ...]:
+    """The index values with each step wider than WIDEST_STEP split into equal ratios no wider, rounded"""
+    if len(values) < 2 or any(value <= 0 for value in values) or any(b <= a for a, b in zip(values, values[1:])):
+        raise CharError(f"index values {values} are not positive and rising")
+    found = [values[0]]
+    for low, high in zip(values, values[1:]):
+        parts = math.ceil(math.log(high / low) / math.log(WIDEST_STEP) - 1e-9)
+        added = [round(low * (high / low) ** (k / parts) / rounding) * rounding for k in range(1, parts)]
+        if any(not low < value < high for value in added) or len(set(added)) != len(added):
+            raise CharError(f"the step from {low:g} to {high:g} cannot be split at {rounding:g}")
+        found += added + [high]
+    return tuple(found)
+
+
+def table_grid(corner: Corner, path: Path | None = None) -> Grid:
+    """The kit's grid with its wide steps split: the index of the delay, transition and energy tables
+
+    The kit's first load step, 1 to 23.4 fF, is where a voter's delay bends most at slow input transitions,
+    and its first input transition step, 0.0186 to 0.0966 ns, where its output transition bends at the least
+    loads (doc/characterisation.md, Index values)."""
+    grid = kit_grid(corner, path)
+    return dataclasses.replace(grid, slews=split_steps(grid.slews, SLEW_ROUNDING),
+                               loads=split_steps(grid.loads, LOAD_ROUNDING))
 
 
 # The cell's logic
@@ -294,6 +339,7 @@ class Transient:
     fall: Window
     load: float
     returns: tuple[Window, ...] = ()    # edges of the pin that leave the output where it is
+    step: float = MAX_STEP
 
 
 def plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Grid, vdd: float, slew: float,
@@ -373,9 +419,22 @@ def edge_plan(cell: Model, arc: Arc, rise_side: Side, fall_side: Side, grid: Gri
 def stop_time(end: float) -> float:
     """A whole number of maximum steps, at least one step past the end of the last window
 
-    ngspice has stopped with a time step too small at the last step before a stop time of no round value,
-    as at 64.3301 ns, while 64.34 ns ran."""
+    One transient with a stop time of 64.3301 ns ended in "timestep too small" at its last step, and the
+    same deck ran at 64.34 ns; other stop times, round or not, have all run, so this is one case seen."""
     return (math.ceil(end / MAX_STEP - 1e-6) + 1) * MAX_STEP
+
+
+def time_step(transition: float) -> float:
+    """The time step of a transient whose quickest output edge is expected to take this transition, which
+    keeps a fast edge's transition within about 0.1 ps of a converged run (doc/characterisation.md, Method)"""
+    if not math.isfinite(transition) or transition <= 0:
+        raise CharError(f"no time step for an expected transition of {transition!r} s")
+    return min(MAX_STEP, max(LEAST_STEP, STEP_SHARE * transition))
+
+
+def sweep_step(quickest: dict[str, dict[tuple[int, int], float]], grid: Grid, i: int, j: int) -> float:
+    """The time step at grid point (i, j) from the quicker edge's transition, interpolated from the grid corners"""
+    return time_step(min(interpolate(quickest[edge], grid, i, j) for edge in quickest))
 
 
 def pwl(points: list[tuple[float, float]]) -> str:
@@ -474,7 +533,7 @@ def deck(cell: Model, corner: Corner, netlist: str, arc: Arc, transients: list[T
         lines.append(f"alter cl {transient.load:.6g}")
         for pin in cell.inputs:
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(transient.sources[pin])} ]")
-        lines.append(f"tran 1p {transient.tstop:.6g} 0 {MAX_STEP:.6g}")
+        lines.append(f"tran 1p {transient.tstop:.6g} 0 {transient.step:.6g}")
         lines += measures(str(tag), transient, arc.pin, corner.vdd, grid)
         lines.append("destroy all")
         names += [f"{key}{name}_{tag}" for name in "rf" for key in FIGURES]
@@ -491,12 +550,16 @@ def netlist_text(path: Path, cell: str) -> str:
 
 def run_transients(cell: Model, corner: Corner, netlist: str, arc: Arc, jobs: list[tuple], grid: Grid,
                    folder: Path) -> list[dict[str, Edge]]:
-    """Run (rise side, fall side, i, j, windows) jobs in one process, doubling the windows of unsettled points"""
+    """Run (rise side, fall side, i, j, windows) jobs in one process, doubling the windows of unsettled points
+
+    A job may end with a time step, which is otherwise the largest."""
     windows = [job[4] for job in jobs]
+    steps = [job[5] if len(job) > 5 else MAX_STEP for job in jobs]
     planner = plan if arc.edge is None else edge_plan
     for attempt in range(RETRIES + 1):
-        transients = [planner(cell, arc, rise, fall, grid, corner.vdd, *grid.point(i, j), windows[k])
-                      for k, (rise, fall, i, j, _) in enumerate(jobs)]
+        transients = [dataclasses.replace(planner(cell, arc, rise, fall, grid, corner.vdd, *grid.point(i, j), windows[k]),
+                                          step=steps[k])
+                      for k, (rise, fall, i, j, *_) in enumerate(jobs)]
         text, names = deck(cell, corner, netlist, arc, transients, grid)
 
         # Let the delay and slew measures fail where the output may not have settled
@@ -567,15 +630,17 @@ def characterise_arc(cell: Model, corner: Corner, netlist: str, arc: Arc, grid: 
                    for rise, fall in arc.pairs for i, j in grid.corners]
     found = run_transients(cell, corner, netlist, arc, corner_jobs, grid, folder / f"{arc.pin.lower()}_corners")
 
-    # Pick the slowest side state of each output edge, and take the window estimates
+    # Pick the slowest side state of each output edge, and take the window and time step estimates
     delays = {"rise": {}, "fall": {}}
     spans = {"rise": {}, "fall": {}}
+    quickest = {"rise": {}, "fall": {}}
     capacitance = {"rise": [], "fall": []}
     for (rise, fall, i, j, _), result in zip(corner_jobs, found):
         for edge, side in (("rise", rise), ("fall", fall)):
             delays[edge].setdefault(side, []).append(result[edge].delay)
             total = max(result[edge].delay, 0.0) + 3 * result[edge].slew
             spans[edge][i, j] = max(spans[edge].get((i, j), 0.0), total)
+            quickest[edge][i, j] = min(quickest[edge].get((i, j), math.inf), result[edge].slew)
             if (i, j) == (0, 0):
                 # The pin rises in the window where the output rises for a positive arc, and has the
                 # same edge in both windows for an enable
@@ -595,14 +660,15 @@ def characterise_arc(cell: Model, corner: Corner, netlist: str, arc: Arc, grid: 
     for i, j in grid.points:
         slew, _ = grid.point(i, j)
         windows = tuple(grid.ramp(slew) + 2 * interpolate(spans[edge], grid, i, j) + 50e-12 for edge in ("rise", "fall"))
-        jobs.append((rise_side, fall_side, i, j, windows))
+        step = sweep_step(quickest, grid, i, j)
+        jobs.append((rise_side, fall_side, i, j, windows, step))
     swept = run_transients(cell, corner, netlist, arc, jobs, grid, folder / f"{arc.pin.lower()}_sweep")
 
     # Tables in ns and pJ
     size = (len(grid.slews), len(grid.loads))
     tables = {name: [[0.0] * size[1] for _ in range(size[0])] for name in
               ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
-    for (_, _, i, j, _), result in zip(jobs, swept):
+    for (_, _, i, j, *_), result in zip(jobs, swept):
         for edge in ("rise", "fall"):
             tables[f"cell_{edge}"][i][j] = result[edge].delay * 1e9
             tables[f"{edge}_transition"][i][j] = result[edge].slew * 1e9
@@ -1143,7 +1209,7 @@ def lef_area(lef: Path, cell: str) -> float:
 def characterise(cells: list[str], corners: list[Corner], netlists: Path, lef: Path, work: Path, jobs: int,
                  grids: dict[str, Grid] | None = None) -> list[CellResult]:
     """Every arc and the leakage of each cell at each corner, in one pool of jobs processes"""
-    grids = grids or {corner.name: kit_grid(corner) for corner in corners}
+    grids = grids or {corner.name: table_grid(corner) for corner in corners}
     models = {name: model(name) for name in cells}
     texts = {}
     for name in cells:
@@ -1200,7 +1266,8 @@ def library_text(results: list[CellResult], corner: Corner, grid: Grid, command:
         f"/* Written by {command}",
         "   Do not edit; rebuild it with the same command. Delays, slews, energies, capacitances and",
         "   leakage come from ngspice runs of the netlists that signoff extract writes, with the kit's",
-        f"   {corner.process} models at {corner.vdd:g} V and {corner.temp:g} C, and the kit's thresholds and index values.",
+        f"   {corner.process} models at {corner.vdd:g} V and {corner.temp:g} C, and the kit's thresholds and index values,",
+        f"   with each step of the kit's indexes wider than a ratio of {WIDEST_STEP:g} split into equal smaller ratios.",
         "   Energy is the supply energy of an edge less the standing current of the state before the",
         "   output's 50% crossing and of the state after it, and for a rising output less the load's",
         "   C V2. Leakage is the power from every source at the operating point of each state, which",
@@ -1246,13 +1313,13 @@ def library_text(results: list[CellResult], corner: Corner, grid: Grid, command:
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {name};",
-        f"  lu_table_template ({TEMPLATE_DELAY}) {{",
+        f"  lu_table_template ({delay_template(grid)}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{liberty.format_numbers(slews)}");',
         f'    index_2 ("{liberty.format_numbers(loads)}");',
         "  }",
-        f"  power_lut_template ({TEMPLATE_POWER}) {{",
+        f"  power_lut_template ({energy_template(grid)}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{liberty.format_numbers(slews)}");',
@@ -1273,12 +1340,20 @@ def library_text(results: list[CellResult], corner: Corner, grid: Grid, command:
             "  }",
         ]
     for result in results:
-        lines += cell_lines(result, slews, loads)
+        lines += cell_lines(result, slews, loads, delay_template(grid), energy_template(grid))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def cell_lines(result: CellResult, slews: list[float], loads: list[float]) -> list[str]:
+def delay_template(grid: Grid) -> str:
+    return f"delay_{len(grid.slews)}x{len(grid.loads)}"
+
+
+def energy_template(grid: Grid) -> str:
+    return f"energy_{len(grid.slews)}x{len(grid.loads)}"
+
+
+def cell_lines(result: CellResult, slews: list[float], loads: list[float], delay: str, energy: str) -> list[str]:
     cell = result.cell
     leaks = [(state.when(cell), watts * 1e12) for state, watts in result.leakage]
     lines = [
@@ -1311,11 +1386,11 @@ def cell_lines(result: CellResult, slews: list[float], loads: list[float]) -> li
         lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                   f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
         for kind in liberty.TABLES:
-            lines += liberty.table_lines(kind, TEMPLATE_DELAY, slews, loads, arc_result.tables[kind], "        ")
+            lines += liberty.table_lines(kind, delay, slews, loads, arc_result.tables[kind], "        ")
         lines.append("      }")
         lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
         for kind in liberty.POWER_TABLES:
-            lines += liberty.table_lines(kind, TEMPLATE_POWER, slews, loads, arc_result.tables[kind], "        ")
+            lines += liberty.table_lines(kind, energy, slews, loads, arc_result.tables[kind], "        ")
         lines.append("      }")
     lines.append("    }")
     for arc_result in result.arcs:
@@ -1433,7 +1508,7 @@ def main(argv=None):
     corners = [CORNERS[name] for name in dict.fromkeys(arguments.corners)]
     begin = time.monotonic()
     try:
-        grids = {corner.name: kit_grid(corner) for corner in corners}
+        grids = {corner.name: table_grid(corner) for corner in corners}
         results = characterise(arguments.cells, corners, arguments.netlists, arguments.lef, arguments.work,
                                arguments.jobs, grids)
         texts = {}

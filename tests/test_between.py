@@ -42,10 +42,10 @@ def bench(tmp_path, cell, *arguments, corner=TYPICAL):
     return result.returncode, result.stdout, result.stderr
 
 
-# The allowance and the worst comparison
+# The allowance, of ngspice's figure
 
 def comparison(measured_ps: float, expected_ps: float, label: str = "case"):
-    return between.Comparison(label, measured_ps * 1e-12, expected_ps * 1e-12)
+    return between.against_ngspice(label, measured_ps * 1e-12, expected_ps * 1e-12)
 
 
 def test_allowance_is_five_percent_of_ngspice_just_past_and_just_inside():
@@ -62,19 +62,6 @@ def test_allowance_is_two_picoseconds_where_five_percent_is_less():
     assert comparison(20.0, 22.01).share > 1.0
     assert comparison(20.0, 21.99).share < 1.0
     assert comparison(-10.0, -12.01).share > 1.0
-
-
-def test_worst_takes_the_largest_share_in_both_orders():
-    small, large = comparison(100.0, 101.0), comparison(100.0, 90.0)
-    assert between.worst([small, large]) is large
-    assert between.worst([large, small]) is large
-
-
-def test_worst_refuses_nothing_and_a_missing_figure():
-    with pytest.raises(between.BenchError):
-        between.worst([])
-    with pytest.raises(between.BenchError):
-        between.worst([comparison(100.0, 101.0), comparison(math.nan, 100.0)])
 
 
 # The points between the index values and the table read there
@@ -220,7 +207,8 @@ def test_bench_refuses_a_missing_liberty_and_cell(tmp_path, extract):
 
 # The bench's figures against a second simulation
 
-def test_voter_point_matches_its_own_deck(tmp_path, extract):
+@pytest.mark.parametrize("where", ["slowest input", "quickest input and least load"])
+def test_voter_point_matches_its_own_deck(tmp_path, extract, where):
     netlist, = extract(VOTER)
     cell = char.model(VOTER)
     arc = char.arcs(cell)[0]
@@ -228,10 +216,14 @@ def test_voter_point_matches_its_own_deck(tmp_path, extract):
     thresholds, tables = between.arc_tables(setting)
     grid = between.arc_grid(thresholds, tables[arc.pin])
 
-    # The row of the slowest input transition's midpoint, and the load midway in the widest step below 23.4 fF
-    i = len(grid.slews) - 1
-    j = max((k for k, value in enumerate(grid.loads) if value < 23.4e-15),
-            key=lambda k: tables[arc.pin]["cell_rise"].index_2[k + 1] / tables[arc.pin]["cell_rise"].index_2[k])
+    # The row of the slowest input transition's midpoint with the load midway in the widest step below 23.4 fF,
+    # where the delay bends most, or the first point, where the output's transitions are quickest
+    if where == "slowest input":
+        i = len(grid.slews) - 1
+        j = max((k for k, value in enumerate(grid.loads) if value < 23.4e-15),
+                key=lambda k: tables[arc.pin]["cell_rise"].index_2[k + 1] / tables[arc.pin]["cell_rise"].index_2[k])
+    else:
+        i, j = 0, 0
     slew, load = grid.point(i, j)
     jobs = [job for job in between.row_jobs(arc, grid, tables[arc.pin], i) if job[3] == j]
     found = char.run_transients(cell, setting.corner, char.netlist_text(netlist, VOTER), arc, jobs, grid,
@@ -261,7 +253,7 @@ def test_voter_point_matches_its_own_deck(tmp_path, extract):
     for name, value in bench_figures.items():
         print(f"{name} at {slew * 1e9:.4g} ns, {load * 1e15:.3g} fF: bench {value * 1e12:.1f} ps,"
               f" own deck {deck[name] * 1e12:.1f} ps", flush=True)
-        assert abs(value - deck[name]) <= max(1e-12, 0.01 * deck[name])
+        assert abs(value - deck[name]) <= max(0.5e-12, 0.01 * deck[name])
 
 
 def test_bench_prints_its_figures(tmp_path, extract):

@@ -1,5 +1,6 @@
 """Characteriser, Liberty reader and margin bench tests"""
 
+import math
 import os
 import re
 import subprocess
@@ -67,6 +68,39 @@ def test_kit_grid_reads_the_kit_liberty():
     assert grid.ramp(60e-12) == pytest.approx(100e-12, rel=1e-9, abs=0)
 
 
+def test_table_grid_splits_the_kit_wide_steps():
+    kit, grid = char.kit_grid(TYPICAL), char.table_grid(TYPICAL)
+    print(f"slews {grid.slews}, loads {grid.loads}", flush=True)
+    # The kit's values all stay, and its two steps wider than 2.5 are split
+    assert set(kit.slews) <= set(grid.slews) and set(kit.loads) <= set(grid.loads)
+    assert [value for value in grid.slews if value not in kit.slews] == pytest.approx([42.4e-12], rel=1e-9, abs=0)
+    assert [value for value in grid.loads if value not in kit.loads] == pytest.approx([2.2e-15, 4.8e-15, 10.6e-15],
+                                                                                       rel=1e-9, abs=0)
+    for values in (grid.slews, grid.loads):
+        assert max(b / a for a, b in zip(values, values[1:])) <= char.WIDEST_STEP
+    assert (grid.constrained, grid.related, grid.widths) == (kit.constrained, kit.related, kit.widths)
+    assert (grid.delay, grid.lower, grid.upper, grid.derate) == (kit.delay, kit.lower, kit.upper, kit.derate)
+
+
+def test_split_steps_just_at_and_just_past_the_widest_step():
+    assert char.split_steps((1.0, 2.5), 0.01) == (1.0, 2.5)
+    assert char.split_steps((1.0, 2.51), 0.01) == pytest.approx((1.0, 1.58, 2.51))
+    # A ratio of 2.5 cubed takes two added values, 2.5 cubed and a little more takes three
+    assert len(char.split_steps((1.0, 15.625), 0.001)) == 4
+    assert len(char.split_steps((1.0, 15.7), 0.001)) == 5
+
+
+@pytest.mark.parametrize("values", [(1.0,), (1.0, 1.0), (2.0, 1.0), (0.0, 1.0), (-1.0, 4.0)])
+def test_split_steps_refuses_values_that_are_not_positive_and_rising(values):
+    with pytest.raises(char.CharError):
+        char.split_steps(values, 0.01)
+
+
+def test_split_steps_refuses_a_rounding_too_coarse_for_its_step():
+    with pytest.raises(char.CharError):
+        char.split_steps((1.0, 7.0), 4.0)
+
+
 def test_grid_point_just_past_the_grid_fails():
     grid = char.kit_grid(TYPICAL)
     assert grid.point(6, 6) == (grid.slews[6], grid.loads[6])
@@ -116,6 +150,29 @@ def test_stop_time_is_a_whole_step_at_least_one_step_past_the_end():
         assert char.stop_time(end) == pytest.approx(stop, rel=1e-9, abs=0)
         assert char.stop_time(end) - end >= char.MAX_STEP * (1 - 1e-6)
         assert f"{char.stop_time(end):.6g}" == f"{stop:.6g}"
+
+
+def test_time_step_is_a_tenth_of_the_transition_between_its_limits():
+    assert char.time_step(50e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
+    assert char.time_step(100e-12) == pytest.approx(char.MAX_STEP, rel=1e-12, abs=0)
+    assert char.time_step(101e-12) == char.MAX_STEP
+    assert char.time_step(10e-12) == pytest.approx(char.LEAST_STEP, rel=1e-12, abs=0)
+    assert char.time_step(9.9e-12) == char.LEAST_STEP
+    for transition in (0.0, -1e-12, math.nan, math.inf):
+        with pytest.raises(char.CharError):
+            char.time_step(transition)
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_sweep_step_follows_the_quicker_edge_in_both_orders(order):
+    grid = char.kit_grid(TYPICAL)
+    corners = [(0, 0), (0, 6), (6, 0), (6, 6)]
+    quick = {corner: 30e-12 for corner in corners}
+    slow = {corner: 300e-12 for corner in corners}
+    quickest = {order[0]: quick, order[1]: slow}
+    assert char.sweep_step(quickest, grid, 0, 0) == pytest.approx(3e-12, rel=1e-9, abs=0)
+    quickest = {order[0]: slow, order[1]: quick}
+    assert char.sweep_step(quickest, grid, 0, 0) == pytest.approx(3e-12, rel=1e-9, abs=0)
 
 
 def test_interpolation_meets_the_corner_values():
@@ -264,6 +321,23 @@ def test_unsettled_output_doubles_the_window_then_fails(monkeypatch, tmp_path):
     assert all(later > 1.9 * earlier for earlier, later in zip(stops, stops[1:]))
 
 
+@pytest.mark.parametrize("step", [None, 3e-12])
+def test_a_job_time_step_reaches_its_transient(monkeypatch, tmp_path, step):
+    voter, arc, _ = voter_transient()
+    decks = []
+
+    def record(deck, folder, names, may_fail):
+        decks.append(deck)
+        return figures_for(char.plan(voter, arc, arc.rise_sides[0], arc.fall_sides[0], SMALL, 1.2, 20e-12, 1e-15,
+                                     (1e-9, 1e-9)), 1.2)
+
+    monkeypatch.setattr(spice, "run", record)
+    job = (arc.rise_sides[0], arc.fall_sides[0], 0, 0, (1e-9, 1e-9)) + ((step,) if step else ())
+    char.run_transients(voter, TYPICAL, "", arc, [job], SMALL, tmp_path)
+    steps = re.findall(r"^tran 1p \S+ 0 (\S+)$", decks[0], re.MULTILINE)
+    print(f"job step {step}: tran steps {steps}", flush=True)
+    assert steps == [f"{step or char.MAX_STEP:.6g}"]
+
 def failed_delay_output(transient, settled):
     # ngspice's text for a point whose rising delay measure failed
     figures = figures_for(transient, 1.2, **({} if settled else {"er_0": 0.6}))
@@ -338,7 +412,7 @@ def test_committed_liberty_reads_back(corner):
 
 
 GROUP_REMOVALS = [
-    ("cell_fall", r"        cell_fall \(delay_7x7\) \{.*?\n        \}\n"),
+    ("cell_fall", r"        cell_fall \(delay_\d+x\d+\) \{.*?\n        \}\n"),
     ("internal_power", r"      internal_power \(\) \{.*?\n      \}\n"),
     ("leakage_power", r"    leakage_power \(\) \{.*?\n    \}\n"),
     ("statetable", r"    statetable \(.*?\n    \}\n"),
@@ -388,8 +462,14 @@ def test_specify_delays_are_the_stated_liberty_entry(cell):
     library = liberty.read(LIBS["typ_1p20V_25C"])
     output = verilog.FUNCTIONS[cell].output
     pin = library.one("cell", cell).one("pin", output)
-    i, j = verilog.ENTRY
-    assert f"index_1 entry {i} (input transition" in text and f"index_2 entry {j} (output load" in text
+    # The entry whose index values are 0.0966 ns and 0.0234 pF, counted from 1
+    index = liberty.table(pin.all("timing")[0].one("cell_rise"))
+    i = [k + 1 for k, value in enumerate(index.index_1) if value == 0.0966]
+    j = [k + 1 for k, value in enumerate(index.index_2) if value == 0.0234]
+    assert verilog.SPECIFY_AT == (0.0966, 0.0234) and len(i) == len(j) == 1
+    i, j = i[0], j[0]
+    assert f"index_1 entry {i} (input transition 0.0966 ns)" in text
+    assert f"index_2 entry {j} (output load 0.0234 pF)" in text
     sources = {latch.get("enable"): latch.get("data_in") for latch in library.one("cell", cell).all("latch")}
     for timing in pin.all("timing"):
         related = timing.get("related_pin")
@@ -405,9 +485,12 @@ def test_specify_delays_are_the_stated_liberty_entry(cell):
         assert (lines[1] in text) == (source == related)
 
 
-def test_specify_entry_past_the_table_fails():
-    with pytest.raises(ViewError, match="outside"):
-        verilog.liberty_arcs(LIBS["typ_1p20V_25C"], "esmaj_atmr_1", "X", ["A", "B", "C"], entry=(8, 2))
+@pytest.mark.parametrize("at", [(0.0967, 0.0234), (0.0966, 0.0235), (3.0, 0.0234)])
+def test_specify_point_off_the_index_fails(at):
+    arcs, _ = verilog.liberty_arcs(LIBS["typ_1p20V_25C"], "esmaj_atmr_1", "X", ["A", "B", "C"], at=(0.0966, 0.0234))
+    assert len(arcs) == 3
+    with pytest.raises(ViewError, match="is not one of"):
+        verilog.liberty_arcs(LIBS["typ_1p20V_25C"], "esmaj_atmr_1", "X", ["A", "B", "C"], at=at)
 
 
 # Margin bench

@@ -54,15 +54,17 @@ def deck_parameter(name: str, key: str) -> float:
     return si(found[0])
 
 
-def grid_point(library: liberty.Group, deck: str, table: liberty.Table, i: int, j: int) -> tuple[float, float]:
-    # Check that the deck runs at an interior point of the table
-    assert 0 < i < len(table.index_1) - 1 and 0 < j < len(table.index_2) - 1
+def grid_point(library: liberty.Group, deck: str, table: liberty.Table) -> tuple[int, int, float, float]:
+    # Find the deck's slew and load among the table's index values, at an interior point of the table
     slew, load = deck_parameter(deck, "slew"), deck_parameter(deck, "load")
-    print(f"  {deck} at index_1 entry {i + 1} ({slew * 1e9:g} ns), index_2 entry {j + 1} ({load * 1e12:g} pF)")
 
-    # Set abs=0 in every relative comparison, since approx's default abs of 1e-12 would pass any femtofarad
-    assert slew == pytest.approx(table.index_1[i] * 1e-9, rel=1e-9, abs=0), f"update {deck}"
-    assert load == pytest.approx(table.index_2[j] * 1e-12, rel=1e-9, abs=0), f"update {deck}"
+    # Set rel with abs=0 in every comparison, since approx's default abs of 1e-12 would pass any femtofarad
+    rows = [i for i, value in enumerate(table.index_1) if value * 1e-9 == pytest.approx(slew, rel=1e-9, abs=0)]
+    columns = [j for j, value in enumerate(table.index_2) if value * 1e-12 == pytest.approx(load, rel=1e-9, abs=0)]
+    assert len(rows) == 1 and len(columns) == 1, f"update {deck}: {slew:g} s, {load:g} F is no index point"
+    i, j = rows[0], columns[0]
+    assert 0 < i < len(table.index_1) - 1 and 0 < j < len(table.index_2) - 1
+    print(f"  {deck} at index_1 entry {i + 1} ({slew * 1e9:g} ns), index_2 entry {j + 1} ({load * 1e12:g} pF)")
 
     # Check that a ramp of slew/0.6 fits the library's thresholds
     for edge in ("rise", "fall"):
@@ -70,7 +72,7 @@ def grid_point(library: liberty.Group, deck: str, table: liberty.Table, i: int, 
         assert library.number(f"slew_upper_threshold_pct_{edge}") == 80
         assert library.number(f"input_threshold_pct_{edge}") == library.number(f"output_threshold_pct_{edge}") == 50
     assert library.number("slew_derate_from_library") == 1
-    return slew, load
+    return i, j, slew, load
 
 
 def voter_arc(library: liberty.Group, kind: str) -> liberty.Group:
@@ -201,8 +203,7 @@ def test_voter_energy_against_own_transient(library, tmp_path):
     deck = "atmr_energy_tt_1p20V_25C.cir"
     power = voter_arc(library, "internal_power")
     rise, fall = liberty.table(power.one("rise_power")), liberty.table(power.one("fall_power"))
-    i, j = 2, 4
-    _, load = grid_point(library, deck, rise, i, j)
+    i, j, _, load = grid_point(library, deck, rise)
     assert (fall.index_1, fall.index_2) == (rise.index_1, rise.index_2)
     figures = run_deck(deck, "esmaj_atmr_1", tmp_path, ["energy_rise", "energy_fall", "x_before", "x_high", "x_low"])
 
@@ -242,8 +243,7 @@ def test_voter_delay_against_own_transient(library, tmp_path):
     deck = "atmr_delay_tt_1p20V_25C.cir"
     timing = voter_arc(library, "timing")
     rise, fall = liberty.table(timing.one("cell_rise")), liberty.table(timing.one("cell_fall"))
-    i, j = 4, 2
-    grid_point(library, deck, rise, i, j)
+    i, j, _, _ = grid_point(library, deck, rise)
     assert (fall.index_1, fall.index_2) == (rise.index_1, rise.index_2)
     figures = run_deck(deck, "esmaj_atmr_1", tmp_path, ["delay_rise", "delay_fall", "x_high"])
     assert figures["x_high"] == pytest.approx(VDD, abs=0.001 * VDD)

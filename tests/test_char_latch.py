@@ -383,7 +383,7 @@ def test_unreachable_enable_side_state_fails_the_characterisation(tmp_path, rise
 def latch_result(corner=TYPICAL):
     """A CellResult of made-up figures, for the writers"""
     cell = char.model(LATCH)
-    grid = char.kit_grid(corner)
+    grid = char.table_grid(corner)
     size = (len(grid.slews), len(grid.loads))
     arc_results = []
     for k, arc in enumerate(char.arcs(cell)):
@@ -403,7 +403,7 @@ def latch_result(corner=TYPICAL):
 
 
 def latch_text():
-    return char.library_text([latch_result()], TYPICAL, char.kit_grid(TYPICAL), "python -m esmaj.char (test)")
+    return char.library_text([latch_result()], TYPICAL, char.table_grid(TYPICAL), "python -m esmaj.char (test)")
 
 
 def test_latch_liberty_reads_back():
@@ -457,9 +457,12 @@ def test_latch_verilog_takes_the_liberty_entries(tmp_path):
     check, note = verilog.liberty_checks(path, LATCH)
     lines = verilog.specify_lines(arcs, None, check, note)
     print("\n".join(lines), flush=True)
-    assert "\t\t(posedge D => (Q : D)) = (0.111,0.111);" in lines
-    assert "\t\t(negedge D => (Q : D)) = (0.111,0.111);" in lines
-    assert "\t\t(posedge GATE => (Q : D)) = (0.211,0.211);" in lines
+    # Entry (3, 5), at 0.0966 ns and 0.0234 pF, of made-up tables of 0.1 for D and 0.2 for GATE, plus 0.01
+    # a row and 0.001 a column
+    assert verilog.SPECIFY_AT == (0.0966, 0.0234)
+    assert "\t\t(posedge D => (Q : D)) = (0.124,0.124);" in lines
+    assert "\t\t(negedge D => (Q : D)) = (0.124,0.124);" in lines
+    assert "\t\t(posedge GATE => (Q : D)) = (0.224,0.224);" in lines
     assert not any("negedge GATE =>" in line for line in lines)
     assert "\t\t$setuphold (negedge GATE, posedge D, 0.055, -0.055);" in lines
     assert "\t\t$setuphold (negedge GATE, negedge D, 0.05, -0.05);" in lines

@@ -44,43 +44,17 @@ def bench(tmp_path, *arguments, corner=TYPICAL):
     return result.returncode, result.stdout, result.stderr
 
 
-# The allowance and the worst comparison
+# The allowance of a hold, and the optimism
 
 def comparison(measured_ps: float, expected_ps: float, reference_ps: float | None = None):
     reference = expected_ps if reference_ps is None else reference_ps
     return driven.Comparison("case", measured_ps * 1e-12, expected_ps * 1e-12, reference * 1e-12)
 
 
-def test_allowance_is_five_percent_just_past_and_just_inside():
-    assert comparison(105.0, 100.0).share == pytest.approx(1.0)
-    assert comparison(104.99, 100.0).share < 1.0
-    assert comparison(105.01, 100.0).share > 1.0
-    assert comparison(94.99, 100.0).share > 1.0
-
-
-def test_allowance_is_two_picoseconds_where_five_percent_is_less():
-    assert comparison(22.0, 20.0).share == pytest.approx(1.0)
-    assert comparison(22.01, 20.0).share > 1.0
-    assert comparison(21.99, 20.0).share < 1.0
-
-
 def test_hold_allowance_follows_the_latch_need():
     # A hold of -100 ps allows 5 ps, taken from the latch's need and not from OpenSTA's figure
     assert comparison(-100.0, -105.01, -100.0).share > 1.0
     assert comparison(-100.0, -104.99, -100.0).share < 1.0
-
-
-def test_worst_takes_the_largest_share_in_both_orders():
-    small, large = comparison(101.0, 100.0), comparison(90.0, 100.0)
-    assert driven.worst([small, large]) is large
-    assert driven.worst([large, small]) is large
-
-
-def test_worst_refuses_nothing_and_a_missing_figure():
-    with pytest.raises(driven.BenchError):
-        driven.worst([])
-    with pytest.raises(driven.BenchError):
-        driven.worst([comparison(100.0, 100.0), driven.Comparison("lost", math.nan, 1e-10, 1e-10)])
 
 
 def test_hold_optimism_counts_only_the_unsafe_side_in_both_orders():
@@ -99,6 +73,17 @@ def test_hold_optimism_counts_only_the_unsafe_side_in_both_orders():
 
 
 # The hold search
+
+def test_entry_finds_the_kit_index_point_in_a_denser_table():
+    table = liberty.Table((0.0186, 0.0424, 0.0966), (0.001, 0.0022, 0.0234), ((0.0,) * 3,) * 3)
+    assert driven.entry({"rise": table, "fall": table}, 0.0966e-9, 0.0234e-12) == (2, 2)
+    assert driven.entry({"rise": table, "fall": table}, 0.0186e-9, 0.0022e-12) == (0, 1)
+    with pytest.raises(driven.BenchError):
+        driven.entry({"rise": table, "fall": table}, 0.0966e-9, 0.0235e-12)
+    other = liberty.Table((0.0186, 0.0966, 0.174), (0.001, 0.0022, 0.0234), ((0.0,) * 3,) * 3)
+    with pytest.raises(driven.BenchError):
+        driven.entry({"rise": table, "fall": other}, 0.0966e-9, 0.0234e-12)
+
 
 def test_hold_bisect_finds_a_boundary_inside_the_bracket():
     value, tried = driven.hold_bisect(lambda offset: offset >= -123.3e-12, -150e-12)
@@ -217,9 +202,9 @@ def test_gate_to_q_matches_its_own_deck(typical, tmp_path):
                      ["q_before_rise", "q_before_fall", "delay_rise", "delay_fall"], {})
     assert found["q_before_rise"] < 0.02 * 1.2 and found["q_before_fall"] > 0.98 * 1.2
     for edge in ("rise", "fall"):
-        bench_ps = rows[f"GATE to Q {edge}, entry (2, 2)"][0]
+        bench_ps = rows[f"GATE to Q {edge}, entry (3, 5)"][0]
         deck_ps = found[f"delay_{edge}"] * 1e12
-        print(f"GATE to Q {edge} at entry (2, 2): bench {bench_ps:.1f} ps, own deck {deck_ps:.1f} ps")
+        print(f"GATE to Q {edge} at entry (3, 5): bench {bench_ps:.1f} ps, own deck {deck_ps:.1f} ps")
         assert abs(bench_ps - deck_ps) <= max(1.0, 0.01 * deck_ps)
 
 

@@ -26,7 +26,7 @@ module esmaj_atmr_1 (X, A, B, C);
 	// Timing
 	specify
 		// Delays (rise, fall) in ns are cell_rise and cell_fall of esmaj_typ_1p20V_25C (esmaj_typ_1p20V_25C.lib),
-		// at index_1 entry 2 (input transition 0.0966 ns) and index_2 entry 2 (output load 0.0234 pF).
+		// at index_1 entry 3 (input transition 0.0966 ns) and index_2 entry 5 (output load 0.0234 pF).
 		(posedge A => (X : A)) = (0.177,0.2014);
 		(negedge A => (X : A)) = (0.177,0.2014);
 		(posedge B => (X : B)) = (0.177,0.2014);

@@ -42,7 +42,7 @@ module esmaj_atmrl_1 (Q, D, GATE);
 	// Timing
 	specify
 		// Delays (rise, fall) in ns are cell_rise and cell_fall of esmaj_typ_1p20V_25C (esmaj_typ_1p20V_25C.lib),
-		// at index_1 entry 2 (input transition 0.0966 ns) and index_2 entry 2 (output load 0.0234 pF).
+		// at index_1 entry 3 (input transition 0.0966 ns) and index_2 entry 5 (output load 0.0234 pF).
 		(posedge D => (Q : D)) = (0.2825,0.3049);
 		(negedge D => (Q : D)) = (0.2825,0.3049);
 		(posedge GATE => (Q : D)) = (0.2681,0.2624);

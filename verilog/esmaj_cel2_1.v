@@ -43,7 +43,7 @@ module esmaj_cel2_1 (Q, A, B);
 	// Timing
 	specify
 		// Delays (rise, fall) in ns are cell_rise and cell_fall of esmaj_typ_1p20V_25C (esmaj_typ_1p20V_25C.lib),
-		// at index_1 entry 2 (input transition 0.0966 ns) and index_2 entry 2 (output load 0.0234 pF).
+		// at index_1 entry 3 (input transition 0.0966 ns) and index_2 entry 5 (output load 0.0234 pF).
 		(posedge A => (Q : A)) = (0.2262,0.2353);
 		(negedge A => (Q : A)) = (0.2262,0.2353);
 		(posedge B => (Q : B)) = (0.2313,0.2378);

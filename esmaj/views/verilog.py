@@ -31,9 +31,9 @@ FUNCTIONS = {
 }
 START_VALUE = 0
 
-# The Liberty entry that the specify delays take: index_1 (input transition) and index_2
-# (output load), counted from 1
-ENTRY = (2, 2)
+# The index values whose Liberty entry the specify delays take: input transition (ns) and output
+# load (pF), the second index values of the kit's own tables
+SPECIFY_AT = (0.0966, 0.0234)
 
 # The entry that a latch's setup, hold and pulse width take: index_1 (the data's or the enable's
 # transition) and index_2 (the enable's transition), counted from 1. It holds the least transitions,
@@ -254,8 +254,17 @@ def specify_lines(arcs, note=None, check=None, check_note=None):
     return lines
 
 
-def liberty_arcs(path, cell, output, inputs, entry=ENTRY):
-    """Return the arcs with the cell_rise and cell_fall of each input's timing group at entry, and a note saying so."""
+def index_entry(index, value, name):
+    """The position, counted from 0, of value in a table's index"""
+    found = [k for k, point in enumerate(index) if abs(point - value) <= 1e-6 * abs(value)]
+    if len(found) != 1:
+        raise ViewError(f"{value:g} is not one of the {name} index values {', '.join(f'{point:g}' for point in index)}")
+    return found[0]
+
+
+def liberty_arcs(path, cell, output, inputs, at=SPECIFY_AT):
+    """Return the arcs with the cell_rise and cell_fall of each input's timing group at the index values at,
+    and a note saying so."""
     library = liberty.read(path)
     group = liberty.check_library(library, [cell])[cell]
     pin = group.one("pin", output)
@@ -270,11 +279,15 @@ def liberty_arcs(path, cell, output, inputs, entry=ENTRY):
         edge = "posedge" if kind == "rising_edge" else None
         if edge and name not in sources:
             raise ViewError(f"{timing.place}: a rising_edge arc from {name}, which enables no latch")
-        arcs.append(Arc(name, output, rise.at(entry[0] - 1, entry[1] - 1), fall.at(entry[0] - 1, entry[1] - 1),
-                        edge, sources[name] if edge else None))
+        entries = {(index_entry(table.index_1, at[0], "input transition"), index_entry(table.index_2, at[1], "load"))
+                   for table in (rise, fall)}
+        if len(entries) != 1:
+            raise ViewError(f"{timing.place}: cell_rise and cell_fall differ in index")
+        i, j = entries.pop()
+        arcs.append(Arc(name, output, rise.at(i, j), fall.at(i, j), edge, sources[name] if edge else None))
     note = [f"Delays (rise, fall) in ns are cell_rise and cell_fall of {library.names[0]} ({Path(path).name}),",
-            f"at index_1 entry {entry[0]} (input transition {rise.index_1[entry[0] - 1]:g} ns)"
-            f" and index_2 entry {entry[1]} (output load {rise.index_2[entry[1] - 1]:g} pF)."]
+            f"at index_1 entry {i + 1} (input transition {rise.index_1[i]:g} ns)"
+            f" and index_2 entry {j + 1} (output load {rise.index_2[j]:g} pF)."]
     return arcs, note
 
 

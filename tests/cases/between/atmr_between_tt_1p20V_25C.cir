@@ -2,7 +2,8 @@ ATMR voter A to X between the index points of its tables, at tt, 1.20 V, 25 C
 * The extracted esmaj_atmr_1.spice is copied beside this deck. B and C hold one side state from
 * the start. A rises as a straight rail-to-rail ramp of slew/0.6 with its 50% point at rise_at,
 * and falls the same way at fall_at, drawn by a behavioural source. X drives an ideal capacitor.
-* The test sets slew, load, b and c to one point of the bench and one side state.
+* The test sets slew, load, b and c to one point of the bench and one side state. The
+* transient steps at most 2 ps.
 .lib cornerMOSlv.lib mos_tt
 .include esmaj_atmr_1.spice
 .temp 25

@@ -1,0 +1,98 @@
+"""Shared parts of the project's benches that signoff runs as commands, once for each Liberty corner"""
+
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from esmaj import char
+
+ROOT = Path(__file__).resolve().parents[1]
+SHARE = 0.05            # allowed error as a share of the reference figure
+FLOOR = 2e-12           # allowed error where that share is smaller
+
+
+class BenchError(RuntimeError):
+    """A setting, file or run that a bench cannot use"""
+
+
+@dataclass(frozen=True)
+class Setting:
+    cell: char.Model
+    corner: char.Corner
+    netlist: Path
+    liberty: Path
+    work: Path
+    jobs: int
+
+
+@dataclass(frozen=True)
+class Comparison:
+    """One figure of a cell against the figure that its timing views give, allowed 5% of the reference or 2 ps"""
+    label: str
+    measured: float
+    expected: float
+    reference: float
+
+    @property
+    def error(self) -> float:
+        return self.expected - self.measured
+
+    @property
+    def allowed(self) -> float:
+        return max(SHARE * abs(self.reference), FLOOR)
+
+    @property
+    def share(self) -> float:
+        return abs(self.error) / self.allowed
+
+
+def worst(comparisons: list[Comparison]) -> Comparison:
+    """The comparison that uses the most of its allowance"""
+    if not comparisons:
+        raise BenchError("nothing was compared")
+    for comparison in comparisons:
+        if not all(math.isfinite(value) for value in (comparison.measured, comparison.expected)):
+            raise BenchError(f"{comparison.label}: {comparison.measured!r} against {comparison.expected!r}")
+    return max(comparisons, key=lambda comparison: comparison.share)
+
+
+def add_arguments(parser, name: str):
+    """The options that stand in for signoff's variables, and the run folder and jobs"""
+    parser.add_argument("--corner", help="Liberty corner, typ_1p20V_25C or slow_1p08V_125C (SIGNOFF_CORNER)")
+    parser.add_argument("--netlist", help="extracted netlist that holds the cell (SIGNOFF_NETLIST)")
+    parser.add_argument("--liberty", type=Path, help="Liberty file (default: lib/esmaj_CORNER.lib)")
+    parser.add_argument("--work", type=Path, help=f"run folder (default: SIGNOFF_DIR/{name})")
+    parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: the cores that nproc reports)")
+
+
+def setting(arguments, name: str) -> Setting:
+    """Each option, or else its signoff variable"""
+    environment = os.environ
+    corner_name = arguments.corner or environment.get("SIGNOFF_CORNER")
+    if corner_name not in char.CORNERS:
+        raise BenchError(f"corner {corner_name!r} is none of {', '.join(char.CORNERS)}; give --corner or set"
+                         f" SIGNOFF_CORNER")
+    corner = char.CORNERS[corner_name]
+    if environment.get("SIGNOFF_VDD") and not arguments.corner and \
+            abs(float(environment["SIGNOFF_VDD"]) - corner.vdd) > 1e-9:
+        raise BenchError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']} is not the {corner.vdd} V of {corner_name}")
+    netlist = arguments.netlist or environment.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise BenchError("no netlist; give --netlist or set SIGNOFF_NETLIST")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"no netlist {netlist}")
+    try:
+        cell = char.model(arguments.cell)
+    except char.CharError as error:
+        raise BenchError(str(error)) from None
+    library = arguments.liberty or ROOT / "lib" / f"esmaj_{corner_name}.lib"
+    if arguments.work:
+        work = arguments.work
+    elif environment.get("SIGNOFF_DIR"):
+        work = Path(environment["SIGNOFF_DIR"]) / name
+    else:
+        work = ROOT / "build" / name / arguments.cell / corner_name
+    return Setting(cell, corner, netlist, Path(library), Path(work),
+                   max(1, arguments.jobs or len(os.sched_getaffinity(0))))

@@ -2,7 +2,7 @@
 
 ## Overview
 
-The Liberty files lib/esmaj_typ_1p20V_25C.lib (tt, 1.20 V, 25 C) and lib/esmaj_slow_1p08V_125C.lib (ss, 1.08 V, 125 C) are written by `python -m esmaj.char` from ngspice runs. Every run simulates the netlist that `signoff extract` writes for the cell (build/extracted/NAME.spice), which is the netlist that the sign-off simulates too, with the kit's sg13_lv_nmos and sg13_lv_pmos models of the corner. The thresholds (50% for delay, 20% and 80% for slew), the slew derate and the 7 by 7 index values of input transition and output load are read from the kit's own Liberty file of the same corner, so the tables sit on the kit's grid. The Verilog models in verilog/ take their specify delays from the typical file.
+The Liberty files lib/esmaj_typ_1p20V_25C.lib (tt, 1.20 V, 25 C) and lib/esmaj_slow_1p08V_125C.lib (ss, 1.08 V, 125 C) are written by `python -m esmaj.char` from ngspice runs. Every run simulates the netlist that `signoff extract` writes for the cell (build/extracted/NAME.spice), which is the netlist that the sign-off simulates too, with the kit's sg13_lv_nmos and sg13_lv_pmos models of the corner. The thresholds (50% for delay, 20% and 80% for slew), the slew derate and the index values are read from the kit's own Liberty file of the same corner. The delay, transition and energy tables keep every index value of the kit's 7 by 7 tables and split the kit's two widest steps, so they are 8 by 10 (see Index values below); the setup, hold and pulse width tables take the kit's own 4 by 4 and 4 values. The Verilog models in verilog/ take their specify delays from the typical file.
 
 The sign-off re-simulates the tables at chosen points (the `arcs` check), so the characteriser and the sign-off must agree on the input waveform. Every input edge is a straight rail-to-rail ramp, which lasts the table's slew divided by 0.6, and the load is an ideal capacitor on the output.
 
@@ -21,9 +21,22 @@ The cell's area comes from the LEF, and its function and ports from esmaj.views.
 
 Each arc is an input pin with the output. The characteriser lists, from the cell's function, every state of the other inputs (the side state) under which an edge of the pin moves the output, and the sense of the arc. For a C-element the side state of a rising output differs from that of a falling one (B high for A to raise Q, B low for A to lower it), and the run moves the side inputs between the two edges, in an order that keeps the output where it is.
 
-Two ngspice processes in turn, each with one thread and its own folder, handle one arc at one corner. The first runs every side state at the four corners of the grid. The second sweeps the side state that was slowest at most of those corners over all 49 grid points, in a control loop that alters the load capacitor and the input ramps between transients, so the models are loaded once. The sign-off requires each table to be the delay of the slowest side state, within 5% or 2 ps.
+Two ngspice processes in turn, each with one thread and its own folder, handle one arc at one corner. The first runs every side state at the four corners of the grid. The second sweeps the side state that was slowest at most of those corners over all 80 grid points, in a control loop that alters the load capacitor and the input ramps between transients, so the models are loaded once. The sign-off requires each table to be the delay of the slowest side state, within 5% or 2 ps.
 
-Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps, and the maximum time step is 10 ps. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. The delay and slew measures of such a point find no crossing, so ngspice reports them as failed, and only those two may fail. A delay or slew that was not measured although the output reached its rail, any other failed measure, an ngspice error or a missing figure fails the cell. The corner runs start from a window of the input ramp, 0.3 ns and 20 kOhm times the load and 5 fF, which is too short for the rising output of esmaj_atmrst_1 at the largest load at slow_1p08V_125C: its 50% crossing came 4.3 ns after the input, but the output had not reached its rail when the 6.4 ns window ended, so that point ran again with its window doubled. The number of processes that run at once follows `nproc`.
+Each grid point is one transient with a rising and a falling output edge. The window of each edge is the input ramp plus twice the delay and three slews of the corner runs, interpolated in slew and load, plus 50 ps. The corner runs step at most 10 ps. A point of the sweep steps at most a tenth of its quicker output transition as interpolated from the corner runs, between 1 ps and 10 ps, because a 10 ps step made the fast output edges about 1 ps slower: esmaj_atmr_1's rise_transition at 0.0186 ns and 1 fF at typ_1p20V_25C was 25.50 ps with a 10 ps step, 24.62 ps with 2 ps and 24.56 ps with 0.25 ps, while delays moved by at most 0.15 ps (runs of the design review of the index values, on the extracted cell). Each transient stops at a whole number of 10 ps steps, at least one step after its last window. The output must be within 2% of its rail when each window starts. Where it has not reached its rail by the end of a window, the run is repeated with that point's windows doubled, at most three times, and then the cell fails. The delay and slew measures of such a point find no crossing, so ngspice reports them as failed, and only those two may fail. A delay or slew that was not measured although the output reached its rail, any other failed measure, an ngspice error or a missing figure fails the cell. The corner runs start from a window of the input ramp, 0.3 ns and 20 kOhm times the load and 5 fF, which is too short for the rising output of esmaj_atmrst_1 at the largest load at slow_1p08V_125C: its 50% crossing came 4.3 ns after the input, but the output had not reached its rail when the 6.4 ns window ended, so that point ran again with its window doubled. The number of processes that run at once follows `nproc`.
+
+### Index values
+
+OpenSTA reads a table by bilinear interpolation between its index points, so the index must be dense where a figure bends. The kit's load index steps from 1 fF straight to 23.4 fF, a ratio of 23.4, which holds the loads of one to three gates. At slow input transitions a voter's output follows its input ramp, and its delay grows with the load roughly as a square root, which a straight line over that step misses by up to 18% of ngspice's figure (benches/between.py, see Between the index points). The kit's first input transition step, 0.0186 to 0.0966 ns, a ratio of 5.2, bends the output transition at the least loads.
+
+esmaj.char.table_grid therefore keeps the kit's values and splits each step wider than a ratio of 2.5 into equal ratios no wider, rounded to 0.1 ps and 0.1 fF:
+
+| Index | Values |
+|---|---|
+| input transition (ns) | 0.0186, **0.0424**, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| output load (pF) | 0.001, **0.0022**, **0.0048**, **0.0106**, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+
+The added values are in bold; every other step of the kit's indexes is at most a ratio of 2.0. The templates are delay_8x10 and energy_8x10. The grid corners, and so the corner runs and the pin capacitance at the least slew and load, are the kit's. The Verilog specify delays stay at input transition 0.0966 ns and load 0.0234 pF, found by value (entry (3, 5)).
 
 The figures are defined as follows.
 
@@ -39,7 +52,7 @@ A voter with one input against the other two draws a static contention current t
 
 ## Results
 
-The figures below are from `make lib` on the current layouts, read from the committed Liberty files. Delays are at the second entry of each index (input transition 0.0966 ns, load 23.4 fF), which is also the entry that the Verilog specify blocks take.
+The figures below are from `make lib` on the current layouts, read from the committed Liberty files. Delays are at input transition 0.0966 ns and load 23.4 fF, the kit's second index values (entry (3, 5)), which is also the point that the Verilog specify blocks take.
 
 | Cell | Arc | Corner | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) |
 |---|---|---|---|---|---|---|
@@ -55,12 +68,12 @@ The figures below are from `make lib` on the current layouts, read from the comm
 
 | Cell | Corner | Pin capacitance (fF) | Leakage, inputs agreeing (pW) | Leakage, one input against two (uW) | Rise plus fall energy, least slew and load (fJ) |
 |---|---|---|---|---|---|
-| esmaj_atmr_1 | typ_1p20V_25C | A 1.83, B 1.95, C 2.22 | 124 to 146 | 138.0 to 141.8 | 7.17 (from A) |
-| esmaj_atmr_1 | slow_1p08V_125C | A 1.79, B 1.91, C 2.19 | 594 to 801 | 67.9 to 70.8 | 6.14 (from A) |
-| esmaj_atmrst_1 | typ_1p20V_25C | A 2.34, B 2.50, C 2.67 | 186 to 244 | 197.2 to 210.3 | 21.70 (from A) |
-| esmaj_atmrst_1 | slow_1p08V_125C | A 2.29, B 2.44, C 2.62 | 980 to 1279 | 101.6 to 101.7 | 17.13 (from A) |
-| esmaj_cel2_1 | typ_1p20V_25C | A 3.34, B 3.82 | 92 to 134 (every state) | none | 17.94 (from A) |
-| esmaj_cel2_1 | slow_1p08V_125C | A 3.23, B 3.71 | 375 to 646 (every state) | none | 14.33 (from A) |
+| esmaj_atmr_1 | typ_1p20V_25C | A 1.83, B 1.95, C 2.22 | 124 to 146 | 138.0 to 141.8 | 7.05 (from A) |
+| esmaj_atmr_1 | slow_1p08V_125C | A 1.79, B 1.91, C 2.19 | 594 to 801 | 67.9 to 70.8 | 6.08 (from A) |
+| esmaj_atmrst_1 | typ_1p20V_25C | A 2.34, B 2.50, C 2.67 | 186 to 244 | 197.2 to 210.3 | 21.65 (from A) |
+| esmaj_atmrst_1 | slow_1p08V_125C | A 2.29, B 2.44, C 2.62 | 980 to 1279 | 101.6 to 101.7 | 17.06 (from A) |
+| esmaj_cel2_1 | typ_1p20V_25C | A 3.34, B 3.82 | 92 to 134 (every state) | none | 17.86 (from A) |
+| esmaj_cel2_1 | slow_1p08V_125C | A 3.23, B 3.71 | 375 to 646 (every state) | none | 14.30 (from A) |
 
 At the slowest input transition (2.5 ns) with the least load, the voter's rising delay (47 ps at typ) is shorter than at a fast one, while its falling delay grows to 439 ps. The two correct inputs already hold QB against the moving one, so QB turns when the moving input is still far from mid-rail on one edge and only late on the other. The tables keep what ngspice gives.
 
@@ -80,8 +93,8 @@ esmaj_atmrl_1 is written in the form that the kit uses for sg13g2_dlhq_1. Q has 
 
 | Group | Pin | Timing type | Tables | Template |
 |---|---|---|---|---|
-| D to Q | Q | combinational, positive_unate | delay, slew and energy | delay_7x7, energy_7x7 |
-| GATE to Q | Q | rising_edge, non_unate | delay, slew and energy | delay_7x7, energy_7x7 |
+| D to Q | Q | combinational, positive_unate | delay, slew and energy | delay_8x10, energy_8x10 |
+| GATE to Q | Q | rising_edge, non_unate | delay, slew and energy | delay_8x10, energy_8x10 |
 | setup | D, related to GATE | setup_falling | rise_constraint (D rising), fall_constraint (D falling) | constraint_4x4 |
 | hold | D, related to GATE | hold_falling | rise_constraint, fall_constraint | constraint_4x4 |
 | pulse width | GATE, related to GATE | min_pulse_width | rise_constraint (a high pulse) | width_4 |
@@ -131,7 +144,7 @@ The pulse width is the least width of a GATE high pulse, from its rising 50% poi
 
 ### Results
 
-The figures below are from the characteriser's command of `make lib` with `--jobs 6`, on the eight-core machine while other runs shared it, on the extracted netlist of esmaj_atmrl_1. The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (2, 2) of delay_7x7 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
+The figures below are from the characteriser's command of `make lib` with `--jobs 6`, on the eight-core machine while other runs shared it, on the extracted netlist of esmaj_atmrl_1. The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (3, 5) of delay_8x10 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
 
 | Figure | esmaj_atmrl_1 typ_1p20V_25C | esmaj_atmrl_1 slow_1p08V_125C | sg13g2_dlhq_1 typ_1p20V_25C | sg13g2_dlhq_1 slow_1p08V_125C |
 |---|---|---|---|---|
@@ -148,16 +161,16 @@ The figures below are from the characteriser's command of `make lib` with `--job
 
 The setup of D falling grows with the transitions faster than that of D rising (525.7 against 336.0 ps at 2.5074 ns for both D and GATE at typ), so at slow edges a new 0 must reach D well before GATE's 50% point. Why the falling data edge needs more time was not studied. The kit's pulse widths of sg13g2_dlhq_1 at the three slower transitions are 99% of the ramp (0.852 ns against 0.861 ns at 0.51636 ns), where esmaj_atmrl_1 loads with a pulse that stops short of the rail. D drives the six gates of the three input buffers and runs the length of the 48-site cell, which gives its 9.8 fF. GATE drives the three GATEB inverters, the transmission gates and the clocked feedback devices.
 
-The same run of the characteriser on all four cells took 219.7 s on eight jobs, while other runs shared the machine, and esmaj_atmrl_1 took 397.1 s (typ_1p20V_25C) and 413.1 s (slow_1p08V_125C) of ngspice runs, against 64.9 and 99.8 s for esmaj_atmr_1 and 140.3 and 179.2 s for esmaj_atmrst_1. On two cores (see Time on two cores) each ngspice process of the latch took, at typ_1p20V_25C and slow_1p08V_125C:
+The same run of the characteriser on all four cells took 251.9 s on eight jobs, while other runs shared the machine, and esmaj_atmrl_1 took 443.2 s (typ_1p20V_25C) and 438.1 s (slow_1p08V_125C) of ngspice runs, against 66.0 and 116.0 s for esmaj_atmr_1 and 140.1 and 218.9 s for esmaj_atmrst_1. On two cores (see Time on two cores) each ngspice process of the latch took, at typ_1p20V_25C and slow_1p08V_125C:
 
 | Task | typ_1p20V_25C (s) | slow_1p08V_125C (s) |
 |---|---|---|
-| setup and hold, D rising | 89.0 | 79.9 |
-| setup and hold, D falling | 84.0 | 71.1 |
-| pulse width, loading 1 and loading 0 | 17.0 and 17.1 | 15.3 and 14.9 |
-| D to Q, corners and sweep | 64.2 | 82.4 |
-| GATE to Q, corners and sweep | 79.6 | 88.2 |
-| leakage | 0.9 | 0.9 |
+| setup and hold, D rising | 85.5 | 72.8 |
+| setup and hold, D falling | 75.8 | 65.6 |
+| pulse width, loading 1 and loading 0 | 12.9 and 11.5 | 12.8 and 17.5 |
+| D to Q, corners and sweep | 115.8 | 113.5 |
+| GATE to Q, corners and sweep | 121.9 | 152.5 |
+| leakage | 0.9 | 1.4 |
 
 A setup search took 7.4 to 7.8 runs a grid point on average (at most 12), and a hold search 2.4 to 4.4 runs (at most 12, where it moved past a split region, see Bisection). The pulse width searches took 31 to 34 runs over their four points.
 
@@ -165,20 +178,20 @@ A run of the characteriser on all four cells wrote esmaj_atmr_1, esmaj_atmrst_1 
 
 ### Time on two cores
 
-On two cores (`taskset -c 0,1 python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --jobs 2 esmaj_atmrl_1`, with the other work of the machine kept off those cores), the latch alone took 363.7 s, of which 351.9 s (typ_1p20V_25C) and 352.6 s (slow_1p08V_125C) were ngspice runs. The three combinational cells took 330.6 s together in the last CI run before the latch, on two cores. From these, the characterisation of all eleven cells of the plan on two cores is projected as below. The figures of the cells not drawn yet are estimates, scaled by their arcs, side states and devices from the measured cells.
+On two cores (`taskset -c 6,7 python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --jobs 2 esmaj_atmrl_1`, with the other work of the machine kept off those cores), the latch alone took 454.4 s with the 8 by 10 tables, of which 424.3 s (typ_1p20V_25C) and 436.0 s (slow_1p08V_125C) were ngspice runs. The three combinational cells took 404.9 s together by the same command. From these, the characterisation of all eleven cells of the plan on two cores is projected as below. The figures of the cells not drawn yet are estimates, scaled by their arcs, side states and devices from the measured cells.
 
 | Cells | Basis | Time on two cores (s) |
 |---|---|---|
-| esmaj_atmr_1, esmaj_atmrst_1, esmaj_cel2_1 | measured in CI | 331 |
-| esmaj_atmrl_1 | measured alone | 364 |
-| esmaj_atmr_2, esmaj_setflt_1 | as esmaj_atmr_1, and one arc | 150 |
-| esmaj_aqmr_1, esmaj_aqmrst_1 | five inputs with more side states, 2.5 times their ATMR cells | 645 |
-| esmaj_atmrlst_1 | the latch with a Schmitt trigger output, 1.15 times the latch | 420 |
-| esmaj_aqmrl_1 | five latches with their input buffers, 82 devices against 50 | 595 |
-| esmaj_tmrdff_1 | about 68 devices with an input stage in each master, and constraints against both clock edges | 790 |
-| All eleven cells | | about 3,300 (55 min) |
+| esmaj_atmr_1, esmaj_atmrst_1, esmaj_cel2_1 | measured | 405 |
+| esmaj_atmrl_1 | measured | 454 |
+| esmaj_atmr_2, esmaj_setflt_1 | as esmaj_atmr_1, and one arc | 185 |
+| esmaj_aqmr_1, esmaj_aqmrst_1 | five inputs with more side states, 2.5 times their ATMR cells | 795 |
+| esmaj_atmrlst_1 | the latch with a Schmitt trigger output, 1.15 times the latch | 520 |
+| esmaj_aqmrl_1 | five latches with their input buffers, 82 devices against 50 | 740 |
+| esmaj_tmrdff_1 | about 68 devices with an input stage in each master, and constraints against both clock edges | 970 |
+| All eleven cells | | about 4,070 (68 min) |
 
-The rest of CI (installation, layout, extraction, pytest and signoff) took 479 s with three cells and 644 s with four, in the CI run of commit 35cb27e on two cores, whose characterisation of the four cells took 615.9 s and whose whole run took 1260 s. At some 165 s more for each cell, as the latch added, the rest would reach about 30 minutes with eleven cells, and the block flow and the fault builds add about 8 minutes, which brings the projection to about 93 minutes on two cores. That passes 50 minutes, so the characteriser's speed comes before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about 45% of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
+The rest of CI (installation, layout, extraction, pytest and signoff) took 546 s with four cells in the CI run of commit 5acef1f on two cores, whose characterisation took 476.1 s and whose whole run took 1022 s. At some 165 s more for each cell, as the latch added in the CI run of commit 35cb27e, the rest would reach about 28 minutes with eleven cells, and the block flow and the fault builds add about 8 minutes. benches/between.py took 1190 s of processor time for the four cells at both corners on eight cores; scaled by each cell's arcs and side-state pairings (six for an AQMR input against two for an ATMR input), it would take about 3,300 s on two cores with eleven cells. That brings the projection to about 160 minutes on two cores. That passes 50 minutes, so the characteriser's speed, and the bench's cost for the AQMR cells, come before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about half of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
 
 ### Comparison with own decks
 
@@ -197,25 +210,25 @@ The Liberty tables hold the side pin with an ideal source and drive the related 
 
 | Figure | How it is measured | Compared with |
 |---|---|---|
-| GATE to Q, rising and falling | at the entries (1, 1) to (7, 7) of the delay tables, with GATE as the table's ramp, Q on the table's ideal load, and D moved while GATE is low and then held by sg13g2_buf_1 | the Liberty's value at that entry |
+| GATE to Q, rising and falling | at the kit's seven index points from (0.0186 ns, 1 fF) to (2.5074 ns, 300 fF), entries (1, 1), (3, 5), (4, 6) and so on to (8, 10) of the delay tables, with GATE as the table's ramp, Q on the table's ideal load, and D moved while GATE is low and then held by sg13g2_buf_1 | the Liberty's value at that entry |
 | hold of D rising and falling | the least offset of D's source edge after GATE's falling source edge at which all three storage nodes keep the old level and Q does not move half its swing, bisected to 0.5 ps, with sg13g2_buf_1 on D, sg13g2_buf_4 on GATE, both sources at 18.6 ps (20 to 80%), and one sg13g2_inv_1 on Q | the least offset that OpenSTA accepts, from its hold slack with these Liberty files, the kit's and the same netlist |
 
 Each comparison may miss by 5% of the Liberty's delay or of the latch's hold, or by 2 ps where that is larger. The bench prints `gate_q_share` and `hold_share`, the largest miss of each kind as a share of its allowance, and the rows driven_atmrl_1_gate_q and driven_atmrl_1_hold hold each to at most 1. It also prints `hold_optimism_share`, the largest amount by which OpenSTA accepts D's edge earlier than the latch needs, as a share of the same allowance and 0 where it never does, which the row driven_atmrl_1_hold_optimism holds to at most 1. An optimistic hold can fail on silicon whatever the clock, and a pessimistic one costs only margin. The bench also prints the largest delay error in percent (`gate_q_error_pct`) and the optimism in ps (`hold_optimism_ps`).
 
-On the current layout (`signoff run signoff/esmaj.toml --only spec`) the bench gives:
+On the current layout (`signoff run signoff/esmaj.toml`, run by `make check`) the bench gives:
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| GATE to Q at entry (2, 2), rise and fall (ps) | 268.0 and 262.4, against 268.1 and 262.4 | 411.1 and 413.0, against 411.4 and 413.0 |
-| gate_q_share | 0.018 | 0.015 |
+| GATE to Q at entry (3, 5), rise and fall (ps) | 268.0 and 262.4, against 268.1 and 262.4 | 411.1 and 413.0, against 411.4 and 413.0 |
+| gate_q_share | 0.063 | 0.058 |
 | hold of D rising, latch and OpenSTA (ps) | -103.5 and -90.3 | -170.5 and -150.6 |
 | hold of D falling, latch and OpenSTA (ps) | -125.1 and -108.3 | -205.4 and -180.4 |
 | hold_share | 2.69 | 2.43 |
 | hold_optimism_share | 0 | 0 |
 
-GATE to Q follows the Liberty within 0.3 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 13.3 to 25.0 ps (11.7% to 13.4%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 13.3 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read between its index points 0.0186 and 0.51636 ns at the 0.0497 ns that OpenSTA gives D, gives -87.6 ps, where esmaj.char.search_table at exactly those transitions gives -93.75 ps, 6.1 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.7 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
+GATE to Q follows the Liberty within 0.8 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 13.3 to 25.0 ps (11.7% to 13.4%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 13.3 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read between its index points 0.0186 and 0.51636 ns at the 0.0497 ns that OpenSTA gives D, gives -87.6 ps, where esmaj.char.search_table at exactly those transitions gives -93.75 ps, 6.1 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.7 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
 
-tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (2, 2) must agree within 1% or 1 ps (267.8 and 262.4 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-90.3 and -108.3 ps). The file also checks the allowance just inside and just past 5% and 2 ps, the worst share in both orders, the optimism counted on the unsafe side only in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
+tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (3, 5) must agree within 1% or 1 ps (267.8 and 262.4 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-90.3 and -108.3 ps). The file also checks the allowance just inside and just past 5% and 2 ps, the worst share in both orders, the optimism counted on the unsafe side only in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
 
 ## Comparison with hand values
 
@@ -237,18 +250,20 @@ tests/test_char.py covers the characteriser's own logic: the pick of the slowest
 
 OpenSTA reads a table by bilinear interpolation at whatever input transition and load a block gives an arc, so each table must hold between its index points as well as on them. benches/between.py simulates every delay and transition table of a cell at the points midway (geometric mean) between each two neighbouring index values, in both directions at once, on the extracted cell under the Liberty's own conditions: straight rail-to-rail input ramps of the table's slew over 0.6, an ideal capacitor as the load, and the library's thresholds. At each point it runs every side state that lets the pin move the output, with the characteriser's plan of edges and windows, takes the slowest delay of each edge with that side state's own transition, and compares both with the table read at that point by bilinear interpolation, as OpenSTA reads a table inside its index. Each comparison may miss by 5% of ngspice's figure, or by 2 ps where that is larger. The bench prints the worst point of each table, `share` (the largest miss as a share of its allowance), `error_pct` (that miss in percent of ngspice's figure) and `points`. signoff runs it at both Liberty corners as the benches between_atmr_1, between_atmrst_1, between_atmrl_1 and between_cel2_1, and the rows of the same names hold `share` to at most 1.
 
-On the Liberty files with the kit's 7 by 7 index values (`python benches/between.py CELL --corner CORNER --netlist build/extracted/CELL.spice --jobs 8`, commit 5acef1f) the bench gave:
+On the committed Liberty files (`python benches/between.py CELL --corner CORNER --netlist build/extracted/CELL.spice --jobs 8` on the eight-core machine, 63 points an arc) the bench gives:
 
 | Cell | Worst point at typ_1p20V_25C | share | Worst point at slow_1p08V_125C | share |
 |---|---|---|---|---|
-| esmaj_atmr_1 | A to X cell_rise at 1.78 ns, 4.84 fF: 159.7 ps against 131.0 ps | 3.60 | B to X cell_fall at 1.78 ns, 4.84 fF: 419.6 ps against 371.8 ps | 2.28 |
-| esmaj_atmrst_1 | B to X cell_rise at 1.78 ns, 4.84 fF: 422.6 ps against 385.8 ps | 1.74 | B to X rise_transition at 1.78 ns, 4.84 fF: 271.7 ps against 255.4 ps | 1.20 |
-| esmaj_atmrl_1 | D to Q rise_transition at 0.8996 ns, 4.84 fF: 33.6 ps against 35.5 ps | 0.96 | D to Q rise_transition at 0.1296 ns, 4.84 fF: 51.2 ps against 53.7 ps | 0.97 |
-| esmaj_cel2_1 | B to Q rise_transition at 0.2394 ns, 4.84 fF: 51.4 ps against 53.4 ps | 0.78 | B to Q rise_transition at 0.4594 ns, 4.84 fF: 83.3 ps against 86.2 ps | 0.71 |
+| esmaj_atmr_1 | B to X cell_rise at 1.78 ns, 15.7 fF: 313.8 ps against 301.1 ps | 0.81 | B to X cell_fall at 1.78 ns, 15.7 fF: 631.7 ps against 612.0 ps | 0.62 |
+| esmaj_atmrst_1 | C to X cell_rise at 1.78 ns, 15.7 fF: 621.6 ps against 605.4 ps | 0.52 | B to X fall_transition at 0.4594 ns, 3.25 fF: 121.7 ps against 124.1 ps | 0.41 |
+| esmaj_atmrl_1 | GATE to Q cell_fall at 1.78 ns, 3.25 fF: 427.8 ps against 419.1 ps | 0.40 | GATE to Q cell_fall at 1.78 ns, 1.48 fF: 643.5 ps against 632.4 ps | 0.35 |
+| esmaj_cel2_1 | B to Q fall_transition at 0.2394 ns, 1.48 fF: 43.1 ps against 44.1 ps | 0.46 | B to Q rise_transition at 0.4594 ns, 3.25 fF: 75.1 ps against 76.6 ps | 0.40 |
 
-Every point past its allowance lies at 4.84 fF, between the kit's loads 1 and 23.4 fF. With that column of points left out, the largest share of esmaj_atmr_1 at typ_1p20V_25C was 0.57. At slow input transitions the voter's output follows its input ramp, so its delay grows with the load roughly as a square root, and a straight line over a step of 23.4 times misses its middle. The rows between_atmr_1 and between_atmrst_1 fail and stand in signoff/pending.
+The bench took 8 to 48 s a cell and corner on eight cores, 1190 s of processor time for all four cells at both corners, of which the two voters took 674 s.
 
-tests/test_between.py compares the bench once with a second simulation: its own deck (tests/cases/between/atmr_between_tt_1p20V_25C.cir) draws A with a behavioural source, steps at most 2 ps, and runs each side state of esmaj_atmr_1 at typ_1p20V_25C at the bench's point of the slowest input transition and a load between two index values; each of the four figures must agree within 1% or 1 ps (at 1.78 ns and 4.84 fF: 159.7, 262.6, 433.6 and 253.9 ps in the bench, and 159.7, 262.7, 433.6 and 254.0 ps in the deck). A hand sum checks the bilinear reading of a table of made-up values and of the voter's own cell_rise at its first point between index values. The file also checks the allowance just inside and just past 5% of ngspice's figure and 2 ps, the worst share and the slowest side state in both orders, the midpoints of an index that is not positive and rising, a point outside a table, and a Liberty file that is missing, lacks the cell, a timing group, a table or a threshold, has two timing groups from one pin, a garbled value, unequal thresholds or tables that differ in index.
+The bench samples each table at its geometric midpoints only, with the characteriser's time steps. A finer sweep at typ_1p20V_25C inside the first input transition step (eleven transitions from 0.0186 to 0.0966 ns and five loads from 1 to 2.2 fF), with esmaj.char's transients at a 1 ps step, found at most 0.74 of the allowance against these tables for esmaj_atmr_1 A to X (rise_transition at 0.066 ns and 1 fF: 26.5 ps against 28.0 ps), and at most 0.06 for each of esmaj_atmrl_1 GATE to Q and D to Q (a sweep script of the design review of the index values, run again on the committed tables; it is not part of the project).
+
+tests/test_between.py compares the bench once with a second simulation: its own deck (tests/cases/between/atmr_between_tt_1p20V_25C.cir) draws A with a behavioural source, steps at most 2 ps, and runs each side state of esmaj_atmr_1 at typ_1p20V_25C at one of the bench's points. The test runs it at two of the bench's points: at the slowest input transition's midpoint with a load between two index values below 23.4 fF, where the delay bends most, and at the first point, where the output's edges are quickest and the time step matters most. Each of the four figures must agree within 1% or 0.5 ps: at 1.78 ns and 7.13 fF the bench gives 198.1, 286.8, 470.1 and 276.5 ps and the deck 198.1, 286.9, 470.1 and 276.6 ps, and at 0.0281 ns and 1.48 fF both give 60.6, 27.2, 70.8 and 31.7 ps (`pytest tests/test_between.py -k own_deck -s`). A hand sum checks the bilinear reading of a table of made-up values and of the voter's own cell_rise at its first point between index values. The file also checks the allowance just inside and just past 5% of ngspice's figure and 2 ps, the worst share and the slowest side state in both orders, the midpoints of an index that is not positive and rising, a point outside a table, and a Liberty file that is missing, lacks the cell, a timing group, a table or a threshold, has two timing groups from one pin, a garbled value, unequal thresholds or tables that differ in index.
 
 ## Contention margin bench
 

@@ -228,7 +228,9 @@ On the current layout (`signoff run signoff/esmaj.toml`, run by `make check`) th
 
 GATE to Q follows the Liberty within 0.8 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 13.3 to 25.0 ps (11.7% to 13.4%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 13.3 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read between its index points 0.0186 and 0.51636 ns at the 0.0497 ns that OpenSTA gives D, gives -87.6 ps, where esmaj.char.search_table at exactly those transitions gives -93.75 ps, 6.1 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.7 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
 
-tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (3, 5) must agree within 1% or 1 ps (267.8 and 262.4 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-90.3 and -108.3 ps). The file also checks the allowance just inside and just past 5% and 2 ps, the worst share in both orders, the optimism counted on the unsafe side only in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
+tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (3, 5) must agree within 1% or 1 ps (267.8 and 262.4 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-90.3 and -108.3 ps). The file also checks the hold's allowance taken from the latch's need, the optimism counted on the unsafe side only in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
+
+tests/test_bench.py checks what the two benches share (esmaj/bench.py): the allowance just inside and just past 5% and 2 ps, the worst share in both orders, a missing figure, and the corner, supply, netlist, cell and run folder taken from the options or signoff's variables.
 
 ## Comparison with hand values
 
@@ -248,7 +250,7 @@ tests/test_char.py covers the characteriser's own logic: the pick of the slowest
 
 ## Between the index points
 
-OpenSTA reads a table by bilinear interpolation at whatever input transition and load a block gives an arc, so each table must hold between its index points as well as on them. benches/between.py simulates every delay and transition table of a cell at the points midway (geometric mean) between each two neighbouring index values, in both directions at once, on the extracted cell under the Liberty's own conditions: straight rail-to-rail input ramps of the table's slew over 0.6, an ideal capacitor as the load, and the library's thresholds. At each point it runs every side state that lets the pin move the output, with the characteriser's plan of edges and windows, takes the slowest delay of each edge with that side state's own transition, and compares both with the table read at that point by bilinear interpolation, as OpenSTA reads a table inside its index. Each comparison may miss by 5% of ngspice's figure, or by 2 ps where that is larger. The bench prints the worst point of each table, `share` (the largest miss as a share of its allowance), `error_pct` (that miss in percent of ngspice's figure) and `points`. signoff runs it at both Liberty corners as the benches between_atmr_1, between_atmrst_1, between_atmrl_1 and between_cel2_1, and the rows of the same names hold `share` to at most 1.
+OpenSTA reads a table by bilinear interpolation at whatever input transition and load a block gives an arc, so each table must hold between its index points as well as on them. benches/between.py simulates every delay and transition table of a cell at the points midway (geometric mean) between each two neighbouring index values, in both directions at once, on the extracted cell under the Liberty's own conditions: straight rail-to-rail input ramps of the table's slew over 0.6, an ideal capacitor as the load, and the library's thresholds. At each point it runs every side state that lets the pin move the output, with the characteriser's plan of edges and its rules for windows and time steps, sized from the tables, takes the slowest delay of each edge with that side state's own transition, and compares both with the table read at that point by bilinear interpolation, as OpenSTA reads a table inside its index. Each comparison may miss by 5% of ngspice's figure, or by 2 ps where that is larger. The bench prints the worst point of each table, `share` (the largest miss as a share of its allowance), `error_pct` (that miss in percent of ngspice's figure) and `points`. signoff runs it at both Liberty corners as the benches between_atmr_1, between_atmrst_1, between_atmrl_1 and between_cel2_1, and the rows of the same names hold `share` to at most 1.
 
 On the committed Liberty files (`python benches/between.py CELL --corner CORNER --netlist build/extracted/CELL.spice --jobs 8` on the eight-core machine, 63 points an arc) the bench gives:
 
@@ -263,7 +265,7 @@ The bench took 8 to 48 s a cell and corner on eight cores, 1190 s of processor t
 
 The bench samples each table at its geometric midpoints only, with the characteriser's time steps. A finer sweep at typ_1p20V_25C inside the first input transition step (eleven transitions from 0.0186 to 0.0966 ns and five loads from 1 to 2.2 fF), with esmaj.char's transients at a 1 ps step, found at most 0.74 of the allowance against these tables for esmaj_atmr_1 A to X (rise_transition at 0.066 ns and 1 fF: 26.5 ps against 28.0 ps), and at most 0.06 for each of esmaj_atmrl_1 GATE to Q and D to Q (a sweep script of the design review of the index values, run again on the committed tables; it is not part of the project).
 
-tests/test_between.py compares the bench once with a second simulation: its own deck (tests/cases/between/atmr_between_tt_1p20V_25C.cir) draws A with a behavioural source, steps at most 2 ps, and runs each side state of esmaj_atmr_1 at typ_1p20V_25C at one of the bench's points. The test runs it at two of the bench's points: at the slowest input transition's midpoint with a load between two index values below 23.4 fF, where the delay bends most, and at the first point, where the output's edges are quickest and the time step matters most. Each of the four figures must agree within 1% or 0.5 ps: at 1.78 ns and 7.13 fF the bench gives 198.1, 286.8, 470.1 and 276.5 ps and the deck 198.1, 286.9, 470.1 and 276.6 ps, and at 0.0281 ns and 1.48 fF both give 60.6, 27.2, 70.8 and 31.7 ps (`pytest tests/test_between.py -k own_deck -s`). A hand sum checks the bilinear reading of a table of made-up values and of the voter's own cell_rise at its first point between index values. The file also checks the allowance just inside and just past 5% of ngspice's figure and 2 ps, the worst share and the slowest side state in both orders, the midpoints of an index that is not positive and rising, a point outside a table, and a Liberty file that is missing, lacks the cell, a timing group, a table or a threshold, has two timing groups from one pin, a garbled value, unequal thresholds or tables that differ in index.
+tests/test_between.py compares the bench once with a second simulation: its own deck (tests/cases/between/atmr_between_tt_1p20V_25C.cir) draws A with a behavioural source, steps at most 2 ps, and runs each side state of esmaj_atmr_1 at typ_1p20V_25C at one of the bench's points. The test runs it at two of the bench's points: at the slowest input transition's midpoint with a load between two index values below 23.4 fF, where the delay bends most, and at the first point, where the output's edges are quickest and the time step matters most. Each of the four figures must agree within 1% or 0.5 ps: at 1.78 ns and 7.13 fF the bench gives 198.1, 286.8, 470.1 and 276.5 ps and the deck 198.1, 286.9, 470.1 and 276.6 ps, and at 0.0281 ns and 1.48 fF both give 60.6, 27.2, 70.8 and 31.7 ps (`pytest tests/test_between.py -k own_deck -s`). A hand sum checks the bilinear reading of a table of made-up values and of the voter's own cell_rise at its first point between index values. The file also checks the allowance just inside and just past 5% of ngspice's figure and 2 ps, the slowest side state in both orders, the midpoints of an index that is not positive and rising, a point outside a table, and a Liberty file that is missing, lacks the cell, a timing group, a table or a threshold, has two timing groups from one pin, a garbled value, unequal thresholds or tables that differ in index.
 
 ## Contention margin bench
 

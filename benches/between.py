@@ -61,6 +61,7 @@ def arc_tables(setting: Setting) -> tuple[char.Grid, dict[str, dict[str, liberty
         if len(cells) != 1:
             raise BenchError(f"{setting.liberty} holds {len(cells)} cells {setting.cell.name}")
         pin = cells[0].one("pin", setting.cell.output)
+        arcs = {arc.pin: arc for arc in char.arcs(setting.cell)}
         found = {}
         for timing in pin.all("timing"):
             related = liberty.unquote(timing.get("related_pin"))
@@ -68,14 +69,13 @@ def arc_tables(setting: Setting) -> tuple[char.Grid, dict[str, dict[str, liberty
                 raise BenchError(f"{timing.place}: a second timing group of {setting.cell.output} from {related}")
             found[related] = {name: liberty.table(timing.one(name)) for name in TABLES}
             kind = timing.get("timing_type")
-            arc = next((arc for arc in char.arcs(setting.cell) if arc.pin == related), None)
-            if arc is None or kind != arc.timing_type:
+            if related not in arcs or kind != arcs[related].timing_type:
                 raise BenchError(f"{timing.place}: timing_type {kind} from {related}, which the cell's function"
                                  f" does not give")
         grid = char.conditions(library)
     except (ViewError, char.CharError) as error:
         raise BenchError(f"{setting.liberty}: {error}") from None
-    missing = [arc.pin for arc in char.arcs(setting.cell) if arc.pin not in found]
+    missing = [pin for pin in arcs if pin not in found]
     if missing:
         raise BenchError(f"{setting.liberty}: no timing group of {setting.cell.output} from {', '.join(missing)}")
     for pin, tables in found.items():

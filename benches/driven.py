@@ -30,14 +30,8 @@ SLACK = re.compile(r"^hold (rise|fall) slack (\S+)$", re.MULTILINE)
 
 
 @dataclass(frozen=True)
-class Setting:
-    cell: char.Model
-    corner: char.Corner
-    netlist: Path
-    liberty: Path
-    kit_netlists: Path
-    work: Path
-    jobs: int
+class Setting(bench.Setting):
+    kit_netlists: Path = ROOT / "build" / "extracted"
 
 
 # Files
@@ -50,7 +44,7 @@ def kit_subcircuit(setting: Setting, name: str) -> spice.Subcircuit:
 
 
 def arc_tables(setting: Setting) -> dict[str, liberty.Table]:
-    """The enable-to-output delay tables of the cell in the Liberty file under test"""
+    """The enable-to-output delay and transition tables of the cell in the Liberty file under test, by name"""
     try:
         library = liberty.read(setting.liberty)
         cells = [group for group in library.all("cell") if group.names[:1] == [setting.cell.name]]
@@ -61,7 +55,7 @@ def arc_tables(setting: Setting) -> dict[str, liberty.Table]:
         timings = [group for group in pin.all("timing") if liberty.unquote(group.get("related_pin")) == enable]
         if len(timings) != 1:
             raise BenchError(f"{setting.liberty}: {len(timings)} timing groups of {setting.cell.output} from {enable}")
-        return {edge: liberty.table(timings[0].one(f"cell_{edge}")) for edge in ("rise", "fall")}
+        return {name: liberty.table(timings[0].one(name)) for name in liberty.TABLES}
     except ViewError as error:
         raise BenchError(str(error)) from None
 
@@ -104,15 +98,13 @@ def circuit(setting: Setting, title: str, load: str, data: int, enable: int) -> 
 
 def entry(tables: dict[str, liberty.Table], slew: float, load: float) -> tuple[int, int]:
     """The entry of the tables, counted from 0, whose index values are this input transition and load"""
-    found = set()
-    for table in tables.values():
-        rows = [i for i, value in enumerate(table.index_1) if abs(value - slew * 1e9) <= 1e-6 * value]
-        columns = [j for j, value in enumerate(table.index_2) if abs(value - load * 1e12) <= 1e-6 * value]
-        if len(rows) != 1 or len(columns) != 1:
-            raise BenchError(f"the enable's tables do not hold the kit's index point {slew * 1e9:g} ns, {load * 1e12:g} pF")
-        found.add((rows[0], columns[0]))
+    try:
+        found = {table.entry(slew * 1e9, load * 1e12) for table in tables.values()}
+    except ViewError as error:
+        raise BenchError(f"the enable's tables do not hold the kit's index point {slew * 1e9:g} ns,"
+                         f" {load * 1e12:g} pF: {error}") from None
     if len(found) != 1:
-        raise BenchError("the enable's rise and fall tables differ in index")
+        raise BenchError("the enable's tables differ in index")
     return found.pop()
 
 
@@ -125,7 +117,8 @@ def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Tabl
     i, j = entry(tables, slew, load)
     where = f"entry ({i + 1}, {j + 1})"
     ramp, quick = grid.ramp(slew), grid.ramp(grid.constrained[0])
-    window = ramp + 3 * max(tables[edge].at(i, j) for edge in tables) * 1e-9 + SETTLE
+    window = ramp + 3 * max(tables[f"cell_{edge}"].at(i, j) for edge in ("rise", "fall")) * 1e-9 + SETTLE
+    step = char.time_step(min(tables[f"{edge}_transition"].at(i, j) for edge in ("rise", "fall")) * 1e-9)
     enable, data = [(0.0, vdd)], [(0.0, 0.0)]
     now, starts = SETTLE, []
     for level in (1, 0):
@@ -141,7 +134,7 @@ def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Tabl
     half = grid.delay * vdd
     lines = [".control", "save v(out) v(enable_in) v(data)", f"option temp={setting.corner.temp}",
              f"alter @venable[pwl] = [ {char.pwl(enable)} ]", f"alter @vdata[pwl] = [ {char.pwl(data)} ]",
-             f"tran 1p {now + char.MAX_STEP:.6g} 0 {char.MAX_STEP:.6g}"]
+             f"tran 1p {char.stop_time(now):.6g} 0 {step:.6g}"]
     names = []
     for edge, start in zip(("rise", "fall"), starts):
         td = f"td={start:.6g}"
@@ -163,7 +156,7 @@ def enable_run(setting: Setting, grid: char.Grid, tables: dict[str, liberty.Tabl
         if abs(before - (1 - level) * vdd) > SETTLED * vdd or abs(after - level * vdd) > SETTLED * vdd:
             raise BenchError(f"{cell.name} at {setting.corner.name}, {where}: the output went from"
                              f" {before:.3f} V to {after:.3f} V on its {edge} window (in {folder})")
-        expected = tables[edge].at(i, j) * 1e-9
+        expected = tables[f"cell_{edge}"].at(i, j) * 1e-9
         found.append(Comparison(f"{cell.latch.enable} to {cell.output} {edge}, {where}",
                                 figures[f"delay_{edge}"], expected, expected))
     return found
@@ -351,8 +344,8 @@ def settings(arguments) -> Setting:
     common = bench.setting(arguments, "driven")
     if common.cell.latch is None:
         raise BenchError(f"{arguments.cell} is no latch")
-    return Setting(common.cell, common.corner, common.netlist, common.liberty, Path(arguments.kit_netlists),
-                   common.work, common.jobs)
+    return Setting(common.cell, common.corner, common.netlist, common.liberty, common.work, common.jobs,
+                   Path(arguments.kit_netlists))
 
 
 def main(argv=None) -> int:

@@ -1,6 +1,5 @@
 """Tests of the bench of Liberty tables between their index points"""
 
-import importlib.util
 import math
 import os
 import re
@@ -13,6 +12,7 @@ import pytest
 
 from esmaj import char, spice
 from esmaj.views import liberty
+import bench_modules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "between"
@@ -22,14 +22,7 @@ VOTER = "esmaj_atmr_1"
 FIGURE = re.compile(r"^(points|share|error_pct) = (\S+)$", re.MULTILINE)
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("between_bench", ROOT / "benches" / "between.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-between = load_bench()
+between = bench_modules.load("between")
 
 
 def bench(tmp_path, cell, *arguments, corner=TYPICAL):

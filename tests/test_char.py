@@ -119,6 +119,16 @@ def test_table_entry_just_past_the_table_fails():
             table.at(i, j)
 
 
+def test_table_entry_is_found_by_value_within_a_millionth():
+    table = liberty.Table((0.0186, 0.0966), (0.001, 0.0234), ((1.0, 2.0), (3.0, 4.0)))
+    assert table.entry(0.0966, 0.0234) == (1, 1)
+    assert table.entry(0.0186 * (1 + 0.9e-6), 0.001) == (0, 0)
+    for x, y in ((0.0186 * (1 + 1.1e-6), 0.001), (0.0966, 0.0234 * (1 - 1.1e-6)), (0.05, 0.001)):
+        print(f"asking for the entry at {x!r}, {y!r}", flush=True)
+        with pytest.raises(ViewError, match="is not one of"):
+            table.entry(x, y)
+
+
 KIT_HEADER_BREAKS = [
     ("missing slew threshold", "  slew_lower_threshold_pct_rise : 20;\n", ""),
     ("garbled slew threshold", "  slew_lower_threshold_pct_rise : 20;\n", "  slew_lower_threshold_pct_rise : 2O;\n"),

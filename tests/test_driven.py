@@ -1,6 +1,5 @@
 """Kit-driven latch timing bench tests"""
 
-import importlib.util
 import math
 import os
 import re
@@ -13,6 +12,7 @@ import pytest
 
 from esmaj import char, spice
 from esmaj.views import liberty
+import bench_modules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "driven"
@@ -24,14 +24,7 @@ FIGURE = re.compile(r"^(gate_q_share|gate_q_error_pct|hold_share|hold_optimism_s
                     re.MULTILINE)
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("driven_bench", ROOT / "benches" / "driven.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-driven = load_bench()
+driven = bench_modules.load("driven")
 
 
 def bench(tmp_path, *arguments, corner=TYPICAL):

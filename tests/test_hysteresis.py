@@ -1,6 +1,5 @@
 """Hysteresis bench tests"""
 
-import importlib.util
 import os
 import re
 import subprocess
@@ -11,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from esmaj import sizing, spice
+import bench_modules
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "hysteresis"
@@ -60,13 +60,6 @@ def copy_with(tmp_path, name: str, change) -> Path:
     path = tmp_path / f"{name}.cdl"
     path.write_text("\n".join(changed) + "\n")
     return path
-
-
-def load_bench():
-    specification = importlib.util.spec_from_file_location("hysteresis_bench", ROOT / "benches" / "hysteresis.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
 
 
 def device_sizes(devices, strip: str = "") -> dict[str, tuple[str, float, float]]:
@@ -222,7 +215,7 @@ def output(**changes) -> str:
 
 
 def run_with_output(monkeypatch, tmp_path, text):
-    module = load_bench()
+    module = bench_modules.load("hysteresis")
     monkeypatch.setattr(module.spice, "run", lambda deck, folder, names: spice.parse(text, names))
     return module.main([CELL, "--netlist", str(SCHEMATIC), *TYPICAL, "--work", str(tmp_path)])
 

@@ -1,17 +1,15 @@
 """Voter-gate overdrive bench tests"""
 
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
 from esmaj import sizing, spice
+import bench_modules
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("overdrive", ROOT / "benches" / "overdrive.py")
-overdrive = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(overdrive)
+overdrive = bench_modules.load("overdrive")
 
 SCHEMATIC = ROOT / "cells" / "esmaj_atmrl_1" / "esmaj_atmrl_1.cdl"
 TYPICAL = sizing.DELAY_CORNERS[0]

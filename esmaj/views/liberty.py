@@ -68,6 +68,16 @@ class Table:
             raise ViewError(f"entry ({i + 1}, {j + 1}) lies outside a {len(self.index_1)} by {len(self.index_2)} table")
         return self.values[i][j]
 
+    def entry(self, x: float, y: float) -> tuple[int, int]:
+        """The entry, counted from 0, whose index values are x and y, each within a millionth"""
+        found = []
+        for index, value, name in ((self.index_1, x, "index_1"), (self.index_2, y, "index_2")):
+            places = [k for k, point in enumerate(index) if abs(point - value) <= 1e-6 * abs(value)]
+            if len(places) != 1:
+                raise ViewError(f"{value:g} is not one of the {name} values {', '.join(f'{point:g}' for point in index)}")
+            found.append(places[0])
+        return found[0], found[1]
+
 
 def numbers(words: list[str], place: str) -> list[float]:
     found = []

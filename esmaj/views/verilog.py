@@ -254,14 +254,6 @@ def specify_lines(arcs, note=None, check=None, check_note=None):
     return lines
 
 
-def index_entry(index, value, name):
-    """The position, counted from 0, of value in a table's index"""
-    found = [k for k, point in enumerate(index) if abs(point - value) <= 1e-6 * abs(value)]
-    if len(found) != 1:
-        raise ViewError(f"{value:g} is not one of the {name} index values {', '.join(f'{point:g}' for point in index)}")
-    return found[0]
-
-
 def liberty_arcs(path, cell, output, inputs, at=SPECIFY_AT):
     """Return the arcs with the cell_rise and cell_fall of each input's timing group at the index values at,
     and a note saying so."""
@@ -279,11 +271,9 @@ def liberty_arcs(path, cell, output, inputs, at=SPECIFY_AT):
         edge = "posedge" if kind == "rising_edge" else None
         if edge and name not in sources:
             raise ViewError(f"{timing.place}: a rising_edge arc from {name}, which enables no latch")
-        entries = {(index_entry(table.index_1, at[0], "input transition"), index_entry(table.index_2, at[1], "load"))
-                   for table in (rise, fall)}
-        if len(entries) != 1:
+        i, j = rise.entry(*at)
+        if fall.entry(*at) != (i, j):
             raise ViewError(f"{timing.place}: cell_rise and cell_fall differ in index")
-        i, j = entries.pop()
         arcs.append(Arc(name, output, rise.at(i, j), fall.at(i, j), edge, sources[name] if edge else None))
     note = [f"Delays (rise, fall) in ns are cell_rise and cell_fall of {library.names[0]} ({Path(path).name}),",
             f"at index_1 entry {i + 1} (input transition {rise.index_1[i]:g} ns)"

@@ -210,23 +210,23 @@ The Liberty tables hold the side pin with an ideal source and drive the related 
 
 | Figure | How it is measured | Compared with |
 |---|---|---|
-| GATE to Q, rising and falling | at the kit's seven index points from (0.0186 ns, 1 fF) to (2.5074 ns, 300 fF), entries (1, 1), (3, 5), (4, 6) and so on to (8, 10) of the delay tables, with GATE as the table's ramp, Q on the table's ideal load, and D moved while GATE is low and then held by sg13g2_buf_1 | the Liberty's value at that entry |
+| GATE to Q, rising and falling | at the kit's seven index points from (0.0186 ns, 1 fF) to (2.5074 ns, 300 fF), entries (1, 1), (3, 5), (4, 6) and so on to (8, 10) of the delay tables, with GATE as the table's ramp, Q on the table's ideal load, and D moved while GATE is low and then held by sg13g2_buf_1, stepping by the characteriser's rule from the entry's transitions | the Liberty's value at that entry |
 | hold of D rising and falling | the least offset of D's source edge after GATE's falling source edge at which all three storage nodes keep the old level and Q does not move half its swing, bisected to 0.5 ps, with sg13g2_buf_1 on D, sg13g2_buf_4 on GATE, both sources at 18.6 ps (20 to 80%), and one sg13g2_inv_1 on Q | the least offset that OpenSTA accepts, from its hold slack with these Liberty files, the kit's and the same netlist |
 
 Each comparison may miss by 5% of the Liberty's delay or of the latch's hold, or by 2 ps where that is larger. The bench prints `gate_q_share` and `hold_share`, the largest miss of each kind as a share of its allowance, and the rows driven_atmrl_1_gate_q and driven_atmrl_1_hold hold each to at most 1. It also prints `hold_optimism_share`, the largest amount by which OpenSTA accepts D's edge earlier than the latch needs, as a share of the same allowance and 0 where it never does, which the row driven_atmrl_1_hold_optimism holds to at most 1. An optimistic hold can fail on silicon whatever the clock, and a pessimistic one costs only margin. The bench also prints the largest delay error in percent (`gate_q_error_pct`) and the optimism in ps (`hold_optimism_ps`).
 
-On the current layout (`signoff run signoff/esmaj.toml`, run by `make check`) the bench gives:
+On the current layout (`python benches/driven.py esmaj_atmrl_1 --corner CORNER --netlist build/extracted/esmaj_atmrl_1.spice --jobs 7`) the bench gives:
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
 | GATE to Q at entry (3, 5), rise and fall (ps) | 268.0 and 262.4, against 268.1 and 262.4 | 411.1 and 413.0, against 411.4 and 413.0 |
-| gate_q_share | 0.063 | 0.058 |
+| gate_q_share | 0.016 | 0.015 |
 | hold of D rising, latch and OpenSTA (ps) | -103.5 and -90.3 | -170.5 and -150.6 |
 | hold of D falling, latch and OpenSTA (ps) | -125.1 and -108.3 | -205.4 and -180.4 |
 | hold_share | 2.69 | 2.43 |
 | hold_optimism_share | 0 | 0 |
 
-GATE to Q follows the Liberty within 0.8 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 13.3 to 25.0 ps (11.7% to 13.4%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 13.3 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read between its index points 0.0186 and 0.51636 ns at the 0.0497 ns that OpenSTA gives D, gives -87.6 ps, where esmaj.char.search_table at exactly those transitions gives -93.75 ps, 6.1 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.7 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
+GATE to Q follows the Liberty within 0.3 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 13.3 to 25.0 ps (11.7% to 13.4%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 13.3 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read between its index points 0.0186 and 0.51636 ns at the 0.0497 ns that OpenSTA gives D, gives -87.6 ps, where esmaj.char.search_table at exactly those transitions gives -93.75 ps, 6.1 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.7 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
 
 tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (3, 5) must agree within 1% or 1 ps (267.8 and 262.4 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-90.3 and -108.3 ps). The file also checks the hold's allowance taken from the latch's need, the optimism counted on the unsafe side only in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
 

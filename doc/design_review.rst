@@ -148,6 +148,12 @@ Findings on the architecture
      - Index steps over 2.5 split (8 by 10); sweep steps a tenth of output transition.
      - benches/between.py, rows between_CELL
      - covered
+   * - R23
+     - Models of esmaj_atmrl_1 and esmaj_cel2_1 started Q at 0; mismatched copies came up 1.
+     - minor
+     - Holding models start unknown, as the kit's do.
+     - tests/test_power_up.py
+     - covered
 
 Findings on the layout flow
 ---------------------------

@@ -3,7 +3,8 @@
 A holding cell's model may state a value at power-up only where the transistors come up with it. Each
 extracted cell is powered up at every input vector that holds either value, with each input tied low or
 high with the supply, and the kit's mismatch models give each copy its own draw. The models are the
-committed ones in verilog/.
+committed ones in verilog/. A latch whose storage nodes came up unlike must draw the voter's contention
+current until one enable pulse writes them all.
 """
 
 import itertools
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from esmaj import spice
+from esmaj import char, spice
 from esmaj.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,6 +32,14 @@ RAMP = 1e-9         # supply ramp from 0 V (s)
 SETTLE = 5e-9       # time after the ramp at which Q is read (s)
 STEP = 20e-12       # largest time step (s)
 RAIL_SHARE = 0.1    # Q counts as 0 or 1 within this share of VDD of a rail
+
+# A latch's enable pulse after Q is read, and the window of each copy's mean supply current (s)
+PULSE_EDGE = 50e-12
+PULSE_HIGH = 0.5e-9
+PULSE_SETTLE = 1.5e-9
+CURRENT_WINDOW = 0.5e-9
+UNLIKE_CURRENT = 10e-6   # least supply current of a latch whose storage nodes came up unlike (A)
+QUIET_CURRENT = 0.1e-6   # most supply current of a latch whose storage nodes agree (A)
 
 
 def vectors(cell, inputs):
@@ -58,38 +67,66 @@ def tag(vector, copy):
     return f"{bits(vector)}_{copy}"
 
 
+def enable_of(cell, inputs):
+    """A latch's enable: the input that is low at every holding vector"""
+    found = [port for port in inputs if all(vector[port] == 0 for vector in vectors(cell, inputs))]
+    assert len(found) == 1, f"{cell}: no single enable among {inputs}"
+    return found[0]
+
+
 def power_up_deck(cell, netlist, inputs):
-    """One transient from 0 V with COPIES copies of the cell at every input vector"""
+    """One transient from 0 V with COPIES copies of the cell at every holding vector, each on its own
+    supply. A latch's enable is then pulsed high once for all copies, and its storage nodes and each
+    copy's supply current are read before and after the pulse."""
     subcircuit = spice.read_subcircuit(netlist, cell)
     output = verilog.FUNCTIONS[cell].output
     expected = {output, *inputs, "VDD", "VSS"}
     if set(subcircuit.ports) != expected:
         raise AssertionError(f"{netlist}: {cell} has ports {' '.join(subcircuit.ports)}, "
                              f"expected {' '.join(sorted(expected))}")
+    storage = char.STORAGE.get(cell, ())
+    enable = enable_of(cell, inputs) if storage else None
     lines = [
         f"{cell} powered up with mismatch at typ_1p20V_25C",
         MISMATCH_LIB,
         f".options seed={SEED}",
         spice.to_ngspice(subcircuit.text()).rstrip(),
-        f"vdd vdd 0 pwl(0 0 {RAMP:g} {VDD:g})",
         "vss vss 0 0",
     ]
-    stop = RAMP + SETTLE
+    read = RAMP + SETTLE
+    stop = read
+    if enable:
+        rise, fall = read, read + PULSE_EDGE + PULSE_HIGH
+        stop = fall + PULSE_EDGE + PULSE_SETTLE
+        lines.append(f"venable enable 0 pwl(0 0 {rise:g} 0 {rise + PULSE_EDGE:g} {VDD:g} {fall:g} {VDD:g} "
+                     f"{fall + PULSE_EDGE:g} 0)")
     measures, names = [], []
     for vector in vectors(cell, inputs):
         for copy in range(COPIES):
             name = tag(vector, copy)
-            nets = {port: ("vdd" if vector[port] else "vss") for port in inputs}
-            nets.update({"VDD": "vdd", "VSS": "vss", output: f"q_{name}"})
+            supply = f"vdd_{name}"
+            lines.append(f"v{supply} {supply} 0 pwl(0 0 {RAMP:g} {VDD:g})")
+            nets = {port: (supply if vector[port] else "vss") for port in inputs}
+            nets.update({"VDD": supply, "VSS": "vss", output: f"q_{name}"})
+            if enable:
+                nets[enable] = "enable"
             lines.append(f"x{name} {' '.join(nets[port] for port in subcircuit.ports)} {cell}")
-            measures.append(f"meas tran q{name} find v(q_{name}) at={stop:g}")
+            measures.append(f"meas tran q{name} find v(q_{name}) at={read:g}")
             names.append(f"q{name}")
+            if enable:
+                for moment, when in (("before", read), ("after", stop)):
+                    measures += [f"meas tran {moment}_{node.lower()}_{name} find v(x{name}.{node.lower()}) at={when:g}"
+                                 for node in storage]
+                    measures.append(f"meas tran {moment}_i_{name} avg i(v{supply}) "
+                                    f"from={when - CURRENT_WINDOW:g} to={when:g}")
+                    names += [f"{moment}_{node.lower()}_{name}" for node in storage] + [f"{moment}_i_{name}"]
     lines += [".control", f"option temp={TEMP}", f"tran 1p {stop:g} 0 {STEP:g}", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
 def transistor_values(cell, netlist, folder):
-    """The set of values Q came up with at each input vector, keyed by the vector's bits"""
+    """The inputs, the set of values Q came up with at each holding vector keyed by the vector's bits, and
+    every figure of the run"""
     _, inputs, _ = verilog.model_ports(cell, ROOT / "cells" / cell / f"{cell}.cdl")
     deck, names = power_up_deck(cell, netlist, inputs)
     figures = spice.run(deck, folder, names)
@@ -97,7 +134,7 @@ def transistor_values(cell, netlist, folder):
     for vector in vectors(cell, inputs):
         values = {level(figures[f"q{tag(vector, copy)}"]) for copy in range(COPIES)}
         found[bits(vector)] = values
-    return inputs, found
+    return inputs, found, figures
 
 
 def model_values(cell, model, inputs, folder):
@@ -154,7 +191,8 @@ def power_ups(extract, tmp_path_factory):
             print(f"{cell}: {COPIES} copies at each holding vector powered up from build/extracted/{cell}.spice",
                   flush=True)
             found[cell] = transistor_values(cell, netlist, folder)
-            print(f"{cell}: {' '.join(found[cell][0])} -> values Q came up with {found[cell][1]}", flush=True)
+            inputs, values, _ = found[cell]
+            print(f"{cell}: {' '.join(inputs)} -> values Q came up with {values}", flush=True)
         return found[cell]
 
     return of
@@ -171,15 +209,14 @@ def model_with_start(text, cell, value):
 @pytest.mark.parametrize("cell", STATEFUL)
 def test_transistors_come_up_either_way(power_ups, cell):
     # The copies must come up with both values, otherwise the tests below prove nothing
-    inputs, values = power_ups(cell)
+    inputs, values, _ = power_ups(cell)
     assert values
     assert set().union(*values.values()) == {0, 1}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed models start at Q = 0")
 @pytest.mark.parametrize("cell", STATEFUL)
 def test_committed_model_states_no_value_the_transistors_do_not_hold(power_ups, tmp_path, cell):
-    inputs, values = power_ups(cell)
+    inputs, values, _ = power_ups(cell)
     stated = model_values(cell, ROOT / "verilog" / f"{cell}.v", inputs, tmp_path)
     print(f"{cell}: model starts at {stated}", flush=True)
     assert misstatements(stated, values) == []
@@ -187,13 +224,40 @@ def test_committed_model_states_no_value_the_transistors_do_not_hold(power_ups, 
 
 @pytest.mark.parametrize("cell, value", [(cell, value) for cell in STATEFUL for value in (0, 1)])
 def test_model_stating_a_power_up_value_fails(power_ups, tmp_path, cell, value):
-    inputs, values = power_ups(cell)
+    inputs, values, _ = power_ups(cell)
     model = tmp_path / f"{cell}.v"
     model.write_text(model_with_start((ROOT / "verilog" / f"{cell}.v").read_text(), cell, value))
     stated = model_values(cell, model, inputs, tmp_path)
     wrong = misstatements(stated, values)
     print(f"{cell} stating Q = {value}: {wrong}", flush=True)
     assert wrong
+
+
+@pytest.mark.parametrize("cell", sorted(char.STORAGE))
+def test_latch_comes_up_unlike_until_its_enable_is_pulsed(power_ups, cell):
+    # Copies whose storage nodes came up unlike draw the voter's contention current until one enable
+    # pulse writes the data into all of them
+    inputs, _, figures = power_ups(cell)
+    enable = enable_of(cell, inputs)
+    data, = [port for port in inputs if port != enable]
+    storage = [node.lower() for node in char.STORAGE[cell]]
+    unlike, alike, after = [], [], []
+    for vector in vectors(cell, inputs):
+        for copy in range(COPIES):
+            name = tag(vector, copy)
+            came_up = [level(figures[f"before_{node}_{name}"]) for node in storage]
+            (unlike if len(set(came_up)) > 1 else alike).append(-figures[f"before_i_{name}"])
+            written = [level(figures[f"after_{node}_{name}"]) for node in storage]
+            assert written == [vector[data]] * len(storage), (name, written)
+            after.append(-figures[f"after_i_{name}"])
+    print(f"{cell}: {len(unlike)} of {len(unlike) + len(alike)} copies came up with their storage nodes unlike, "
+          f"drawing {min(unlike, default=0) * 1e6:.1f} to {max(unlike, default=0) * 1e6:.1f} uA; the others drew "
+          f"at most {max(alike) * 1e9:.2f} nA; after one {enable} pulse every copy drew at most "
+          f"{max(after) * 1e9:.2f} nA", flush=True)
+    assert unlike
+    assert min(unlike) > UNLIKE_CURRENT
+    assert max(alike) < QUIET_CURRENT
+    assert max(after) < QUIET_CURRENT
 
 
 # The reading of a level and the comparison

@@ -495,7 +495,7 @@ def bench_source(cell, output, inputs, stateful):
         for values in vectors(inputs):
             lines += apply(values) + [check(values, "-")]
     else:
-        # Check the start value under a vector that holds the state
+        # Check that the model starts unknown under a vector that holds the state
         hold = [values for values in vectors(inputs) if all(next_state(cell, values, state) == state for state in (0, 1))]
         lines += apply(hold[0]) + [check(hold[0], "start")]
 
@@ -549,7 +549,7 @@ def simulate(cell, model, folder):
     checks = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("CHECK")]
     for bits, state, value in checks:
         values = dict(zip(inputs, map(int, bits)))
-        expected = verilog.START_VALUE if state == "start" else next_state(cell, values, 0 if state == "-" else int(state))
+        expected = "x" if state == "start" else next_state(cell, values, 0 if state == "-" else int(state))
         if value != str(expected):
             mismatches.append(f"{cell} {' '.join(inputs)}={bits} state {state}: {output}={value}, expected {expected}")
     print(f"{cell}: {len(checks)} cases, {len(mismatches)} mismatches", flush=True)
@@ -583,13 +583,16 @@ def test_model_follows_table(models, tmp_path, cell):
     assert simulate(cell, model, tmp_path) == []
 
 
+# The start check loads its holding vector one input at a time, so it catches a model that starts at 0;
+# tests/test_power_up.py applies every order and catches either value
 BROKEN_MODELS = [
     ("esmaj_atmr_1", "or (X, int_fwire_0, int_fwire_1, int_fwire_2);", "and (X, int_fwire_0, int_fwire_1, int_fwire_2);"),
     ("esmaj_cel2_1", "1 1 : ? : 1;", "1 1 : ? : 0;"),
     ("esmaj_cel2_1", "0 1 : ? : -;", "0 1 : ? : 0;"),
-    ("esmaj_cel2_1", "initial Q = 1'b0;", "initial Q = 1'b1;"),
+    ("esmaj_cel2_1", "\treg Q;\n\tinput A, B;\n", "\treg Q;\n\tinput A, B;\n\tinitial Q = 1'b0;\n"),
     ("esmaj_atmrl_1", "1 0 : ? : -;", "1 0 : ? : 1;"),
     ("esmaj_atmrl_1", "0 1 : ? : 0;", "0 1 : ? : 1;"),
+    ("esmaj_atmrl_1", "\treg Q;\n\tinput D, GATE;\n", "\treg Q;\n\tinput D, GATE;\n\tinitial Q = 1'b0;\n"),
 ]
 
 

@@ -8,8 +8,6 @@ primitive esmaj_atmrl_1_state (Q, D, GATE);
 	reg Q;
 	input D, GATE;
 
-	initial Q = 1'b0;
-
 	table
 	//	D GATE : Q : Q+
 		0 0 : ? : -;

@@ -8,8 +8,6 @@ primitive esmaj_cel2_1_state (Q, A, B);
 	reg Q;
 	input A, B;
 
-	initial Q = 1'b0;
-
 	table
 	//	A B : Q : Q+
 		0 0 : ? : 0;

@@ -29,7 +29,6 @@ FUNCTIONS = {
                                   "ATMR latch, Q follows D while GATE is high and holds while GATE is low"),
     "esmaj_cel2_1": CellFunction("Q", "(A&B) | (Q&(A|B))", "Two-input C-element, holds Q while A and B differ"),
 }
-START_VALUE = 0
 
 # The index values whose Liberty entry the specify delays take: input transition (ns) and output
 # load (pF), the second index values of the kit's own tables
@@ -191,14 +190,14 @@ def gate_lines(tree, output):
 
 
 def udp_lines(name, tree, output, inputs):
-    """Return a sequential UDP that holds output and follows the next-state function from START_VALUE."""
+    """Return a sequential UDP that holds output and follows the next-state function. Its output starts
+    unknown, as the kit's sequential primitives do, since the transistors come up with either value
+    (tests/test_power_up.py)."""
     lines = [
         f"primitive {name} ({output}, {', '.join(inputs)});",
         f"\toutput {output};",
         f"\treg {output};",
         f"\tinput {', '.join(inputs)};",
-        "",
-        f"\tinitial {output} = 1'b{START_VALUE};",
         "",
         "\ttable",
         f"\t//\t{' '.join(inputs)} : {output} : {output}+",

@@ -232,6 +232,12 @@ tests/test_driven.py compares each kind of figure once with a second simulation 
 
 tests/test_bench.py checks what the two benches share (esmaj/bench.py): the allowance just inside and just past 5% and 2 ps, the worst share in both orders, a missing figure, and the corner, supply, netlist, cell and run folder taken from the options or signoff's variables.
 
+### Power-up
+
+Q is unknown at power-up: that of esmaj_atmrl_1 while GATE is low, and that of esmaj_cel2_1 while A and B differ. Their Verilog models therefore start with Q unknown (x), as the kit's sequential models do, so that a design that never writes them shows x in a gate-level simulation. tests/test_power_up.py powers up 16 copies of each extracted cell at each input vector that holds either value, from 0 V with a 1 ns supply ramp at typ_1p20V_25C with the kit's mismatch models, and an input tied high rises with the supply. esmaj_atmrl_1 came up with Q at 0 and at 1 with D high and GATE low, and with Q at 0 with both low. esmaj_cel2_1 came up with Q at 1 with A high and B low, and at 0 with A low and B high. The test fails a model that gives 0 or 1 at power-up where a copy came up with the other value.
+
+esmaj_atmrl_1 can also come up with its three latches unlike. Q then shows the majority, and the cell draws the static current of one latch against two (129.6 uA at tt in doc/sizing.md, The ATMR latch esmaj_atmrl_1, Results) until GATE is first pulsed, which writes D into all three storage nodes. In the same test 22 of the 32 copies came up unlike and drew 103.3 to 137.0 uA. After one GATE pulse of 0.5 ns all three storage nodes of every copy held D, and no copy drew more than 17.02 nA.
+
 ## Comparison with hand values
 
 tests/test_char_hand.py compares each kind of figure that the sign-off does not re-simulate once with a hand calculation or a second, independently written ngspice deck (tests/cases/char/), on esmaj_atmr_1 at typ_1p20V_25C unless another cell is named. The values below are from that file's run on the committed Liberty file.

@@ -171,11 +171,11 @@ def model_values(cell, model, inputs, folder):
 def misstatements(model_found, transistors_found):
     """Vectors at which the model states a value that some power-up of the transistors did not come up with"""
     wrong = []
-    for bits, given in model_found.items():
+    for vector_bits, given in model_found.items():
         stated = {int(value) for value in given if value in "01"}
-        came_up = transistors_found[bits]
+        came_up = transistors_found[vector_bits]
         if stated and stated != came_up:
-            wrong.append(f"{bits}: the model starts at {sorted(stated)}, the transistors came up {sorted(came_up)}")
+            wrong.append(f"{vector_bits}: the model starts at {sorted(stated)}, the transistors came up {sorted(came_up)}")
     return wrong
 
 

@@ -182,13 +182,7 @@ def main(argv=None) -> int:
     parser.add_argument("cell", help="cell, such as esmaj_atmr_1")
     bench.add_arguments(parser, "between")
     arguments = parser.parse_args(argv)
-    try:
-        setting = bench.setting(arguments, "between")
-        print(report(measure(setting)), flush=True)
-    except (BenchError, char.CharError, spice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench.run(lambda: report(measure(bench.setting(arguments, "between"))))
 
 
 if __name__ == "__main__":

@@ -359,14 +359,7 @@ def main(argv=None) -> int:
                         help="folder of the extracted kit cells sg13g2_buf_1, sg13g2_buf_4 and sg13g2_inv_1"
                              " (default: build/extracted)")
     arguments = parser.parse_args(argv)
-    try:
-        setting = settings(arguments)
-        delays, holds = measure(setting)
-        print(report(delays, holds), flush=True)
-    except (BenchError, char.CharError, spice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return bench.run(lambda: report(*measure(settings(arguments))))
 
 
 if __name__ == "__main__":

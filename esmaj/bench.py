@@ -2,10 +2,11 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from esmaj import char
+from esmaj import char, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SHARE = 0.05            # allowed error as a share of the reference figure
@@ -96,3 +97,13 @@ def setting(arguments, name: str) -> Setting:
         work = ROOT / "build" / name / arguments.cell / corner_name
     return Setting(cell, corner, netlist, Path(library), Path(work),
                    max(1, arguments.jobs or len(os.sched_getaffinity(0))))
+
+
+def run(action) -> int:
+    """A bench's exit status: 0 with action's report printed, or 1 with the error that stopped it"""
+    try:
+        print(action(), flush=True)
+    except (BenchError, char.CharError, spice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

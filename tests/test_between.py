@@ -1,11 +1,8 @@
 """Tests of the bench of Liberty tables between their index points"""
 
 import math
-import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -26,13 +23,7 @@ between = bench_modules.load("between")
 
 
 def bench(tmp_path, cell, *arguments, corner=TYPICAL):
-    # Start the bench outside signoff, with no SIGNOFF_ variable set
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "benches/between.py", cell, "--corner", corner, "--work",
-                             str(tmp_path / "bench"), "--jobs", "2", *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    print(result.stdout + result.stderr, flush=True)
-    return result.returncode, result.stdout, result.stderr
+    return bench_modules.start("between", tmp_path, cell, *arguments, corner=corner)
 
 
 # The allowance, of ngspice's figure

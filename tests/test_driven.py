@@ -1,7 +1,6 @@
 """Kit-driven latch timing bench tests"""
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -28,13 +27,7 @@ driven = bench_modules.load("driven")
 
 
 def bench(tmp_path, *arguments, corner=TYPICAL):
-    # Start the bench outside signoff, with no SIGNOFF_ variable set
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "benches/driven.py", CELL, "--corner", corner, "--work",
-                             str(tmp_path / "bench"), "--jobs", "2", *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    print(result.stdout + result.stderr, flush=True)
-    return result.returncode, result.stdout, result.stderr
+    return bench_modules.start("driven", tmp_path, CELL, *arguments, corner=corner)
 
 
 # The allowance of a hold, and the optimism

@@ -57,10 +57,7 @@ def arc_tables(setting: Setting) -> tuple[char.Grid, dict[str, dict[str, liberty
     """The thresholds and, by input pin, the delay and transition tables of each arc to the output"""
     try:
         library = liberty.read(setting.liberty)
-        cells = [group for group in library.all("cell") if group.names[:1] == [setting.cell.name]]
-        if len(cells) != 1:
-            raise BenchError(f"{setting.liberty} holds {len(cells)} cells {setting.cell.name}")
-        pin = cells[0].one("pin", setting.cell.output)
+        pin = bench.output_pin(setting, library)
         arcs = {arc.pin: arc for arc in char.arcs(setting.cell)}
         found = {}
         for timing in pin.all("timing"):

@@ -47,10 +47,7 @@ def arc_tables(setting: Setting) -> dict[str, liberty.Table]:
     """The enable-to-output delay and transition tables of the cell in the Liberty file under test, by name"""
     try:
         library = liberty.read(setting.liberty)
-        cells = [group for group in library.all("cell") if group.names[:1] == [setting.cell.name]]
-        if len(cells) != 1:
-            raise BenchError(f"{setting.liberty} holds {len(cells)} cells {setting.cell.name}")
-        pin = cells[0].one("pin", setting.cell.output)
+        pin = bench.output_pin(setting, library)
         enable = setting.cell.latch.enable
         timings = [group for group in pin.all("timing") if liberty.unquote(group.get("related_pin")) == enable]
         if len(timings) != 1:

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from esmaj import char, spice
+from esmaj.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 SHARE = 0.05            # allowed error as a share of the reference figure
@@ -107,3 +108,11 @@ def run(action) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def output_pin(setting: Setting, library: liberty.Group) -> liberty.Group:
+    """The output pin of the cell under test in its Liberty file, read as library"""
+    cells = [group for group in library.all("cell") if group.names[:1] == [setting.cell.name]]
+    if len(cells) != 1:
+        raise BenchError(f"{setting.liberty} holds {len(cells)} cells {setting.cell.name}")
+    return cells[0].one("pin", setting.cell.output)

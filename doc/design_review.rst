@@ -37,7 +37,7 @@ Findings on the architecture
    * - R4
      - With an end-of-run upset rule, a 30 fC strike on QB of an ATMR voter took X to 0.17 V for 39 ps and X ended correct, so every node of a stateless voter scored infinity.
      - major
-     - A voter is upset by any crossing of VDD/2 at its output during the run. A latch or flop is upset by error retention.
+     - A voter is upset by any crossing of VDD/2 at its output during the run. In the hardening study a latch or flop is upset by error retention. The locked hold rows count any crossing of VDD/2 at the output as an upset for every cell.
      - the hold benches (locked rows hold_*) and a pytest case where a strike on QB of esmaj_atmr_1 counts as an upset, with the hardening study
      - not yet
    * - R5
@@ -92,7 +92,7 @@ Findings on the architecture
      - The 400 uA pulse is an ideal source and drove a slave storage node, which is also a voter gate, to 1.90 V at ss. That one input inverter beat the other two, and Q of the flop rose to 1.09 V while it held 0.
      - major
      - The hold benches run on the extracted netlist and strike every voter-gate node. Where a storage node defeats the voter, the voter input is taken from the latch's loop-inverter output, which is then struck too.
-     - hold_atmrl_1, hold_atmrlst_1 and hold_tmrdff_1, with those cells. For esmaj_atmrl_1, benches/overdrive.py struck every voter-gate node of both forms on the schematic, and of the storage form on the extracted cell (doc/sizing.md, Voter input of the latch): either form lets Q cross VDD/2 for the pulse's length in 6 of 12 strikes, no strike leaves a wrong value, and no input sizing of the ratioed voter holds Q under strikes past both rails, so the voter stays on the storage nodes and the hold bench judges error retention, with the crossings reported as transients
+     - hold_atmrl_1, hold_atmrlst_1 and hold_tmrdff_1, with those cells. For esmaj_atmrl_1, benches/overdrive.py struck every voter-gate node of both forms on the schematic, and of the storage form on the extracted cell (doc/sizing.md, Voter input of the latch): either form lets Q cross VDD/2 for the pulse's length in 6 of 12 strikes, no strike leaves a wrong value, and no input sizing of the ratioed voter holds Q under strikes past both rails, so the voter stays on the storage nodes. The locked row counts each such crossing as an upset, so hold_atmrl_1 fails (signoff/pending)
      - measured for esmaj_atmrl_1; not yet for the hold benches
    * - R14
      - The locked floor of 24 cases passes a flop whose three masters share one clock inverter, where one pulse in the high phase opens all three masters.

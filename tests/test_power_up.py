@@ -18,9 +18,7 @@ from esmaj import char, spice
 from esmaj.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
-# The cells whose function names their own output
-STATEFUL = sorted(cell for cell, function in verilog.FUNCTIONS.items()
-                  if function.output in verilog.variables(verilog.parse(function.function)))
+STATEFUL = sorted(cell for cell in verilog.FUNCTIONS if verilog.holds_state(cell))
 
 # typ_1p20V_25C with the kit's mismatch models, one draw for each device of each copy from a fixed seed
 VDD = 1.2
@@ -42,14 +40,6 @@ UNLIKE_CURRENT = 10e-6   # least supply current of a latch whose storage nodes c
 QUIET_CURRENT = 0.1e-6   # most supply current of a latch whose storage nodes agree (A)
 
 
-def vectors(cell, inputs):
-    """The input vectors at which the cell holds either value"""
-    output = verilog.FUNCTIONS[cell].output
-    every = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-    return [vector for vector in every
-            if all(verilog.next_state(cell, dict(vector, **{output: state})) == state for state in (0, 1))]
-
-
 def level(value, vdd=VDD):
     """Read a power-up level of Q as 0 or 1; a level between the rails is no power-up value"""
     if value <= RAIL_SHARE * vdd:
@@ -69,7 +59,7 @@ def tag(vector, copy):
 
 def enable_of(cell, inputs):
     """A latch's enable: the input that is low at every holding vector"""
-    found = [port for port in inputs if all(vector[port] == 0 for vector in vectors(cell, inputs))]
+    found = [port for port in inputs if all(vector[port] == 0 for vector in verilog.holding_vectors(cell, inputs))]
     assert len(found) == 1, f"{cell}: no single enable among {inputs}"
     return found[0]
 
@@ -101,7 +91,7 @@ def power_up_deck(cell, netlist, inputs):
         lines.append(f"venable enable 0 pwl(0 0 {rise:g} 0 {rise + PULSE_EDGE:g} {VDD:g} {fall:g} {VDD:g} "
                      f"{fall + PULSE_EDGE:g} 0)")
     measures, names = [], []
-    for vector in vectors(cell, inputs):
+    for vector in verilog.holding_vectors(cell, inputs):
         for copy in range(COPIES):
             name = tag(vector, copy)
             supply = f"vdd_{name}"
@@ -131,7 +121,7 @@ def transistor_values(cell, netlist, folder):
     deck, names = power_up_deck(cell, netlist, inputs)
     figures = spice.run(deck, folder, names)
     found = {}
-    for vector in vectors(cell, inputs):
+    for vector in verilog.holding_vectors(cell, inputs):
         values = {level(figures[f"q{tag(vector, copy)}"]) for copy in range(COPIES)}
         found[bits(vector)] = values
     return inputs, found, figures
@@ -145,7 +135,7 @@ def model_values(cell, model, inputs, folder):
     output = verilog.FUNCTIONS[cell].output
     lines = ["`timescale 1ns/10ps", "module tb;"]
     body, shows = [], []
-    for vector in vectors(cell, inputs):
+    for vector in verilog.holding_vectors(cell, inputs):
         for k, order in enumerate(itertools.permutations(inputs)):
             name = tag(vector, k)
             lines += [f"\treg {', '.join(f'{port}_{name}' for port in inputs)};", f"\twire {output}_{name};"]
@@ -164,7 +154,7 @@ def model_values(cell, model, inputs, folder):
         if line.startswith("START "):
             _, vector_bits, _, value = line.split()
             found.setdefault(vector_bits, set()).add(value)
-    assert set(found) == {bits(vector) for vector in vectors(cell, inputs)}, result.stdout
+    assert set(found) == {bits(vector) for vector in verilog.holding_vectors(cell, inputs)}, result.stdout
     return found
 
 
@@ -242,7 +232,7 @@ def test_latch_comes_up_unlike_until_its_enable_is_pulsed(power_ups, cell):
     data, = [port for port in inputs if port != enable]
     storage = [node.lower() for node in char.STORAGE[cell]]
     unlike, alike, after = [], [], []
-    for vector in vectors(cell, inputs):
+    for vector in verilog.holding_vectors(cell, inputs):
         for copy in range(COPIES):
             name = tag(vector, copy)
             came_up = [level(figures[f"before_{node}_{name}"]) for node in storage]

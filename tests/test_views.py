@@ -496,7 +496,7 @@ def bench_source(cell, output, inputs, stateful):
             lines += apply(values) + [check(values, "-")]
     else:
         # Check that the model starts unknown under a vector that holds the state
-        hold = [values for values in vectors(inputs) if all(next_state(cell, values, state) == state for state in (0, 1))]
+        hold = verilog.holding_vectors(cell, inputs)
         lines += apply(hold[0]) + [check(hold[0], "start")]
 
         # Load each state, then apply every vector one input at a time
@@ -535,7 +535,7 @@ def simulate(cell, model, folder):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
     output, inputs, _ = verilog.model_ports(cell, ROOT / "cells" / cell / f"{cell}.cdl")
-    stateful = output in verilog.variables(verilog.parse(verilog.FUNCTIONS[cell].function))
+    stateful = verilog.holds_state(cell)
     bench = folder / f"tb_{cell}.v"
     bench.write_text(bench_source(cell, output, inputs, stateful))
 

@@ -144,6 +144,20 @@ def next_state(cell, values):
     return evaluate(parse(cell_function(cell).function), values)
 
 
+def holds_state(cell):
+    """Return whether the cell's function names its own output, so that the cell stores a value."""
+    function = cell_function(cell)
+    return function.output in variables(parse(function.function))
+
+
+def holding_vectors(cell, inputs):
+    """Return the input vectors, as dicts of 0 and 1 by input, at which the cell keeps either stored value."""
+    output = cell_function(cell).output
+    every = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    return [vector for vector in every
+            if all(next_state(cell, dict(vector, **{output: state})) == state for state in (0, 1))]
+
+
 def model_ports(cell, cdl_path):
     """Return the output, the inputs in schematic order and the module port order, checked against the function."""
     function = cell_function(cell)
@@ -315,7 +329,7 @@ def format_model(cell, cdl_path, command, liberty_path):
     check, check_note = liberty_checks(liberty_path, cell)
     function = cell_function(cell)
     tree = parse(function.function)
-    stateful = output in variables(tree)
+    stateful = holds_state(cell)
 
     # Write the header in the kit's form
     lines = [

@@ -1,7 +1,6 @@
 """Liberty tables between their index points bench"""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -9,46 +8,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from esmaj import bench, char, spice  # noqa: E402
-from esmaj.bench import BenchError, Comparison, worst  # noqa: E402
+from esmaj.bench import BenchError, Comparison, against_ngspice, bilinear, midpoints, worst  # noqa: E402
 from esmaj.views import liberty  # noqa: E402
 from esmaj.views.readers import ViewError  # noqa: E402
 
 MARGIN = 50e-12         # added to each window after the table's delay and three transitions, twice over
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 Setting = bench.Setting
-
-
-def against_ngspice(label: str, measured: float, expected: float) -> Comparison:
-    """A table's figure against ngspice's, allowed 5% of ngspice's figure or 2 ps"""
-    return Comparison(label, measured, expected, measured)
-
-
-# The points between the index values, and the table read there as OpenSTA reads it
-
-def midpoints(index: tuple[float, ...]) -> tuple[float, ...]:
-    """The geometric mean of each two neighbouring index values"""
-    if len(index) < 2:
-        raise BenchError(f"an index of {len(index)} values has no point between two of them")
-    if any(value <= 0 or not math.isfinite(value) for value in index) or \
-            any(b <= a for a, b in zip(index, index[1:])):
-        raise BenchError(f"index {index} is not positive and rising")
-    return tuple(math.sqrt(a * b) for a, b in zip(index, index[1:]))
-
-
-def bilinear(table: liberty.Table, x: float, y: float) -> float:
-    """The table at (x, y) by straight lines between its neighbouring index values in each direction, as
-    OpenSTA reads a table inside its index"""
-    def place(index, value):
-        if not index[0] <= value <= index[-1]:
-            raise BenchError(f"{value:g} lies outside the index {index[0]:g} to {index[-1]:g}")
-        k = min(next(k for k in range(len(index) - 1) if value <= index[k + 1]), len(index) - 2)
-        return k, (value - index[k]) / (index[k + 1] - index[k])
-
-    i, u = place(table.index_1, x)
-    j, v = place(table.index_2, y)
-    values = table.values
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
 # Files

@@ -49,6 +49,11 @@ class Comparison:
         return abs(self.error) / self.allowed
 
 
+def against_ngspice(label: str, measured: float, expected: float) -> Comparison:
+    """A table's figure against ngspice's, allowed 5% of ngspice's figure or 2 ps"""
+    return Comparison(label, measured, expected, measured)
+
+
 def worst(comparisons: list[Comparison]) -> Comparison:
     """The comparison that uses the most of its allowance"""
     if not comparisons:
@@ -110,9 +115,52 @@ def run(action) -> int:
     return 0
 
 
-def output_pin(setting: Setting, library: liberty.Group) -> liberty.Group:
-    """The output pin of the cell under test in its Liberty file, read as library"""
+def cell_group(setting: Setting, library: liberty.Group) -> liberty.Group:
+    """The cell under test in its Liberty file, read as library"""
     cells = [group for group in library.all("cell") if group.names[:1] == [setting.cell.name]]
     if len(cells) != 1:
         raise BenchError(f"{setting.liberty} holds {len(cells)} cells {setting.cell.name}")
-    return cells[0].one("pin", setting.cell.output)
+    return cells[0]
+
+
+def output_pin(setting: Setting, library: liberty.Group) -> liberty.Group:
+    """The output pin of the cell under test in its Liberty file, read as library"""
+    return cell_group(setting, library).one("pin", setting.cell.output)
+
+
+# The points between a table's index values, and the table read there as OpenSTA reads it
+
+def midpoints(index: tuple[float, ...]) -> tuple[float, ...]:
+    """The geometric mean of each two neighbouring index values"""
+    if len(index) < 2:
+        raise BenchError(f"an index of {len(index)} values has no point between two of them")
+    if any(value <= 0 or not math.isfinite(value) for value in index) or \
+            any(b <= a for a, b in zip(index, index[1:])):
+        raise BenchError(f"index {index} is not positive and rising")
+    return tuple(math.sqrt(a * b) for a, b in zip(index, index[1:]))
+
+
+def place(index: tuple[float, ...], value: float) -> tuple[int, float]:
+    """The step of index that holds value, counted from 0, and how far along it value lies"""
+    if not index[0] <= value <= index[-1]:
+        raise BenchError(f"{value:g} lies outside the index {index[0]:g} to {index[-1]:g}")
+    k = min(next(k for k in range(len(index) - 1) if value <= index[k + 1]), len(index) - 2)
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
+def bilinear(table: liberty.Table, x: float, y: float) -> float:
+    """The table at (x, y) by straight lines between its neighbouring index values in each direction, as
+    OpenSTA reads a table inside its index"""
+    i, u = place(table.index_1, x)
+    j, v = place(table.index_2, y)
+    values = table.values
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def linear(index: tuple[float, ...], values: tuple[float, ...], x: float) -> float:
+    """A table over one index at x, by a straight line between its neighbouring index values"""
+    if len(index) != len(values) or len(index) < 2:
+        raise BenchError(f"{len(values)} values over an index of {len(index)}")
+    k, u = place(index, x)
+    return (1 - u) * values[k] + u * values[k + 1]

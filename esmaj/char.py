@@ -32,8 +32,6 @@ GENEROUS_OHMS = 20e3    # window of the corner runs: ramp + 0.3 ns + 20 kOhm x (
 WIDEST_STEP = 2.5       # largest ratio of neighbouring index values in the delay, transition and energy tables
 SLEW_ROUNDING = 0.1e-12  # added input transitions are whole tenths of a picosecond
 LOAD_ROUNDING = 0.1e-15  # added loads are whole tenths of a femtofarad
-TEMPLATE_CONSTRAINT = "constraint_4x4"
-TEMPLATE_WIDTH = "width_4"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
 KIT_CONSTRAINT = "CONSTRAINT_4x4"
 KIT_WIDTH = "mpw_CONSTRAINT_4x4"
@@ -1076,6 +1074,19 @@ def latch_circuit(cell: Model, corner: Corner, netlist: str, load: float) -> str
     return "\n".join(lines) + "\n"
 
 
+def latch_session(cell: Model, corner: Corner, netlist: str, load: float, folder: Path) -> Session:
+    """One ngspice process of the latch bench at the corner's temperature, which saves the output and the storage
+    nodes"""
+    session = Session(latch_circuit(cell, corner, netlist, load), folder)
+    try:
+        session.command([f"option temp={corner.temp}", "option noinit",
+                         "save v(out) " + " ".join(f"v(xdut.{node.lower()})" for node in cell.latch.storage)], [])
+    except spice.SimulationError as error:
+        session.close()
+        raise CharError(f"{cell.name} at {corner.name}: {error}") from None
+    return session
+
+
 def probe_lines(cell: Model, probe: Probe) -> tuple[list[str], list[str]]:
     """Control lines of one run: the sources, the transient, the storage nodes before and when judged, and
     the output's furthest excursion from the start level between the two"""
@@ -1143,13 +1154,7 @@ def search_table(cell: Model, corner: Corner, netlist: str, grid: Grid, search: 
         raise CharError(f"{cell.name}: the grid has no index for the {search.kind} tables")
     values = {table: {} for table in search.tables}
     tried = {table: {} for table in search.tables}
-    circuit = latch_circuit(cell, corner, netlist, grid.loads[0])
-    with Session(circuit, Path(folder) / search.label) as session:
-        try:
-            session.command([f"option temp={corner.temp}", "option noinit",
-                             "save v(out) " + " ".join(f"v(xdut.{node.lower()})" for node in latch.storage)], [])
-        except spice.SimulationError as error:
-            raise CharError(f"{cell.name} at {corner.name}: {error}") from None
+    with latch_session(cell, corner, netlist, grid.loads[0], Path(folder) / search.label) as session:
         for i, j in itertools.product(range(len(index_1)), range(len(index_2))):
             if search.kind == "width":
                 ramps = (quick, grid.ramp(index_1[i]))
@@ -1328,13 +1333,13 @@ def library_text(results: list[CellResult], corner: Corner, grid: Grid, command:
     ]
     if latches:
         lines += [
-            f"  lu_table_template ({TEMPLATE_CONSTRAINT}) {{",
+            f"  lu_table_template ({constraint_template(grid)}) {{",
             "    variable_1 : constrained_pin_transition;",
             "    variable_2 : related_pin_transition;",
             f'    index_1 ("{liberty.format_numbers(value * 1e9 for value in grid.constrained)}");',
             f'    index_2 ("{liberty.format_numbers(value * 1e9 for value in grid.related)}");',
             "  }",
-            f"  lu_table_template ({TEMPLATE_WIDTH}) {{",
+            f"  lu_table_template ({width_template(grid)}) {{",
             "    variable_1 : constrained_pin_transition;",
             f'    index_1 ("{liberty.format_numbers(value * 1e9 for value in grid.widths)}");',
             "  }",
@@ -1351,6 +1356,14 @@ def delay_template(grid: Grid) -> str:
 
 def energy_template(grid: Grid) -> str:
     return f"energy_{len(grid.slews)}x{len(grid.loads)}"
+
+
+def constraint_template(grid: Grid) -> str:
+    return f"constraint_{len(grid.constrained)}x{len(grid.related)}"
+
+
+def width_template(grid: Grid) -> str:
+    return f"width_{len(grid.widths)}"
 
 
 def cell_lines(result: CellResult, slews: list[float], loads: list[float], delay: str, energy: str) -> list[str]:
@@ -1451,14 +1464,14 @@ def constraint_lines(result: CellResult, pin: str) -> list[str]:
             lines += ["      timing () {", f'        related_pin : "{latch.enable}";',
                       f"        timing_type : {table}_falling;"]
             for kind, level in (("rise_constraint", 1), ("fall_constraint", 0)):
-                lines += liberty.table_lines(kind, TEMPLATE_CONSTRAINT, constrained, related,
+                lines += liberty.table_lines(kind, constraint_template(grid), constrained, related,
                                              constraint_table(result, table, level), "        ")
             lines.append("      }")
     if pin == latch.enable:
         widths = widest([constraint_table(result, "width", level) for level in (1, 0)])
         lines += ["      timing () {", f'        related_pin : "{latch.enable}";',
                   "        timing_type : min_pulse_width;",
-                  f"        rise_constraint ({TEMPLATE_WIDTH}) {{",
+                  f"        rise_constraint ({width_template(grid)}) {{",
                   f'          index_1 ("{liberty.format_numbers(value * 1e9 for value in grid.widths)}");',
                   f'          values ("{liberty.format_numbers(row[0] for row in widths)}");',
                   "        }", "      }"]

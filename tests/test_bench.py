@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from esmaj import bench, char
+from esmaj.views import liberty
 
 
 def comparison(measured_ps: float, expected_ps: float, reference_ps: float | None = None):
@@ -40,6 +41,75 @@ def test_worst_refuses_nothing_and_a_missing_figure():
         bench.worst([])
     with pytest.raises(bench.BenchError):
         bench.worst([comparison(100.0, 100.0), bench.Comparison("lost", math.nan, 1e-10, 1e-10)])
+
+
+# The allowance, of ngspice's figure
+
+def ngspice_comparison(measured_ps: float, expected_ps: float, label: str = "case"):
+    return bench.against_ngspice(label, measured_ps * 1e-12, expected_ps * 1e-12)
+
+
+def test_allowance_is_five_percent_of_ngspice_just_past_and_just_inside():
+    assert ngspice_comparison(100.0, 105.0).share == pytest.approx(1.0)
+    assert ngspice_comparison(100.0, 104.99).share < 1.0
+    assert ngspice_comparison(100.0, 105.01).share > 1.0
+    assert ngspice_comparison(100.0, 94.99).share > 1.0
+    # The share is of ngspice's figure: 5% of 105 ps would pass a Liberty figure 5.2 ps high
+    assert ngspice_comparison(100.0, 105.2).share > 1.0
+
+
+def test_allowance_of_ngspice_is_two_picoseconds_where_five_percent_is_less():
+    assert ngspice_comparison(20.0, 22.0).share == pytest.approx(1.0)
+    assert ngspice_comparison(20.0, 22.01).share > 1.0
+    assert ngspice_comparison(20.0, 21.99).share < 1.0
+    assert ngspice_comparison(-10.0, -12.01).share > 1.0
+
+
+# The points between the index values and the table read there
+
+def test_midpoints_are_geometric_means():
+    assert bench.midpoints((0.001, 0.0234, 0.039)) == pytest.approx((math.sqrt(0.0234e-3), math.sqrt(0.0234 * 0.039)))
+    assert bench.midpoints((1.0, 4.0)) == (2.0,)
+
+
+@pytest.mark.parametrize("index", [(1.0,), (1.0, 1.0), (2.0, 1.0), (0.0, 1.0), (-1.0, 1.0), (1.0, math.inf)])
+def test_midpoints_refuse_an_index_that_is_not_positive_and_rising(index):
+    with pytest.raises(bench.BenchError):
+        bench.midpoints(index)
+
+
+def test_bilinear_matches_a_hand_sum():
+    table = liberty.Table((1.0, 2.0, 4.0), (10.0, 20.0), ((1.0, 3.0), (2.0, 6.0), (4.0, 20.0)))
+    # At the index points, the table's own values
+    assert bench.bilinear(table, 2.0, 20.0) == 6.0
+    assert bench.bilinear(table, 4.0, 10.0) == 4.0
+    # Between 2 and 4 a quarter of the way, and between 10 and 20 half of the way:
+    # 0.75 * 0.5 * 2 + 0.25 * 0.5 * 4 + 0.75 * 0.5 * 6 + 0.25 * 0.5 * 20 = 0.75 + 0.5 + 2.25 + 2.5
+    assert bench.bilinear(table, 2.5, 15.0) == pytest.approx(6.0)
+    # In the first cell, a third of the way in each direction
+    assert bench.bilinear(table, 4 / 3, 40 / 3) == pytest.approx((4 * 1 + 2 * 2 + 2 * 3 + 1 * 6) / 9)
+
+
+@pytest.mark.parametrize("x, y", [(0.99, 15.0), (4.01, 15.0), (2.0, 9.99), (2.0, 20.01)])
+def test_bilinear_refuses_a_point_outside_the_table(x, y):
+    table = liberty.Table((1.0, 2.0, 4.0), (10.0, 20.0), ((1.0, 3.0), (2.0, 6.0), (4.0, 20.0)))
+    with pytest.raises(bench.BenchError):
+        bench.bilinear(table, x, y)
+
+
+def test_linear_matches_a_hand_sum():
+    index, values = (0.1, 0.4, 1.6), (80.0, 160.0, 400.0)
+    assert bench.linear(index, values, 0.4) == 160.0
+    # A third of the way from 0.1 to 0.4, and a quarter of the way from 0.4 to 1.6
+    assert bench.linear(index, values, 0.2) == pytest.approx(80.0 + 80.0 / 3)
+    assert bench.linear(index, values, 0.7) == pytest.approx(160.0 + 60.0)
+
+
+@pytest.mark.parametrize("index, values, x", [((0.1, 0.4), (1.0, 2.0), 0.099), ((0.1, 0.4), (1.0, 2.0), 0.41),
+                                              ((0.1, 0.4), (1.0, 2.0, 3.0), 0.2), ((0.1,), (1.0,), 0.1)])
+def test_linear_refuses_a_point_outside_and_unequal_lengths(index, values, x):
+    with pytest.raises(bench.BenchError):
+        bench.linear(index, values, x)
 
 
 # The setting from the options or signoff's variables

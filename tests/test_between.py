@@ -26,59 +26,7 @@ def bench(tmp_path, cell, *arguments, corner=TYPICAL):
     return bench_modules.start("between", tmp_path, cell, *arguments, corner=corner)
 
 
-# The allowance, of ngspice's figure
-
-def comparison(measured_ps: float, expected_ps: float, label: str = "case"):
-    return between.against_ngspice(label, measured_ps * 1e-12, expected_ps * 1e-12)
-
-
-def test_allowance_is_five_percent_of_ngspice_just_past_and_just_inside():
-    assert comparison(100.0, 105.0).share == pytest.approx(1.0)
-    assert comparison(100.0, 104.99).share < 1.0
-    assert comparison(100.0, 105.01).share > 1.0
-    assert comparison(100.0, 94.99).share > 1.0
-    # The share is of ngspice's figure: 5% of 105 ps would pass a Liberty figure 5.2 ps high
-    assert comparison(100.0, 105.2).share > 1.0
-
-
-def test_allowance_is_two_picoseconds_where_five_percent_is_less():
-    assert comparison(20.0, 22.0).share == pytest.approx(1.0)
-    assert comparison(20.0, 22.01).share > 1.0
-    assert comparison(20.0, 21.99).share < 1.0
-    assert comparison(-10.0, -12.01).share > 1.0
-
-
-# The points between the index values and the table read there
-
-def test_midpoints_are_geometric_means():
-    assert between.midpoints((0.001, 0.0234, 0.039)) == pytest.approx((math.sqrt(0.0234e-3), math.sqrt(0.0234 * 0.039)))
-    assert between.midpoints((1.0, 4.0)) == (2.0,)
-
-
-@pytest.mark.parametrize("index", [(1.0,), (1.0, 1.0), (2.0, 1.0), (0.0, 1.0), (-1.0, 1.0), (1.0, math.inf)])
-def test_midpoints_refuse_an_index_that_is_not_positive_and_rising(index):
-    with pytest.raises(between.BenchError):
-        between.midpoints(index)
-
-
-def test_bilinear_matches_a_hand_sum():
-    table = liberty.Table((1.0, 2.0, 4.0), (10.0, 20.0), ((1.0, 3.0), (2.0, 6.0), (4.0, 20.0)))
-    # At the index points, the table's own values
-    assert between.bilinear(table, 2.0, 20.0) == 6.0
-    assert between.bilinear(table, 4.0, 10.0) == 4.0
-    # Between 2 and 4 a quarter of the way, and between 10 and 20 half of the way:
-    # 0.75 * 0.5 * 2 + 0.25 * 0.5 * 4 + 0.75 * 0.5 * 6 + 0.25 * 0.5 * 20 = 0.75 + 0.5 + 2.25 + 2.5
-    assert between.bilinear(table, 2.5, 15.0) == pytest.approx(6.0)
-    # In the first cell, a third of the way in each direction
-    assert between.bilinear(table, 4 / 3, 40 / 3) == pytest.approx((4 * 1 + 2 * 2 + 2 * 3 + 1 * 6) / 9)
-
-
-@pytest.mark.parametrize("x, y", [(0.99, 15.0), (4.01, 15.0), (2.0, 9.99), (2.0, 20.01)])
-def test_bilinear_refuses_a_point_outside_the_table(x, y):
-    table = liberty.Table((1.0, 2.0, 4.0), (10.0, 20.0), ((1.0, 3.0), (2.0, 6.0), (4.0, 20.0)))
-    with pytest.raises(between.BenchError):
-        between.bilinear(table, x, y)
-
+# The table read between its index points
 
 def test_bilinear_of_the_voter_table_matches_a_hand_sum():
     # esmaj_atmr_1 A to X cell_rise at typ, read at the first point between its index values

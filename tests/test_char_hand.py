@@ -8,6 +8,7 @@ import pytest
 
 from esmaj import spice
 from esmaj.views import liberty
+import latch_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "char"
@@ -264,8 +265,7 @@ def test_voter_delay_against_own_transient(library, tmp_path):
 
 # Latch setup and pulse width
 
-LATCH = "esmaj_atmrl_1"
-CAPTURED = 0.1 * VDD
+LATCH = latch_decks.LATCH
 
 
 @pytest.fixture(scope="module")
@@ -276,36 +276,15 @@ def latch(extract):
     return liberty.read(TYPICAL).one("cell", LATCH)
 
 
-def latch_deck(name: str, folder: Path, names: list[str], **values: float) -> dict[str, float]:
-    # Set the deck's parameters, copy the extracted netlist beside it and run it
-    text = (CASES / name).read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value:.6g}", text, flags=re.MULTILINE)
-        assert count == 1, f"{name} has no single .param {key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(EXTRACTED / f"{LATCH}.spice", folder)
-    print(f"running {name} with {', '.join(f'{key}={value:.4g}' for key, value in values.items())}", flush=True)
-    return spice.run(text, folder, names)
-
-
-def held(figures: dict[str, float], prefix: str, suffix: str) -> list[float]:
-    return [figures[f"{prefix}n{k}_{suffix}"] for k in (1, 2, 3)]
-
-
-def at_rail(levels: list[float], level: int) -> bool:
-    return all(abs(volts - level * VDD) <= CAPTURED for volts in levels)
-
-
 def test_latch_setup_against_own_deck(latch, tmp_path):
     deck = "atmrl_setup_tt_1p20V_25C.cir"
     timing = [group for group in latch.one("pin", "D").all("timing") if group.get("timing_type") == "setup_falling"]
     assert len(timing) == 1 and timing[0].get("related_pin") == "GATE"
     table = liberty.table(timing[0].one("rise_constraint"))
 
-    # Take an interior point of the grid, which the deck's slews must match
-    i, j = 1, 1
-    assert deck_parameter(deck, "data_slew") == pytest.approx(table.index_1[i] * 1e-9, rel=1e-9, abs=0)
-    assert deck_parameter(deck, "gate_slew") == pytest.approx(table.index_2[j] * 1e-9, rel=1e-9, abs=0)
+    # Take the grid point of the deck's slews, an index value of the kit inside the grid
+    i, j = table.entry(deck_parameter(deck, "data_slew") * 1e9, deck_parameter(deck, "gate_slew") * 1e9)
+    assert 0 < i < len(table.index_1) - 1 and 0 < j < len(table.index_2) - 1
     setup = table.at(i, j) * 1e-9
     print(f"  setup of D rising at D and GATE transition {table.index_1[i]:g} ns: {setup * 1e12:.2f} ps")
     assert setup > 0
@@ -313,12 +292,12 @@ def test_latch_setup_against_own_deck(latch, tmp_path):
     # Capture at 110% of the setup on all three storage nodes, and miss on all three at 70%
     names = [f"n{k}_{when}" for k in (1, 2, 3) for when in ("start", "end")] + ["q_end"]
     for share, level in ((1.1, 1), (0.7, 0)):
-        figures = latch_deck(deck, tmp_path / f"setup_{share:g}", names, setup=share * setup)
-        start, end = held(figures, "", "start"), held(figures, "", "end")
+        figures = latch_decks.run(deck, tmp_path / f"setup_{share:g}", names, setup=share * setup)
+        start, end = latch_decks.held(figures, "", "start"), latch_decks.held(figures, "", "end")
         print(f"  setup {share:g} x: storage nodes {', '.join(f'{v:.3f}' for v in start)} V before,"
               f" {', '.join(f'{v:.3f}' for v in end)} V after, Q {figures['q_end']:.3f} V")
-        assert at_rail(start, 0)
-        assert at_rail(end, level)
+        assert latch_decks.at_rail(start, 0)
+        assert latch_decks.at_rail(end, level)
 
 
 def test_latch_pulse_width_against_own_deck(latch, tmp_path):
@@ -327,9 +306,11 @@ def test_latch_pulse_width_against_own_deck(latch, tmp_path):
     assert len(timing) == 1
     index, values = liberty.width_table(timing[0].one("rise_constraint"))
 
-    # Take the second entry, where the pulse at 70% is a triangle short of the rail
-    i = 1
-    assert deck_parameter(deck, "gate_slew") == pytest.approx(index[i] * 1e-9, rel=1e-9, abs=0)
+    # Take the entry of the deck's slew, where the pulse at 70% is a triangle short of the rail
+    slew = deck_parameter(deck, "gate_slew") * 1e9
+    places = [k for k, value in enumerate(index) if abs(value - slew) <= 1e-6 * slew]
+    assert len(places) == 1
+    i = places[0]
     width = values[i] * 1e-9
     print(f"  pulse width at GATE transition {index[i]:g} ns: {width * 1e12:.2f} ps")
 
@@ -337,14 +318,14 @@ def test_latch_pulse_width_against_own_deck(latch, tmp_path):
     # sets the width keeps its old level on all three
     names = [f"x{level}_n{k}_{when}" for level in (1, 0) for k in (1, 2, 3) for when in ("start", "end")]
     for share in (1.1, 0.7):
-        figures = latch_deck(deck, tmp_path / f"width_{share:g}", names + ["gate_peak"], width=share * width)
+        figures = latch_decks.run(deck, tmp_path / f"width_{share:g}", names + ["gate_peak"], width=share * width)
         loaded = {}
         for level in (1, 0):
-            start, end = held(figures, f"x{level}_", "start"), held(figures, f"x{level}_", "end")
+            start, end = latch_decks.held(figures, f"x{level}_", "start"), latch_decks.held(figures, f"x{level}_", "end")
             print(f"  width {share:g} x, copy loading {level}: {', '.join(f'{v:.3f}' for v in start)} V before,"
                   f" {', '.join(f'{v:.3f}' for v in end)} V after (GATE peak {figures['gate_peak']:.3f} V)")
-            assert at_rail(start, 1 - level)
-            loaded[level] = "captured" if at_rail(end, level) else "missed" if at_rail(end, 1 - level) else "split"
+            assert latch_decks.at_rail(start, 1 - level)
+            loaded[level] = "captured" if latch_decks.at_rail(end, level) else "missed" if latch_decks.at_rail(end, 1 - level) else "split"
         if share > 1:
             assert set(loaded.values()) == {"captured"}
         else:

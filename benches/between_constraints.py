@@ -1,0 +1,264 @@
+"""Setup, hold and pulse width tables between their index points bench"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from esmaj import bench, char, spice  # noqa: E402
+from esmaj.bench import BenchError, Comparison, against_ngspice, bilinear, linear, midpoints, worst  # noqa: E402
+from esmaj.views import liberty  # noqa: E402
+from esmaj.views.readers import ViewError  # noqa: E402
+
+RESOLUTION = 0.5e-12    # each search ends when its bracket is no wider
+CONSTRAINTS = {1: "rise_constraint", 0: "fall_constraint"}     # the data's level after its edge
+KINDS = ("setup", "hold", "width")
+Setting = bench.Setting
+
+
+@dataclass(frozen=True)
+class Tables:
+    """A latch's constraint tables in ns, setup and hold by the data's level, and the enable's high pulse width"""
+    setup: dict[int, liberty.Table]
+    hold: dict[int, liberty.Table]
+    width_index: tuple[float, ...]
+    widths: tuple[float, ...]
+    quick: float            # least transition of the library's index values (ns), which the width runs give data
+    load: float             # least load of the output (pF), which every run puts on it
+
+
+# Files
+
+def constraint_tables(setting: Setting) -> tuple[char.Grid, Tables]:
+    """The library's thresholds, and the setup, hold and pulse width tables of the latch under test"""
+    latch = setting.cell.latch
+    if latch is None:
+        raise BenchError(f"{setting.cell.name} is no latch, and has no setup, hold or pulse width")
+    try:
+        library = liberty.read(setting.liberty)
+        cell = bench.cell_group(setting, library)
+        found = {}
+        for kind in ("setup", "hold"):
+            timings = [timing for timing in cell.one("pin", latch.data).all("timing")
+                       if liberty.unquote(timing.get("related_pin")) == latch.enable
+                       and timing.get("timing_type") == f"{kind}_falling"]
+            if len(timings) != 1:
+                raise BenchError(f"{setting.liberty}: {len(timings)} {kind}_falling groups of {latch.data}"
+                                 f" against {latch.enable}")
+            found[kind] = {level: liberty.table(timings[0].one(name)) for level, name in CONSTRAINTS.items()}
+        timings = [timing for timing in cell.one("pin", latch.enable).all("timing")
+                   if liberty.unquote(timing.get("related_pin")) == latch.enable
+                   and timing.get("timing_type") == "min_pulse_width"]
+        if len(timings) != 1:
+            raise BenchError(f"{setting.liberty}: {len(timings)} min_pulse_width groups of {latch.enable}")
+        width_index, widths = liberty.width_table(timings[0].one("rise_constraint"))
+        load = bench.output_pin(setting, library).number("min_capacitance")
+        grid = char.conditions(library)
+    except (ViewError, char.CharError) as error:
+        raise BenchError(f"{setting.liberty}: {error}") from None
+    first = found["setup"][1]
+    if any((table.index_1, table.index_2) != (first.index_1, first.index_2)
+           for kind in ("setup", "hold") for table in found[kind].values()):
+        raise BenchError(f"{setting.liberty}: the setup and hold tables of {latch.data} differ in index")
+    if not load > 0:
+        raise BenchError(f"{setting.liberty}: the least load of {setting.cell.output} is {load:g} pF")
+    quick = min(first.index_1[0], first.index_2[0], width_index[0])
+    return grid, Tables(found["setup"], found["hold"], tuple(width_index), tuple(widths), quick, load)
+
+
+# The points and the searches
+
+def between_points(index_1: tuple[float, ...], index_2: tuple[float, ...]) -> list[tuple[float, float]]:
+    """The points midway (geometric mean) between neighbouring index values along index_1, along index_2, and
+    along both"""
+    middle_1, middle_2 = midpoints(index_1), midpoints(index_2)
+    return ([(x, y) for x in middle_1 for y in index_2] + [(x, y) for x in index_1 for y in middle_2]
+            + [(x, y) for x in middle_1 for y in middle_2])
+
+
+def bracket(expected: float) -> tuple[float, float]:
+    """A search's bracket: the table's figure, and its allowance on each side"""
+    half = max(bench.SHARE * abs(expected), bench.FLOOR)
+    return expected - half, expected + half
+
+
+def settled(low: float, high: float) -> bool:
+    return high - low <= RESOLUTION
+
+
+def steps(low: float, high: float) -> int:
+    """The runs that a bracket needs: both ends, the halvings down to RESOLUTION, and the characteriser's spare"""
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise BenchError(f"[{low:.4g}, {high:.4g}] is no bracket")
+    return 2 + max(0, math.ceil(math.log2((high - low) / RESOLUTION) - 1e-9)) + char.SPARE_STEPS
+
+
+def search(works, low: float, high: float, known: dict[float, bool] | None = None) -> float:
+    value, _ = char.bisect(works, low, high, steps(low, high), known, settled)
+    return value
+
+
+def constraint_point(cell: char.Model, corner: char.Corner, session: char.Session, level: int, ramps: tuple[float, float],
+                     expected_setup: float) -> tuple[float, float]:
+    """The setup and hold of one data level at one pair of ramps: setup from the table's bracket, and hold from
+    the setup runs, as the characteriser takes it"""
+    outcomes = {}
+
+    def runner(kind):
+        def run(value):
+            probe = char.PROBES[kind](cell.latch, corner.vdd, level, *ramps, value)
+            outcomes[value] = char.run_probe(cell, corner, session, probe)
+            return outcomes[value] == "captured"
+        return run
+
+    setup = search(runner("setup"), *bracket(expected_setup))
+    low, high, known = char.hold_bracket(setup, outcomes)
+    return setup, search(runner("hold"), low, high, known)
+
+
+def width_point(cell: char.Model, corner: char.Corner, session: char.Session, level: int, quick: float, ramp: float,
+                expected: float) -> float:
+    """The least high pulse of the enable that loads the level; a pulse of no width loads nothing"""
+    def run(value):
+        if value <= 0:
+            return False
+        probe = char.width_probe(cell.latch, corner.vdd, level, quick, ramp, value)
+        return char.run_probe(cell, corner, session, probe) == "captured"
+    return search(run, *bracket(expected))
+
+
+def widest(found: dict[int, float]) -> float:
+    """The larger of the widths that load a 1 and a 0, as the table states"""
+    if set(found) != {0, 1} or not all(math.isfinite(value) for value in found.values()):
+        raise BenchError(f"pulse widths {found} are not one for each level")
+    return max(found.values())
+
+
+@dataclass(frozen=True)
+class Task:
+    """The points of one ngspice process: setup and hold at each (data, enable) transition pair of one data
+    level, or the enable's high pulse width that loads one level at each enable transition (x, 0)"""
+    kind: str
+    level: int
+    points: tuple[tuple[float, float], ...]
+
+    @property
+    def label(self) -> str:
+        return f"{self.kind}_{'rise' if self.level else 'fall'}_{self.points[0][0]:.4g}"
+
+
+def tasks(tables: Tables) -> list[Task]:
+    """One task for each data level and each data transition of the constraint points, the slowest transitions,
+    whose runs are longest, first, and then one for each level of the width"""
+    first = tables.setup[1]
+    points = between_points(first.index_1, first.index_2)
+    found = []
+    for x in sorted({x for x, _ in points}, reverse=True):
+        for level in (1, 0):
+            found.append(Task("constraint", level, tuple(point for point in points if point[0] == x)))
+    found += [Task("width", level, tuple((x, 0.0) for x in midpoints(tables.width_index))) for level in (1, 0)]
+    return found
+
+
+def run_task(setting: Setting, grid: char.Grid, tables: Tables, netlist: str, task: Task) -> list[tuple]:
+    """Each point of one task in one ngspice process: (kind, data level, point, ngspice's figure), the figure in
+    seconds"""
+    cell, corner = setting.cell, setting.corner
+    found = []
+    with char.latch_session(cell, corner, netlist, tables.load * 1e-12, setting.work / task.label) as session:
+        for x, y in task.points:
+            if task.kind == "width":
+                expected = linear(tables.width_index, tables.widths, x) * 1e-9
+                found.append(("width", task.level, (x, y),
+                              width_point(cell, corner, session, task.level, grid.ramp(tables.quick * 1e-9),
+                                          grid.ramp(x * 1e-9), expected)))
+                continue
+            ramps = (grid.ramp(x * 1e-9), grid.ramp(y * 1e-9))
+            setup, hold = constraint_point(cell, corner, session, task.level, ramps,
+                                           bilinear(tables.setup[task.level], x, y) * 1e-9)
+            found += [("setup", task.level, (x, y), setup), ("hold", task.level, (x, y), hold)]
+    return found
+
+
+def compare(cell: char.Model, tables: Tables, found: list[tuple]) -> list[Comparison]:
+    """Each setup and hold against its table, and the larger width of the two levels against the width table"""
+    comparisons, widths = [], {}
+    for kind, level, point, measured in found:
+        x, y = point
+        if kind == "width":
+            widths.setdefault(x, {})[level] = measured
+            continue
+        table = (tables.setup if kind == "setup" else tables.hold)[level]
+        comparisons.append(against_ngspice(label(cell, kind, level, point), measured, bilinear(table, x, y) * 1e-9))
+    for x, levels in sorted(widths.items()):
+        comparisons.append(against_ngspice(label(cell, "width", 1, (x, 0.0)), widest(levels),
+                                           linear(tables.width_index, tables.widths, x) * 1e-9))
+    return comparisons
+
+
+def label(cell: char.Model, kind: str, level: int, point: tuple[float, float]) -> str:
+    edge = "rising" if level else "falling"
+    if kind == "width":
+        return f"{cell.latch.enable} high pulse width at {point[0]:.4g} ns"
+    return (f"{kind} of {cell.latch.data} {edge} at {cell.latch.data} {point[0]:.4g} ns, {cell.latch.enable}"
+            f" {point[1]:.4g} ns")
+
+
+def measure(setting: Setting) -> list[Comparison]:
+    """Every point of every task, in one pool of the setting's jobs"""
+    grid, tables = constraint_tables(setting)
+    netlist = char.netlist_text(setting.netlist, setting.cell.name)
+    work = tasks(tables)
+    print(f"{setting.cell.name} at {setting.corner.name}: {sum(len(task.points) for task in work)} searches between"
+          f" the index values of the setup, hold and pulse width tables", flush=True)
+
+    def run(task):
+        try:
+            return run_task(setting, grid, tables, netlist, task)
+        except char.CharError as error:
+            raise BenchError(str(error)) from None
+
+    return compare(setting.cell, tables, [item for results in spice.parallel(setting.jobs, run, work)
+                                          for item in results])
+
+
+def report(setting: Setting, comparisons: list[Comparison]) -> str:
+    lines = ["| Table | Worst point | ngspice (ps) | Liberty (ps) | Error (ps) | Share of allowance |",
+             "|---|---|---|---|---|---|"]
+    groups = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("width", 1)]
+    for kind, level in groups:
+        name = label(setting.cell, kind, level, (0.0, 0.0)).split(" at ")[0]
+        mine = [comparison for comparison in comparisons if comparison.label.startswith(f"{name} at ")]
+        chosen = worst(mine)
+        lines.append(f"| {name} | {chosen.label.split(' at ', 1)[1]} | {chosen.measured * 1e12:.1f} |"
+                     f" {chosen.expected * 1e12:.1f} | {chosen.error * 1e12:+.1f} | {chosen.share:.3f} |")
+    chosen = worst(comparisons)
+    lines += [f"points = {len(comparisons)}",
+              f"share = {chosen.share:.4f}",
+              f"error_pct = {100 * abs(chosen.error) / abs(chosen.measured):.2f}"]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        description="Simulates every setup, hold and pulse width table of a latch at the points midway (geometric"
+                    " mean) between neighbouring index values, along each index and along both, with the"
+                    " characteriser's probes and judgement on the storage nodes, and compares each with the table"
+                    " read there by bilinear interpolation, as OpenSTA reads it. signoff runs it with its SIGNOFF_"
+                    " variables; the options stand in for them.")
+    parser.add_argument("cell", help="latch, such as esmaj_atmrl_1")
+    bench.add_arguments(parser, "between_constraints")
+    arguments = parser.parse_args(argv)
+
+    def action():
+        setting = bench.setting(arguments, "between_constraints")
+        return report(setting, measure(setting))
+    return bench.run(action)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

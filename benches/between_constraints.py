@@ -14,9 +14,13 @@ from esmaj.bench import BenchError, Comparison, against_ngspice, bilinear, linea
 from esmaj.views import liberty  # noqa: E402
 from esmaj.views.readers import ViewError  # noqa: E402
 
-RESOLUTION = 0.5e-12    # each search ends when its bracket is no wider
+# A search ends once every value of its bracket lies within DECIDED_SHARE of its own allowance from the table's
+# figure, or once the bracket is no wider than RESOLUTION_SHARE of the allowance of the table's figure, or than
+# RESOLUTION where that is wider
+DECIDED_SHARE = 0.5
+RESOLUTION_SHARE = 0.125
+RESOLUTION = 0.5e-12
 CONSTRAINTS = {1: "rise_constraint", 0: "fall_constraint"}     # the data's level after its edge
-KINDS = ("setup", "hold", "width")
 Setting = bench.Setting
 
 
@@ -80,32 +84,53 @@ def between_points(index_1: tuple[float, ...], index_2: tuple[float, ...]) -> li
             + [(x, y) for x in middle_1 for y in middle_2])
 
 
+def allowance(value: float) -> float:
+    return max(bench.SHARE * abs(value), bench.FLOOR)
+
+
+def decided(expected: float, low: float, high: float) -> bool:
+    """Whether every value of the bracket lies within DECIDED_SHARE of its own allowance from the table's figure"""
+    nearest = 0.0 if low <= 0 <= high else min(abs(low), abs(high))
+    return max(abs(expected - low), abs(expected - high)) <= DECIDED_SHARE * allowance(nearest) * (1 + 1e-9)
+
+
 def bracket(expected: float) -> tuple[float, float]:
-    """A search's bracket: the table's figure, and its allowance on each side"""
-    half = max(bench.SHARE * abs(expected), bench.FLOOR)
+    """A search's first bracket: the widest around the table's figure that is still decided, half of h on each
+    side where h = DECIDED_SHARE x allowance(|expected| - h)"""
+    half = max(DECIDED_SHARE * bench.SHARE * abs(expected) / (1 + DECIDED_SHARE * bench.SHARE),
+               DECIDED_SHARE * bench.FLOOR)
     return expected - half, expected + half
 
 
-def settled(low: float, high: float) -> bool:
-    return high - low <= RESOLUTION
+def resolution(expected: float) -> float:
+    """The width at which an undecided search ends: RESOLUTION_SHARE of the allowance of the table's figure, or
+    RESOLUTION where that is wider"""
+    return max(RESOLUTION, RESOLUTION_SHARE * allowance(expected))
 
 
-def steps(low: float, high: float) -> int:
-    """The runs that a bracket needs: both ends, the halvings down to RESOLUTION, and the characteriser's spare"""
-    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
-        raise BenchError(f"[{low:.4g}, {high:.4g}] is no bracket")
-    return 2 + max(0, math.ceil(math.log2((high - low) / RESOLUTION) - 1e-9)) + char.SPARE_STEPS
+def steps(low: float, high: float, finest: float) -> int:
+    """The runs that a bracket needs: both ends, the halvings down to finest, and the characteriser's spare"""
+    if not all(math.isfinite(value) for value in (low, high, finest)) or high <= low or finest <= 0:
+        raise BenchError(f"[{low:.4g}, {high:.4g}] to {finest:.4g} is no bracket")
+    return 2 + max(0, math.ceil(math.log2((high - low) / finest) - 1e-9)) + char.SPARE_STEPS
 
 
-def search(works, low: float, high: float, known: dict[float, bool] | None = None) -> float:
-    value, _ = char.bisect(works, low, high, steps(low, high), known, settled)
+def search(works, expected: float, known: dict[float, bool] | None = None) -> float:
+    """The least value that works, as the working end of a bracket that is decided, or no wider than the
+    resolution. The first bracket lies around the table's figure, and an end on the wrong side moves it as the
+    characteriser's bisection does."""
+    low, high = bracket(expected)
+    finest = resolution(expected)
+    value, _ = char.bisect(works, low, high, steps(low, high, finest), known,
+                           lambda low, high: high - low <= finest or decided(expected, low, high))
     return value
 
 
 def constraint_point(cell: char.Model, corner: char.Corner, session: char.Session, level: int, ramps: tuple[float, float],
-                     expected_setup: float) -> tuple[float, float]:
-    """The setup and hold of one data level at one pair of ramps: setup from the table's bracket, and hold from
-    the setup runs, as the characteriser takes it"""
+                     expected: tuple[float, float]) -> tuple[float, float]:
+    """The setup and hold of one data level at one pair of ramps, each from a bracket around its table's figure
+    (expected, setup and hold). A hold run of -v is the setup run of v judged against the old level, so each
+    setup run that missed is a hold that works, and each other one a hold that fails."""
     outcomes = {}
 
     def runner(kind):
@@ -115,9 +140,9 @@ def constraint_point(cell: char.Model, corner: char.Corner, session: char.Sessio
             return outcomes[value] == "captured"
         return run
 
-    setup = search(runner("setup"), *bracket(expected_setup))
-    low, high, known = char.hold_bracket(setup, outcomes)
-    return setup, search(runner("hold"), low, high, known)
+    setup = search(runner("setup"), expected[0])
+    known = {-value: found == "missed" for value, found in outcomes.items()}
+    return setup, search(runner("hold"), expected[1], known)
 
 
 def width_point(cell: char.Model, corner: char.Corner, session: char.Session, level: int, quick: float, ramp: float,
@@ -128,7 +153,7 @@ def width_point(cell: char.Model, corner: char.Corner, session: char.Session, le
             return False
         probe = char.width_probe(cell.latch, corner.vdd, level, quick, ramp, value)
         return char.run_probe(cell, corner, session, probe) == "captured"
-    return search(run, *bracket(expected))
+    return search(run, expected)
 
 
 def widest(found: dict[int, float]) -> float:
@@ -178,8 +203,8 @@ def run_task(setting: Setting, grid: char.Grid, tables: Tables, netlist: str, ta
                                           grid.ramp(x * 1e-9), expected)))
                 continue
             ramps = (grid.ramp(x * 1e-9), grid.ramp(y * 1e-9))
-            setup, hold = constraint_point(cell, corner, session, task.level, ramps,
-                                           bilinear(tables.setup[task.level], x, y) * 1e-9)
+            expected = (bilinear(tables.setup[task.level], x, y) * 1e-9, bilinear(tables.hold[task.level], x, y) * 1e-9)
+            setup, hold = constraint_point(cell, corner, session, task.level, ramps, expected)
             found += [("setup", task.level, (x, y), setup), ("hold", task.level, (x, y), hold)]
     return found
 
@@ -222,8 +247,18 @@ def measure(setting: Setting) -> list[Comparison]:
         except char.CharError as error:
             raise BenchError(str(error)) from None
 
-    return compare(setting.cell, tables, [item for results in spice.parallel(setting.jobs, run, work)
-                                          for item in results])
+    comparisons = compare(setting.cell, tables, [item for results in spice.parallel(setting.jobs, run, work)
+                                                 for item in results])
+    write_points(setting.work / "points.csv", comparisons)
+    return comparisons
+
+
+def write_points(path: Path, comparisons: list[Comparison]):
+    """Every comparison, for reading beside the report"""
+    lines = ["figure,ngspice_ps,liberty_ps,share"]
+    lines += [f'"{c.label}",{c.measured * 1e12:.2f},{c.expected * 1e12:.2f},{c.share:.4f}' for c in comparisons]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def report(setting: Setting, comparisons: list[Comparison]) -> str:
@@ -239,7 +274,7 @@ def report(setting: Setting, comparisons: list[Comparison]) -> str:
     chosen = worst(comparisons)
     lines += [f"points = {len(comparisons)}",
               f"share = {chosen.share:.4f}",
-              f"error_pct = {100 * abs(chosen.error) / abs(chosen.measured):.2f}"]
+              f"error_ps = {chosen.error * 1e12:.2f}"]
     return "\n".join(lines)
 
 
@@ -248,8 +283,10 @@ def main(argv=None) -> int:
         description="Simulates every setup, hold and pulse width table of a latch at the points midway (geometric"
                     " mean) between neighbouring index values, along each index and along both, with the"
                     " characteriser's probes and judgement on the storage nodes, and compares each with the table"
-                    " read there by bilinear interpolation, as OpenSTA reads it. signoff runs it with its SIGNOFF_"
-                    " variables; the options stand in for them.")
+                    " read there by bilinear interpolation, as OpenSTA reads it, allowing 5% of ngspice's figure or"
+                    " 2 ps. A search stops once its whole bracket lies within half the allowance, so a share below"
+                    " 0.5 is that of the bracket's working end. signoff runs it with its SIGNOFF_ variables; the"
+                    " options stand in for them.")
     parser.add_argument("cell", help="latch, such as esmaj_atmrl_1")
     bench.add_arguments(parser, "between_constraints")
     arguments = parser.parse_args(argv)

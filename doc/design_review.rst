@@ -154,6 +154,12 @@ Findings on the architecture
      - Holding models start unknown, as the kit's do.
      - tests/test_power_up.py
      - covered
+   * - R24
+     - Kit's 4-value constraint index: setup 25.6 ps optimistic at 0.098 ns; 7 values left hold 2.5 ps optimistic (GATE 1.78 ns, slow).
+     - major
+     - D split to ratios of 2.0, GATE's steps over 1.9 split (8 by 9).
+     - row between_constraints_atmrl_1
+     - covered
 
 Findings on the layout flow
 ---------------------------

@@ -29,7 +29,9 @@ SIDE_SETTLE = 300e-12   # after the last side pin has moved
 SETTLED = 0.02          # share of VDD within which the output must be at its rail
 RETRIES = 3             # times a run is repeated with twice the windows where the output had not settled
 GENEROUS_OHMS = 20e3    # window of the corner runs: ramp + 0.3 ns + 20 kOhm x (load + 5 fF)
-WIDEST_STEP = 2.5       # largest ratio of neighbouring index values in the delay, transition and energy tables
+WIDEST_STEP = 2.5       # largest ratio of neighbouring index values in every table
+DATA_STEP = 2.0         # widest ratio of the parts of a split step of the constrained (data) pin's index
+ENABLE_STEP = 1.9       # the enable's index, and the pulse width's, split every step wider than this ratio
 SLEW_ROUNDING = 0.1e-12  # added input transitions are whole tenths of a picosecond
 LOAD_ROUNDING = 0.1e-15  # added loads are whole tenths of a femtofarad
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -146,13 +148,19 @@ def kit_grid(corner: Corner, path: Path | None = None) -> Grid:
         raise CharError(str(error)) from None
 
 
-def split_steps(values: tuple[float, ...], rounding: float) -> tuple[float, ...]:
-    """The index values with each step wider than WIDEST_STEP split into equal ratios no wider, rounded"""
+def split_steps(values: tuple[float, ...], rounding: float, wider_than: float = WIDEST_STEP,
+                parts_within: float = WIDEST_STEP) -> tuple[float, ...]:
+    """The index values with each step wider than a ratio of wider_than split into the fewest equal ratios no
+    wider than parts_within, and in two at least, rounded"""
     if len(values) < 2 or any(value <= 0 for value in values) or any(b <= a for a, b in zip(values, values[1:])):
         raise CharError(f"index values {values} are not positive and rising")
+    if not (1 < wider_than and 1 < parts_within):
+        raise CharError(f"steps wider than {wider_than:g} cannot be split into ratios of {parts_within:g}")
     found = [values[0]]
     for low, high in zip(values, values[1:]):
-        parts = math.ceil(math.log(high / low) / math.log(WIDEST_STEP) - 1e-9)
+        parts = 1
+        if high / low > wider_than * (1 + 1e-9):
+            parts = max(2, math.ceil(math.log(high / low) / math.log(parts_within) - 1e-9))
         added = [round(low * (high / low) ** (k / parts) / rounding) * rounding for k in range(1, parts)]
         if any(not low < value < high for value in added) or len(set(added)) != len(added):
             raise CharError(f"the step from {low:g} to {high:g} cannot be split at {rounding:g}")
@@ -161,14 +169,19 @@ def split_steps(values: tuple[float, ...], rounding: float) -> tuple[float, ...]
 
 
 def table_grid(corner: Corner, path: Path | None = None) -> Grid:
-    """The kit's grid with its wide steps split: the index of the delay, transition and energy tables
+    """The kit's grid with its wide steps split: the index of every table
 
     The kit's first load step, 1 to 23.4 fF, is where a voter's delay bends most at slow input transitions,
     and its first input transition step, 0.0186 to 0.0966 ns, where its output transition bends at the least
-    loads (doc/characterisation.md, Index values)."""
+    loads. A latch's hold bends most along the data's transition in the first step of the kit's constraint
+    index, 0.0186 to 0.51636 ns, and along the enable's transition in that step and in its two slow steps
+    (doc/characterisation.md, Index values)."""
     grid = kit_grid(corner, path)
     return dataclasses.replace(grid, slews=split_steps(grid.slews, SLEW_ROUNDING),
-                               loads=split_steps(grid.loads, LOAD_ROUNDING))
+                               loads=split_steps(grid.loads, LOAD_ROUNDING),
+                               constrained=split_steps(grid.constrained, SLEW_ROUNDING, parts_within=DATA_STEP),
+                               related=split_steps(grid.related, SLEW_ROUNDING, wider_than=ENABLE_STEP),
+                               widths=split_steps(grid.widths, SLEW_ROUNDING, wider_than=ENABLE_STEP))
 
 
 # The cell's logic
@@ -1169,6 +1182,8 @@ def search_table(cell: Model, corner: Corner, netlist: str, grid: Grid, search: 
                     low, high = neighbour_bracket(values[table], i, j, FIRST_BRACKETS[table], index_1, index_2)
 
                 def run(value):
+                    if table == "width" and value <= 0:
+                        return False    # a pulse of no width loads nothing, and is not run
                     probe = PROBES[table](latch, corner.vdd, search.level, *ramps, value)
                     outcomes[value] = run_probe(cell, corner, session, probe)
                     return outcomes[value] == "captured"

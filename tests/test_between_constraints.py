@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from esmaj import char
+from esmaj import bench, char
 from esmaj.views import liberty
 import bench_modules
 import latch_decks
@@ -45,36 +45,93 @@ def test_points_of_the_committed_tables():
     assert sum(len(task.points) for task in work if task.kind == "width") == 2 * (len(tables.width_index) - 1)
 
 
-def test_bracket_is_the_allowance_on_each_side():
-    assert between_constraints.bracket(100e-12) == pytest.approx((95e-12, 105e-12), abs=1e-18)
-    assert between_constraints.bracket(-200e-12) == pytest.approx((-210e-12, -190e-12), abs=1e-18)
-    # 2 ps where 5% is less, just inside and just past 40 ps
-    assert between_constraints.bracket(39e-12) == pytest.approx((37e-12, 41e-12), abs=1e-18)
-    assert between_constraints.bracket(41e-12) == pytest.approx((38.95e-12, 43.05e-12), abs=1e-18)
+@pytest.mark.parametrize("expected_ps", [100.0, -200.0, 39.0, 41.0, 60.0, -30.0, 0.5, 0.0])
+def test_first_bracket_is_the_widest_that_is_decided(expected_ps):
+    expected = expected_ps * 1e-12
+    low, high = between_constraints.bracket(expected)
+    assert low < expected < high and expected - low == pytest.approx(high - expected)
+    assert between_constraints.decided(expected, low, high)
+    # One percent wider on either side is not
+    half = high - expected
+    assert not between_constraints.decided(expected, expected - 1.01 * half, high)
+    assert not between_constraints.decided(expected, low, expected + 1.01 * half)
 
 
-@pytest.mark.parametrize("low, high", [(1e-12, 1e-12), (2e-12, 1e-12), (math.nan, 1e-12), (0.0, math.inf)])
-def test_steps_refuse_what_is_no_bracket(low, high):
+def test_first_bracket_by_hand():
+    # 5% of 100 ps less the half-width h, halved: h = 0.025 (100 ps - h), so h = 2.5 ps / 1.025
+    assert between_constraints.bracket(100e-12) == pytest.approx((100e-12 - 2.5e-12 / 1.025, 100e-12 + 2.5e-12 / 1.025),
+                                                                 abs=1e-18)
+    # Half of 2 ps where 5% is less
+    assert between_constraints.bracket(30e-12) == pytest.approx((29e-12, 31e-12), abs=1e-18)
+
+
+def test_decided_takes_the_allowance_of_the_value_nearest_zero():
+    # Within 1 ps of a 30 ps figure, on the floor of 2 ps, is decided; 1.1 ps is not
+    assert between_constraints.decided(30e-12, 29e-12, 31e-12)
+    assert not between_constraints.decided(30e-12, 28.9e-12, 31e-12)
+    # Around 200 ps, 5 ps on each side: 5% of 195 ps halved is 4.875 ps, so not decided, and 4.8 ps is
+    assert not between_constraints.decided(200e-12, 195e-12, 205e-12)
+    assert between_constraints.decided(200e-12, 195.2e-12, 204.8e-12)
+    # A bracket across zero takes the floor
+    assert between_constraints.decided(0.0, -1e-12, 1e-12)
+    assert not between_constraints.decided(0.0, -1.1e-12, 1e-12)
+
+
+def test_resolution_is_an_eighth_of_the_allowance_or_half_a_picosecond():
+    assert between_constraints.resolution(200e-12) == pytest.approx(1.25e-12, abs=1e-18)
+    assert between_constraints.resolution(-200e-12) == pytest.approx(1.25e-12, abs=1e-18)
+    # 5% of 80 ps is 4 ps, an eighth of which is just 0.5 ps; at 79 ps 0.5 ps is wider
+    assert between_constraints.resolution(80e-12) == pytest.approx(0.5e-12, abs=1e-18)
+    assert between_constraints.resolution(81e-12) == pytest.approx(0.50625e-12, abs=1e-18)
+    assert between_constraints.resolution(79e-12) == 0.5e-12
+    assert between_constraints.resolution(10e-12) == 0.5e-12
+
+
+@pytest.mark.parametrize("low, high, finest", [(1e-12, 1e-12, 0.5e-12), (2e-12, 1e-12, 0.5e-12), (math.nan, 1e-12, 0.5e-12),
+                                               (0.0, math.inf, 0.5e-12), (0.0, 1e-12, 0.0)])
+def test_steps_refuse_what_is_no_bracket(low, high, finest):
     with pytest.raises(between_constraints.BenchError):
-        between_constraints.steps(low, high)
+        between_constraints.steps(low, high, finest)
 
 
-@pytest.mark.parametrize("boundary_ps", [103.2, 96.1, 112.0, 80.0])
-def test_search_ends_within_half_a_picosecond_on_the_working_side(boundary_ps):
-    # Inside the bracket of a 100 ps table figure, and past either end
+def runs_to(boundary: float, expected: float, known=None) -> tuple[float, list[float]]:
     tried = []
 
     def works(value):
         tried.append(value)
-        return value >= boundary_ps * 1e-12
-    found = between_constraints.search(works, *between_constraints.bracket(100e-12))
-    assert boundary_ps * 1e-12 <= found <= (boundary_ps + 0.5) * 1e-12
-    assert len(tried) <= between_constraints.steps(*between_constraints.bracket(100e-12)) + 2 * char.MOVE_STEPS
+        return value >= boundary
+    return between_constraints.search(works, expected, known), tried
+
+
+@pytest.mark.parametrize("boundary_ps", [200.5, 198.0])
+def test_search_inside_the_first_bracket_ends_after_its_two_ends(boundary_ps):
+    found, tried = runs_to(boundary_ps * 1e-12, 200e-12)
+    low, high = between_constraints.bracket(200e-12)
+    assert tried == [high, low] and found == high
+    assert abs(found - boundary_ps * 1e-12) <= 2 * (high - 200e-12)
+
+
+@pytest.mark.parametrize("boundary_ps", [206.0, 193.0, 224.0, 170.0])
+def test_search_past_the_first_bracket_ends_within_its_resolution_on_the_working_side(boundary_ps):
+    found, tried = runs_to(boundary_ps * 1e-12, 200e-12)
+    boundary = boundary_ps * 1e-12
+    assert boundary <= found <= boundary + between_constraints.resolution(200e-12)
+    low, high = between_constraints.bracket(200e-12)
+    assert len(tried) <= between_constraints.steps(low, high, between_constraints.resolution(200e-12)) \
+        + char.MOVE_STEPS * (char.PAID_MOVES - 1)
+
+
+def test_search_takes_known_runs_as_they_are():
+    low, high = between_constraints.bracket(100e-12)
+    found, tried = runs_to(100.2e-12, 100e-12, {low: False, high: True})
+    assert found == high and tried == []
+    found, tried = runs_to(103.0e-12, 100e-12, {low: False, high: False})
+    assert 103e-12 <= found <= 103.5e-12 and low not in tried and high not in tried
 
 
 def test_search_that_cannot_settle_fails():
     with pytest.raises(char.CharError):
-        between_constraints.search(lambda value: False, *between_constraints.bracket(100e-12))
+        between_constraints.search(lambda value: False, 100e-12)
 
 
 @pytest.mark.parametrize("order", [(1, 0), (0, 1)])
@@ -114,10 +171,15 @@ def stand_in(level):
 def test_point_gives_setup_and_hold_with_their_signs(monkeypatch, level):
     monkeypatch.setattr(char, "run_probe", stand_in(level))
     cell, corner = char.model(LATCH), char.CORNERS[TYPICAL]
-    setup, hold = between_constraints.constraint_point(cell, corner, None, level, (50e-12, 80e-12), 145e-12)
-    assert CAPTURE <= setup <= CAPTURE + 0.5e-12
-    # Data may move up to 140 ps before the enable falls, so the hold is -140 ps
-    assert -KEEP <= hold <= -KEEP + 0.5e-12
+    # From the table's figures of 150.5 and -139.5 ps, within their first brackets, and past them
+    setup, hold = between_constraints.constraint_point(cell, corner, None, level, (50e-12, 80e-12),
+                                                       (150.5e-12, -139.5e-12))
+    assert (setup, hold) == (between_constraints.bracket(150.5e-12)[1], between_constraints.bracket(-139.5e-12)[1])
+    for expected in ((120e-12, -170e-12), (160e-12, -120e-12)):
+        setup, hold = between_constraints.constraint_point(cell, corner, None, level, (50e-12, 80e-12), expected)
+        assert CAPTURE <= setup <= CAPTURE + between_constraints.resolution(expected[0])
+        # Data may move up to 140 ps before the enable falls, so the hold is -140 ps
+        assert -KEEP <= hold <= -KEEP + between_constraints.resolution(expected[1])
 
 
 def test_compare_reads_the_tables_and_the_larger_width():
@@ -206,7 +268,75 @@ def test_report_names_the_worst_point_of_each_table():
     comparisons.append(between_constraints.against_ngspice(between_constraints.label(cell, "width", 1, (0.3, 0.0)),
                                                            -200e-12, -230e-12))
     text = between_constraints.report(setting(), comparisons)
-    figures = dict(re.findall(r"^(points|share|error_pct) = (\S+)$", text, re.MULTILINE))
-    assert figures == {"points": "9", "share": "3.0000", "error_pct": "15.00"}
+    figures = dict(re.findall(r"^(points|share|error_ps) = (\S+)$", text, re.MULTILINE))
+    assert figures == {"points": "9", "share": "3.0000", "error_ps": "-30.00"}
     assert len(re.findall(r"^\| (setup|hold) of D (rising|falling) \| D 1\.1 ns, GATE 0\.2 ns \|", text,
                           re.MULTILINE)) == 4
+
+
+# The bench's figures against the latch's own decks (tests/cases/char), which draw every edge with a behavioural
+# source, step at most 2 ps and read the storage nodes 1 ns after the last edge
+
+def deck_outcome(figures: dict[str, float], prefix: str, level: int) -> str:
+    end = latch_decks.held(figures, prefix, "end")
+    return "captured" if latch_decks.at_rail(end, level) else "missed" if latch_decks.at_rail(end, 1 - level) else "split"
+
+
+def test_latch_point_matches_its_own_decks(tmp_path, extract, monkeypatch):
+    netlist, = extract(LATCH)
+    # Every search bisected to 0.5 ps, never stopped early by a bracket within half the allowance
+    monkeypatch.setattr(between_constraints, "decided", lambda expected, low, high: False)
+    monkeypatch.setattr(between_constraints, "RESOLUTION_SHARE", 0.0)
+    found_setting = setting(netlist=netlist, work=tmp_path / "bench")
+    cell, corner = found_setting.cell, found_setting.corner
+    grid, tables = between_constraints.constraint_tables(found_setting)
+    text = char.netlist_text(netlist, LATCH)
+
+    # The second point midway along both indexes, inside the kit's first step of 0.0186 to 0.51636 ns
+    x, y = bench.midpoints(tables.setup[1].index_1)[1], bench.midpoints(tables.setup[1].index_2)[1]
+    assert x < 0.51636 and y < 0.51636
+    with char.latch_session(cell, corner, text, tables.load * 1e-12, tmp_path / "bench" / "constraint") as session:
+        expected = (bench.bilinear(tables.setup[1], x, y) * 1e-9, bench.bilinear(tables.hold[1], x, y) * 1e-9)
+        setup, hold = between_constraints.constraint_point(cell, corner, session, 1, (grid.ramp(x * 1e-9), grid.ramp(y * 1e-9)),
+                                                           expected)
+    w = bench.midpoints(tables.width_index)[1]
+    with char.latch_session(cell, corner, text, tables.load * 1e-12, tmp_path / "bench" / "width") as session:
+        widths = {level: between_constraints.width_point(cell, corner, session, level, grid.ramp(tables.quick * 1e-9),
+                                                         grid.ramp(w * 1e-9),
+                                                         bench.linear(tables.width_index, tables.widths, w) * 1e-9)
+                  for level in (1, 0)}
+    print(f"bench at D {x:.4g} ns and GATE {y:.4g} ns: setup of D rising {setup * 1e12:.1f} ps, hold {hold * 1e12:.1f} ps;"
+          f" GATE pulse width at {w:.4g} ns loading 1 {widths[1] * 1e12:.1f} ps and 0 {widths[0] * 1e12:.1f} ps",
+          flush=True)
+
+    # D rising: captured on all three storage nodes 2 ps past the setup, and not 2 ps short of it
+    names = [f"n{k}_{when}" for k in (1, 2, 3) for when in ("start", "end")] + ["q_end", "q_max"]
+    deck = "atmrl_setup_tt_1p20V_25C.cir"
+    outcomes = {}
+    for key, lead in (("setup late", setup + 2e-12), ("setup early", setup - 2e-12),
+                      ("hold kept", -hold - 2e-12), ("hold lost", -hold + 2e-12)):
+        figures = latch_decks.run(deck, tmp_path / key.replace(" ", "_"), names, data_slew=x * 1e-9,
+                                  gate_slew=y * 1e-9, setup=lead)
+        assert latch_decks.at_rail(latch_decks.held(figures, "", "start"), 0)
+        outcomes[key] = deck_outcome(figures, "", 1)
+        if key.startswith("hold") and outcomes[key] == "missed" and figures["q_max"] >= 0.5 * latch_decks.VDD:
+            outcomes[key] = "disturbed"
+        print(f"  {key}, D {lead * 1e12:.1f} ps before GATE: {outcomes[key]} (Q at most {figures['q_max']:.3f} V)",
+              flush=True)
+    assert outcomes["setup late"] == "captured" and outcomes["setup early"] != "captured"
+    # The old level is kept 2 ps past the hold, with Q never half its swing from it, and not 2 ps short of it
+    assert outcomes["hold kept"] == "missed" and outcomes["hold lost"] != "missed"
+
+    # The GATE pulse: both copies load 2 ps past the larger width, and the copy of the larger one does not 2 ps
+    # short of it
+    larger = max(widths, key=widths.get)
+    names = [f"x{level}_n{k}_{when}" for level in (1, 0) for k in (1, 2, 3) for when in ("start", "end")]
+    deck = "atmrl_width_tt_1p20V_25C.cir"
+    for key, width in (("width long", widths[larger] + 2e-12), ("width short", widths[larger] - 2e-12)):
+        figures = latch_decks.run(deck, tmp_path / key.replace(" ", "_"), names, gate_slew=w * 1e-9, width=width)
+        loaded = {level: deck_outcome(figures, f"x{level}_", level) for level in (1, 0)}
+        print(f"  {key}, {width * 1e12:.1f} ps: loading 1 {loaded[1]}, loading 0 {loaded[0]}", flush=True)
+        if key == "width long":
+            assert set(loaded.values()) == {"captured"}
+        else:
+            assert loaded[larger] != "captured"

@@ -78,8 +78,35 @@ def test_table_grid_splits_the_kit_wide_steps():
                                                                                        rel=1e-9, abs=0)
     for values in (grid.slews, grid.loads):
         assert max(b / a for a, b in zip(values, values[1:])) <= char.WIDEST_STEP
-    assert (grid.constrained, grid.related, grid.widths) == (kit.constrained, kit.related, kit.widths)
+    # The constraint and width indexes keep the kit's values. The data's splits the kit's first step, a ratio of
+    # 27.8, into five; the enable's and the pulse width's split it into four, and each of the two slow steps in two
+    for kit_values, values in ((kit.constrained, grid.constrained), (kit.related, grid.related), (kit.widths, grid.widths)):
+        assert set(kit_values) <= set(values)
+    assert [value for value in grid.constrained if value not in kit.constrained] == pytest.approx(
+        [36.2e-12, 70.3e-12, 136.6e-12, 265.6e-12], rel=1e-9, abs=0)
+    for values in (grid.related, grid.widths):
+        assert [value for value in values if value not in kit.related] == pytest.approx(
+            [42.7e-12, 98.0e-12, 225.0e-12, 807.6e-12, 1779.6e-12], rel=1e-9, abs=0)
+        assert max(b / a for a, b in zip(values, values[1:])) <= char.WIDEST_STEP
+    assert max(b / a for a, b in zip(grid.constrained[:6], grid.constrained[1:6])) <= char.DATA_STEP
     assert (grid.delay, grid.lower, grid.upper, grid.derate) == (kit.delay, kit.lower, kit.upper, kit.derate)
+
+
+def test_split_steps_into_parts_no_wider_than_asked():
+    # A step just past the threshold is split in two at least, however wide its parts may be
+    assert char.split_steps((1.0, 1.91), 0.001, wider_than=1.9) == pytest.approx((1.0, 1.382, 1.91))
+    assert char.split_steps((1.0, 1.9), 0.001, wider_than=1.9) == (1.0, 1.9)
+    # A step of 2.5 cubed is split into three parts of 2.5, or into five of at most 2.0 (2.5 cubed is 15.6)
+    assert len(char.split_steps((1.0, 15.625), 0.001, wider_than=2.5, parts_within=2.5)) == 4
+    assert len(char.split_steps((1.0, 15.625), 0.001, wider_than=2.5, parts_within=2.0)) == 5
+    # A step no wider than the threshold stays, whatever the parts' ratio
+    assert char.split_steps((1.0, 2.4), 0.001, wider_than=2.5, parts_within=1.5) == (1.0, 2.4)
+
+
+@pytest.mark.parametrize("wider_than, parts_within", [(1.0, 2.0), (2.0, 1.0), (0.5, 2.0)])
+def test_split_steps_refuses_ratios_that_split_nothing(wider_than, parts_within):
+    with pytest.raises(char.CharError):
+        char.split_steps((1.0, 4.0), 0.001, wider_than=wider_than, parts_within=parts_within)
 
 
 def test_split_steps_just_at_and_just_past_the_widest_step():

@@ -1,5 +1,7 @@
 """Latch characterisation tests"""
 
+import contextlib
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -135,6 +137,35 @@ def test_neighbour_bracket_refuses_missing_neighbours(found):
     index = (0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9)
     with pytest.raises(char.CharError, match="no value at its neighbour"):
         char.neighbour_bracket(found, 1, 1, char.FIRST_BRACKETS["setup"], index, index)
+
+
+def test_width_search_counts_a_bracket_below_zero_as_no_pulse(monkeypatch):
+    # The second point's bracket spans a quarter of the first bracket on each side of the first point's width,
+    # which reaches below zero where the first width is short; such a width loads nothing and is not run
+    cell = char.model(LATCH)
+    grid = dataclasses.replace(char.table_grid(TYPICAL), widths=(18.6e-12, 42.7e-12))
+    least = {18.6e-12: 79e-12, 42.7e-12: 90e-12}
+    tried = []
+
+    def probe(latch, vdd, level, quick, ramp, width):
+        assert width > 0
+        return (ramp, width)
+
+    def run_probe(cell, corner, session, found):
+        ramp, width = found
+        tried.append(width)
+        slew = min(least, key=lambda value: abs(grid.ramp(value) - ramp))
+        return "captured" if width >= least[slew] else "missed"
+    monkeypatch.setitem(char.PROBES, "width", probe)
+    monkeypatch.setattr(char, "run_probe", run_probe)
+    monkeypatch.setattr(char, "latch_session", lambda *arguments: contextlib.nullcontext(None))
+    result = char.search_table(cell, TYPICAL, "", grid, char.Search("width", 1), Path("unused"))
+    found = result.values["width"]
+    assert found[0, 0] == pytest.approx(79e-12, abs=char.step_of(79e-12))
+    assert found[1, 0] == pytest.approx(90e-12, abs=char.step_of(90e-12))
+    assert found[0, 0] >= 79e-12 and found[1, 0] >= 90e-12
+    # The bracket of the second point reached below zero
+    assert any(value <= 0 for value, _ in result.tried["width"][1, 0])
 
 
 def test_hold_bracket_from_the_setup_runs():
@@ -421,9 +452,9 @@ def test_latch_liberty_reads_back():
     assert liberty.table(timing["hold_falling"].one("fall_constraint")).at(0, 0) == pytest.approx(-50e-3)
     width = [group for group in cell.one("pin", "GATE").all("timing")][0]
     index, values = liberty.width_table(width.one("rise_constraint"))
-    assert values == pytest.approx((55e-3, 65e-3, 75e-3, 85e-3))
-    assert len(index) == 4
-    for name in ("constraint_4x4", "width_4"):
+    assert values == pytest.approx(tuple((55 + 10 * i) * 1e-3 for i in range(9)))
+    assert len(index) == 9
+    for name in ("constraint_8x9", "width_9"):
         library.one("lu_table_template", name)
 
 
@@ -431,7 +462,7 @@ LATCH_BREAKS = [
     ("setup group", r"      timing \(\) \{\n        related_pin : \"GATE\";\n        timing_type : setup_falling;.*?\n      \}\n", ""),
     ("hold group", r"      timing \(\) \{\n        related_pin : \"GATE\";\n        timing_type : hold_falling;.*?\n      \}\n", ""),
     ("pulse width group", r"      timing \(\) \{\n        related_pin : \"GATE\";\n        timing_type : min_pulse_width;.*?\n      \}\n", ""),
-    ("setup fall table", r"(timing_type : setup_falling;.*?)        fall_constraint \(constraint_4x4\) \{.*?\n        \}\n", r"\1"),
+    ("setup fall table", r"(timing_type : setup_falling;.*?)        fall_constraint \(constraint_8x9\) \{.*?\n        \}\n", r"\1"),
     ("latch group", r"    latch \(IQ,IQN\) \{.*?\n    \}\n", ""),
     ("clock", r"      clock : true;\n", ""),
     ("enable arc type", r"timing_type : rising_edge;", "timing_type : combinational;"),
@@ -472,8 +503,11 @@ def test_latch_verilog_takes_the_liberty_entries(tmp_path):
 def test_latch_verilog_entry_past_the_table_fails(tmp_path):
     path = tmp_path / "latch.lib"
     path.write_text(latch_text())
-    with pytest.raises(ViewError, match="outside"):
-        verilog.liberty_checks(path, LATCH, entry=(5, 1))
+    # The tables are 8 by 9 and the width's 9 long: entry (8, 9) lies inside, and past either end fails
+    verilog.liberty_checks(path, LATCH, entry=(8, 9))
+    for entry in ((9, 1), (1, 10)):
+        with pytest.raises(ViewError, match="outside"):
+            verilog.liberty_checks(path, LATCH, entry=entry)
 
 
 # The output of a run that must stand

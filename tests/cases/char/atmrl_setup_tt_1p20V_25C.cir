@@ -24,7 +24,7 @@ cload q 0 1f
 
 .tran 1p {read_at+10p} 0 2p
 
-* Storage nodes before D moves and after both edges, and the output
+* Storage nodes before D moves and after both edges, and the output, also its highest level on the way
 .meas tran n1_start find v(xdut.n1) at=1n
 .meas tran n2_start find v(xdut.n2) at=1n
 .meas tran n3_start find v(xdut.n3) at=1n
@@ -32,4 +32,5 @@ cload q 0 1f
 .meas tran n2_end find v(xdut.n2) at={read_at}
 .meas tran n3_end find v(xdut.n3) at={read_at}
 .meas tran q_end find v(q) at={read_at}
+.meas tran q_max max v(q) from=1n to={read_at}
 .end

@@ -49,7 +49,7 @@ and run the tests and the sign-off with
 
 A generator commits only the order of the devices in each row and the wiring between the rows by net name, and reads every device's nets, type and width from the schematic. A changed schematic is drawn through the same order and wiring, or the build stops with the names of the devices or nets that the committed order or wiring cannot hold (doc/layout.md).
 
-When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The rows margin_atmr_1, margin_atmrst_1 and margin_atmrl_1 are measured by benches/margin.py, the rows hysteresis_atmrst_1 and hysteresis_atmrst_1_stated by benches/hysteresis.py, the rows driven_atmrl_1_gate_q, driven_atmrl_1_hold and driven_atmrl_1_hold_optimism by benches/driven.py, and the rows between_atmr_1, between_atmrst_1, between_atmrl_1 and between_cel2_1 by benches/between.py, which signoff runs on the extracted cells. The fault entry tests/faults/atmrst_feedback_cut.patch cuts the Schmitt trigger's feedback in a copy of the project, and signoff requires it to fail hysteresis_atmrst_1_stated. The fault entry tests/faults/atmrl_d_gate_swap.patch swaps D and GATE of esmaj_atmrl_1 in its schematic and its layout's wiring, and signoff requires it to fail logic on that cell.
+When a layout changes, copy build/lef/esmaj.lef to lef/esmaj.lef, build/lib/*.lib to lib/ and then, after `make verilog`, build/verilog/*.v to verilog/, and commit the three. The sign-off holds the committed LEF and Verilog models equal to the rebuilt ones, and the committed Liberty files within 1% of the rebuilt ones. The rows margin_atmr_1, margin_atmrst_1 and margin_atmrl_1 are measured by benches/margin.py, the rows hysteresis_atmrst_1 and hysteresis_atmrst_1_stated by benches/hysteresis.py, the rows driven_atmrl_1_gate_q, driven_atmrl_1_hold and driven_atmrl_1_hold_optimism by benches/driven.py, the rows between_atmr_1, between_atmrst_1, between_atmrl_1 and between_cel2_1 by benches/between.py, and the row between_constraints_atmrl_1 by benches/between_constraints.py, which signoff runs on the extracted cells. The fault entry tests/faults/atmrst_feedback_cut.patch cuts the Schmitt trigger's feedback in a copy of the project, and signoff requires it to fail hysteresis_atmrst_1_stated. The fault entry tests/faults/atmrl_d_gate_swap.patch swaps D and GATE of esmaj_atmrl_1 in its schematic and its layout's wiring, and signoff requires it to fail logic on that cell.
 
 ## Documents
 

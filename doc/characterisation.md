@@ -2,7 +2,7 @@
 
 ## Overview
 
-The Liberty files lib/esmaj_typ_1p20V_25C.lib (tt, 1.20 V, 25 C) and lib/esmaj_slow_1p08V_125C.lib (ss, 1.08 V, 125 C) are written by `python -m esmaj.char` from ngspice runs. Every run simulates the netlist that `signoff extract` writes for the cell (build/extracted/NAME.spice), which is the netlist that the sign-off simulates too, with the kit's sg13_lv_nmos and sg13_lv_pmos models of the corner. The thresholds (50% for delay, 20% and 80% for slew), the slew derate and the index values are read from the kit's own Liberty file of the same corner. The delay, transition and energy tables keep every index value of the kit's 7 by 7 tables and split the kit's two widest steps, so they are 8 by 10 (see Index values below); the setup, hold and pulse width tables take the kit's own 4 by 4 and 4 values. The Verilog models in verilog/ take their specify delays from the typical file.
+The Liberty files lib/esmaj_typ_1p20V_25C.lib (tt, 1.20 V, 25 C) and lib/esmaj_slow_1p08V_125C.lib (ss, 1.08 V, 125 C) are written by `python -m esmaj.char` from ngspice runs. Every run simulates the netlist that `signoff extract` writes for the cell (build/extracted/NAME.spice), which is the netlist that the sign-off simulates too, with the kit's sg13_lv_nmos and sg13_lv_pmos models of the corner. The thresholds (50% for delay, 20% and 80% for slew), the slew derate and the index values are read from the kit's own Liberty file of the same corner. The delay, transition and energy tables keep every index value of the kit's 7 by 7 tables and split the kit's two widest steps, so they are 8 by 10, and the setup, hold and pulse width tables split the kit's 4 by 4 and 4 values where the latch's figures bend, so they are 8 by 9 and 9 (see Index values below). The Verilog models in verilog/ take their specify delays from the typical file.
 
 The sign-off re-simulates the tables at chosen points (the `arcs` check), so the characteriser and the sign-off must agree on the input waveform. Every input edge is a straight rail-to-rail ramp, which lasts the table's slew divided by 0.6, and the load is an ideal capacitor on the output.
 
@@ -27,16 +27,18 @@ Each grid point is one transient with a rising and a falling output edge. The wi
 
 ### Index values
 
-OpenSTA reads a table by bilinear interpolation between its index points, so the index must be dense where a figure bends. The kit's load index steps from 1 fF straight to 23.4 fF, a ratio of 23.4, which holds the loads of one to three gates. At slow input transitions a voter's output follows its input ramp, and its delay grows with the load roughly as a square root, which a straight line over that step misses by up to 18% of ngspice's figure (benches/between.py, see Between the index points). The kit's first input transition step, 0.0186 to 0.0966 ns, a ratio of 5.2, bends the output transition at the least loads.
+OpenSTA reads a table by bilinear interpolation between its index points, so the index must be dense where a figure bends. The kit's load index steps from 1 fF straight to 23.4 fF, a ratio of 23.4, which holds the loads of one to three gates. At slow input transitions a voter's output follows its input ramp, and its delay grows with the load roughly as a square root, which a straight line over that step misses by up to 18% of ngspice's figure (benches/between.py, see Between the index points). The kit's first input transition step, 0.0186 to 0.0966 ns, a ratio of 5.2, bends the output transition at the least loads. The kit's constraint index, the same for D, for GATE and for the pulse width, steps from 0.0186 ns straight to 0.51636 ns, a ratio of 27.8, which holds nearly every transition that a block gives a latch's pins. Inside it the setup, hold and pulse width of esmaj_atmrl_1 grow steeply at first and then flatten. The hold of D rising is also small where GATE's edge is slow (-11.5 ps at slow_1p08V_125C with D at 0.0362 ns and GATE at 2.5074 ns), so the 2 ps floor of the allowance binds there, and it bends along GATE's transition in the kit's two slow steps as well.
 
-esmaj.char.table_grid therefore keeps the kit's values and splits each step wider than a ratio of 2.5 into equal ratios no wider, rounded to 0.1 ps and 0.1 fF:
+esmaj.char.table_grid therefore keeps the kit's values and splits the wide steps into equal ratios, rounded to 0.1 ps and 0.1 fF. The delay, transition and energy indexes split each step wider than a ratio of 2.5 into ratios no wider. D's index (constrained pin) splits the same steps into ratios of at most 2.0. GATE's index (related pin) and the pulse width's split every step wider than a ratio of 1.9, into two at least and into ratios of at most 2.5:
 
 | Index | Values |
 |---|---|
 | input transition (ns) | 0.0186, **0.0424**, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
 | output load (pF) | 0.001, **0.0022**, **0.0048**, **0.0106**, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+| D's transition (ns) | 0.0186, **0.0362**, **0.0703**, **0.1366**, **0.2656**, 0.51636, 1.263, 2.5074 |
+| GATE's transition, and the pulse width's (ns) | 0.0186, **0.0427**, **0.098**, **0.225**, 0.51636, **0.8076**, 1.263, **1.7796**, 2.5074 |
 
-The added values are in bold; every other step of the kit's indexes is at most a ratio of 2.0. The templates are delay_8x10 and energy_8x10. The grid corners, and so the corner runs and the pin capacitance at the least slew and load, are the kit's. The Verilog specify delays stay at input transition 0.0966 ns and load 0.0234 pF, found by value (entry (3, 5)).
+The added values are in bold. Every other step of the kit's delay indexes is at most a ratio of 2.0, and D's two last steps are ratios of 2.45 and 1.99. The templates are delay_8x10, energy_8x10, constraint_8x9 and width_9. With these indexes every setup, hold and pulse width table holds between its index points within 0.82 of its allowance at both corners (benches/between_constraints.py, see Between the index points). The grid corners, and so the corner runs and the pin capacitance at the least slew and load, are the kit's. The Verilog specify delays stay at input transition 0.0966 ns and load 0.0234 pF, found by value (entry (3, 5)).
 
 The figures are defined as follows.
 
@@ -95,11 +97,11 @@ esmaj_atmrl_1 is written in the form that the kit uses for sg13g2_dlhq_1. Q has 
 |---|---|---|---|---|
 | D to Q | Q | combinational, positive_unate | delay, slew and energy | delay_8x10, energy_8x10 |
 | GATE to Q | Q | rising_edge, non_unate | delay, slew and energy | delay_8x10, energy_8x10 |
-| setup | D, related to GATE | setup_falling | rise_constraint (D rising), fall_constraint (D falling) | constraint_4x4 |
-| hold | D, related to GATE | hold_falling | rise_constraint, fall_constraint | constraint_4x4 |
-| pulse width | GATE, related to GATE | min_pulse_width | rise_constraint (a high pulse) | width_4 |
+| setup | D, related to GATE | setup_falling | rise_constraint (D rising), fall_constraint (D falling) | constraint_8x9 |
+| hold | D, related to GATE | hold_falling | rise_constraint, fall_constraint | constraint_8x9 |
+| pulse width | GATE, related to GATE | min_pulse_width | rise_constraint (a high pulse) | width_9 |
 
-The templates constraint_4x4 (constrained and related pin transition) and width_4 (constrained pin transition) take the index values of the kit's CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4 of the same corner (0.0186, 0.51636, 1.263 and 2.5074 ns). They are written only into a library that holds a latch, so a library without one is unchanged. `check_library` refuses a latch whose setup, hold or pulse width group, one of their tables, the latch group, its data or enable pin, the clock attribute or the rising_edge type of the GATE arc is missing (tests/test_char_latch.py).
+The templates constraint_8x9 (constrained and related pin transition) and width_9 (constrained pin transition) take the index values of the kit's CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4 of the same corner (0.0186, 0.51636, 1.263 and 2.5074 ns) with their wide steps split (see Index values). They are written only into a library that holds a latch, so a library without one is unchanged. `check_library` refuses a latch whose setup, hold or pulse width group, one of their tables, the latch group, its data or enable pin, the clock attribute or the rising_edge type of the GATE arc is missing (tests/test_char_latch.py).
 
 esmaj.char finds a latch from its function in esmaj.views.verilog: a two-input cell whose output follows one pin while the other is high and holds while it is low. Its storage nodes must be listed in esmaj.char.STORAGE (N1, N2 and N3 for esmaj_atmrl_1), and a latch with none listed fails. The leakage runs set every storage node to the stored level and check it, as well as Q, because Q feeds none of the latch loops.
 
@@ -144,54 +146,54 @@ The pulse width is the least width of a GATE high pulse, from its rising 50% poi
 
 ### Results
 
-The figures below are from the characteriser's command of `make lib` with `--jobs 6`, on the eight-core machine while other runs shared it, on the extracted netlist of esmaj_atmrl_1. The constraints are at entry (2, 2) of constraint_4x4 (D and GATE transition 0.51636 ns), the pulse width at entry 2 of width_4 (0.51636 ns), and the delays at entry (3, 5) of delay_8x10 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same entries are from its Liberty files of the same corners.
+The figures below are from the characteriser's command of `make lib` with `--jobs 6`, on the eight-core machine while other runs shared it, on the extracted netlist of esmaj_atmrl_1. The constraints are at entry (6, 5) of constraint_8x9 (D and GATE transition 0.51636 ns), the pulse width at entry 5 of width_9 (0.51636 ns), and the delays at entry (3, 5) of delay_8x10 (input transition 0.0966 ns, load 23.4 fF). The kit's figures of sg13g2_dlhq_1 at the same transitions and loads are from its Liberty files of the same corners.
 
 | Figure | esmaj_atmrl_1 typ_1p20V_25C | esmaj_atmrl_1 slow_1p08V_125C | sg13g2_dlhq_1 typ_1p20V_25C | sg13g2_dlhq_1 slow_1p08V_125C |
 |---|---|---|---|---|
-| setup, D rising (ps) | 193.8 | 291.7 | 191.0 | 280.1 |
-| setup, D falling (ps) | 331.8 | 481.0 | 33.1 | 63.7 |
-| hold, D rising (ps) | -176.8 | -255.2 | -173.2 | -252.1 |
-| hold, D falling (ps) | -319.7 | -457.5 | -25.5 | -50.9 |
-| GATE high pulse width (ps) | 296.0 | 428.5 | 852.1 | 852.1 |
+| setup, D rising (ps) | 194.1 | 291.3 | 191.0 | 280.1 |
+| setup, D falling (ps) | 331.0 | 477.1 | 33.1 | 63.7 |
+| hold, D rising (ps) | -177.6 | -258.2 | -173.2 | -252.1 |
+| hold, D falling (ps) | -321.0 | -460.2 | -25.5 | -50.9 |
+| GATE high pulse width (ps) | 295.4 | 426.0 | 852.1 | 852.1 |
 | D to Q, rise and fall (ps) | 282.5, 304.9 | 436.6, 479.1 | 276.8, 246.2 | 417.1, 373.1 |
 | GATE to Q, rise and fall (ps) | 268.1, 262.4 | 411.4, 413.0 | 250.9, 251.6 | 377.3, 384.5 |
 | D capacitance (fF) | 9.80 | 9.61 | 2.28 | 2.13 |
 | GATE capacitance (fF) | 17.24 | 17.06 | 2.28 | 2.13 |
 | cell_leakage_power (pW) | 643.9 | 3411.0 | 368.5 | 1700.6 |
 
-The setup of D falling grows with the transitions faster than that of D rising (525.7 against 336.0 ps at 2.5074 ns for both D and GATE at typ), so at slow edges a new 0 must reach D well before GATE's 50% point. Why the falling data edge needs more time was not studied. The kit's pulse widths of sg13g2_dlhq_1 at the three slower transitions are 99% of the ramp (0.852 ns against 0.861 ns at 0.51636 ns), where esmaj_atmrl_1 loads with a pulse that stops short of the rail. D drives the six gates of the three input buffers and runs the length of the 48-site cell, which gives its 9.8 fF. GATE drives the three GATEB inverters, the transmission gates and the clocked feedback devices.
+The setup of D falling grows with the transitions faster than that of D rising (529.2 against 334.2 ps at 2.5074 ns for both D and GATE at typ), so at slow edges a new 0 must reach D well before GATE's 50% point. Why the falling data edge needs more time was not studied. The kit's pulse widths of sg13g2_dlhq_1 at the three slower transitions are 99% of the ramp (0.852 ns against 0.861 ns at 0.51636 ns), where esmaj_atmrl_1 loads with a pulse that stops short of the rail. D drives the six gates of the three input buffers and runs the length of the 48-site cell, which gives its 9.8 fF. GATE drives the three GATEB inverters, the transmission gates and the clocked feedback devices.
 
-The same run of the characteriser on all four cells took 251.9 s on eight jobs, while other runs shared the machine, and esmaj_atmrl_1 took 443.2 s (typ_1p20V_25C) and 438.1 s (slow_1p08V_125C) of ngspice runs, against 66.0 and 116.0 s for esmaj_atmr_1 and 140.1 and 218.9 s for esmaj_atmrst_1. On two cores (see Time on two cores) each ngspice process of the latch took, at typ_1p20V_25C and slow_1p08V_125C:
+The same run of the characteriser on all four cells took 570.4 s on six jobs, while other runs shared the machine, and esmaj_atmrl_1 took 1046.1 s (typ_1p20V_25C) and 1112.1 s (slow_1p08V_125C) of ngspice runs, against 87.2 and 127.2 s for esmaj_atmr_1 and 162.7 and 227.1 s for esmaj_atmrst_1. On two cores (see Time on two cores) each ngspice process of the latch took, at typ_1p20V_25C and slow_1p08V_125C:
 
 | Task | typ_1p20V_25C (s) | slow_1p08V_125C (s) |
 |---|---|---|
-| setup and hold, D rising | 85.5 | 72.8 |
-| setup and hold, D falling | 75.8 | 65.6 |
-| pulse width, loading 1 and loading 0 | 12.9 and 11.5 | 12.8 and 17.5 |
-| D to Q, corners and sweep | 115.8 | 113.5 |
-| GATE to Q, corners and sweep | 121.9 | 152.5 |
-| leakage | 0.9 | 1.4 |
+| setup and hold, D rising | 372.7 | 341.8 |
+| setup and hold, D falling | 296.0 | 294.9 |
+| pulse width, loading 1 and loading 0 | 28.6 and 31.7 | 21.6 and 24.1 |
+| D to Q, corners and sweep | 134.5 | 154.2 |
+| GATE to Q, corners and sweep | 162.4 | 180.9 |
+| leakage | 0.9 | 0.9 |
 
-A setup search took 7.4 to 7.8 runs a grid point on average (at most 12), and a hold search 2.4 to 4.4 runs (at most 12, where it moved past a split region, see Bisection). The pulse width searches took 31 to 34 runs over their four points.
+A setup search took 6.9 to 7.0 runs a grid point on average (at most 12), and a hold search 2.9 to 5.5 runs (at most 12, where it moved past a split region, see Bisection). The pulse width searches took 63 to 67 runs over their nine points.
 
 A run of the characteriser on all four cells wrote esmaj_atmr_1, esmaj_atmrst_1 and esmaj_cel2_1 equal, cell by cell, to the Liberty files that were committed before the latch's input buffers, at both corners, and their Verilog models are unchanged.
 
 ### Time on two cores
 
-On two cores (`taskset -c 6,7 python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --jobs 2 esmaj_atmrl_1`, with the other work of the machine kept off those cores), the latch alone took 454.4 s with the 8 by 10 tables, of which 424.3 s (typ_1p20V_25C) and 436.0 s (slow_1p08V_125C) were ngspice runs. The three combinational cells took 404.9 s together by the same command. From these, the characterisation of all eleven cells of the plan on two cores is projected as below. The figures of the cells not drawn yet are estimates, scaled by their arcs, side states and devices from the measured cells.
+On two cores (`taskset -c 0,1 python -m esmaj.char --corner typ_1p20V_25C --corner slow_1p08V_125C --netlists build/extracted --lef build/lef/esmaj.lef --jobs 2 esmaj_atmrl_1`, with the other work of the machine kept off those cores), the latch alone took 1056.8 s with the 8 by 10 delay tables and the 8 by 9 constraint tables, of which 1026.9 s (typ_1p20V_25C) and 1018.5 s (slow_1p08V_125C) were ngspice runs. The three combinational cells took 404.9 s together by the same command, in a run before the constraint indexes were split, which leaves their tables as they are. From these, the characterisation of all eleven cells of the plan on two cores is projected as below. The figures of the cells not drawn yet are estimates, scaled by their arcs, side states and devices from the measured cells.
 
 | Cells | Basis | Time on two cores (s) |
 |---|---|---|
 | esmaj_atmr_1, esmaj_atmrst_1, esmaj_cel2_1 | measured | 405 |
-| esmaj_atmrl_1 | measured | 454 |
+| esmaj_atmrl_1 | measured | 1057 |
 | esmaj_atmr_2, esmaj_setflt_1 | as esmaj_atmr_1, and one arc | 185 |
 | esmaj_aqmr_1, esmaj_aqmrst_1 | five inputs with more side states, 2.5 times their ATMR cells | 795 |
-| esmaj_atmrlst_1 | the latch with a Schmitt trigger output, 1.15 times the latch | 520 |
-| esmaj_aqmrl_1 | five latches with their input buffers, 82 devices against 50 | 740 |
-| esmaj_tmrdff_1 | about 68 devices with an input stage in each master, and constraints against both clock edges | 970 |
-| All eleven cells | | about 4,070 (68 min) |
+| esmaj_atmrlst_1 | the latch with a Schmitt trigger output, 1.15 times the latch | 1215 |
+| esmaj_aqmrl_1 | five latches with their input buffers, 82 devices against 50, 1.63 times the latch | 1720 |
+| esmaj_tmrdff_1 | about 68 devices with an input stage in each master, and constraints against both clock edges, 2.14 times the latch | 2260 |
+| All eleven cells | | about 7,640 (127 min) |
 
-The rest of CI (installation, layout, extraction, pytest and signoff) took 546 s with four cells in the CI run of commit 5acef1f on two cores, whose characterisation took 476.1 s and whose whole run took 1022 s. At some 165 s more for each cell, as the latch added in the CI run of commit 35cb27e, the rest would reach about 28 minutes with eleven cells, and the block flow and the fault builds add about 8 minutes. benches/between.py took 1190 s of processor time for the four cells at both corners on eight cores; scaled by each cell's arcs and side-state pairings (six for an AQMR input against two for an ATMR input), it would take about 3,300 s on two cores with eleven cells. That brings the projection to about 160 minutes on two cores. That passes 50 minutes, so the characteriser's speed, and the bench's cost for the AQMR cells, come before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about half of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
+The rest of CI (installation, layout, extraction, pytest and signoff) took 546 s with four cells in the CI run of commit 5acef1f on two cores, whose characterisation took 476.1 s and whose whole run took 1022 s. At some 165 s more for each cell, as the latch added in the CI run of commit 35cb27e, the rest would reach about 28 minutes with eleven cells, and the block flow and the fault builds add about 8 minutes. benches/between.py took 1190 s of processor time for the four cells at both corners on eight cores; scaled by each cell's arcs and side-state pairings (six for an AQMR input against two for an ATMR input), it would take about 3,300 s on two cores with eleven cells. benches/between_constraints.py took 750 s for the latch at both corners on two cores (see Between the index points); scaled as the characterisation of the four sequential cells, it would take about 4,440 s. That brings the projection to about 290 minutes on two cores. That passes 50 minutes, so the characteriser's speed, and the bench's cost for the AQMR cells, come before the next sequential cell. Two measures were sized and not applied: a 20 ps step for the constraint runs cut one table from 51 s to 31 s on the schematic, but moved values by up to one resolution (3% at 33 ps), and narrower windows for the delay sweeps, which take about half of the latch's time and nearly all of the combinational cells', would change the committed figures of the other cells.
 
 ### Comparison with own decks
 
@@ -199,8 +201,8 @@ tests/test_char_hand.py checks one setup and the pulse width of esmaj_atmrl_1 at
 
 | Figure | Liberty | At 110% | At 70% |
 |---|---|---|---|
-| setup of D rising at D and GATE transition 0.51636 ns | 193.85 ps | all three storage nodes at 1.200 V (captured) | all three at 0.000 V (missed) |
-| GATE pulse width at 0.51636 ns, two copies loading 1 and 0 | 296.01 ps | both copies loaded, GATE peak 0.826 V | neither copy loaded, GATE peak 0.744 V |
+| setup of D rising at D and GATE transition 0.51636 ns | 194.12 ps | all three storage nodes at 1.200 V (captured) | all three at 0.000 V (missed) |
+| GATE pulse width at 0.51636 ns, two copies loading 1 and 0 | 295.37 ps | both copies loaded, GATE peak 0.826 V | neither copy loaded, GATE peak 0.743 V |
 
 tests/test_char_latch.py covers the bisection (a boundary inside the bracket, just past each end, a search that runs out of steps, a bracket far from the boundary, reversed or garbled brackets and answers), the bracket of each kind of grid point and a missing neighbour, the hold bracket from the setup runs, the judgement of the three storage nodes (every split in both orders, a node between the rails, a missing or garbled node), hold brackets that move twice and five times and converge and one that moves eleven times and fails, the output's excursion just short of and at half its swing from either level and a hold or setup run whose output moved (disturbed), a bench that did not start from the old level, an ngspice session whose model is missing, the probes' edge times, the larger pulse width in both orders, the latch's arcs, the GATE bench's order of edges, an unreachable GATE side state, and the Liberty and Verilog writers.
 
@@ -215,18 +217,18 @@ The Liberty tables hold the side pin with an ideal source and drive the related 
 
 Each comparison may miss by 5% of the Liberty's delay or of the latch's hold, or by 2 ps where that is larger. The bench prints `gate_q_share` and `hold_share`, the largest miss of each kind as a share of its allowance, and the rows driven_atmrl_1_gate_q and driven_atmrl_1_hold hold each to at most 1. It also prints `hold_optimism_share`, the largest amount by which OpenSTA accepts D's edge earlier than the latch needs, as a share of the same allowance and 0 where it never does, which the row driven_atmrl_1_hold_optimism holds to at most 1. An optimistic hold can fail on silicon whatever the clock, and a pessimistic one costs only margin. The bench also prints the largest delay error in percent (`gate_q_error_pct`) and the optimism in ps (`hold_optimism_ps`).
 
-On the current layout (`python benches/driven.py esmaj_atmrl_1 --corner CORNER --netlist build/extracted/esmaj_atmrl_1.spice --jobs 7`) the bench gives:
+On the current layout and the committed Liberty files (`python benches/driven.py esmaj_atmrl_1 --corner CORNER --netlist build/extracted/esmaj_atmrl_1.spice --jobs 3`) the bench gives:
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
 | GATE to Q at entry (3, 5), rise and fall (ps) | 268.0 and 262.4, against 268.1 and 262.4 | 411.1 and 413.0, against 411.4 and 413.0 |
 | gate_q_share | 0.016 | 0.015 |
-| hold of D rising, latch and OpenSTA (ps) | -103.5 and -90.3 | -170.5 and -150.6 |
-| hold of D falling, latch and OpenSTA (ps) | -125.1 and -108.3 | -205.4 and -180.4 |
-| hold_share | 2.69 | 2.43 |
+| hold of D rising, latch and OpenSTA (ps) | -103.8 and -96.0 | -170.4 and -155.6 |
+| hold of D falling, latch and OpenSTA (ps) | -124.7 and -114.2 | -205.2 and -187.2 |
+| hold_share | 1.69 | 1.75 |
 | hold_optimism_share | 0 | 0 |
 
-GATE to Q follows the Liberty within 0.3 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 13.3 to 25.0 ps (11.7% to 13.4%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 13.3 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read between its index points 0.0186 and 0.51636 ns at the 0.0497 ns that OpenSTA gives D, gives -87.6 ps, where esmaj.char.search_table at exactly those transitions gives -93.75 ps, 6.1 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.7 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
+GATE to Q follows the Liberty within 0.3 ps at every entry, because D drives only the input buffers' gates and the buffers hold each transmission gate's side. OpenSTA never accepts a hold that the latch does not meet, but it is pessimistic by 7.8 to 18.0 ps (7.5% to 8.8%), so driven_atmrl_1_hold fails and stands in signoff/pending. Three parts make up the 7.8 ps of D rising at typ_1p20V_25C. A transient of the bench's own circuit, with both sources stepped, gives the buffers' delays: the kit's Liberty gives sg13g2_buf_4 9.1 ps more delay into GATE than its extracted netlist (72.8 against 63.7 ps) and sg13g2_buf_1 6.7 ps more into D, a net 2.4 ps. The hold table, read at the 0.0497 ns that OpenSTA gives D and the 0.0273 ns it gives GATE, gives -93.4 ps, where the searches of benches/between_constraints.py bisected to 0.5 ps at exactly those transitions give -93.9 ps, 0.6 ps more. The buffers' waveforms, against straight ramps of the same transition, give the remaining 4.8 ps. The bench's hold search and OpenSTA script, run on the extracted sg13g2_dlhq_1 with the kit's Liberty (storage node qint), find OpenSTA pessimistic by 2.3 to 12.9 ps (5.2% to 8.7%) at both corners, so the kit's own latch misses the same allowance.
 
 tests/test_driven.py compares each kind of figure once with a second simulation or a hand sum on the extracted latch at typ_1p20V_25C. Its own decks (tests/cases/driven/) draw every edge with a behavioural source and step at most 2 ps. GATE to Q at entry (3, 5) must agree within 1% or 1 ps (267.8 and 262.4 ps in the deck). At the bench's hold of each D edge, its deck must keep the old level 2 ps later and lose it 2 ps earlier. OpenSTA's offset must agree within 0.5 ps with a hand sum from the Liberty tables, interpolated as OpenSTA does (-90.3 and -108.3 ps). The file also checks the hold's allowance taken from the latch's need, the optimism counted on the unsafe side only in both orders, the hold bisection inside, past either end and out of moves, OpenSTA reports that are missing, garbled or failed, and a missing netlist, corner, kit cell or Liberty group, and a cell that is no latch.
 
@@ -271,7 +273,27 @@ The bench took 8 to 48 s a cell and corner on eight cores, 1190 s of processor t
 
 The bench samples each table at its geometric midpoints only, with the characteriser's time steps. A finer sweep at typ_1p20V_25C inside the first input transition step (eleven transitions from 0.0186 to 0.0966 ns and five loads from 1 to 2.2 fF), with esmaj.char's transients at a 1 ps step, found at most 0.74 of the allowance against these tables for esmaj_atmr_1 A to X (rise_transition at 0.066 ns and 1 fF: 26.5 ps against 28.0 ps), and at most 0.06 for each of esmaj_atmrl_1 GATE to Q and D to Q (a sweep script of the design review of the index values, run again on the committed tables; it is not part of the project).
 
-tests/test_between.py compares the bench once with a second simulation: its own deck (tests/cases/between/atmr_between_tt_1p20V_25C.cir) draws A with a behavioural source, steps at most 2 ps, and runs each side state of esmaj_atmr_1 at typ_1p20V_25C at one of the bench's points. The test runs it at two of the bench's points: at the slowest input transition's midpoint with a load between two index values below 23.4 fF, where the delay bends most, and at the first point, where the output's edges are quickest and the time step matters most. Each of the four figures must agree within 1% or 0.5 ps: at 1.78 ns and 7.13 fF the bench gives 198.1, 286.8, 470.1 and 276.5 ps and the deck 198.1, 286.9, 470.1 and 276.6 ps, and at 0.0281 ns and 1.48 fF both give 60.6, 27.2, 70.8 and 31.7 ps (`pytest tests/test_between.py -k own_deck -s`). A hand sum checks the bilinear reading of a table of made-up values and of the voter's own cell_rise at its first point between index values. The file also checks the allowance just inside and just past 5% of ngspice's figure and 2 ps, the slowest side state in both orders, the midpoints of an index that is not positive and rising, a point outside a table, and a Liberty file that is missing, lacks the cell, a timing group, a table or a threshold, has two timing groups from one pin, a garbled value, unequal thresholds or tables that differ in index.
+tests/test_between.py compares the bench once with a second simulation: its own deck (tests/cases/between/atmr_between_tt_1p20V_25C.cir) draws A with a behavioural source, steps at most 2 ps, and runs each side state of esmaj_atmr_1 at typ_1p20V_25C at one of the bench's points. The test runs it at two of the bench's points: at the slowest input transition's midpoint with a load between two index values below 23.4 fF, where the delay bends most, and at the first point, where the output's edges are quickest and the time step matters most. Each of the four figures must agree within 1% or 0.5 ps: at 1.78 ns and 7.13 fF the bench gives 198.1, 286.8, 470.1 and 276.5 ps and the deck 198.1, 286.9, 470.1 and 276.6 ps, and at 0.0281 ns and 1.48 fF both give 60.6, 27.2, 70.8 and 31.7 ps (`pytest tests/test_between.py -k own_deck -s`). A hand sum checks the bilinear reading of the voter's own cell_rise at its first point between index values. The file also checks the slowest side state in both orders, and a Liberty file that is missing, lacks the cell, a timing group, a table or a threshold, has two timing groups from one pin, a garbled value, unequal thresholds or tables that differ in index. tests/test_bench.py checks what the two benches between the index points share (esmaj/bench.py): the allowance just inside and just past 5% of ngspice's figure and 2 ps, the midpoints of an index that is not positive and rising, the bilinear reading of a table of made-up values and the linear reading of a table over one index against hand sums, and a point outside either.
+
+### Setup, hold and pulse width
+
+benches/between_constraints.py does the same for a latch's setup, hold and pulse width tables. It takes setup and hold of D rising and falling at the points midway (geometric mean) between neighbouring index values along D's transition, along GATE's, and along both, and the high pulse width of GATE midway between the width table's index values. Each run is the characteriser's own (esmaj.char's probes and its judgement of the three storage nodes, see Setup and hold), on the extracted cell with the library's least load on Q, and the width is searched for loading 1 and loading 0 and the larger taken, as the table states. Each figure is compared with the table read at that point by bilinear interpolation (for the width, by a straight line), as OpenSTA reads it, and may miss by 5% of ngspice's figure or by 2 ps where that is larger.
+
+Each figure is searched by bisection from a bracket around the table's figure, the widest whose every value lies within half its own allowance of the table's figure. Where both ends fall on their sides, the figure lies within half its allowance and the search ends there with the bracket's working end. Otherwise the bracket moves past the end on the wrong side as the characteriser's does, and the search ends when the bracket is no wider than an eighth of the allowance of the table's figure, or 0.5 ps. A hold run of -v is the setup run of v judged against the old level, so the setup runs of a point are taken as hold runs that were already made. A share above 0.5 is therefore bisected to an eighth of the allowance, and a share of at most 0.5 is that of the working end of a bracket within half the allowance. The reported figure errs towards the safe side, as the characteriser's does, so the miss of a table that is optimistic is never reported smaller in ps than it is. The bench prints the worst point of each table, `share` (the largest miss as a share of its allowance), `error_ps` (that miss in ps, the table's figure less ngspice's) and `points`, and writes every comparison to points.csv in its run folder. signoff runs it at both Liberty corners as the bench between_constraints_atmrl_1, and the row of the same name holds `share` to at most 1.
+
+On the committed Liberty files (`taskset -c 0,1 python benches/between_constraints.py esmaj_atmrl_1 --corner CORNER --netlist build/extracted/esmaj_atmrl_1.spice --jobs 2`, and the other corner at once on two other cores, 183 points of each data level and 8 widths) the bench gives:
+
+| Table | Worst point at typ_1p20V_25C | share | Worst point at slow_1p08V_125C | share |
+|---|---|---|---|---|
+| setup of D rising | D 0.0186 ns, GATE 0.1485 ns: 82.0 ps against 84.0 ps | 0.50 | D 0.0186 ns, GATE 1.01 ns: 121.4 ps against 118.5 ps | 0.48 |
+| setup of D falling | D 0.02595 ns, GATE 0.8076 ns: 241.0 ps against 235.3 ps | 0.48 | D 0.1905 ns, GATE 1.263 ns: 482.6 ps against 471.1 ps | 0.48 |
+| hold of D rising | D 0.8076 ns, GATE 1.78 ns: -173.2 ps against -167.1 ps | 0.71 | D 0.8076 ns, GATE 1.78 ns: -250.0 ps against -239.8 ps | 0.82 |
+| hold of D falling | D 0.1905 ns, GATE 0.3409 ns: -240.4 ps against -233.3 ps | 0.59 | D 0.8076 ns, GATE 0.0427 ns: -392.5 ps against -378.6 ps | 0.71 |
+| GATE high pulse width | 0.02818 ns: 86.9 ps against 84.8 ps | 0.48 | 1.01 ns: 602.0 ps against 587.6 ps | 0.48 |
+
+Of the 740 figures at each corner, 727 at typ_1p20V_25C and 724 at slow_1p08V_125C lie within half their allowance. The bench took 367 s at typ_1p20V_25C and 383 s at slow_1p08V_125C on two cores.
+
+tests/test_between_constraints.py compares the bench once with a second simulation, on the extracted latch at typ_1p20V_25C, with its searches bisected to 0.5 ps. At the second point between the index values along both D's and GATE's transition, the latch's own decks (tests/cases/char/atmrl_setup_tt_1p20V_25C.cir and atmrl_width_tt_1p20V_25C.cir, which draw every edge with a behavioural source and step at most 2 ps) must capture D rising on all three storage nodes 2 ps past the bench's setup and not 2 ps short of it, keep the old level with Q never half its swing from it 2 ps past the bench's hold and not 2 ps short of it, and load both levels with a GATE pulse 2 ps longer than the bench's larger width and not the larger one's level with a pulse 2 ps shorter. The file also checks the points along each index and both, the first bracket by hand and as the widest that is decided, a bracket just inside and just past half the allowance, the resolution just at and past 0.5 ps, searches that end after their two ends, that move past either end, that take known runs and that cannot settle, setup and hold with their signs for both levels on a stand-in latch, the larger width in both orders and a missing level, the tables read at a point by hand, the report's worst point of each table, and a Liberty file that is missing, lacks the cell or is no latch, or lacks a hold, width or fall constraint group, has a garbled value or tables that differ in index.
 
 ## Contention margin bench
 

@@ -117,16 +117,12 @@ def measure(setting: Setting) -> dict[str, list[Comparison]]:
 
 
 def report(found: dict[str, list[Comparison]]) -> str:
-    lines = ["| Table | Worst point | ngspice (ps) | Liberty (ps) | Error (ps) | Share of allowance |",
-             "|---|---|---|---|---|---|"]
+    lines = list(bench.REPORT_HEADER)
     every = []
     for pin, comparisons in found.items():
         for name in TABLES:
             mine = [comparison for comparison in comparisons if f" {name} at " in comparison.label]
-            chosen = worst(mine)
-            lines.append(f"| {chosen.label.split(' at ')[0]} | {chosen.label.split(' at ')[1]} |"
-                         f" {chosen.measured * 1e12:.1f} | {chosen.expected * 1e12:.1f} | {chosen.error * 1e12:+.1f} |"
-                         f" {chosen.share:.3f} |")
+            lines.append(bench.worst_row(mine))
             every += mine
     chosen = worst(every)
     lines += [f"points = {len(every)}",

@@ -262,15 +262,11 @@ def write_points(path: Path, comparisons: list[Comparison]):
 
 
 def report(setting: Setting, comparisons: list[Comparison]) -> str:
-    lines = ["| Table | Worst point | ngspice (ps) | Liberty (ps) | Error (ps) | Share of allowance |",
-             "|---|---|---|---|---|---|"]
-    groups = [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("width", 1)]
-    for kind, level in groups:
+    lines = list(bench.REPORT_HEADER)
+    for kind, level in (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("width", 1)):
         name = label(setting.cell, kind, level, (0.0, 0.0)).split(" at ")[0]
-        mine = [comparison for comparison in comparisons if comparison.label.startswith(f"{name} at ")]
-        chosen = worst(mine)
-        lines.append(f"| {name} | {chosen.label.split(' at ', 1)[1]} | {chosen.measured * 1e12:.1f} |"
-                     f" {chosen.expected * 1e12:.1f} | {chosen.error * 1e12:+.1f} | {chosen.share:.3f} |")
+        lines.append(bench.worst_row([comparison for comparison in comparisons
+                                      if comparison.label.startswith(f"{name} at ")]))
     chosen = worst(comparisons)
     lines += [f"points = {len(comparisons)}",
               f"share = {chosen.share:.4f}",

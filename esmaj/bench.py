@@ -64,6 +64,18 @@ def worst(comparisons: list[Comparison]) -> Comparison:
     return max(comparisons, key=lambda comparison: comparison.share)
 
 
+REPORT_HEADER = ["| Table | Worst point | ngspice (ps) | Liberty (ps) | Error (ps) | Share of allowance |",
+                 "|---|---|---|---|---|---|"]
+
+
+def worst_row(comparisons: list[Comparison]) -> str:
+    """The report row of the worst of one table's comparisons against ngspice, each labelled TABLE at POINT"""
+    chosen = worst(comparisons)
+    table, _, point = chosen.label.partition(" at ")
+    return (f"| {table} | {point} | {chosen.measured * 1e12:.1f} | {chosen.expected * 1e12:.1f} |"
+            f" {chosen.error * 1e12:+.1f} | {chosen.share:.3f} |")
+
+
 def add_arguments(parser, name: str):
     """The options that stand in for signoff's variables, and the run folder and jobs"""
     parser.add_argument("--corner", help="Liberty corner, typ_1p20V_25C or slow_1p08V_125C (SIGNOFF_CORNER)")

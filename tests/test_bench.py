@@ -15,19 +15,37 @@ def comparison(measured_ps: float, expected_ps: float, reference_ps: float | Non
     return bench.Comparison("case", measured_ps * 1e-12, expected_ps * 1e-12, reference * 1e-12)
 
 
-# The allowance and the worst comparison
-
-def test_allowance_is_five_percent_just_past_and_just_inside():
-    assert comparison(105.0, 100.0).share == pytest.approx(1.0)
-    assert comparison(104.99, 100.0).share < 1.0
-    assert comparison(105.01, 100.0).share > 1.0
-    assert comparison(94.99, 100.0).share > 1.0
+def ngspice_comparison(measured_ps: float, expected_ps: float, label: str = "case"):
+    return bench.against_ngspice(label, measured_ps * 1e-12, expected_ps * 1e-12)
 
 
-def test_allowance_is_two_picoseconds_where_five_percent_is_less():
-    assert comparison(22.0, 20.0).share == pytest.approx(1.0)
-    assert comparison(22.01, 20.0).share > 1.0
-    assert comparison(21.99, 20.0).share < 1.0
+# The allowance and the worst comparison. A comparison's reference is the timing views' figure, as in
+# benches/driven.py, or ngspice's, as in the benches between the index points; each case gives the reference first.
+COMPARISONS = {"reference of the views": lambda reference, other: comparison(other, reference),
+               "reference of ngspice": lambda reference, other: ngspice_comparison(reference, other)}
+
+
+@pytest.mark.parametrize("kind", list(COMPARISONS))
+def test_allowance_is_five_percent_just_past_and_just_inside(kind):
+    make = COMPARISONS[kind]
+    assert make(100.0, 105.0).share == pytest.approx(1.0)
+    assert make(100.0, 104.99).share < 1.0
+    assert make(100.0, 105.01).share > 1.0
+    assert make(100.0, 94.99).share > 1.0
+
+
+@pytest.mark.parametrize("kind", list(COMPARISONS))
+def test_allowance_is_two_picoseconds_where_five_percent_is_less(kind):
+    make = COMPARISONS[kind]
+    assert make(20.0, 22.0).share == pytest.approx(1.0)
+    assert make(20.0, 22.01).share > 1.0
+    assert make(20.0, 21.99).share < 1.0
+    assert make(-10.0, -12.01).share > 1.0
+
+
+def test_allowance_of_ngspice_is_of_its_own_figure():
+    # 5% of the table's 105 ps would pass a table figure 5.2 ps above ngspice's 100 ps
+    assert ngspice_comparison(100.0, 105.2).share > 1.0
 
 
 def test_worst_takes_the_largest_share_in_both_orders():
@@ -43,26 +61,11 @@ def test_worst_refuses_nothing_and_a_missing_figure():
         bench.worst([comparison(100.0, 100.0), bench.Comparison("lost", math.nan, 1e-10, 1e-10)])
 
 
-# The allowance, of ngspice's figure
-
-def ngspice_comparison(measured_ps: float, expected_ps: float, label: str = "case"):
-    return bench.against_ngspice(label, measured_ps * 1e-12, expected_ps * 1e-12)
-
-
-def test_allowance_is_five_percent_of_ngspice_just_past_and_just_inside():
-    assert ngspice_comparison(100.0, 105.0).share == pytest.approx(1.0)
-    assert ngspice_comparison(100.0, 104.99).share < 1.0
-    assert ngspice_comparison(100.0, 105.01).share > 1.0
-    assert ngspice_comparison(100.0, 94.99).share > 1.0
-    # The share is of ngspice's figure: 5% of 105 ps would pass a Liberty figure 5.2 ps high
-    assert ngspice_comparison(100.0, 105.2).share > 1.0
-
-
-def test_allowance_of_ngspice_is_two_picoseconds_where_five_percent_is_less():
-    assert ngspice_comparison(20.0, 22.0).share == pytest.approx(1.0)
-    assert ngspice_comparison(20.0, 22.01).share > 1.0
-    assert ngspice_comparison(20.0, 21.99).share < 1.0
-    assert ngspice_comparison(-10.0, -12.01).share > 1.0
+def test_worst_row_names_the_table_and_point_of_the_worst_comparison():
+    found = [bench.against_ngspice("A to X cell_rise at 0.1 ns, 1 fF", 100e-12, 101e-12),
+             bench.against_ngspice("A to X cell_rise at 0.2 ns, 2 fF", 200e-12, 190e-12)]
+    for order in (found, found[::-1]):
+        assert bench.worst_row(order) == "| A to X cell_rise | 0.2 ns, 2 fF | 200.0 | 190.0 | -10.0 | 1.000 |"
 
 
 # The points between the index values and the table read there

@@ -293,7 +293,7 @@ On the committed Liberty files (`taskset -c 0,1 python benches/between_constrain
 
 Of the 740 figures at each corner, 727 at typ_1p20V_25C and 724 at slow_1p08V_125C lie within half their allowance. The bench took 367 s at typ_1p20V_25C and 383 s at slow_1p08V_125C on two cores.
 
-tests/test_between_constraints.py compares the bench once with a second simulation, on the extracted latch at typ_1p20V_25C, with its searches bisected to 0.5 ps. At the second point between the index values along both D's and GATE's transition, the latch's own decks (tests/cases/char/atmrl_setup_tt_1p20V_25C.cir and atmrl_width_tt_1p20V_25C.cir, which draw every edge with a behavioural source and step at most 2 ps) must capture D rising on all three storage nodes 2 ps past the bench's setup and not 2 ps short of it, keep the old level with Q never half its swing from it 2 ps past the bench's hold and not 2 ps short of it, and load both levels with a GATE pulse 2 ps longer than the bench's larger width and not the larger one's level with a pulse 2 ps shorter. The file also checks the points along each index and both, the first bracket by hand and as the widest that is decided, a bracket just inside and just past half the allowance, the resolution just at and past 0.5 ps, searches that end after their two ends, that move past either end, that take known runs and that cannot settle, setup and hold with their signs for both levels on a stand-in latch, the larger width in both orders and a missing level, the tables read at a point by hand, the report's worst point of each table, and a Liberty file that is missing, lacks the cell or is no latch, or lacks a hold, width or fall constraint group, has a garbled value or tables that differ in index.
+tests/test_between_constraints.py compares the bench once with a second simulation, on the extracted latch at typ_1p20V_25C, with its searches bisected to 0.5 ps. At the second point between the index values along both D's and GATE's transition, the latch's own decks (tests/cases/char/atmrl_setup_tt_1p20V_25C.cir and atmrl_width_tt_1p20V_25C.cir, which draw every edge with a behavioural source and step at most 2 ps) must capture D rising on all three storage nodes 2 ps past the bench's setup and not 2 ps short of it, keep the old level with Q never half its swing from it 2 ps past the bench's hold and not 2 ps short of it, and load both levels with a GATE pulse 2 ps longer than the bench's larger width and not the larger one's level with a pulse 2 ps shorter. The file also checks the points along each index and both, the first bracket against a hand sum and as the widest that is decided, a bracket just inside and just past half the allowance, the resolution just at and past 0.5 ps, searches that end after their two ends, that move past either end, that take known runs and that cannot settle, setup and hold with their signs for both levels on a stand-in latch, the larger width in both orders and a missing level, the tables read at a point against hand sums, the report's worst point of each table, and a Liberty file that is missing, lacks the cell or is no latch, or lacks a hold, width or fall constraint group, has a garbled value or tables that differ in index.
 
 ## Contention margin bench
 

@@ -132,28 +132,15 @@ def constraint_point(cell: char.Model, corner: char.Corner, session: char.Sessio
     (expected, setup and hold). A hold run of -v is the setup run of v judged against the old level, so each
     setup run that missed is a hold that works, and each other one a hold that fails."""
     outcomes = {}
-
-    def runner(kind):
-        def run(value):
-            probe = char.PROBES[kind](cell.latch, corner.vdd, level, *ramps, value)
-            outcomes[value] = char.run_probe(cell, corner, session, probe)
-            return outcomes[value] == "captured"
-        return run
-
-    setup = search(runner("setup"), expected[0])
+    setup = search(char.probe_runner(cell, corner, session, "setup", level, ramps, outcomes), expected[0])
     known = {-value: found == "missed" for value, found in outcomes.items()}
-    return setup, search(runner("hold"), expected[1], known)
+    return setup, search(char.probe_runner(cell, corner, session, "hold", level, ramps, outcomes), expected[1], known)
 
 
 def width_point(cell: char.Model, corner: char.Corner, session: char.Session, level: int, quick: float, ramp: float,
                 expected: float) -> float:
-    """The least high pulse of the enable that loads the level; a pulse of no width loads nothing"""
-    def run(value):
-        if value <= 0:
-            return False
-        probe = char.width_probe(cell.latch, corner.vdd, level, quick, ramp, value)
-        return char.run_probe(cell, corner, session, probe) == "captured"
-    return search(run, expected)
+    """The least high pulse of the enable that loads the level"""
+    return search(char.probe_runner(cell, corner, session, "width", level, (quick, ramp), {}), expected)
 
 
 def widest(found: dict[int, float]) -> float:

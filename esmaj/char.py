@@ -1153,6 +1153,20 @@ def run_probe(cell: Model, corner: Corner, session: Session, probe: Probe) -> st
     return found
 
 
+def probe_runner(cell: Model, corner: Corner, session: Session, table: str, level: int, ramps: tuple[float, float],
+                 outcomes: dict[float, str]):
+    """Whether one run of a setup, hold or width probe at a value captured its level, for a bisection, with
+    the outcome of each run kept in outcomes. ramps are the data's and the enable's, or for the width the
+    data's quick ramp and the enable's. A pulse of no width loads nothing, and is not run."""
+    def run(value):
+        if table == "width" and value <= 0:
+            return False
+        probe = PROBES[table](cell.latch, corner.vdd, level, *ramps, value)
+        outcomes[value] = run_probe(cell, corner, session, probe)
+        return outcomes[value] == "captured"
+    return run
+
+
 def search_table(cell: Model, corner: Corner, netlist: str, grid: Grid, search: Search,
                  folder: Path) -> SearchResult:
     """Bisect every grid point of one search in one ngspice process: setup from its neighbours' bracket and
@@ -1181,13 +1195,7 @@ def search_table(cell: Model, corner: Corner, netlist: str, grid: Grid, search: 
                 else:
                     low, high = neighbour_bracket(values[table], i, j, FIRST_BRACKETS[table], index_1, index_2)
 
-                def run(value):
-                    if table == "width" and value <= 0:
-                        return False    # a pulse of no width loads nothing, and is not run
-                    probe = PROBES[table](latch, corner.vdd, search.level, *ramps, value)
-                    outcomes[value] = run_probe(cell, corner, session, probe)
-                    return outcomes[value] == "captured"
-
+                run = probe_runner(cell, corner, session, table, search.level, ramps, outcomes)
                 try:
                     values[table][i, j], tried[table][i, j] = bisect(run, low, high, allowed_steps(low, high), known)
                 except CharError as error:
